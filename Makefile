@@ -1,0 +1,18 @@
+TCLSH ?= tclsh
+UNSEEN_CELLS = sg13g2_nor4_2 sg13g2_buf_8
+
+.PHONY: lib test unit unseen clean
+
+lib:
+	bin/pisco flows/sg13g2.tcl
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+unseen:
+	@status=0; for cell in $(UNSEEN_CELLS); do bin/pisco flows/unseen.tcl $$cell || status=1; done; exit $$status
+
+test: lib unit unseen
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+# bin/pisco flows/unseen.tcl CELL [PROCESS ...]
+source [file join [file dirname [info script]] setup.tcl]
+
+set processes [lassign $argv cell]
+if {$cell eq ""} { error "flows/unseen.tcl needs a cell name" }
+if {![llength $processes]} { set processes tt }
+
+define_cell $cell
+char_leakage -process $processes
+write_contributors -dir build/unseen
+set result [check_iddq -cell $cell -process $processes -model build/unseen/$cell.xml \
+    -report build/reports/unseen_$cell.txt]
+if {[dict get $result failures]} { exit 1 }

@@ -1,0 +1,172 @@
+namespace eval ::pisco::check {
+    variable limits {}
+    variable required {iddq_error_pct iddq_floor_pA shipped_median_error_pct power_sum_error_pct
+        unseen_process unseen_vdd unseen_temp extrapolated_outside_C}
+}
+
+proc ::pisco::check::read_limits {path} {
+    variable required
+    if {![file readable $path]} { error "limits file $path cannot be read" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}]} { error "limits file $path is not a list of names and values" }
+    foreach name $required {
+        if {![dict exists $text $name]} { error "limits file $path has no $name" }
+        foreach value [dict get $text $name] {
+            if {$name ne "unseen_process" && ![string is double -strict $value]} {
+                error "limits file $path: $name holds '$value', not a number"
+            }
+        }
+    }
+    return $text
+}
+
+proc ::pisco::check::limit {name} {
+    variable limits
+    if {$limits eq ""} {
+        set limits [read_limits [file join $::pisco::home spec limits]]
+    }
+    return [dict get $limits $name]
+}
+
+# Error of one value against its reference, and the larger of the two allowances
+proc ::pisco::check::compare {model reference percent floor} {
+    foreach value [list $model $reference] {
+        if {![string is double -strict $value]} { error "cannot compare '$model' with '$reference'" }
+    }
+    set error [expr {abs($model - $reference)}]
+    set allowed [expr {max($percent / 100.0 * abs($reference), $floor)}]
+    set signed [expr {$reference == 0 ? ($model == 0 ? 0.0 : ($model > 0 ? Inf : -Inf)) : 100.0 * ($model - $reference) / abs($reference)}]
+    return [dict create error $error allowed $allowed pass [expr {$error <= $allowed}] signed_pct $signed]
+}
+
+# The comparison that uses most of its allowance; the first one wins a tie
+proc ::pisco::check::worst {items} {
+    if {![llength $items]} { error "no comparison to pick the worst from" }
+    set pick [lindex $items 0]
+    foreach item [lrange $items 1 end] {
+        if {[dict get $item error] / [dict get $item allowed] > [dict get $pick error] / [dict get $pick allowed]} {
+            set pick $item
+        }
+    }
+    return $pick
+}
+
+# Signed percentage errors in 1% bins from -5% to 5%, with an under and an over bin
+proc ::pisco::check::histogram {values} {
+    set counts [lrepeat 12 0]
+    foreach value $values {
+        if {![string is double -strict $value]} { error "histogram value '$value' is not a number" }
+        if {$value < -5} {
+            set bin 0
+        } elseif {$value > 5} {
+            set bin 11
+        } else {
+            set bin [expr {min(int(floor($value + 5)), 9) + 1}]
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+proc ::pisco::check::histogram_text {counts} {
+    set labels {"< -5%"}
+    for {set low -5} {$low < 5} {incr low} { lappend labels [format "%+d..%+d%%" $low [expr {$low + 1}]] }
+    lappend labels "> 5%"
+    set lines {}
+    foreach label $labels count $counts {
+        lappend lines [format "  %-10s %6d %s" $label $count [string repeat # [expr {min($count, 60)}]]]
+    }
+    return [join $lines \n]
+}
+
+proc ::pisco::check::on_grid {value axis} {
+    foreach point $axis {
+        if {abs($value - $point) < 1e-9} { return 1 }
+    }
+    return 0
+}
+
+# The contributor model against direct IDDQ runs at the unseen points of each process section
+proc ::pisco::check::unseen {cell processes jobs report model_path} {
+    set model [::pisco::contrib::read_model $model_path]
+    if {[dict get $model name] ne $cell} { error "$model_path holds [dict get $model name], not $cell" }
+    set grid [dict get $model grid]
+    set percent [limit iddq_error_pct]
+    set floor [limit iddq_floor_pA]
+    set points {}
+    foreach vdd [limit unseen_vdd] {
+        foreach temp [limit unseen_temp] {
+            if {[on_grid $vdd [dict get $grid vdd]] || [on_grid $temp [dict get $grid temp]]} {
+                error "unseen point $vdd V $temp C lies on a grid line"
+            }
+            lappend points [list $vdd $temp]
+        }
+    }
+    set inputs [dict get $model inputs]
+    set vectors [lmap state [dict get $model states] {dict get $state vector}]
+    set lines {}
+    set failures 0
+    set compared 0
+    set items {}
+    set signed {}
+    foreach process $processes {
+        set reference [::pisco::iddq::reference $cell $inputs $vectors $process $points $jobs]
+        set point_index 0
+        foreach point $points {
+            lassign $point vdd temp
+            set results [::pisco::evaluate::cell $model $process $vdd $temp]
+            set state_index 0
+            foreach result $results {
+                set measured [dict get $reference $point_index,$state_index]
+                set delivered [dict get $measured VDD]
+                foreach pin $inputs bit [dict get $result vector] {
+                    if {$bit} { set delivered [expr {$delivered + [dict get $measured $pin]}] }
+                }
+                set pairs [list power [dict get $result power] [expr {$vdd * $delivered}] [expr {$floor * $vdd}]]
+                foreach pin [concat VDD VSS $inputs] {
+                    lappend pairs $pin [dict get $result currents $pin] [dict get $measured $pin] $floor
+                }
+                foreach {pin ours theirs pin_floor} $pairs {
+                    set item [compare $ours $theirs $percent $pin_floor]
+                    dict set item where [format "state %s %s at %s %s V %s C" [dict get $result when] $pin $process $vdd $temp]
+                    dict set item values [list $ours $theirs]
+                    lappend items $item
+                    lappend signed [dict get $item signed_pct]
+                    incr compared
+                    if {![dict get $item pass]} {
+                        incr failures
+                        lassign [dict get $item values] ours theirs
+                        lappend lines [format "  miss: %s: model %.4g, reference %.4g, error %.2f%%, beyond the limit of %g%% or %g" \
+                            [dict get $item where] $ours $theirs [dict get $item signed_pct] $percent $pin_floor]
+                    }
+                }
+                incr state_index
+            }
+            incr point_index
+        }
+    }
+    set pick [worst $items]
+    lassign [dict get $pick values] ours theirs
+    set head [format "unseen points of %s at %s: %d states x %d points, %d values" \
+        $cell [join $processes ,] [llength $vectors] [llength $points] $compared]
+    set text [list $head \
+        [format "  worst: %s: model %.4g, reference %.4g, error %.3g (%.2f%%), %.0f%% of its allowance" \
+            [dict get $pick where] $ours $theirs [dict get $pick error] [dict get $pick signed_pct] \
+            [expr {100.0 * [dict get $pick error] / [dict get $pick allowed]}]] \
+        "  signed error of every current and power:" [histogram_text [histogram $signed]]]
+    lappend text {*}$lines
+    if {$failures} {
+        lappend text "UNSEEN FAIL $cell: $failures of $compared values beyond the limit"
+    } else {
+        lappend text "UNSEEN PASS $cell"
+    }
+    set text [join $text \n]
+    puts $text
+    if {$report ne ""} {
+        file mkdir [file dirname $report]
+        ::pisco::ngspice::write_atomic $report $text\n
+    }
+    return [dict create cell $cell failures $failures compared $compared worst $pick]
+}

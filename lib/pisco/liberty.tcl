@@ -1,0 +1,175 @@
+namespace eval ::pisco::liberty {
+    variable units {capacitive_load_unit current_unit leakage_power_unit pulling_resistance_unit time_unit voltage_unit}
+    variable thresholds {input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall
+        output_threshold_pct_rise slew_derate_from_library slew_lower_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise}
+}
+
+# Top-level attributes of a shipped Liberty file, read up to its first cell
+proc ::pisco::liberty::shipped_header {path} {
+    if {![file readable $path]} { error "shipped Liberty $path cannot be read" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set end [string first "cell (" $text]
+    if {$end < 0} { error "shipped Liberty $path has no cell" }
+    set header {}
+    foreach line [split [string range $text 0 $end] \n] {
+        if {[regexp {^\s*([a-z_]+)\s*:\s*(.+?)\s*;\s*$} $line -> name value]} {
+            dict set header $name [string trim $value \"]
+        } elseif {[regexp {^\s*(capacitive_load_unit)\s*(\([^)]*\))\s*;\s*$} $line -> name value]} {
+            dict set header $name $value
+        }
+    }
+    return $header
+}
+
+# Factor from our unit (pA, pW, pF) to the library's
+proc ::pisco::liberty::scale {header name} {
+    if {![dict exists $header $name]} { error "shipped header has no $name" }
+    set value [dict get $header $name]
+    switch -- $name {
+        current_unit {
+            if {![regexp {^1([munp]?)A$} $value -> prefix]} { error "current_unit $value is not understood" }
+            return [dict get {m 1e-9 u 1e-6 n 1e-3 p 1.0 {} 1e-12} $prefix]
+        }
+        leakage_power_unit {
+            if {![regexp {^1([munp]?)W$} $value -> prefix]} { error "leakage_power_unit $value is not understood" }
+            return [dict get {m 1e-9 u 1e-6 n 1e-3 p 1.0 {} 1e-12} $prefix]
+        }
+        capacitive_load_unit {
+            if {![regexp {^\(\s*1\s*,\s*(pf|ff)\s*\)$} [string tolower $value] -> unit]} {
+                error "capacitive_load_unit $value is not understood"
+            }
+            return [dict get {pf 1.0 ff 1e3} $unit]
+        }
+    }
+    error "no scale for $name"
+}
+
+proc ::pisco::liberty::lef_areas {path} {
+    if {![file readable $path]} { error "LEF $path cannot be read" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set areas {}
+    set macro ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} continue
+        if {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+            dict set areas $macro [expr {$width * $height}]
+            set macro ""
+        }
+    }
+    return $areas
+}
+
+proc ::pisco::liberty::number {value} {
+    return [format %.6g $value]
+}
+
+# Library header of one corner. Voltage, temperature and operating conditions come from the
+# corner; only units and thresholds follow the shipped typical file.
+proc ::pisco::liberty::header {corner_name corner shipped} {
+    variable units
+    variable thresholds
+    set header [shipped_header $shipped]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set name pisco_sg13g2_stdcell_$corner_name
+    set lines [list "/* written by bin/pisco flows/sg13g2.tcl (write_liberty -corner $corner_name) */" \
+        "library ($name) \{" \
+        "  comment : \"state-dependent leakage from PISCO contributor tables, pin capacitance from ngspice transients\";" \
+        "  delay_model : table_lookup;"]
+    foreach attribute [concat $units $thresholds] {
+        if {![dict exists $header $attribute]} { error "shipped Liberty $shipped has no $attribute" }
+        set value [dict get $header $attribute]
+        if {$attribute eq "capacitive_load_unit"} {
+            lappend lines "  $attribute $value;"
+        } elseif {[string is double -strict $value]} {
+            lappend lines "  $attribute : $value;"
+        } else {
+            lappend lines "  $attribute : \"$value\";"
+        }
+    }
+    lappend lines "  nom_process : 1;" "  nom_temperature : [number $temp];" "  nom_voltage : [number $vdd];" \
+        "  voltage_map (VDD, [number $vdd]);" "  voltage_map (VSS, 0);" \
+        "  operating_conditions ($name) \{" "    process : 1;" "    temperature : [number $temp];" \
+        "    voltage : [number $vdd];" "  \}" "  default_operating_conditions : $name;"
+    return $lines
+}
+
+proc ::pisco::liberty::library {corner_name corner models jobs} {
+    set kit [::pisco::kit]
+    set shipped [file join [dict get $kit liberty] sg13g2_stdcell_typ_1p20V_25C.lib]
+    set header [shipped_header $shipped]
+    set areas [lef_areas [dict get $kit lef]]
+    set current_scale [scale $header current_unit]
+    set power_scale [scale $header leakage_power_unit]
+    set cap_scale [scale $header capacitive_load_unit]
+    set process [dict get $corner process]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+
+    set lines [header $corner_name $corner $shipped]
+    foreach model $models {
+        set grid [dict get $model grid]
+        if {$vdd < [lindex [dict get $grid vdd] 0] || $vdd > [lindex [dict get $grid vdd] end]
+            || $temp < [lindex [dict get $grid temp] 0] || $temp > [lindex [dict get $grid temp] end]} {
+            error "corner $corner_name lies outside the grid of [dict get $model name]"
+        }
+        set cell [dict get $model name]
+        if {![dict exists $areas $cell]} { error "cell $cell has no SIZE in the kit LEF" }
+        set results [::pisco::evaluate::cell $model $process $vdd $temp]
+        set capacitances [::pisco::capacitance::measure $cell [dict get $model inputs] $corner $jobs]
+        lappend lines {*}[cell_group $model $results $capacitances [dict get $areas $cell] \
+            $current_scale $power_scale $cap_scale]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc ::pisco::liberty::cell_group {model results capacitances area current_scale power_scale cap_scale} {
+    set inputs [dict get $model inputs]
+    set lines [list "  cell ([dict get $model name]) \{" "    area : [number $area];" \
+        "    cell_leakage_power : [number [expr {[::pisco::evaluate::mean_power $results] * $power_scale}]];" \
+        "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : VDD;" "    \}" \
+        "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    \}"]
+    foreach result $results {
+        lappend lines "    leakage_power () \{" "      when : \"[dict get $result when]\";" \
+            "      related_pg_pin : VDD;" "      value : [number [expr {[dict get $result power] * $power_scale}]];" "    \}"
+    }
+    foreach result $results {
+        set currents [dict get $result currents]
+        lappend lines "    leakage_current () \{" "      when : \"[dict get $result when]\";" \
+            "      pg_current (VDD) \{" "        value : [number [expr {[dict get $currents VDD] * $current_scale}]];" "      \}" \
+            "      pg_current (VSS) \{" "        value : [number [expr {-[dict get $currents VSS] * $current_scale}]];" "      \}"
+        foreach pin $inputs bit [dict get $result vector] {
+            set attribute [expr {$bit ? "input_high_value" : "input_low_value"}]
+            lappend lines "      gate_leakage ($pin) \{" \
+                "        $attribute : [number [expr {[dict get $currents $pin] * $current_scale}]];" "      \}"
+        }
+        lappend lines "    \}"
+    }
+    foreach pin $inputs {
+        if {![dict exists $capacitances $pin]} { error "cell [dict get $model name]: no capacitance for pin $pin" }
+        set measured [dict get $capacitances $pin]
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      related_power_pin : VDD;" "      related_ground_pin : VSS;"
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            lappend lines "      $key : [number [expr {[dict get $measured $key] * $cap_scale}]];"
+        }
+        lappend lines "    \}"
+    }
+    foreach pin [dict get $model outputs] {
+        lappend lines "    pin ($pin) \{" "      direction : output;" \
+            "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+            "      function : \"[dict get $model functions $pin]\";"
+        if {[dict exists $model three_state $pin]} {
+            lappend lines "      three_state : \"[dict get $model three_state $pin]\";"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}

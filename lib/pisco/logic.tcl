@@ -1,0 +1,335 @@
+namespace eval ::pisco::logic {}
+
+# Pins of a flattened cell by role, in the .SUBCKT order
+proc ::pisco::logic::pins {flat cell} {
+    set pininfo [dict get $flat pininfo]
+    set roles [dict create inputs {} outputs {} power {} ground {}]
+    foreach port [dict get $flat ports] {
+        if {![dict exists $pininfo $port]} {
+            error "cell $cell: port $port has no PININFO entry"
+        }
+        switch -- [dict get $pininfo $port] {
+            I { dict lappend roles inputs $port }
+            O { dict lappend roles outputs $port }
+            B {
+                switch -- $port {
+                    VDD { dict set roles power VDD }
+                    VSS { dict set roles ground VSS }
+                    default { error "cell $cell: supply pin $port is neither VDD nor VSS" }
+                }
+            }
+        }
+    }
+    if {[dict get $roles power] eq "" || [dict get $roles ground] eq ""} {
+        error "cell $cell: no VDD or VSS pin"
+    }
+    return $roles
+}
+
+# Input vector of a state, first input most significant
+proc ::pisco::logic::vector {state count} {
+    set bits {}
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend bits [expr {($state >> $bit) & 1}]
+    }
+    return $bits
+}
+
+proc ::pisco::logic::find {parent net} {
+    upvar 1 $parent up
+    while {$up($net) ne $net} {
+        set up($net) $up($up($net))
+        set net $up($net)
+    }
+    return $net
+}
+
+proc ::pisco::logic::conducting {device gate_level} {
+    if {[dict get $device type] eq "nmos"} { return [expr {$gate_level eq "1"}] }
+    return [expr {$gate_level eq "0"}]
+}
+
+# Switch-level solution of one state. Returns net levels (0, 1 or Z), the nets that hold
+# their level only weakly, device on/off and the group of every net.
+proc ::pisco::logic::solve {flat roles vector cell} {
+    set devices [dict get $flat devices]
+    set nets {}
+    foreach device $devices {
+        foreach terminal {d g s b} { dict set nets [dict get $device $terminal] 1 }
+    }
+    set sources [dict create VDD 1 VSS 0]
+    foreach pin [dict get $roles inputs] level $vector {
+        dict set sources $pin $level
+    }
+    foreach pin [dict keys $sources] { dict set nets $pin 1 }
+    set label "cell $cell, state [join $vector {}]"
+
+    set levels $sources
+    set passes [expr {[dict size $nets] + 1}]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set state {}
+        set unknown 0
+        foreach device $devices {
+            set gate [dict get $device g]
+            if {![dict exists $levels $gate] || [dict get $levels $gate] eq "Z"} {
+                dict set state [dict get $device name] ?
+                incr unknown
+            } else {
+                dict set state [dict get $device name] [conducting $device [dict get $levels $gate]]
+            }
+        }
+        array unset parent
+        foreach net [dict keys $nets] { set parent($net) $net }
+        foreach device $devices {
+            if {[dict get $state [dict get $device name]] eq "1"} {
+                set a [find parent [dict get $device d]]
+                set b [find parent [dict get $device s]]
+                if {$a ne $b} { set parent($a) $b }
+            }
+        }
+        set group_levels {}
+        dict for {net level} $sources {
+            set root [find parent $net]
+            if {[dict exists $group_levels $root] && [dict get $group_levels $root] ne $level} {
+                error "$label: net $net joins a group driven to both 0 and 1"
+            }
+            dict set group_levels $root $level
+        }
+        set open_groups {}
+        foreach device $devices {
+            if {[dict get $state [dict get $device name]] eq "?"} {
+                dict set open_groups [find parent [dict get $device d]] 1
+                dict set open_groups [find parent [dict get $device s]] 1
+            }
+        }
+        set next {}
+        foreach net [dict keys $nets] {
+            set root [find parent $net]
+            if {[dict exists $group_levels $root]} {
+                dict set next $net [dict get $group_levels $root]
+            } elseif {![dict exists $open_groups $root]} {
+                dict set next $net Z
+            }
+        }
+        set settled [expr {[lsort -stride 2 $next] eq [lsort -stride 2 $levels]}]
+        if {$settled && $unknown == 0} break
+        if {$settled} {
+            error "$label: levels do not settle (a gate depends on an undriven net)"
+        }
+        set levels $next
+    }
+    if {$pass == $passes} { error "$label: levels do not settle after $passes passes" }
+
+    set groups {}
+    foreach net [dict keys $nets] { dict set groups $net [find parent $net] }
+    set weak [weak_nets $devices $state $sources $levels]
+    foreach device $devices {
+        set gate [dict get $device g]
+        if {[dict exists $weak $gate]} {
+            error "$label: net $gate reaches the gate of [dict get $device name] with a weak level"
+        }
+        if {[dict get $levels $gate] eq "Z"} {
+            error "$label: net $gate floats at the gate of [dict get $device name]"
+        }
+    }
+    return [dict create vector $vector levels $levels weak $weak on $state groups $groups sources $sources]
+}
+
+# A 1 that arrives only through NMOS, or a 0 only through PMOS, is weak
+proc ::pisco::logic::weak_nets {devices state sources levels} {
+    set strong {}
+    foreach level {0 1} passing {nmos pmos} {
+        set reached {}
+        set queue {}
+        dict for {net source_level} $sources {
+            if {$source_level eq $level} { lappend queue $net; dict set reached $net 1 }
+        }
+        while {[llength $queue]} {
+            set queue [lassign $queue net]
+            foreach device $devices {
+                if {[dict get $state [dict get $device name]] ne "1"} continue
+                if {[dict get $device type] ne $passing} continue
+                foreach {from to} [list [dict get $device d] [dict get $device s] [dict get $device s] [dict get $device d]] {
+                    if {$from eq $net && ![dict exists $reached $to]} {
+                        dict set reached $to 1
+                        lappend queue $to
+                    }
+                }
+            }
+        }
+        dict for {net _} $reached { dict set strong $net 1 }
+    }
+    set weak {}
+    dict for {net level} $levels {
+        if {$level ne "Z" && ![dict exists $strong $net]} { dict set weak $net 1 }
+    }
+    return $weak
+}
+
+# Every state of a cell, solved, with each output's function and three-state condition
+proc ::pisco::logic::analyse {flat cell} {
+    set roles [pins $flat $cell]
+    set inputs [dict get $roles inputs]
+    set count [llength $inputs]
+    set states {}
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        lappend states [solve $flat $roles [vector $index $count] $cell]
+    }
+    set functions {}
+    set three_state {}
+    foreach output [dict get $roles outputs] {
+        set ones {}
+        set floating {}
+        set index 0
+        foreach state $states {
+            switch -- [dict get $state levels $output] {
+                1 { lappend ones $index }
+                Z { lappend floating $index }
+            }
+            incr index
+        }
+        dict set functions $output [expression [minimise $count $ones $floating] $inputs]
+        if {[llength $floating]} {
+            dict set three_state $output [expression [minimise $count $floating {}] $inputs]
+        }
+    }
+    return [dict create roles $roles states $states functions $functions three_state $three_state]
+}
+
+# Logic expression of any net over the input pins, floating states as don't-cares
+proc ::pisco::logic::net_expression {analysis net} {
+    set ones {}
+    set floating {}
+    set index 0
+    foreach state [dict get $analysis states] {
+        switch -- [dict get $state levels $net] {
+            1 { lappend ones $index }
+            Z { lappend floating $index }
+        }
+        incr index
+    }
+    set inputs [dict get $analysis roles inputs]
+    return [expression [minimise [llength $inputs] $ones $floating] $inputs]
+}
+
+# Input-only when string of one state, as Liberty writes it
+proc ::pisco::logic::when {vector inputs} {
+    set literals {}
+    foreach pin $inputs bit $vector {
+        lappend literals [expr {$bit ? $pin : "!$pin"}]
+    }
+    return [join $literals &]
+}
+
+# QUINE-MCCLUSKEY
+
+proc ::pisco::logic::cube {value count} {
+    set text ""
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        append text [expr {($value >> $bit) & 1}]
+    }
+    return $text
+}
+
+proc ::pisco::logic::combine {a b} {
+    set difference -1
+    for {set i 0} {$i < [string length $a]} {incr i} {
+        set x [string index $a $i]
+        set y [string index $b $i]
+        if {$x eq $y} continue
+        if {$x eq "-" || $y eq "-" || $difference >= 0} { return "" }
+        set difference $i
+    }
+    if {$difference < 0} { return "" }
+    return [string replace $a $difference $difference -]
+}
+
+proc ::pisco::logic::covers {implicant value count} {
+    set bits [cube $value $count]
+    for {set i 0} {$i < $count} {incr i} {
+        set c [string index $implicant $i]
+        if {$c ne "-" && $c ne [string index $bits $i]} { return 0 }
+    }
+    return 1
+}
+
+# Sum of products as cubes over 0, 1 and -, first input leftmost
+proc ::pisco::logic::minimise {count ones dontcares} {
+    if {![llength $ones]} { return {} }
+    set current {}
+    foreach value [lsort -integer -unique [concat $ones $dontcares]] {
+        dict set current [cube $value $count] 1
+    }
+    set primes {}
+    while {[dict size $current]} {
+        set next {}
+        set used {}
+        set cubes [dict keys $current]
+        foreach a $cubes {
+            foreach b $cubes {
+                if {[string compare $a $b] >= 0} continue
+                set merged [combine $a $b]
+                if {$merged ne ""} {
+                    dict set next $merged 1
+                    dict set used $a 1
+                    dict set used $b 1
+                }
+            }
+        }
+        foreach a $cubes {
+            if {![dict exists $used $a]} { dict set primes $a 1 }
+        }
+        set current $next
+    }
+    set primes [lsort [dict keys $primes]]
+
+    # essential primes first, then the prime that covers most of what is left
+    set left [lsort -integer -unique $ones]
+    set chosen {}
+    while {[llength $left]} {
+        set pick ""
+        foreach value $left {
+            set covering {}
+            foreach prime $primes {
+                if {[covers $prime $value $count]} { lappend covering $prime }
+            }
+            if {[llength $covering] == 1} { set pick [lindex $covering 0]; break }
+        }
+        if {$pick eq ""} {
+            set best -1
+            foreach prime $primes {
+                set n 0
+                foreach value $left { incr n [covers $prime $value $count] }
+                if {$n > $best} { set best $n; set pick $prime }
+            }
+        }
+        lappend chosen $pick
+        set left [lmap value $left {
+            if {[covers $pick $value $count]} continue
+            set value
+        }]
+    }
+    return [lsort $chosen]
+}
+
+proc ::pisco::logic::expression {cubes inputs} {
+    if {![llength $cubes]} { return 0 }
+    set terms {}
+    foreach cube $cubes {
+        set literals {}
+        foreach pin $inputs c [split $cube ""] {
+            switch -- $c {
+                1 { lappend literals $pin }
+                0 { lappend literals !$pin }
+            }
+        }
+        if {![llength $literals]} { return 1 }
+        lappend terms [join $literals &]
+    }
+    if {[llength $terms] == 1} { return [lindex $terms 0] }
+    set wrapped {}
+    foreach term $terms {
+        lappend wrapped [expr {[string first & $term] >= 0 ? "($term)" : $term}]
+    }
+    return [join $wrapped |]
+}

@@ -1,0 +1,1 @@
+package ifneeded pisco 0.1 [list source [file join $dir pisco.tcl]]
