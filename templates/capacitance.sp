@@ -10,7 +10,7 @@ vvss vss_pin 0 0
 @SOURCES@
 x1 @PORTS@ @CELL@
 
-* no analysis card outside .control: batch mode would run it again after the block
+* every analysis stays inside .control, so that each block of output belongs to one measure set
 .control
 option temp = @TEMP@
 tran @STEP@ @STOP@

@@ -7,7 +7,7 @@ vsup sup 0 @VSTART@
 @SOURCES@
 @DEVICES@
 
-* no analysis card outside .control: batch mode would run it again after the loop
+* every analysis stays inside .control, so that each output block belongs to one temperature
 .control
 foreach temp_c @TEMPS@
   option temp = $temp_c

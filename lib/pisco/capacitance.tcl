@@ -1,12 +1,20 @@
 namespace eval ::pisco::capacitance {
     variable template {}
     variable netlists {}        ;# SPICE netlist path -> parsed cells
+
+    # Times in ps. At a 0.1 ns step the unloaded output rings under trapezoidal integration,
+    # and integ applies Simpson's rule on equal steps, which does not cancel the ringing. The
+    # ramp is 10 ns to spread the output edge over many steps. With it, inv_1, buf_8, nand3_1
+    # and nor4_2 at tt 1.2 V 25 C, ff 1.65 V -40 C and ss 1.08 V 125 C came within 0.6% of
+    # runs at a 10 ps step, against 9% for inv_1 with a 0.5 ns ramp. Settles of 1, 2 and 4 ns
+    # gave the same capacitances within 1%.
     variable step_ps 100
-    variable ramp_ps 500
+    variable ramp_ps 10000
     variable settle_ps 2000
+
     variable full_inputs 4      ;# wider cells take a sample of side states
     variable sample_size 8
-    variable seed 20250101
+    variable seed 12345
 }
 
 proc ::pisco::capacitance::template {} {
@@ -31,15 +39,16 @@ proc ::pisco::capacitance::ports {cell} {
 
 # SIDE STATES
 
-# States of the other inputs while one pin is measured, as integers whose most significant
-# bit is the first side input. Every state up to the full width, a fixed draw above it. The
-# draw uses its own linear congruential generator, so rand() and its global seed stay untouched.
-proc ::pisco::capacitance::side_states {count} {
+# States of the other inputs while one pin is measured, as integers with the first side
+# input in the most significant bit. Wider cells draw their sample with a generator of their
+# own, which leaves the seed of rand() alone.
+proc ::pisco::capacitance::side_states {inputs} {
     variable full_inputs
     variable sample_size
     variable seed
-    set total [expr {1 << $count}]
-    if {$count < $full_inputs || $total <= $sample_size} {
+    set width [expr {[llength $inputs] - 1}]
+    set total [expr {1 << $width}]
+    if {[llength $inputs] <= $full_inputs} {
         set states {}
         for {set state 0} {$state < $total} {incr state} { lappend states $state }
         return $states
@@ -58,23 +67,31 @@ proc ::pisco::capacitance::side_inputs {inputs pin} {
     return [lsearch -all -inline -not -exact $inputs $pin]
 }
 
-proc ::pisco::capacitance::side_text {inputs pin state} {
+proc ::pisco::capacitance::side_levels {inputs pin state} {
     set side [side_inputs $inputs $pin]
-    set words {}
+    set levels {}
     set bit [llength $side]
     foreach name $side {
         incr bit -1
-        lappend words $name=[expr {($state >> $bit) & 1}]
+        dict set levels $name [expr {($state >> $bit) & 1}]
     }
-    if {![llength $words]} { return "no side inputs" }
+    return $levels
+}
+
+proc ::pisco::capacitance::side_text {inputs pin state} {
+    set words {}
+    dict for {name level} [side_levels $inputs $pin $state] {
+        lappend words $name=$level
+    }
+    if {![llength $words]} { return none }
     return [join $words]
 }
 
-# One window per pin and side state, in the order the deck steps through them
+# Pin and side state of each window, in deck order
 proc ::pisco::capacitance::windows {inputs} {
     set windows {}
     foreach pin $inputs {
-        foreach state [side_states [expr {[llength $inputs] - 1}]] {
+        foreach state [side_states $inputs] {
             lappend windows [list $pin $state]
         }
     }
@@ -84,7 +101,8 @@ proc ::pisco::capacitance::windows {inputs} {
 # Measure name -> rise or fall
 proc ::pisco::capacitance::edges {inputs} {
     set edges {}
-    for {set index 0} {$index < [llength [windows $inputs]]} {incr index} {
+    set count [llength [windows $inputs]]
+    for {set index 0} {$index < $count} {incr index} {
         dict set edges rise_$index rise
         dict set edges fall_$index fall
     }
@@ -97,17 +115,26 @@ proc ::pisco::capacitance::source_name {pin} {
     return vin_[string tolower $pin]
 }
 
+proc ::pisco::capacitance::check_inputs {cell ports inputs} {
+    if {![llength $inputs]} { error "cell $cell: no input to measure" }
+    foreach rail {VDD VSS} {
+        if {$rail ni $ports} { error "cell $cell: no $rail port in the SPICE netlist" }
+        if {$rail in $inputs} { error "cell $cell: supply $rail is given as an input" }
+    }
+    set last -1
+    foreach pin $inputs {
+        set position [lsearch -exact $ports $pin]
+        if {$position < 0} { error "cell $cell: input $pin is not a port of the SPICE netlist" }
+        if {$position <= $last} { error "cell $cell: inputs $inputs are not in the port order $ports" }
+        set last $position
+    }
+}
+
 proc ::pisco::capacitance::deck {cell ports inputs corner key} {
     variable step_ps
     variable ramp_ps
     variable settle_ps
-    foreach pin $inputs {
-        if {$pin ni $ports} { error "cell $cell: input $pin is not a port of the SPICE netlist" }
-    }
-    foreach rail {VDD VSS} {
-        if {$rail ni $ports} { error "cell $cell: no $rail port in the SPICE netlist" }
-    }
-    if {![llength $inputs]} { error "cell $cell: no input to measure" }
+    check_inputs $cell $ports $inputs
     set vdd [dict get $corner vdd]
     set nodes {}
     foreach port $ports {
@@ -124,50 +151,47 @@ proc ::pisco::capacitance::deck {cell ports inputs corner key} {
         }
     }
 
-    # one window: set the side inputs, rise, fall, each followed by a settle
+    # each window sets the side inputs, then raises and lowers the measured pin
     set phase [expr {$ramp_ps + $settle_ps}]
-    set window [expr {3 * $phase}]
     set points {}
     foreach pin $inputs {
         dict set points $pin [list 0 0]
     }
     set measures {}
+    set start 0
     set index 0
-    foreach entry [windows $inputs] {
-        lassign $entry measured state
-        set start [expr {$index * $window}]
+    foreach window [windows $inputs] {
+        lassign $window measured state
+        set levels [side_levels $inputs $measured $state]
         set rise [expr {$start + $phase}]
         set fall [expr {$rise + $phase}]
-        set side [side_inputs $inputs $measured]
+        set end [expr {$fall + $phase}]
         foreach pin $inputs {
-            set previous [lindex [dict get $points $pin] end]
             if {$pin eq $measured} {
-                set level 0
+                set low 0
                 set high $vdd
             } else {
-                set bit [expr {[llength $side] - 1 - [lsearch -exact $side $pin]}]
-                set level [expr {($state >> $bit) & 1 ? $vdd : 0}]
-                set high $level
+                set low [expr {[dict get $levels $pin] ? $vdd : 0}]
+                set high $low
             }
-            set list [dict get $points $pin]
-            if {$index > 0} { lappend list ${start}p $previous }
-            lappend list [expr {$start + $ramp_ps}]p $level ${rise}p $level \
-                [expr {$rise + $ramp_ps}]p $high ${fall}p $high \
-                [expr {$fall + $ramp_ps}]p $level
-            dict set points $pin $list
+            set track [dict get $points $pin]
+            if {$start > 0} { lappend track ${start}p [lindex $track end] }
+            lappend track [expr {$start + $ramp_ps}]p $low ${rise}p $low \
+                [expr {$rise + $ramp_ps}]p $high ${fall}p $high [expr {$fall + $ramp_ps}]p $low
+            dict set points $pin $track
         }
         set source [source_name $measured]
         lappend measures "meas tran rise_$index integ i($source) from=${rise}p to=${fall}p"
-        lappend measures "meas tran fall_$index integ i($source) from=${fall}p to=[expr {$fall + $phase}]p"
+        lappend measures "meas tran fall_$index integ i($source) from=${fall}p to=${end}p"
+        set start $end
         incr index
     }
-    set stop [expr {$index * $window}]
 
     set sources {}
     foreach pin $inputs {
         set lines [list "[source_name $pin] in_[string tolower $pin] 0 pwl("]
         foreach {time value} [dict get $points $pin] {
-            if {[string length [lindex $lines end]] > 70} { lappend lines "+" }
+            if {[string length [lindex $lines end]] > 72} { lappend lines + }
             lset lines end "[lindex $lines end] $time $value"
         }
         lset lines end "[lindex $lines end] )"
@@ -175,64 +199,61 @@ proc ::pisco::capacitance::deck {cell ports inputs corner key} {
     }
     return [string map [list @KEY@ $key @PROCESS@ [dict get $corner process] @VDD@ $vdd \
         @SOURCES@ [join $sources \n] @PORTS@ [join $nodes] @CELL@ $cell \
-        @TEMP@ [dict get $corner temp] @STEP@ ${step_ps}p @STOP@ ${stop}p \
+        @TEMP@ [dict get $corner temp] @STEP@ ${step_ps}p @STOP@ ${start}p \
         @MEASURES@ [join $measures \n]] [template]]
 }
 
 # OUTPUT
 
-# Charge drawn from the source over each edge (C), from lines such as
-# "rise_0 = -1.234e-15 from= 2.5e-09 to= 5e-09"
+# Charge drawn from the source over each edge (C), which is -integ because i(v) flows from
+# + to - inside the source. A rising edge draws charge and a falling edge returns it.
 proc ::pisco::capacitance::parse {edges output} {
     set charges {}
     foreach line [split $output \n] {
-        if {![regexp {^\s*((?:rise|fall)_\d+)\s*=\s*(\S+)} $line -> name value]} continue
+        if {![regexp {^\s*((?:rise|fall)_\d+)\s*=\s*(\S*)} $line -> name value]} continue
         if {![dict exists $edges $name]} { error "output has measure $name that the deck did not ask for" }
         if {[dict exists $charges $name]} { error "measure $name appears twice" }
         if {![string is double -strict $value]} { error "measure $name is not a number: '$value'" }
-        set charge [expr {-$value}]
-        switch -- [dict get $edges $name] {
-            rise { if {$charge < 0} { error "measure $name: a rising edge returned charge ($charge C)" } }
-            fall { if {$charge > 0} { error "measure $name: a falling edge drew charge ($charge C)" } }
+        set charge [expr {-double($value)}]
+        if {[dict get $edges $name] eq "rise" && $charge < 0} {
+            error "measure $name: the rising edge returned $charge C to the source"
+        }
+        if {[dict get $edges $name] eq "fall" && $charge > 0} {
+            error "measure $name: the falling edge drew $charge C from the source"
         }
         dict set charges $name $charge
     }
     if {![dict size $charges]} { error "output has no measures" }
-    dict for {name direction} $edges {
+    foreach name [dict keys $edges] {
         if {![dict exists $charges $name]} { error "measure $name is missing" }
     }
+    ::pisco::ngspice::complete $output
     return $charges
 }
 
 # MEASUREMENT
 
-proc ::pisco::capacitance::measure {cell inputs corner jobs} {
-    set ports [ports $cell]
-    set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
-    set text [deck $cell $ports $inputs $corner $key]
-    set edges [edges $inputs]
-    set job [dict create text $text parser [list ::pisco::capacitance::parse $edges]]
-    set charges [lindex [::pisco::ngspice::run [list $job] $jobs] 0]
-
-    # pF per edge, then means per pin
-    set vdd [dict get $corner vdd]
-    set sums {}
+# Per pin means in pF, from the charges of parse
+proc ::pisco::capacitance::summary {cell inputs vdd charges} {
+    set values {}
     set index 0
-    foreach entry [windows $inputs] {
-        lassign $entry pin state
+    foreach window [windows $inputs] {
+        lassign $window pin state
         foreach direction {rise fall} sign {1.0 -1.0} {
-            set value [expr {$sign * [dict get $charges ${direction}_$index] / $vdd * 1e12}]
+            set name ${direction}_$index
+            if {![dict exists $charges $name]} { error "cell $cell: no charge $name" }
+            set value [expr {$sign * [dict get $charges $name] / $vdd * 1e12}]
             if {$value <= 0} {
                 error "cell $cell, pin $pin, side state [side_text $inputs $pin $state], $direction edge: capacitance $value pF is not positive"
             }
-            dict lappend sums $pin,$direction $value
+            dict lappend values $pin,$direction $value
         }
         incr index
     }
     set result {}
     foreach pin $inputs {
-        set rise [mean [dict get $sums $pin,rise]]
-        set fall [mean [dict get $sums $pin,fall]]
+        set rise [mean [dict get $values $pin,rise]]
+        set fall [mean [dict get $values $pin,fall]]
         dict set result $pin [dict create capacitance [expr {($rise + $fall) / 2.0}] \
             rise_capacitance $rise fall_capacitance $fall]
     }
@@ -241,4 +262,13 @@ proc ::pisco::capacitance::measure {cell inputs corner jobs} {
 
 proc ::pisco::capacitance::mean {values} {
     return [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc ::pisco::capacitance::measure {cell inputs corner jobs} {
+    set ports [ports $cell]
+    set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
+    set text [deck $cell $ports $inputs $corner $key]
+    set job [dict create text $text parser [list ::pisco::capacitance::parse [edges $inputs]]]
+    set charges [lindex [::pisco::ngspice::run [list $job] $jobs] 0]
+    return [summary $cell $inputs [dict get $corner vdd] $charges]
 }

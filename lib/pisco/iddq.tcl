@@ -136,6 +136,7 @@ proc ::pisco::iddq::parse {inputs points state_count output} {
     if {[dict size $blocks] != [dict size $result]} {
         error "output has [dict size $blocks] blocks, the deck asked for [dict size $result]"
     }
+    ::pisco::ngspice::complete $output
     return $result
 }
 

@@ -114,7 +114,11 @@ proc ::pisco::logic::solve {flat roles vector cell} {
         set settled [expr {[lsort -stride 2 $next] eq [lsort -stride 2 $levels]}]
         if {$settled && $unknown == 0} break
         if {$settled} {
-            error "$label: levels do not settle (a gate depends on an undriven net)"
+            foreach device $devices {
+                if {[dict get $state [dict get $device name]] eq "?"} {
+                    error "$label: net [dict get $device g] at the gate of [dict get $device name] floats or depends on a floating net"
+                }
+            }
         }
         set levels $next
     }
@@ -283,33 +287,39 @@ proc ::pisco::logic::minimise {count ones dontcares} {
     }
     set primes [lsort [dict keys $primes]]
 
-    # essential primes first, then the prime that covers most of what is left
-    set left [lsort -integer -unique $ones]
-    set chosen {}
-    while {[llength $left]} {
-        set pick ""
-        foreach value $left {
-            set covering {}
-            foreach prime $primes {
-                if {[covers $prime $value $count]} { lappend covering $prime }
-            }
-            if {[llength $covering] == 1} { set pick [lindex $covering 0]; break }
+    # the smallest set of primes that covers every minterm, by branch and bound
+    set cover [lmap value [lsort -integer -unique $ones] {
+        set covering {}
+        foreach prime $primes {
+            if {[covers $prime $value $count]} { lappend covering $prime }
         }
-        if {$pick eq ""} {
-            set best -1
-            foreach prime $primes {
-                set n 0
-                foreach value $left { incr n [covers $prime $value $count] }
-                if {$n > $best} { set best $n; set pick $prime }
-            }
+        set covering
+    }]
+    set best [smallest_cover $cover {} $primes]
+    return [lsort $best]
+}
+
+# Each entry of cover lists the primes that cover one minterm
+proc ::pisco::logic::smallest_cover {cover chosen best} {
+    if {[llength $chosen] >= [llength $best]} { return $best }
+    set open {}
+    foreach entry $cover {
+        set taken 0
+        foreach prime $entry {
+            if {$prime in $chosen} { set taken 1; break }
         }
-        lappend chosen $pick
-        set left [lmap value $left {
-            if {[covers $pick $value $count]} continue
-            set value
-        }]
+        if {!$taken} { lappend open $entry }
     }
-    return [lsort $chosen]
+    if {![llength $open]} { return $chosen }
+    # branch on the minterm with the fewest covering primes
+    set pick [lindex $open 0]
+    foreach entry $open {
+        if {[llength $entry] < [llength $pick]} { set pick $entry }
+    }
+    foreach prime $pick {
+        set best [smallest_cover $open [concat $chosen [list $prime]] $best]
+    }
+    return $best
 }
 
 proc ::pisco::logic::expression {cubes inputs} {

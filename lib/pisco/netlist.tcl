@@ -6,6 +6,7 @@ namespace eval ::pisco::netlist {
 proc ::pisco::netlist::number {text {scale 1.0}} {
     set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     set lower [string tolower $text]
+    # trailing unit letters (130nm) are refused, so that a garbled scale is never read as a unit
     if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $lower -> mantissa suffix]} {
         error "not a number: $text"
     }
@@ -52,6 +53,7 @@ proc ::pisco::netlist::parse {text source} {
         set words [regexp -all -inline {\S+} $trimmed]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
+            if {$current ne ""} { error "$source: cell $current has no .ENDS before cell [lindex $words 1]" }
             set current [lindex $words 1]
             set ports {}
             foreach word [lrange $words 2 end] {
@@ -105,12 +107,14 @@ proc ::pisco::netlist::card {words where} {
         m { return [mos_card $words $where] }
         x {
             # the SPICE view writes its MOS devices as subcircuit calls of the model
+            variable models
             set params [lsearch -all -inline -glob [lrange $words 1 end] *=*]
             set nets [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
             set model [lindex $nets end]
-            if {[llength $params] && [llength $nets] == 5} {
+            if {[dict exists $models $model]} {
                 return [mos_card $words $where]
             }
+            if {[llength $params]} { error "$where: parameters of a subcircuit call are not supported" }
             set nets [lsearch -all -inline -not -exact [lrange $nets 0 end-1] /]
             return [dict create name $name nets $nets cell $model]
         }

@@ -138,6 +138,14 @@ proc ::pisco::ngspice::cache_path {deck_hash} {
     return [file join $build cache $deck_hash.meas]
 }
 
+# A run's output must end with the simulator's closing line, so that a cut-off output is
+# never read as a short number
+proc ::pisco::ngspice::complete {output} {
+    if {![regexp {\nngspice-\d+ done\s*$} $output]} {
+        error "output does not end with ngspice's closing line (cut off)"
+    }
+}
+
 # Lines that mean a run cannot be trusted, whatever its exit code.
 proc ::pisco::ngspice::output_fault {text} {
     foreach line [split $text \n] {
@@ -207,7 +215,10 @@ proc ::pisco::ngspice::start_next {} {
         write_atomic $deck $text
         set command [list env -C $folder PDK=ihp-sg13g2 ngspice -b $deck_hash.sp 2>@1]
         if {[catch {open |$command r} channel]} {
-            lappend pool(failures) "$deck: $channel"
+            set kept [file join $build failed $deck_hash]
+            file copy -force $deck $kept.sp
+            write_atomic $kept.log "ngspice did not start: $channel\n"
+            lappend pool(failures) "deck [file normalize $kept.sp], log [file normalize $kept.log]: ngspice did not start: $channel"
             lappend pool(free) $worker
             continue
         }

@@ -119,6 +119,7 @@ proc ::pisco::tables::parse {temps volts terminals output} {
         }
         dict set table $terminal $rows
     }
+    ::pisco::ngspice::complete $output
     return $table
 }
 
@@ -148,6 +149,10 @@ proc ::pisco::tables::interpolate {volts temps rows vdd temp} {
     set f11 [lindex $rows [expr {$j + 1}] [expr {$i + 1}]]
     foreach value [list $f00 $f01 $f10 $f11] {
         if {![string is double -strict $value]} { error "table holds a value that is not a number: '$value'" }
+    }
+    # a grid point returns its own value, not exp(log(value))
+    if {($u == 0 || $u == 1) && ($w == 0 || $w == 1)} {
+        return [list [lindex $rows [expr {$j + int($w)}] [expr {$i + int($u)}]] 0]
     }
     set positive [expr {$f00 > 0 && $f01 > 0 && $f10 > 0 && $f11 > 0}]
     set negative [expr {$f00 < 0 && $f01 < 0 && $f10 < 0 && $f11 < 0}]

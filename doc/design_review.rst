@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was read by three reviewers who had only the requirements and the plan, and later by
+a second reader of the plan and the specification. Each finding below held for the plan, was
+fixed there or in the code, and is covered by the test or run named in its row. Findings R10
+and R11 came up while the first cells were built. A row whose covering part is not built yet
+says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1, junction of a conducting transmission gate
+     - sg13g2_mux4_1 with S1=0, S0=0, A0=1 at mos_ss, 1.13 V, 123.5 C. The on PMOS of the
+       transmission gate has gate, source and drain at 0 and its well at VDD, so no contributor
+       took it. Its well current of 189 pA is 9.5% of the cell's I(VDD).
+     - high
+     - Every device outside a network whose terminals are not all at one level is a single
+       device contributor, typed gate_on, gate_off or junction.
+     - ``contrib-partition-every-state`` (every state of the eight cells) and
+       ``contrib-transmission-gate-pmos``. The unseen-point check of sg13g2_mux4_1 at mos_ss is
+       not built yet (the cell is not characterised).
+   * - R2, two spinning ngspice threads
+     - Two unpinned ``ngspice -b`` jobs on 2 cores took 24.7 s for an 8-state batch that took
+       1.3 s pinned.
+     - high
+     - Every run folder's ``.spiceinit`` is the kit's copy plus ``set num_threads=1``.
+     - ``runner-one-thread`` and ``runner-threads-unpinned-seen`` in ``tests/runner.test``.
+       The latter prints the wall time of a two-job run with and without the setting (0.36 s
+       against 4.8 s for a 12-temperature deck when the suite was written).
+   * - R3, every corner states the typical voltage
+     - ``write_liberty -corner slow_1p08V_125C`` copied 1.2 V and 25 C from the shipped
+       typical header.
+     - high
+     - Units and thresholds come from the shipped header. Voltage, temperature, operating
+       conditions and ``default_operating_conditions`` come from the corner.
+     - ``liberty-header-every-corner`` (all nine corners) and the liberty check of
+       ``signoff run``.
+   * - R4, the kelvin fault could only crash
+     - sg13g2_buf_8 at 52 C passed as 325.15 to ``evaluate`` trips its range check, which no
+       check counts as a catch.
+     - medium
+     - The fault is planted where the contributor deck writes its temperatures, so ngspice runs
+       273.15 C hotter while the axis stays in Celsius.
+     - ``[[fault]] kelvin`` in ``signoff/pisco.toml``. It fails 72 of 72 values of the
+       unseen-point check of sg13g2_buf_8.
+   * - R5, a missing cell stops the power check
+     - With sg13g2_inv_1 left out of a library, ``abc -liberty`` fails and the OpenSTA power
+       check cannot run.
+     - high
+     - Each corner's check netlist is built from the cells present, and a corner without
+       sg13g2_inv_1 or sg13g2_nand2_1 is left out and listed.
+     - Not built yet (``scope:opensta-power``).
+   * - R6, a stray analysis card repeats a temperature
+     - A deck with a ``.dc`` card outside ``.control`` printed three blocks for two
+       temperatures, and a parser keyed by name gave every temperature the 125 C values.
+     - high
+     - No analysis card outside ``.control``. Blocks are keyed by their ``Doing analysis at
+       TEMP`` line, one for each temperature written (one for each point and state in IDDQ
+       decks).
+     - ``runner-two-temperatures``, ``runner-parse-third-block``,
+       ``runner-parse-unasked-temperature`` and the cut and garbled outputs of
+       ``tests/runner.test`` and ``tests/tables.test``. In ``runner-stray-dc-card`` ngspice 45
+       did not run a stray ``.dc`` card with this template at all, so that case accepts a run
+       that fails or one that gives the clean table.
+   * - R7, the cache key missed the device equations
+     - A rebuilt ``psp103.osdi`` kept every key and served stale currents.
+     - high
+     - The key line hashes ``.spiceinit``, every OSDI file, every model file reached through
+       ``.lib`` and ``.include``, and the ``ngspice -v`` text.
+     - ``runner-key-osdi-byte``, ``runner-key-model-byte`` and ``runner-key-spiceinit`` in
+       ``tests/runner.test``.
+   * - R8, the benchmark loses at 125 points
+     - 66 decks at 5 sections and 578 grid points solve 190,740 points against 16,000 for
+       brute force on the eight cells.
+     - low
+     - The benchmark reports the break-even and a loss as a loss.
+     - Not built yet (``scope:tat-benchmark``).
+   * - R9, IDDQ and capacitance runs cost far more than planned
+     - A ``.dc`` sweep that hits 1.13, 1.37 and 1.735 V needs 5 mV steps (34 s for
+       sg13g2_mux4_1), and a 1 ps capacitance transient of that cell took 5.7 s.
+     - medium
+     - IDDQ decks use ``alter`` and ``op`` at the check points (``templates/iddq.sp``), and
+       capacitance uses a 0.1 ns step.
+     - The CI time on 2 cores, printed by ``.ci/run``. The sg13g2_mux4_1 budget is not met or
+       missed yet, because the cell is not characterised.
+   * - R10, ngspice's current tolerance hides pA leakage
+     - With the default ``abstol`` of 1 pA, a dc sweep of an off NMOS (W 1.48 um, ng 2) gave
+       5.61 pA of bulk current at 1.70 V and -40 C where a tight tolerance gives 6.15 pA. The
+       unseen-point check of sg13g2_nor4_2 then missed by 7.5% (VSS of state !A&!B&!C&!D at
+       1.735 V, -37 C: 35.4 pA against 38.3 pA).
+     - high
+     - Every contributor and IDDQ deck sets ``.option gmin=1e-15 abstol=1e-15``. A tolerance of
+       1e-16 made ngspice fall back to source stepping on the PMOS stacks.
+     - ``runner-abstol-default-differs`` (up to 39% apart on the grid with the default) and
+       ``runner-gmin-stack`` in ``tests/runner.test``, and the unseen-point check. Tighter
+       tolerances do not settle the femtoampere gate currents of the PMOS stack, which
+       ``runner-abstol-stack`` and ``runner-abstol-stack-one-decade`` show and
+       ``signoff/pending`` lists.
+   * - R11, a fast input ramp rings at a 0.1 ns step
+     - With a 0.5 ns ramp and a 0.1 ns step the unloaded output of sg13g2_inv_1 rings under
+       trapezoidal integration, and the input capacitance came out 9% high (4.10 fF against
+       3.75 fF at a 10 ps step).
+     - medium
+     - The capacitance deck ramps over 10 ns, which agreed within 0.6% with 10 ps runs for
+       four cells at three corners.
+     - ``capacitance-reference-1`` in ``tests/capacitance.test``, a second simulation of
+       sg13g2_inv_1 at a 10 ps step.
+   * - S1, a disabled three-state driver is characterised floating
+     - sg13g2_ebufn_2 with TE_B=1 and A=0 at mos_tt, 1.20 V, 25 C draws 129 pW with Z
+       floating, 185 pW with Z held at 0 and 140 pW with Z held at 1. At 125 C and A=1 the
+       figures are 7.0 nW floating and 12.9 nW with Z at 0. On a driven bus the floating figure
+       is 30% to 46% low. The probe deck is ``tests/cases/probes/ebufn_2_disabled.sp``.
+     - high
+     - Disabled states are to be characterised with Z driven to 0 and to 1 in the contributor
+       and IDDQ decks, with the greater power written.
+     - Not built yet. The rule stands in the ``present`` row of sg13g2_ebufn_2 in
+       ``signoff/pending``.
+   * - S2, one deck hash for five process sections
+     - A model characterised at tt and ss and read back in a new process held one ``deck``
+       hash, so it found no ss table or returned tt currents as ss.
+     - high
+     - Each ``tx_leakage`` holds one ``deck`` element per process section with a ``process``
+       attribute. ``evaluate`` selects by it and fails when it is absent.
+     - ``contrib-round-trip-decks`` and ``contrib-round-trip-child`` (tt and ss read back from
+       XML and cache alone in a new tclsh).

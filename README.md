@@ -1,0 +1,50 @@
+# PISCO
+
+PISCO characterises the state-dependent leakage of IHP sg13g2_stdcell cells with the hybrid contributor method of "A Hybrid Approach to Standard Cell Power Characterization based on PVT Independent Contributor Modeling for use in Traditional Power Analysis Flows" (section "Main Idea: Hybrid Approach using Contributor based Models"). Every input state of a cell is split into contributors (off networks and single devices) read from the kit's CDL. Each distinct contributor is simulated once in ngspice over a grid of supply voltage and temperature, and the leakage of a cell at any PVT point is the sum of its contributors read from those tables. PISCO writes Liberty that OpenSTA and Yosys read, and one contributor model per cell in XML.
+
+It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of production characterisers. A flow is a Tcl script of those commands, run by `bin/pisco`.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib` and `build/contrib` |
+| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`) and the check against direct IDDQ runs at the unseen points of `spec/limits` |
+
+A release is signed off by the sign-off command, which this project needs on PATH:
+
+```
+signoff run signoff/pisco.toml
+```
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every open item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages, runs `make test` and the sign-off, and prints `signoff/pending`.
+
+## Needs
+
+| tool | use |
+| --- | --- |
+| Tcl 8.6 with tcllib, tcllib-critcl and tDOM | the package, its SHA-256 cache keys and the contributor XML |
+| ngspice 45 | every table, capacitance and reference run |
+| OpenSTA (`sta`) and Yosys | read the written Liberty (through `signoff`) |
+| `signoff` | sign-off of the written Liberty against fresh ngspice runs |
+| the IHP kit in `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE netlist, LEF, shipped Liberty, models and `.spiceinit` |
+
+## Leakage of one cell at one point
+
+```
+bin/pisco leakage -cell sg13g2_nor4_2 -process tt -vdd 1.2 -temp 25
+```
+
+It prints one CSV row per state with the columns `when,power_pW,VDD_pA,VSS_pA` and then the current into each input pin in the cell's pin order. VDD and input currents flow into the cell, VSS is the current leaving it, so VDD plus the inputs equals VSS. It reads the contributor model in `build/contrib` and the cached tables in `build/cache`, and runs no simulation. A bad option, an unknown cell, a point outside 0.9 to 1.8 V or -55 to 150 C, or a missing table gives a one-line error and a non-zero exit.
+
+## Layout
+
+| path | holds |
+| --- | --- |
+| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, iddq, check |
+| `templates/` | SPICE deck templates of the contributor tables, the IDDQ reference and the capacitance runs |
+| `flows/` | characterisation flows written in the command set |
+| `signoff/` | sign-off configuration and the pending list |
+| `spec/` | locked limits and unseen points |
+| `tests/` | tcltest suites, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
+| `doc/` | design review table and committed samples |
