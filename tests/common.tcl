@@ -24,3 +24,41 @@ proc read_text {path} {
     close $channel
     return $text
 }
+
+proc close_enough {a b relative} {
+    return [expr {abs($a - $b) <= $relative * max(abs($a), abs($b))}]
+}
+
+# Deck of the suite's cases folder run in a prepared folder, printed currents by source
+proc run_deck {name} {
+    set folder [file join $::test_build hand]
+    ::pisco::ngspice::prepare_folder $folder
+    file copy -force [file join $::cases $name] [file join $folder $name]
+    set output [exec env -C $folder PDK=ihp-sg13g2 ngspice -b $name 2>@1]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {error|warning|fatal|abort|not found|singular|no convergence} $line]} {
+            error "$name: ngspice printed '$line'"
+        }
+    }
+    set currents {}
+    foreach line [split $output \n] {
+        if {[regexp {^i\((\S+)\) = (\S+)$} [string trim $line] -> source value]} {
+            if {![string is double -strict $value]} { error "$name: i($source) is '$value'" }
+            dict set currents $source $value
+        }
+    }
+    if {![dict size $currents]} { error "$name: no current printed" }
+    return $currents
+}
+
+# Deck currents (each into its device terminal) booked to pins, VSS as the current leaving
+proc book {currents booking} {
+    set pins {}
+    dict for {source pin} $booking {
+        if {![dict exists $currents $source]} { error "no current for $source" }
+        dict set pins $pin [expr {([dict exists $pins $pin] ? [dict get $pins $pin] : 0.0) + [dict get $currents $source]}]
+    }
+    dict set pins VSS [expr {-[dict get $pins VSS]}]
+    return $pins
+}
+

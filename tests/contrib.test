@@ -4,10 +4,6 @@ package require tdom
 set cases [file join $::tests_dir cases contrib]
 set kit_cells {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
 
-proc close_enough {a b relative} {
-    return [expr {abs($a - $b) <= $relative * max(abs($a), abs($b))}]
-}
-
 proc kit_flat {cell} {
     return [::pisco::netlist::flatten [::pisco::cdl] $cell]
 }
@@ -28,39 +24,6 @@ proc find_contributor {contributors devices} {
         if {[lsort [dict get $contributor devices]] eq [lsort $devices]} { return $contributor }
     }
     error "no contributor holds exactly $devices"
-}
-
-# Deck of tests/cases/contrib run in a prepared folder, printed currents by source
-proc run_deck {name} {
-    set folder [file join $::test_build hand]
-    ::pisco::ngspice::prepare_folder $folder
-    file copy -force [file join $::cases $name] [file join $folder $name]
-    set output [exec env -C $folder PDK=ihp-sg13g2 ngspice -b $name 2>@1]
-    foreach line [split $output \n] {
-        if {[regexp -nocase {error|warning|fatal|abort|not found|singular|no convergence} $line]} {
-            error "$name: ngspice printed '$line'"
-        }
-    }
-    set currents {}
-    foreach line [split $output \n] {
-        if {[regexp {^i\((\S+)\) = (\S+)$} [string trim $line] -> source value]} {
-            if {![string is double -strict $value]} { error "$name: i($source) is '$value'" }
-            dict set currents $source $value
-        }
-    }
-    if {![dict size $currents]} { error "$name: no current printed" }
-    return $currents
-}
-
-# Deck currents (each into its device terminal) booked to pins, VSS as the current leaving
-proc book {currents booking} {
-    set pins {}
-    dict for {source pin} $booking {
-        if {![dict exists $currents $source]} { error "no current for $source" }
-        dict set pins $pin [expr {([dict exists $pins $pin] ? [dict get $pins $pin] : 0.0) + [dict get $currents $source]}]
-    }
-    dict set pins VSS [expr {-[dict get $pins VSS]}]
-    return $pins
 }
 
 proc characterise_nor4 {} {
@@ -436,5 +399,17 @@ test contrib-evaluate-range "evaluation outside 0.9 to 1.8 V or -55 to 150 C fai
     }
     set result
 } -result {1 {cell sg13g2_nor4_2: VDD 0.85 V is outside 0.9 to 1.8 V} 1 {cell sg13g2_nor4_2: VDD 1.85 V is outside 0.9 to 1.8 V} 1 {cell sg13g2_nor4_2: temperature -60 C is outside -55 to 150 C} 1 {cell sg13g2_nor4_2: temperature 155 C is outside -55 to 150 C} 0 0}
+
+test contrib-evaluate-just-past-range "a point just past each end of the range fails, the ends themselves pass" -body {
+    set model [::pisco::cell_model sg13g2_nor4_2]
+    set result {}
+    foreach {vdd temp} {0.8999 25 1.8001 25 1.2 -55.001 1.2 150.001} {
+        lappend result [catch {::pisco::evaluate::cell $model tt $vdd $temp}]
+    }
+    foreach {vdd temp} {0.9 25 1.8 25 1.2 -55 1.2 150} {
+        lappend result [catch {::pisco::evaluate::cell $model tt $vdd $temp}]
+    }
+    set result
+} -result {1 1 1 1 0 0 0 0}
 
 cleanupTests

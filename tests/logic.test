@@ -256,4 +256,13 @@ test logic-weak-levels-nor4 "PMOS stack of sg13g2_nor4_2 holds a weak 0 under a 
     set result
 } -result {net3 0 weak net2 0 weak net1 0 weak Y 0 strong}
 
+test logic-net-expressions {internal nets as sums of products, floating states taken as don't-cares} -body {
+    set result {}
+    foreach {cell net} {sg13g2_buf_8 net1 sg13g2_nor4_2 net1 sg13g2_nor4_2 net3} {
+        set flat [::pisco::netlist::flatten [::pisco::cdl] $cell]
+        lappend result [::pisco::logic::net_expression [::pisco::logic::analyse $flat $cell] $net]
+    }
+    set result
+} -result {!A !A&!B&!C !A}
+
 cleanupTests

@@ -1,5 +1,4 @@
 namespace eval ::pisco::capacitance {
-    variable template {}
     variable netlists {}        ;# SPICE netlist path -> parsed cells
 
     # Times in ps. At a 0.1 ns step the unloaded output rings under trapezoidal integration,
@@ -15,16 +14,6 @@ namespace eval ::pisco::capacitance {
     variable full_inputs 4      ;# wider cells take a sample of side states
     variable sample_size 8
     variable seed 12345
-}
-
-proc ::pisco::capacitance::template {} {
-    variable template
-    if {$template eq ""} {
-        set channel [open [file join $::pisco::home templates capacitance.sp] r]
-        set template [read $channel]
-        close $channel
-    }
-    return $template
 }
 
 proc ::pisco::capacitance::ports {cell} {
@@ -136,20 +125,7 @@ proc ::pisco::capacitance::deck {cell ports inputs corner key} {
     variable settle_ps
     check_inputs $cell $ports $inputs
     set vdd [dict get $corner vdd]
-    set nodes {}
-    foreach port $ports {
-        switch -- $port {
-            VDD { lappend nodes vdd_pin }
-            VSS { lappend nodes vss_pin }
-            default {
-                if {$port in $inputs} {
-                    lappend nodes in_[string tolower $port]
-                } else {
-                    lappend nodes out_[string tolower $port]
-                }
-            }
-        }
-    }
+    set nodes [::pisco::ngspice::cell_nodes $ports $inputs]
 
     # each window sets the side inputs, then raises and lowers the measured pin
     set phase [expr {$ramp_ps + $settle_ps}]
@@ -200,7 +176,7 @@ proc ::pisco::capacitance::deck {cell ports inputs corner key} {
     return [string map [list @KEY@ $key @PROCESS@ [dict get $corner process] @VDD@ $vdd \
         @SOURCES@ [join $sources \n] @PORTS@ [join $nodes] @CELL@ $cell \
         @TEMP@ [dict get $corner temp] @STEP@ ${step_ps}p @STOP@ ${start}p \
-        @MEASURES@ [join $measures \n]] [template]]
+        @MEASURES@ [join $measures \n]] [::pisco::ngspice::template capacitance]]
 }
 
 # OUTPUT

@@ -89,7 +89,7 @@ proc ::pisco::check::on_grid {value axis} {
 }
 
 # The contributor model against direct IDDQ runs at the unseen points of each process section
-proc ::pisco::check::unseen {cell processes jobs report model_path} {
+proc ::pisco::check::unseen {cell processes jobs report model_path {title ""}} {
     set model [::pisco::contrib::read_model $model_path]
     if {[dict get $model name] ne $cell} { error "$model_path holds [dict get $model name], not $cell" }
     set grid [dict get $model grid]
@@ -166,7 +166,7 @@ proc ::pisco::check::unseen {cell processes jobs report model_path} {
     puts $text
     if {$report ne ""} {
         file mkdir [file dirname $report]
-        ::pisco::ngspice::write_atomic $report $text\n
+        ::pisco::ngspice::write_atomic $report [expr {$title eq "" ? "" : "$title\n"}]$text\n
     }
     return [dict create cell $cell failures $failures compared $compared worst $pick]
 }

@@ -1,6 +1,4 @@
-namespace eval ::pisco::iddq {
-    variable template {}
-}
+namespace eval ::pisco::iddq {}
 
 # Port order of a cell, from the .subckt line of the kit SPICE netlist
 proc ::pisco::iddq::ports {spice cell} {
@@ -24,16 +22,6 @@ proc ::pisco::iddq::ports {spice cell} {
     return $ports
 }
 
-proc ::pisco::iddq::template {} {
-    variable template
-    if {$template eq ""} {
-        set channel [open [file join $::pisco::home templates iddq.sp] r]
-        set template [read $channel]
-        close $channel
-    }
-    return $template
-}
-
 proc ::pisco::iddq::source_name {pin} {
     return vin_[string tolower $pin]
 }
@@ -41,20 +29,7 @@ proc ::pisco::iddq::source_name {pin} {
 # One deck for one cell at one process section: every state at every point, each solved
 # with its own op after alter, so that unevenly spaced check points cost nothing extra
 proc ::pisco::iddq::deck {cell ports inputs vectors process points key} {
-    set nodes {}
-    foreach port $ports {
-        switch -- $port {
-            VDD { lappend nodes vdd_pin }
-            VSS { lappend nodes vss_pin }
-            default {
-                if {$port in $inputs} {
-                    lappend nodes in_[string tolower $port]
-                } else {
-                    lappend nodes out_[string tolower $port]
-                }
-            }
-        }
-    }
+    set nodes [::pisco::ngspice::cell_nodes $ports $inputs]
     foreach pin $inputs {
         if {$pin ni $ports} { error "cell $cell: input $pin is not a port of the SPICE netlist" }
     }
@@ -87,7 +62,7 @@ proc ::pisco::iddq::deck {cell ports inputs vectors process points key} {
     }
     return [string map [list @KEY@ $key @PROCESS@ $process @VDD@ [lindex $points 0 0] \
         @INPUT_SOURCES@ [join $sources \n] @PORTS@ [join $nodes] @CELL@ $cell \
-        @BLOCKS@ [join $blocks \n]] [template]]
+        @BLOCKS@ [join $blocks \n]] [::pisco::ngspice::template iddq]]
 }
 
 # Output to a dict "point,state" -> {VDD pA VSS pA pin pA ...}, currents into the cell but

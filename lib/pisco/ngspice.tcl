@@ -9,6 +9,7 @@ namespace eval ::pisco::ngspice {
     variable version {}
     variable pool
     array set pool {}
+    variable templates {}       ;# deck templates by name
 }
 
 proc ::pisco::ngspice::setup {kit_spiceinit kit_sourcepath build_dir} {
@@ -20,6 +21,33 @@ proc ::pisco::ngspice::setup {kit_spiceinit kit_sourcepath build_dir} {
     foreach folder [list cache run failed] {
         file mkdir [file join $build $folder]
     }
+}
+
+proc ::pisco::ngspice::template {name} {
+    variable templates
+    if {![dict exists $templates $name]} {
+        dict set templates $name [read_file [file join $::pisco::home templates $name.sp]]
+    }
+    return [dict get $templates $name]
+}
+
+# Node names of a kit cell's ports in a deck that drives its inputs and leaves its outputs open
+proc ::pisco::ngspice::cell_nodes {ports inputs} {
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VDD { lappend nodes vdd_pin }
+            VSS { lappend nodes vss_pin }
+            default {
+                if {$port in $inputs} {
+                    lappend nodes in_[string tolower $port]
+                } else {
+                    lappend nodes out_[string tolower $port]
+                }
+            }
+        }
+    }
+    return $nodes
 }
 
 proc ::pisco::ngspice::hash {text} {

@@ -233,14 +233,15 @@ proc ::write_liberty {args} {
 }
 
 proc ::check_iddq {args} {
-    set options [::pisco::options check_iddq $args {cell process report jobs model}]
+    set options [::pisco::options check_iddq $args {cell process report title jobs model}]
     ::pisco::require check_iddq $options {cell}
     set cell [dict get $options cell]
     set processes [expr {[dict exists $options process] ? [dict get $options process] : [::pisco::check::limit unseen_process]}]
     set jobs [expr {[dict exists $options jobs] ? [dict get $options jobs] : 0}]
     set report [expr {[dict exists $options report] ? [dict get $options report] : ""}]
     set model [expr {[dict exists $options model] ? [dict get $options model] : [file join $::pisco::build contrib $cell.xml]}]
-    return [::pisco::check::unseen $cell $processes $jobs $report $model]
+    set title [expr {[dict exists $options title] ? [dict get $options title] : ""}]
+    return [::pisco::check::unseen $cell $processes $jobs $report $model $title]
 }
 
 package provide pisco 0.1

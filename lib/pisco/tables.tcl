@@ -1,5 +1,4 @@
 namespace eval ::pisco::tables {
-    variable template {}
     variable loaded             ;# parsed tables by deck hash
     array set loaded {}
 }
@@ -23,17 +22,6 @@ proc ::pisco::tables::axis {start stop step} {
 # Temperatures as the deck writes them; the parser expects exactly these blocks
 proc ::pisco::tables::deck_temperatures {temps} {
     return [lmap value $temps {format %.10g $value}]
-}
-
-proc ::pisco::tables::template {} {
-    variable template
-    if {$template eq ""} {
-        set path [file join $::pisco::home templates contributor.sp]
-        set channel [open $path r]
-        set template [read $channel]
-        close $channel
-    }
-    return $template
 }
 
 proc ::pisco::tables::terminal_names {contributor} {
@@ -72,7 +60,7 @@ proc ::pisco::tables::deck {contributor process grid key} {
         @VSTART@ [lindex $volts 0] @VSTOP@ [lindex $volts end] @VSTEP@ [dict get $grid vdd_step] \
         @TEMPS@ [join $temps] \
         @SOURCES@ [join $sources \n] @DEVICES@ [join $devices \n] \
-        @MEASURES@ [join $measures \n]] [template]]
+        @MEASURES@ [join $measures \n]] [::pisco::ngspice::template contributor]]
 }
 
 # Output of one contributor run to {terminal {rows by temperature of currents by voltage}}.

@@ -1,0 +1,112 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cases [file join $::tests_dir cases contrib]
+test_kit
+set spice [dict get [::pisco::kit] spice]
+set points {{1.2 25} {1.13 -37}}
+set vectors {{0} {1}}
+set inverter_output [file join $::tests_dir cases iddq inv_1_two_points.out]
+
+# Output of a good reference run, with one line changed
+proc edited {map} {
+    set text [read_text $::inverter_output]
+    set changed [string map $map $text]
+    if {$changed eq $text} { error "the edit $map changed nothing" }
+    return $changed
+}
+
+# PORTS AND DECK
+
+test iddq-ports {port order comes from the .subckt line of the SPICE netlist} -body {
+    ::pisco::iddq::ports $spice sg13g2_nor4_2
+} -result {Y A B C D VDD VSS}
+
+test iddq-ports-unknown-cell {a cell that is not in the netlist fails} -body {
+    ::pisco::iddq::ports $spice nokit_cell
+} -returnCodes error -match glob -result {cell nokit_cell is not in *}
+
+test iddq-deck-blocks {one op for every state at every point, all inside .control} -body {
+    set text [::pisco::iddq::deck sg13g2_inv_1 {Y A VDD VSS} {A} $vectors tt $points key]
+    set control [string range $text [string first .control $text] end]
+    set outside [string range $text 0 [string first .control $text]]
+    list [regexp -all -line {^op$} $control] [regexp -all -line {^\.(op|dc|tran)\M} $outside] \
+        [regexp -all -line {^alter vin_a dc = 1.13$} $control] [regexp -all -line {^option temp = -37$} $control]
+} -result {4 0 1 2}
+
+test iddq-deck-input-not-a-port {an input missing from the ports fails} -body {
+    ::pisco::iddq::deck sg13g2_inv_1 {Y A VDD VSS} {B} $vectors tt $points key
+} -returnCodes error -match glob -result {*input B is not a port*}
+
+test iddq-deck-short-state {a state shorter than the inputs fails} -body {
+    ::pisco::iddq::deck sg13g2_nand2_1 {Y A B VDD VSS} {A B} {{0 1} {1}} tt $points key
+} -returnCodes error -match glob -result {*state 1 does not match inputs A B}
+
+# PARSER
+
+test iddq-parse-good {every point and state is read, currents into the cell but VSS} -body {
+    set result [::pisco::iddq::parse {A} $points 2 [read_text $inverter_output]]
+    set block [dict get $result 1,1]
+    list [lsort [dict keys $result]] [lsort [dict keys $block]] \
+        [close_enough [expr {[dict get $block VDD] + [dict get $block A]}] [dict get $block VSS] 1e-4]
+} -result {{0,0 0,1 1,0 1,1} {A VDD VSS} 1}
+
+test iddq-parse-missing-block {a block that is not in the output fails} -body {
+    ::pisco::iddq::parse {A} $points 2 [edited {"pisco_block 1 1" "pisco_block 1 0"}]
+} -returnCodes error -match glob -result {*twice*}
+
+test iddq-parse-wrong-temperature {a block run at another temperature fails} -body {
+    ::pisco::iddq::parse {A} $points 2 [edited {"TEMP = -37.000000" "TEMP = 27.000000"}]
+} -returnCodes error -match glob -result {*ran at 27.000000 C, not -37 C}
+
+test iddq-parse-garbled {a current that is not a number fails} -body {
+    set text [read_text $::inverter_output]
+    regsub {i\(vin_a\) = \S+} $text {i(vin_a) = 1.0e-1x} text
+    ::pisco::iddq::parse {A} $points 2 $text
+} -returnCodes error -match glob -result {*is not a number*}
+
+test iddq-parse-missing-current {a current that is not printed fails} -body {
+    set text [read_text $::inverter_output]
+    regsub {i\(vvss\) = \S+\n} $text {} text
+    ::pisco::iddq::parse {A} $points 2 $text
+} -returnCodes error -match glob -result {*i(vvss) is missing}
+
+test iddq-parse-cut {output cut off before ngspice's closing line fails} -body {
+    set text [read_text $::inverter_output]
+    ::pisco::iddq::parse {A} $points 2 [string range $text 0 [expr {[string last "ngspice-45 done" $text] - 1}]]
+} -returnCodes error -match glob -result {*cut off*}
+
+test iddq-parse-empty {empty output fails} -body {
+    ::pisco::iddq::parse {A} $points 2 ""
+} -returnCodes error -match glob -result {block 0,0 is missing}
+
+# SECOND SIMULATION
+
+test iddq-reference-against-hand-deck {the reference of NOR4 at A=1 equals a hand-written run of the cell} -body {
+    set reference [dict get [::pisco::iddq::reference sg13g2_nor4_2 {A B C D} {{1 0 0 0}} tt {{1.2 25}} 1] 0,0]
+    set hand [book [run_deck nor4_a_cell.sp] {vvdd VDD vvss VSS va A vb B vc C vd D}]
+    set wrong {}
+    foreach pin {VDD VSS A B C D} {
+        set expected [expr {[dict get $hand $pin] * 1e12}]
+        if {![close_enough [dict get $reference $pin] $expected 1e-3]} {
+            lappend wrong "$pin: reference [dict get $reference $pin] pA, hand deck $expected pA"
+        }
+    }
+    set wrong
+} -result {}
+
+# UNSEEN CHECK
+
+test iddq-unseen-point-on-grid {a grid that gains an unseen point fails the check before any run} -body {
+    define_cell sg13g2_inv_1
+    char_leakage -process tt
+    set folder [file join $::test_build iddq]
+    write_contributors -dir $folder
+    set path [file join $folder sg13g2_inv_1.xml]
+    set text [read_text $path]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {{vdd="0.95 1 } {vdd="0.95 1 1.13 }} $text]
+    close $channel
+    check_iddq -cell sg13g2_inv_1 -process tt -model $path
+} -returnCodes error -result {unseen point 1.13 V -37 C lies on a grid line}
+
+cleanupTests
