@@ -4,7 +4,7 @@ foreach cell {sg13g2_nor4_2 sg13g2_buf_8} {
     define_cell $cell
 }
 
-char_leakage
+puts "distinct contributor decks: [char_leakage]"
 write_contributors -dir build/contrib
 foreach corner [dict keys $::pisco::corners] {
     write_liberty -corner $corner -dir build/lib
