@@ -100,22 +100,14 @@ proc ::pisco::capacitance::edges {inputs} {
 
 # DECK
 
-proc ::pisco::capacitance::source_name {pin} {
-    return vin_[string tolower $pin]
-}
-
 proc ::pisco::capacitance::check_inputs {cell ports inputs} {
     if {![llength $inputs]} { error "cell $cell: no input to measure" }
     foreach rail {VDD VSS} {
-        if {$rail ni $ports} { error "cell $cell: no $rail port in the SPICE netlist" }
         if {$rail in $inputs} { error "cell $cell: supply $rail is given as an input" }
     }
-    set last -1
-    foreach pin $inputs {
-        set position [lsearch -exact $ports $pin]
-        if {$position < 0} { error "cell $cell: input $pin is not a port of the SPICE netlist" }
-        if {$position <= $last} { error "cell $cell: inputs $inputs are not in the port order $ports" }
-        set last $position
+    set positions [lmap pin $inputs {lsearch -exact $ports $pin}]
+    if {$positions ne [lsort -integer $positions]} {
+        error "cell $cell: inputs $inputs are not in the port order $ports"
     }
 }
 
@@ -123,9 +115,9 @@ proc ::pisco::capacitance::deck {cell ports inputs corner key} {
     variable step_ps
     variable ramp_ps
     variable settle_ps
+    set nodes [::pisco::ngspice::cell_nodes $cell $ports $inputs]
     check_inputs $cell $ports $inputs
     set vdd [dict get $corner vdd]
-    set nodes [::pisco::ngspice::cell_nodes $ports $inputs]
 
     # each window sets the side inputs, then raises and lowers the measured pin
     set phase [expr {$ramp_ps + $settle_ps}]
@@ -156,7 +148,7 @@ proc ::pisco::capacitance::deck {cell ports inputs corner key} {
                 [expr {$rise + $ramp_ps}]p $high ${fall}p $high [expr {$fall + $ramp_ps}]p $low
             dict set points $pin $track
         }
-        set source [source_name $measured]
+        set source [::pisco::ngspice::input_source $measured]
         lappend measures "meas tran rise_$index integ i($source) from=${rise}p to=${fall}p"
         lappend measures "meas tran fall_$index integ i($source) from=${fall}p to=${end}p"
         set start $end
@@ -165,7 +157,7 @@ proc ::pisco::capacitance::deck {cell ports inputs corner key} {
 
     set sources {}
     foreach pin $inputs {
-        set lines [list "[source_name $pin] in_[string tolower $pin] 0 pwl("]
+        set lines [list "[::pisco::ngspice::input_source $pin] [::pisco::ngspice::input_node $pin] 0 pwl("]
         foreach {time value} [dict get $points $pin] {
             if {[string length [lindex $lines end]] > 72} { lappend lines + }
             lset lines end "[lindex $lines end] $time $value"

@@ -22,25 +22,15 @@ proc ::pisco::iddq::ports {spice cell} {
     return $ports
 }
 
-proc ::pisco::iddq::source_name {pin} {
-    return vin_[string tolower $pin]
-}
-
 # One deck for one cell at one process section: every state at every point, each solved
 # with its own op after alter, so that unevenly spaced check points cost nothing extra
 proc ::pisco::iddq::deck {cell ports inputs vectors process points key} {
-    set nodes [::pisco::ngspice::cell_nodes $ports $inputs]
-    foreach pin $inputs {
-        if {$pin ni $ports} { error "cell $cell: input $pin is not a port of the SPICE netlist" }
-    }
-    foreach rail {VDD VSS} {
-        if {$rail ni $ports} { error "cell $cell: no $rail port in the SPICE netlist" }
-    }
+    set nodes [::pisco::ngspice::cell_nodes $cell $ports $inputs]
     set sources {}
     foreach pin $inputs {
-        lappend sources "[source_name $pin] in_[string tolower $pin] 0 0"
+        lappend sources "[::pisco::ngspice::input_source $pin] [::pisco::ngspice::input_node $pin] 0 0"
     }
-    set probes [concat [list i(vvdd) i(vvss)] [lmap pin $inputs {string cat i( [source_name $pin] )}]]
+    set probes [concat [list i(vvdd) i(vvss)] [lmap pin $inputs {string cat i( [::pisco::ngspice::input_source $pin] )}]]
     set blocks {}
     set point_index 0
     foreach point $points {
@@ -52,7 +42,7 @@ proc ::pisco::iddq::deck {cell ports inputs vectors process points key} {
             }
             lappend blocks "alter vvdd dc = $vdd"
             foreach pin $inputs bit $vector {
-                lappend blocks "alter [source_name $pin] dc = [expr {$bit ? $vdd : 0}]"
+                lappend blocks "alter [::pisco::ngspice::input_source $pin] dc = [expr {$bit ? $vdd : 0}]"
             }
             lappend blocks "option temp = $temp" "echo pisco_block $point_index $state_index" op \
                 "print [join $probes]" "destroy all"
@@ -68,7 +58,7 @@ proc ::pisco::iddq::deck {cell ports inputs vectors process points key} {
 # Output to a dict "point,state" -> {VDD pA VSS pA pin pA ...}, currents into the cell but
 # VSS, which leaves it. Every block must appear once, at its own temperature.
 proc ::pisco::iddq::parse {inputs points state_count output} {
-    set probes [concat [list vvdd vvss] [lmap pin $inputs {source_name $pin}]]
+    set probes [concat [list vvdd vvss] [lmap pin $inputs {::pisco::ngspice::input_source $pin}]]
     set pins [concat [list VDD VSS] $inputs]
     set blocks {}
     set current ""

@@ -32,7 +32,13 @@ proc ::pisco::ngspice::template {name} {
 }
 
 # Node names of a kit cell's ports in a deck that drives its inputs and leaves its outputs open
-proc ::pisco::ngspice::cell_nodes {ports inputs} {
+proc ::pisco::ngspice::cell_nodes {cell ports inputs} {
+    foreach rail {VDD VSS} {
+        if {$rail ni $ports} { error "cell $cell: no $rail port in the SPICE netlist" }
+    }
+    foreach pin $inputs {
+        if {$pin ni $ports} { error "cell $cell: input $pin is not a port of the SPICE netlist" }
+    }
     set nodes {}
     foreach port $ports {
         switch -- $port {
@@ -40,7 +46,7 @@ proc ::pisco::ngspice::cell_nodes {ports inputs} {
             VSS { lappend nodes vss_pin }
             default {
                 if {$port in $inputs} {
-                    lappend nodes in_[string tolower $port]
+                    lappend nodes [input_node $port]
                 } else {
                     lappend nodes out_[string tolower $port]
                 }
@@ -48,6 +54,15 @@ proc ::pisco::ngspice::cell_nodes {ports inputs} {
         }
     }
     return $nodes
+}
+
+proc ::pisco::ngspice::input_node {pin} {
+    return in_[string tolower $pin]
+}
+
+# Source that drives an input node, with its + node on the pin
+proc ::pisco::ngspice::input_source {pin} {
+    return vin_[string tolower $pin]
 }
 
 proc ::pisco::ngspice::hash {text} {

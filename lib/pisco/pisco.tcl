@@ -142,7 +142,7 @@ proc ::define_cell {name} {
 # the defined corners (or of -process)
 proc ::char_leakage {args} {
     set options [::pisco::options char_leakage $args {jobs process}]
-    set jobs [expr {[dict exists $options jobs] ? [dict get $options jobs] : 0}]
+    set jobs [dict get [dict merge {jobs 0} $options] jobs]
     if {[dict exists $options process]} {
         set processes [dict get $options process]
     } else {
@@ -223,7 +223,7 @@ proc ::write_liberty {args} {
     ::pisco::require write_liberty $options {corner dir}
     set name [dict get $options corner]
     set corner [::pisco::corner $name]
-    set jobs [expr {[dict exists $options jobs] ? [dict get $options jobs] : 0}]
+    set jobs [dict get [dict merge {jobs 0} $options] jobs]
     set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells] $jobs]
     set dir [dict get $options dir]
     file mkdir $dir
@@ -236,12 +236,11 @@ proc ::check_iddq {args} {
     set options [::pisco::options check_iddq $args {cell process report title jobs model}]
     ::pisco::require check_iddq $options {cell}
     set cell [dict get $options cell]
-    set processes [expr {[dict exists $options process] ? [dict get $options process] : [::pisco::check::limit unseen_process]}]
-    set jobs [expr {[dict exists $options jobs] ? [dict get $options jobs] : 0}]
-    set report [expr {[dict exists $options report] ? [dict get $options report] : ""}]
-    set model [expr {[dict exists $options model] ? [dict get $options model] : [file join $::pisco::build contrib $cell.xml]}]
-    set title [expr {[dict exists $options title] ? [dict get $options title] : ""}]
-    return [::pisco::check::unseen $cell $processes $jobs $report $model $title]
+    set options [dict merge [dict create process [::pisco::check::limit unseen_process] jobs 0 report "" title "" \
+        model [file join $::pisco::build contrib $cell.xml]] $options]
+    dict with options {
+        return [::pisco::check::unseen $cell $process $jobs $report $model $title]
+    }
 }
 
 package provide pisco 0.1
