@@ -8,6 +8,7 @@ if {![llength $processes]} { set processes tt }
 define_cell $cell
 char_leakage -process $processes
 write_contributors -dir build/unseen
+char_iddq -cell $cell -process $processes
 if {[catch {exec git rev-parse --short HEAD} commit]} { set commit "outside git" }
 set result [check_iddq -cell $cell -process $processes -model build/unseen/$cell.xml \
     -report build/reports/unseen_$cell.txt -title "bin/pisco flows/unseen.tcl $cell $processes, commit $commit"]

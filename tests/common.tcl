@@ -14,6 +14,7 @@ if {[info exists ::env(PISCO_TEST_BUILD)]} {
 file mkdir $::test_build
 
 proc test_kit {} {
+    ::pisco::reset
     define_kit ihp-sg13g2 -build $::test_build
     define_grid -vdd {0.95 1.75 0.05} -temp {-40 125 5}
 }

@@ -7,9 +7,7 @@ namespace eval ::pisco::check {
 proc ::pisco::check::read_limits {path} {
     variable required
     if {![file readable $path]} { error "limits file $path cannot be read" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::pisco::ngspice::read_file $path]
     if {[catch {dict size $text}]} { error "limits file $path is not a list of names and values" }
     foreach name $required {
         if {![dict exists $text $name]} { error "limits file $path has no $name" }
@@ -88,13 +86,8 @@ proc ::pisco::check::on_grid {value axis} {
     return 0
 }
 
-# The contributor model against direct IDDQ runs at the unseen points of each process section
-proc ::pisco::check::unseen {cell processes jobs report model_path {title ""}} {
-    set model [::pisco::contrib::read_model $model_path]
-    if {[dict get $model name] ne $cell} { error "$model_path holds [dict get $model name], not $cell" }
-    set grid [dict get $model grid]
-    set percent [limit iddq_error_pct]
-    set floor [limit iddq_floor_pA]
+# Every pair of unseen voltage and temperature; none may lie on a line of the grid
+proc ::pisco::check::unseen_points {grid} {
     set points {}
     foreach vdd [limit unseen_vdd] {
         foreach temp [limit unseen_temp] {
@@ -104,6 +97,16 @@ proc ::pisco::check::unseen {cell processes jobs report model_path {title ""}} {
             lappend points [list $vdd $temp]
         }
     }
+    return $points
+}
+
+# The contributor model against the direct IDDQ runs of char_iddq at the unseen points
+proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
+    set model [::pisco::contrib::read_model $model_path]
+    if {[dict get $model name] ne $cell} { error "$model_path holds [dict get $model name], not $cell" }
+    set percent [limit iddq_error_pct]
+    set floor [limit iddq_floor_pA]
+    set points [unseen_points [dict get $model grid]]
     set inputs [dict get $model inputs]
     set vectors [lmap state [dict get $model states] {dict get $state vector}]
     set lines {}
@@ -112,7 +115,7 @@ proc ::pisco::check::unseen {cell processes jobs report model_path {title ""}} {
     set items {}
     set signed {}
     foreach process $processes {
-        set reference [::pisco::iddq::reference $cell $inputs $vectors $process $points $jobs]
+        set reference [::pisco::iddq::stored $cell $inputs $vectors $process $points]
         set point_index 0
         foreach point $points {
             lassign $point vdd temp
@@ -120,11 +123,8 @@ proc ::pisco::check::unseen {cell processes jobs report model_path {title ""}} {
             set state_index 0
             foreach result $results {
                 set measured [dict get $reference $point_index,$state_index]
-                set delivered [dict get $measured VDD]
-                foreach pin $inputs bit [dict get $result vector] {
-                    if {$bit} { set delivered [expr {$delivered + [dict get $measured $pin]}] }
-                }
-                set pairs [list power [dict get $result power] [expr {$vdd * $delivered}] [expr {$floor * $vdd}]]
+                set delivered [::pisco::evaluate::power $vdd $inputs [dict get $result vector] $measured]
+                set pairs [list power [dict get $result power] $delivered [expr {$floor * $vdd}]]
                 foreach pin [concat VDD VSS $inputs] {
                     lappend pairs $pin [dict get $result currents $pin] [dict get $measured $pin] $floor
                 }
@@ -137,7 +137,6 @@ proc ::pisco::check::unseen {cell processes jobs report model_path {title ""}} {
                     incr compared
                     if {![dict get $item pass]} {
                         incr failures
-                        lassign [dict get $item values] ours theirs
                         lappend lines [format "  miss: %s: model %.4g, reference %.4g, error %.2f%%, beyond the limit of %g%% or %g" \
                             [dict get $item where] $ours $theirs [dict get $item signed_pct] $percent $pin_floor]
                     }

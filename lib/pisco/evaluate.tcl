@@ -27,28 +27,53 @@ proc ::pisco::evaluate::cell {model process vdd temp} {
             if {![dict exists $contributor decks $process]} {
                 error "cell $name, state [dict get $state when]: contributor has no deck at process $process (characterise it first)"
             }
-            set deck_hash [dict get $contributor decks $process]
-            set terminals [lsort -dictionary [dict keys [dict get $contributor terminals]]]
-            set table [::pisco::tables::load $deck_hash $grid $terminals]
             set count [dict get $contributor count]
-            dict for {terminal entry} [dict get $contributor terminals] {
-                set pin [lindex $entry 0]
-                lassign [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] \
-                    [dict get $table $terminal] $vdd $temp] amps outside
-                dict set currents $pin [expr {[dict get $currents $pin] + $count * $amps * 1e12}]
-                set extrapolated [expr {$extrapolated || $outside}]
+            lassign [terminal_currents $contributor $process $grid $vdd $temp] amps outside
+            dict for {terminal value} $amps {
+                set pin [lindex [dict get $contributor terminals $terminal] 0]
+                dict set currents $pin [expr {[dict get $currents $pin] + $count * $value * 1e12}]
             }
+            set extrapolated [expr {$extrapolated || $outside}]
         }
         # VSS is reported as the current leaving the cell
         dict set currents VSS [expr {-[dict get $currents VSS]}]
-        set delivered [dict get $currents VDD]
-        foreach pin $inputs bit [dict get $state vector] {
-            if {$bit} { set delivered [expr {$delivered + [dict get $currents $pin]}] }
-        }
         lappend results [dict create vector [dict get $state vector] when [dict get $state when] \
-            currents $currents power [expr {$vdd * $delivered}] extrapolated $extrapolated]
+            currents $currents power [power $vdd $inputs [dict get $state vector] $currents] \
+            extrapolated $extrapolated]
     }
     return $results
+}
+
+# Current into each terminal of one contributor, and whether any lies outside the grid. The
+# terminals of a table entry sum to zero, but log interpolation of each terminal alone does not
+# keep that sum between grid points (2e-4 of VSS for sg13g2_inv_1 at 1.37 V and 52 C), so the
+# largest terminal takes the remainder and every state balances.
+proc ::pisco::evaluate::terminal_currents {contributor process grid vdd temp} {
+    set deck_hash [dict get $contributor decks $process]
+    set table [::pisco::tables::load $deck_hash $grid [::pisco::tables::terminal_names $contributor]]
+    set amps {}
+    set outside 0
+    set sum 0.0
+    set largest ""
+    foreach terminal [::pisco::tables::terminal_names $contributor] {
+        lassign [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] \
+            [dict get $table $terminal] $vdd $temp] value flag
+        dict set amps $terminal $value
+        set sum [expr {$sum + $value}]
+        set outside [expr {$outside || $flag}]
+        if {$largest eq "" || abs($value) > abs([dict get $amps $largest])} { set largest $terminal }
+    }
+    dict set amps $largest [expr {[dict get $amps $largest] - $sum}]
+    return [list $amps $outside]
+}
+
+# Power delivered by every source: VDD, and each input held at 1
+proc ::pisco::evaluate::power {vdd inputs vector currents} {
+    set delivered [dict get $currents VDD]
+    foreach pin $inputs bit $vector {
+        if {$bit} { set delivered [expr {$delivered + [dict get $currents $pin]}] }
+    }
+    return [expr {$vdd * $delivered}]
 }
 
 proc ::pisco::evaluate::mean_power {results} {

@@ -1,10 +1,11 @@
-namespace eval ::pisco::iddq {}
+namespace eval ::pisco::iddq {
+    variable results {}         ;# cell -> process -> inputs, vectors, points, currents
+}
 
-# Port order of a cell, from the .subckt line of the kit SPICE netlist
+# The reference reads its ports and writes its deck without the netlist, logic, contributor or
+# table modules, so that a fault there cannot hide on both sides of the comparison.
 proc ::pisco::iddq::ports {spice cell} {
-    set channel [open $spice r]
-    set text [read $channel]
-    close $channel
+    set text [::pisco::ngspice::read_file $spice]
     set ports {}
     set found 0
     foreach line [split [string map [list "\n+" " "] $text] \n] {
@@ -113,4 +114,27 @@ proc ::pisco::iddq::reference {cell inputs vectors process points jobs} {
     set text [deck $cell $ports $inputs $vectors $process $points $key]
     set job [dict create text $text parser [list ::pisco::iddq::parse $inputs $points [llength $vectors]]]
     return [lindex [::pisco::ngspice::run [list $job] $jobs] 0]
+}
+
+# Runs the reference of one cell at each process section and keeps it for the checks
+proc ::pisco::iddq::characterise {cell inputs vectors processes points jobs} {
+    variable results
+    foreach process $processes {
+        dict set results $cell $process [dict create inputs $inputs vectors $vectors points $points \
+            currents [reference $cell $inputs $vectors $process $points $jobs]]
+    }
+}
+
+proc ::pisco::iddq::stored {cell inputs vectors process points} {
+    variable results
+    if {![dict exists $results $cell $process]} {
+        error "no IDDQ reference of cell $cell at process $process (run char_iddq first)"
+    }
+    set entry [dict get $results $cell $process]
+    foreach key {inputs vectors points} {
+        if {[dict get $entry $key] ne [set $key]} {
+            error "the IDDQ reference of cell $cell at process $process was run for other $key"
+        }
+    }
+    return [dict get $entry currents]
 }

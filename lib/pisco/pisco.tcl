@@ -6,96 +6,168 @@ namespace eval ::pisco {
     variable grid {}
     variable corners {}         ;# name -> process vdd temp
     variable cells {}           ;# name -> contributor model
-    variable flats {}           ;# name -> flattened CDL cell
     variable build build
     variable processes {tt ss ff sf fs}
+    variable commands {}        ;# name -> summary, simulates, writes, table
+    variable axis_limit 401     ;# grid points per axis
+    variable jobs_limit 1024
 }
 
 foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty iddq check} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
-# Options of a command as a dict; every name must be known and take a value
-proc ::pisco::options {command arguments known} {
-    if {[llength $arguments] % 2} { error "$command: options come in pairs: $arguments" }
-    set result {}
-    foreach {name value} $arguments {
-        if {[string index $name 0] ne "-" || [string range $name 1 end] ni $known} {
-            error "$command: unknown option $name (known: -[join $known {, -}])"
+# OPTION TABLES
+
+# Declares a command's arguments. Each row of the table is a name (with a dash for an option,
+# without one for a positional argument) and a dict: kind, help, and either required, a
+# literal value, or a default that the command works out when the option is absent.
+proc ::pisco::command {name summary simulates writes table} {
+    variable commands
+    dict set commands $name [dict create summary $summary simulates $simulates writes $writes table $table]
+}
+
+proc ::pisco::kinds {} {
+    return {
+        number      {NUMBER    "a decimal number"}
+        range       {{START STOP STEP} "three decimal numbers"}
+        count       {COUNT     "a positive integer up to 1024"}
+        name        {NAME      "a letter or underscore, then letters, digits and underscores"}
+        process     {PROCESS   "one of tt ss ff sf fs"}
+        processes   {PROCESSES "a list of tt ss ff sf fs, each once"}
+        names       {NAMES     "a list of names, each once"}
+        text        {TEXT      "any text"}
+        path        {PATH      "a file or folder"}
+    }
+}
+
+proc ::pisco::synopsis {name} {
+    variable commands
+    if {![dict exists $commands $name]} { error "no command $name" }
+    set table [dict get $commands $name table]
+    set words [list $name]
+    foreach {argument row} $table {
+        set word [lindex [dict get [kinds] [dict get $row kind]] 0]
+        if {[string index $argument 0] eq "-"} { set word "$argument $word" } else { set word [string toupper $argument] }
+        if {![dict exists $row required]} { set word "\[$word\]" }
+        lappend words $word
+    }
+    set lines [list [join $words] "  [dict get $commands $name summary]"]
+    set width [tcl::mathfunc::max 0 {*}[lmap {argument row} $table {string length $argument}]]
+    foreach {argument row} $table {
+        if {[string index $argument 0] ne "-"} { set argument [string toupper $argument] }
+        set text "[dict get $row help], [lindex [dict get [kinds] [dict get $row kind]] 1]"
+        if {[dict exists $row value]} {
+            append text " (default [dict get $row value])"
+        } elseif {[dict exists $row default]} {
+            append text " (default [dict get $row default])"
         }
-        dict set result [string range $name 1 end] $value
+        lappend lines [format "  %-*s  %s" $width $argument $text]
+    }
+    return [join $lines \n]
+}
+
+# A value of one kind, in its canonical form. Numbers are read as decimals only, because Tcl
+# reads 012 as octal and 0x19 as hexadecimal.
+proc ::pisco::value {kind text} {
+    variable processes
+    variable jobs_limit
+    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    switch -- $kind {
+        number {
+            if {![regexp $decimal $text] || [scan $text %g value] != 1 || ![string is double -strict $value]
+                || $value in {Inf -Inf}} {
+                error "a decimal number"
+            }
+            return $value
+        }
+        range {
+            if {[catch {llength $text} count] || $count != 3} { error "three decimal numbers" }
+            return [lmap item $text { value number $item }]
+        }
+        count {
+            if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1 || $value < 1 || $value > $jobs_limit} {
+                error "a positive integer up to $jobs_limit"
+            }
+            return $value
+        }
+        name {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text]} {
+                error "a letter or underscore, then letters, digits and underscores"
+            }
+            return $text
+        }
+        process {
+            if {$text ni $processes} { error "one of $processes" }
+            return $text
+        }
+        processes - names {
+            set single [expr {$kind eq "processes" ? "process" : "name"}]
+            if {[catch {llength $text} count] || $count == 0} { error "a list of one or more" }
+            set values [lmap item $text { value $single $item }]
+            if {[llength [lsort -unique $values]] != [llength $values]} { error "each value once" }
+            return $values
+        }
+        text { return $text }
+        path {
+            if {$text eq ""} { error "a path that is not empty" }
+            return $text
+        }
+    }
+    error "no kind $kind"
+}
+
+# Arguments of a command checked against its table. '-help' alone returns the synopsis from
+# the command itself. Every other fault raises an error whose first line names the argument,
+# followed by the synopsis.
+proc ::pisco::arguments {name arguments} {
+    variable commands
+    set table [dict get $commands $name table]
+    if {$arguments eq "-help"} {
+        return -level 2 [synopsis $name]
+    }
+    set result {}
+    set given {}
+    set positional [lmap {argument row} $table {
+        if {[string index $argument 0] eq "-"} continue
+        set argument
+    }]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string index $word 0] eq "-" && ![string is double -strict $word]} {
+            if {![dict exists $table $word]} {
+                usage $name "unknown option $word"
+            }
+            if {![llength $arguments]} { usage $name "$word needs a value" }
+            set arguments [lassign $arguments text]
+            set argument $word
+        } else {
+            if {![llength $positional]} { usage $name "unexpected argument '$word'" }
+            set positional [lassign $positional argument]
+            set text $word
+        }
+        if {[dict exists $given $argument]} { usage $name "$argument is given twice" }
+        dict set given $argument 1
+        set row [dict get $table $argument]
+        if {[catch {value [dict get $row kind] $text} value]} {
+            usage $name "$argument needs $value, got '$text'"
+        }
+        dict set result [string trimleft $argument -] $value
+    }
+    foreach {argument row} $table {
+        set key [string trimleft $argument -]
+        if {[dict exists $result $key]} continue
+        if {[dict exists $row required]} { usage $name "$argument is required" }
+        if {[dict exists $row value]} { dict set result $key [dict get $row value] }
     }
     return $result
 }
 
-proc ::pisco::require {command options names} {
-    foreach name $names {
-        if {![dict exists $options $name]} { error "$command: -$name is required" }
-    }
+proc ::pisco::usage {name message} {
+    return -code error -errorcode [list PISCO USAGE $name] "$name: $message\n[synopsis $name]"
 }
 
-proc ::pisco::number {command name value} {
-    if {![string is double -strict $value]} { error "$command: -$name needs a number, got '$value'" }
-    return $value
-}
-
-# COMMANDS
-
-proc ::define_kit {name args} {
-    set options [::pisco::options define_kit $args {build}]
-    if {$name ne "ihp-sg13g2"} { error "define_kit: kit $name is not supported (only ihp-sg13g2)" }
-    if {![info exists ::env(PDK_ROOT)]} { error "define_kit: PDK_ROOT is not set" }
-    set root [file join $::env(PDK_ROOT) $name]
-    if {![file isdirectory $root]} { error "define_kit: kit $name not found below $::env(PDK_ROOT)" }
-    set cells [file join $root libs.ref sg13g2_stdcell]
-    set models [file join $root libs.tech ngspice models]
-    set kit [dict create name $name root $root \
-        cdl [file join $cells cdl sg13g2_stdcell.cdl] \
-        spice [file join $cells spice sg13g2_stdcell.spice] \
-        lef [file join $cells lef sg13g2_stdcell.lef] \
-        liberty [file join $cells lib] \
-        verilog [file join $cells verilog sg13g2_stdcell.v] \
-        models $models \
-        corner_lib [file join $models cornerMOSlv.lib] \
-        spiceinit [file join $root libs.tech ngspice .spiceinit]]
-    foreach key {cdl spice lef liberty models corner_lib spiceinit} {
-        if {![file exists [dict get $kit $key]]} { error "define_kit: $key [dict get $kit $key] is missing" }
-    }
-    set ::pisco::kit $kit
-    if {[dict exists $options build]} { set ::pisco::build [dict get $options build] }
-    ::pisco::ngspice::setup [dict get $kit spiceinit] [list $models [file join $cells spice]] $::pisco::build
-    set ::pisco::flats {}
-    set ::pisco::cells {}
-    return $name
-}
-
-proc ::define_grid {args} {
-    set options [::pisco::options define_grid $args {vdd temp}]
-    ::pisco::require define_grid $options {vdd temp}
-    set grid {}
-    foreach axis {vdd temp} {
-        set triple [dict get $options $axis]
-        if {[llength $triple] != 3} { error "define_grid: -$axis needs {start stop step}" }
-        lassign $triple start stop step
-        dict set grid $axis [::pisco::tables::axis $start $stop $step]
-        dict set grid ${axis}_step $step
-    }
-    set ::pisco::grid $grid
-    return
-}
-
-proc ::define_corner {name args} {
-    set options [::pisco::options define_corner $args {process vdd temp}]
-    ::pisco::require define_corner $options {process vdd temp}
-    set process [dict get $options process]
-    if {$process ni $::pisco::processes} {
-        error "define_corner $name: process $process is not one of $::pisco::processes"
-    }
-    ::pisco::number define_corner vdd [dict get $options vdd]
-    ::pisco::number define_corner temp [dict get $options temp]
-    dict set ::pisco::corners $name $options
-    return $name
-}
+# STATE
 
 proc ::pisco::kit {} {
     variable kit
@@ -129,29 +201,123 @@ proc ::pisco::cdl {} {
     return $cdl_cells
 }
 
-proc ::define_cell {name} {
-    set flat [::pisco::netlist::flatten [::pisco::cdl] $name]
-    set analysis [::pisco::logic::analyse $flat $name]
-    set model [::pisco::contrib::model $name $flat $analysis [::pisco::grid]]
-    dict set ::pisco::flats $name $flat
-    dict set ::pisco::cells $name $model
+proc ::pisco::jobs {options} {
+    if {[dict exists $options jobs]} { return [dict get $options jobs] }
+    return [::pisco::ngspice::core_count]
+}
+
+# Forgets every definition, as a new tclsh would start
+proc ::pisco::reset {} {
+    variable kit {}
+    variable grid {}
+    variable corners {}
+    variable cells {}
+    variable build build
+    variable cdl_cells
+    unset -nocomplain cdl_cells
+    set ::pisco::iddq::results {}
+    ::pisco::tables::forget
+}
+
+# COMMANDS
+
+::pisco::command define_kit "finds the kit below \$PDK_ROOT" - - {
+    name   {kind text required 1 help "kit name (ihp-sg13g2)"}
+    -build {kind path value build help "folder of the cache, run folders and results"}
+}
+proc ::define_kit {args} {
+    set options [::pisco::arguments define_kit $args]
+    set name [dict get $options name]
+    if {[dict size $::pisco::cells]} {
+        error "define_kit: cells are defined already ([join [dict keys $::pisco::cells]]); define the kit first"
+    }
+    if {$name ne "ihp-sg13g2"} { error "define_kit: kit $name is not supported (only ihp-sg13g2)" }
+    if {![info exists ::env(PDK_ROOT)]} { error "define_kit: PDK_ROOT is not set" }
+    set root [file join $::env(PDK_ROOT) $name]
+    if {![file isdirectory $root]} { error "define_kit: kit $name not found below $::env(PDK_ROOT)" }
+    set cells [file join $root libs.ref sg13g2_stdcell]
+    set models [file join $root libs.tech ngspice models]
+    set kit [dict create name $name root $root \
+        cdl [file join $cells cdl sg13g2_stdcell.cdl] \
+        spice [file join $cells spice sg13g2_stdcell.spice] \
+        lef [file join $cells lef sg13g2_stdcell.lef] \
+        liberty [file join $cells lib] \
+        verilog [file join $cells verilog sg13g2_stdcell.v] \
+        models $models \
+        corner_lib [file join $models cornerMOSlv.lib] \
+        spiceinit [file join $root libs.tech ngspice .spiceinit]]
+    foreach key {cdl spice lef liberty models corner_lib spiceinit} {
+        if {![file exists [dict get $kit $key]]} { error "define_kit: $key [dict get $kit $key] is missing" }
+    }
+    set ::pisco::kit $kit
+    set ::pisco::build [dict get $options build]
+    ::pisco::ngspice::setup [dict get $kit spiceinit] [list $models [file join $cells spice]] $::pisco::build
     return $name
 }
 
-# Builds every contributor table that the defined cells need at the process sections of
-# the defined corners (or of -process)
+::pisco::command define_grid "sets the voltage and temperature axes of every contributor table" - - {
+    -vdd  {kind range required 1 help "supply axis in V"}
+    -temp {kind range required 1 help "temperature axis in C"}
+}
+proc ::define_grid {args} {
+    set options [::pisco::arguments define_grid $args]
+    if {[dict size $::pisco::cells]} {
+        error "define_grid: cells are defined already on the present grid ([join [dict keys $::pisco::cells]]); define the grid first"
+    }
+    set grid {}
+    foreach axis {vdd temp} {
+        lassign [dict get $options $axis] start stop step
+        if {[catch {::pisco::tables::axis $start $stop $step} values]} { error "define_grid: -$axis: $values" }
+        dict set grid $axis $values
+        dict set grid ${axis}_step $step
+    }
+    set ::pisco::grid $grid
+    return
+}
+
+::pisco::command define_corner "defines a Liberty corner" - - {
+    name     {kind name required 1 help "corner name, also the library's suffix"}
+    -process {kind process required 1 help "process section of cornerMOSlv.lib"}
+    -vdd     {kind number required 1 help "supply in V"}
+    -temp    {kind number required 1 help "temperature in C"}
+}
+proc ::define_corner {args} {
+    set options [::pisco::arguments define_corner $args]
+    set name [dict get $options name]
+    set corner [dict remove $options name]
+    if {[dict exists $::pisco::corners $name] && [dict get $::pisco::corners $name] ne $corner} {
+        error "define_corner: corner $name is defined already as [dict get $::pisco::corners $name]"
+    }
+    dict set ::pisco::corners $name $corner
+    return $name
+}
+
+::pisco::command define_cell "reads a cell from the kit CDL and runs its logical analysis" - - {
+    name {kind name required 1 help "cell name"}
+}
+proc ::define_cell {args} {
+    set options [::pisco::arguments define_cell $args]
+    set name [dict get $options name]
+    set flat [::pisco::netlist::flatten [::pisco::cdl] $name]
+    set analysis [::pisco::logic::analyse $flat $name]
+    dict set ::pisco::cells $name [::pisco::contrib::model $name $flat $analysis [::pisco::grid]]
+    return $name
+}
+
+::pisco::command char_leakage "builds every contributor table that the defined cells need" \
+    "one dc sweep over the grid per distinct contributor deck and process section" "cache entries in BUILD/cache" {
+    -process {kind processes default "the sections of the defined corners" help "process sections"}
+    -jobs    {kind count default "the core count" help "ngspice runs at a time"}
+}
 proc ::char_leakage {args} {
-    set options [::pisco::options char_leakage $args {jobs process}]
-    set jobs [dict get [dict merge {jobs 0} $options] jobs]
+    set options [::pisco::arguments char_leakage $args]
+    set jobs [::pisco::jobs $options]
     if {[dict exists $options process]} {
         set processes [dict get $options process]
     } else {
         set processes [lsort -unique [lmap {name corner} $::pisco::corners {dict get $corner process}]]
     }
     if {![llength $processes]} { error "char_leakage: no corner or -process given" }
-    foreach process $processes {
-        if {$process ni $::pisco::processes} { error "char_leakage: unknown process $process" }
-    }
     if {![dict size $::pisco::cells]} { error "char_leakage: no cell defined" }
     set grid [::pisco::grid]
     set key [::pisco::ngspice::model_key [list [file tail [dict get [::pisco::kit] corner_lib]]]]
@@ -203,12 +369,22 @@ proc ::char_leakage {args} {
     return [dict size $decks]
 }
 
+::pisco::command write_contributors "writes one contributor model per defined cell" - "DIR/CELL.xml" {
+    -dir {kind path required 1 help "output folder"}
+}
 proc ::write_contributors {args} {
-    set options [::pisco::options write_contributors $args {dir}]
-    ::pisco::require write_contributors $options {dir}
+    set options [::pisco::arguments write_contributors $args]
     set dir [dict get $options dir]
+    if {![dict size $::pisco::cells]} { error "write_contributors: no cell defined" }
     set texts {}
     dict for {name model} $::pisco::cells {
+        foreach state [dict get $model states] {
+            foreach contributor [dict get $state contributors] {
+                if {![dict exists $contributor decks] || ![dict size [dict get $contributor decks]]} {
+                    error "write_contributors: cell $name has no tables yet (run char_leakage first)"
+                }
+            }
+        }
         dict set texts $name [::pisco::contrib::model_xml $model]
     }
     file mkdir $dir
@@ -218,13 +394,17 @@ proc ::write_contributors {args} {
     return [dict keys $texts]
 }
 
+::pisco::command write_liberty "writes the Liberty of one corner with every defined cell" - \
+    "DIR/pisco_sg13g2_stdcell_CORNER.lib" {
+    -corner {kind name required 1 help "a defined corner"}
+    -dir    {kind path required 1 help "output folder"}
+    -jobs   {kind count default "the core count" help "ngspice runs at a time"}
+}
 proc ::write_liberty {args} {
-    set options [::pisco::options write_liberty $args {corner dir jobs}]
-    ::pisco::require write_liberty $options {corner dir}
+    set options [::pisco::arguments write_liberty $args]
     set name [dict get $options corner]
     set corner [::pisco::corner $name]
-    set jobs [dict get [dict merge {jobs 0} $options] jobs]
-    set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells] $jobs]
+    set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells] [::pisco::jobs $options]]
     set dir [dict get $options dir]
     file mkdir $dir
     set path [file join $dir pisco_sg13g2_stdcell_$name.lib]
@@ -232,15 +412,75 @@ proc ::write_liberty {args} {
     return $path
 }
 
-proc ::check_iddq {args} {
-    set options [::pisco::options check_iddq $args {cell process report title jobs model}]
-    ::pisco::require check_iddq $options {cell}
+::pisco::command char_iddq "runs the direct IDDQ reference of a defined cell at the unseen points" \
+    "one run of the kit SPICE netlist per process section, every state at every unseen point" "cache entries in BUILD/cache" {
+    -cell    {kind name required 1 help "a defined cell"}
+    -process {kind processes default "unseen_process of the limits" help "process sections"}
+    -jobs    {kind count default "the core count" help "ngspice runs at a time"}
+}
+proc ::char_iddq {args} {
+    set options [::pisco::arguments char_iddq $args]
     set cell [dict get $options cell]
-    set options [dict merge [dict create process [::pisco::check::limit unseen_process] jobs 0 report "" title "" \
+    set model [::pisco::cell_model $cell]
+    set processes [dict get [dict merge [dict create process [::pisco::check::limit unseen_process]] $options] process]
+    set points [::pisco::check::unseen_points [::pisco::grid]]
+    set vectors [lmap state [dict get $model states] {dict get $state vector}]
+    ::pisco::iddq::characterise $cell [dict get $model inputs] $vectors $processes $points [::pisco::jobs $options]
+    return [llength $processes]
+}
+
+::pisco::command check_iddq "compares a contributor model with the IDDQ reference of char_iddq" - \
+    "the report, when -report is given" {
+    -cell    {kind name required 1 help "cell name"}
+    -process {kind processes default "unseen_process of the limits" help "process sections"}
+    -model   {kind path default "BUILD/contrib/CELL.xml" help "contributor model"}
+    -report  {kind path default "none" help "report file"}
+    -title   {kind text value "" help "first line of the report"}
+}
+proc ::check_iddq {args} {
+    set options [::pisco::arguments check_iddq $args]
+    set cell [dict get $options cell]
+    set options [dict merge [dict create process [::pisco::check::limit unseen_process] report "" \
         model [file join $::pisco::build contrib $cell.xml]] $options]
     dict with options {
-        return [::pisco::check::unseen $cell $process $jobs $report $model $title]
+        return [::pisco::check::unseen $cell $process $report $model $title]
     }
+}
+
+::pisco::command leakage "prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage)" - \
+    "standard output only" {
+    -cell    {kind name required 1 help "a cell with a contributor model in BUILD/contrib"}
+    -process {kind process required 1 help "process section"}
+    -vdd     {kind number required 1 help "supply in V, 0.9 to 1.8"}
+    -temp    {kind number required 1 help "temperature in C, -55 to 150"}
+    -build   {kind path value build help "folder that holds contrib and cache"}
+}
+
+# Rows of the CSV, reading the contributor model and the cached tables only
+proc ::pisco::leakage {args} {
+    set options [arguments leakage $args]
+    define_kit ihp-sg13g2 -build [dict get $options build]
+    set cell [dict get $options cell]
+    set path [file join [dict get $options build] contrib $cell.xml]
+    if {![file exists $path]} { error "leakage: no contributor model for cell $cell ($path)" }
+    set model [::pisco::contrib::read_model $path]
+    set results [::pisco::evaluate::cell $model [dict get $options process] [dict get $options vdd] [dict get $options temp]]
+    set inputs [dict get $model inputs]
+    set buses [dict keys [dict get $model three_state]]
+    set pins [concat VDD VSS $inputs $buses]
+    set rows [list [join [concat when bus power_pW [lmap pin $pins {string cat $pin _pA}] extrapolated] ,]]
+    foreach result $results {
+        set row [list [dict get $result when] "" [format %.6g [dict get $result power]]]
+        foreach pin $pins {
+            if {![dict exists $result currents $pin]} {
+                error "leakage: cell $cell has no current for pin $pin in state [dict get $result when]"
+            }
+            lappend row [format %.6g [dict get $result currents $pin]]
+        }
+        lappend row [dict get $result extrapolated]
+        lappend rows [join $row ,]
+    }
+    return [join $rows \n]
 }
 
 package provide pisco 0.1

@@ -1,0 +1,339 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set pisco [file join $::tests_dir .. bin pisco]
+set cli_build [file join $::test_build commands]
+
+# A valid value of each kind, to fill the required arguments around the one under test
+set sample {number 1.2 range {0.95 1.75 0.05} count 1 name x process tt processes tt names x text x path x}
+
+proc required_arguments {name {except ""}} {
+    set words {}
+    foreach {argument row} [dict get $::pisco::commands $name table] {
+        if {![dict exists $row required] || $argument eq $except} continue
+        if {[string index $argument 0] eq "-"} { lappend words $argument }
+        lappend words [dict get $::sample [dict get $row kind]]
+    }
+    return $words
+}
+
+# Every option of the given kinds, as command and argument pairs
+proc options_of_kind {kinds} {
+    set found {}
+    dict for {name command} $::pisco::commands {
+        foreach {argument row} [dict get $command table] {
+            if {[dict get $row kind] in $kinds} { lappend found $name $argument }
+        }
+    }
+    return $found
+}
+
+proc call_with {name argument text} {
+    set words [required_arguments $name $argument]
+    if {[string index $argument 0] eq "-"} {
+        lappend words $argument $text
+    } else {
+        set words [linsert $words 0 $text]
+    }
+    return [::pisco::arguments $name $words]
+}
+
+# Exit status and output of bin/pisco, run from FOLDER
+proc cli_in {folder args} {
+    set output [exec bash -c {cd "$1" && shift && "$@" 2>&1; echo "status $?"} - $folder [info nameofexecutable] $::pisco {*}$args]
+    set lines [split $output \n]
+    return [list [lindex $lines end 1] [join [lrange $lines 0 end-1] \n]]
+}
+
+proc cli {args} {
+    return [cli_in [pwd] {*}$args]
+}
+
+# One characterised cell for the command-line cases
+proc characterised {} {
+    test_kit
+    define_cell sg13g2_inv_1
+    char_leakage -process tt -jobs 2
+    write_contributors -dir [file join $::test_build contrib]
+}
+
+# NUMBERS
+
+test commands-number-decimals "decimal forms read as decimals, 012 as twelve" -body {
+    lmap text {1.2 -40 +25 .5 1. 1e3 1.2E-1 012 -0} { ::pisco::value number $text }
+} -result {1.2 -40.0 25.0 0.5 1.0 1000.0 0.12 12.0 0.0}
+
+test commands-number-refused "hexadecimal, octal, binary, NaN, Inf, overflow and garbage are refused" -body {
+    set accepted {}
+    foreach text {0x19 0o31 0b11001 NaN nan Inf -Inf 1e999 {} 1,2 12abc {1 2} 1e 0x1p3 ++1} {
+        if {![catch {::pisco::value number $text}]} { lappend accepted $text }
+    }
+    set accepted
+} -result {}
+
+test commands-every-number-option "every numeric option of every command refuses 0x19 and names itself" -body {
+    set wrong {}
+    set pairs [options_of_kind {number range}]
+    foreach {name argument} $pairs {
+        # expr would read the text 0x19 as 25
+        if {[dict get $::pisco::commands $name table $argument kind] eq "range"} {
+            set text {0.95 0x19 0.05}
+        } else {
+            set text 0x19
+        }
+        if {![catch {call_with $name $argument $text} message]} {
+            lappend wrong "$name $argument accepted $text"
+        } elseif {![string match "$name: $argument needs *" $message]} {
+            lappend wrong "$name $argument: [lindex [split $message \n] 0]"
+        }
+    }
+    list [expr {[llength $pairs] >= 8}] $wrong
+} -result {1 {}}
+
+test commands-nan-names-option "-vdd NaN is refused with the option named" -body {
+    define_corner typical -process tt -vdd NaN -temp 25
+} -returnCodes error -match glob -result {define_corner: -vdd needs a decimal number, got 'NaN'*}
+
+test commands-corner-temperature-decimal "-temp 012 defines 12 C, not the octal 10 C" -body {
+    ::pisco::reset
+    define_corner twelve -process tt -vdd 1.2 -temp 012
+    dict get [::pisco::corner twelve] temp
+} -result 12.0
+
+test commands-repeated-option "an option given twice is refused" -body {
+    define_corner typical -process tt -vdd 1.2 -temp 25 -temp 30
+} -returnCodes error -match glob -result {define_corner: -temp is given twice*}
+
+test commands-unknown-option-synopsis "an unknown option prints the synopsis" -body {
+    catch {define_corner typical -process tt -vdd 1.2 -temperature 25} message
+    split $message \n
+} -match glob -result {{define_corner: unknown option -temperature} {define_corner NAME -process PROCESS -vdd NUMBER -temp NUMBER} *}
+
+test commands-missing-value "an option without its value is refused" -body {
+    define_corner typical -process tt -vdd
+} -returnCodes error -match glob -result {define_corner: -vdd needs a value*}
+
+test commands-required "a missing required option is named" -body {
+    define_corner typical -process tt -vdd 1.2
+} -returnCodes error -match glob -result {define_corner: -temp is required*}
+
+# JOBS
+
+test commands-jobs-refused "every -jobs refuses abc, -3, 0, 1.5, 012x and 1025" -body {
+    set wrong {}
+    set pairs [options_of_kind count]
+    foreach {name argument} $pairs {
+        foreach text {abc -3 0 1.5 012x 1025} {
+            if {![catch {call_with $name $argument $text} message]} {
+                lappend wrong "$name $argument accepted $text"
+            } elseif {![string match "$name: $argument needs a positive integer*" $message]} {
+                lappend wrong "$name $argument $text: [lindex [split $message \n] 0]"
+            }
+        }
+    }
+    list [lsort -unique [lmap {name argument} $pairs {set argument}]] [expr {[llength $pairs] >= 6}] $wrong
+} -result {-jobs 1 {}}
+
+test commands-jobs-accepted "-jobs takes 1 and 1024" -body {
+    list [dict get [call_with char_leakage -jobs 1] jobs] [dict get [call_with char_leakage -jobs 1024] jobs]
+} -result {1 1024}
+
+test commands-jobs-before-any-run "char_leakage -jobs abc fails before it runs or writes anything" -body {
+    test_kit
+    define_cell sg13g2_inv_1
+    set before [glob -nocomplain -directory [file join $::test_build cache] *]
+    set code [catch {char_leakage -process tt -jobs abc} message]
+    list $code [lindex [split $message \n] 0] \
+        [expr {[glob -nocomplain -directory [file join $::test_build cache] *] eq $before}]
+} -result {1 {char_leakage: -jobs needs a positive integer up to 1024, got 'abc'} 1}
+
+# COMMAND ORDER
+
+test commands-grid-after-cell "define_grid after define_cell is refused" -body {
+    test_kit
+    define_cell sg13g2_inv_1
+    define_grid -vdd {0.9 1.8 0.1} -temp {-40 125 5}
+} -returnCodes error -match glob -result {define_grid: cells are defined already*}
+
+test commands-kit-after-cell "define_kit after define_cell is refused" -body {
+    test_kit
+    define_cell sg13g2_inv_1
+    define_kit ihp-sg13g2 -build $::test_build
+} -returnCodes error -match glob -result {define_kit: cells are defined already*}
+
+test commands-grid-kept "a refused define_grid leaves the grid as it was" -body {
+    test_kit
+    define_cell sg13g2_inv_1
+    set before [::pisco::grid]
+    catch {define_grid -vdd {0.9 1.8 0.1} -temp {-40 125 5}}
+    expr {[::pisco::grid] eq $before}
+} -result 1
+
+test commands-contributors-before-tables "write_contributors before char_leakage is refused and writes nothing" -body {
+    test_kit
+    define_cell sg13g2_inv_1
+    set folder [file join $::test_build no_tables]
+    file delete -force $folder
+    set code [catch {write_contributors -dir $folder} message]
+    list $code $message [file exists $folder]
+} -result {1 {write_contributors: cell sg13g2_inv_1 has no tables yet (run char_leakage first)} 0}
+
+test commands-corner-redefined "a corner redefined with other values is refused" -body {
+    ::pisco::reset
+    define_corner typical -process tt -vdd 1.2 -temp 25
+    define_corner typical -process tt -vdd 1.2 -temp 25
+    define_corner typical -process tt -vdd 1.3 -temp 25
+} -returnCodes error -match glob -result {define_corner: corner typical is defined already*}
+
+# NAMES
+
+test commands-corner-names "corner names are Liberty identifiers" -body {
+    set refused {}
+    foreach name {{typ 25} ../typ typ/x 1typ typ-1 {} typ.lib} {
+        if {[catch {define_corner $name -process tt -vdd 1.2 -temp 25}]} { lappend refused $name }
+    }
+    llength $refused
+} -result 7
+
+test commands-corner-names-accepted "letters, digits and underscores are accepted" -body {
+    ::pisco::reset
+    lmap name {typ_1p20V_25C _x T1} { define_corner $name -process tt -vdd 1.2 -temp 25 }
+} -result {typ_1p20V_25C _x T1}
+
+test commands-cell-name-path "a cell name that is a path is refused before any file is read" -body {
+    ::pisco::leakage -cell ../../etc/passwd -process tt -vdd 1.2 -temp 25
+} -returnCodes error -match glob -result {leakage: -cell needs a letter or underscore*}
+
+# HELP
+
+test commands-help-every-command "every command answers -help with its synopsis" -body {
+    set wrong {}
+    foreach name [dict keys $::pisco::commands] {
+        set proc [expr {$name eq "leakage" ? "::pisco::leakage" : "::$name"}]
+        set text [$proc -help]
+        if {[lindex [split $text \n] 0] ne [lindex [split [::pisco::synopsis $name] \n] 0] || [lindex $text 0] ne $name} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
+test commands-synopsis-matches-parser "each option of a synopsis is parsed, and a word outside it is refused" -body {
+    set wrong {}
+    dict for {name command} $::pisco::commands {
+        set listed [regexp -all -inline {\-[a-z]+} [lindex [split [::pisco::synopsis $name] \n] 0]]
+        set table [lmap {argument row} [dict get $command table] {
+            if {[string index $argument 0] ne "-"} continue
+            set argument
+        }]
+        if {$listed ne $table} { lappend wrong "$name lists $listed, parses $table" }
+        if {![catch {::pisco::arguments $name [concat [required_arguments $name] -nosuch x]}]} {
+            lappend wrong "$name took -nosuch"
+        }
+    }
+    set wrong
+} -result {}
+
+test commands-doc-generated "doc/commands.md is what tools/commands_doc.tcl writes" -body {
+    set path [file join $::test_build commands.md]
+    exec [info nameofexecutable] [file join $::tests_dir .. tools commands_doc.tcl] $path
+    expr {[read_text $path] eq [read_text [file join $::tests_dir .. doc commands.md]]}
+} -result 1
+
+# COMMAND LINE
+
+test commands-cli-header "the leakage CSV starts with its header and has one row per state" -body {
+    characterised
+    lassign [cli leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build $::test_build] status output
+    set lines [split $output \n]
+    list $status [lindex $lines 0] [llength $lines] [lmap line [lrange $lines 1 end] {lindex [split $line ,] 0}]
+} -result {0 when,bus,power_pW,VDD_pA,VSS_pA,A_pA,extrapolated 3 {!A A}}
+
+test commands-cli-octal "-temp 012 gives the 12 C rows, not the 10 C ones" -body {
+    characterised
+    set rows {}
+    foreach temp {012 12 10} {
+        lassign [cli leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp $temp -build $::test_build] status output
+        lappend rows $output
+    }
+    list [expr {[lindex $rows 0] eq [lindex $rows 1]}] [expr {[lindex $rows 0] ne [lindex $rows 2]}]
+} -result {1 1}
+
+test commands-cli-refused "hexadecimal and NaN options fail with one line that names the option" -body {
+    set wrong {}
+    foreach {option text} {-temp 0x19 -temp 0o31 -temp 0b11001 -vdd NaN} {
+        set words [dict create -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build $::test_build]
+        dict set words $option $text
+        lassign [cli leakage {*}$words] status output
+        if {!$status || ![string match "pisco: leakage: $option needs a decimal number, got '$text'" [lindex [split $output \n] 0]]} {
+            lappend wrong "$option $text: $status [lindex [split $output \n] 0]"
+        }
+    }
+    set wrong
+} -result {}
+
+test commands-cli-extrapolated "the extrapolated column is 1 outside the grid on either axis and 0 inside" -body {
+    characterised
+    set flags {}
+    foreach {vdd temp} {1.2 25 1.75 125 0.9 25 1.8 25 1.2 -55 1.2 150 1.74 124} {
+        lassign [cli leakage -cell sg13g2_inv_1 -process tt -vdd $vdd -temp $temp -build $::test_build] status output
+        lappend flags [lsort -unique [lmap line [lrange [split $output \n] 1 end] {lindex [split $line ,] end}]]
+    }
+    set flags
+} -result {0 0 1 1 1 1 0}
+
+test commands-cli-kirchhoff "each CSV row balances: VDD plus the inputs equals VSS" -body {
+    characterised
+    lassign [cli leakage -cell sg13g2_inv_1 -process tt -vdd 1.37 -temp 52 -build $::test_build] status output
+    set wrong {}
+    foreach line [lrange [split $output \n] 1 end] {
+        lassign [split $line ,] when bus power vdd vss a
+        if {abs($vdd + $a - $vss) > 1e-4 * abs($vss)} { lappend wrong "$when: $vdd + $a against $vss" }
+    }
+    set wrong
+} -result {}
+
+test commands-cli-broken-pipe "a closed pipe fails with the write error" -body {
+    characterised
+    set script [format {%s %s leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build %s 2>&1 >/dev/full; echo "status $?"} \
+        [info nameofexecutable] $::pisco $::test_build]
+    set full [exec bash -c $script]
+    set script [format {%s %s leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build %s 2>%s | true; echo "status ${PIPESTATUS[0]}"} \
+        [info nameofexecutable] $::pisco $::test_build [file join $::test_build pipe.err]]
+    set pipe [exec bash -c $script]
+    list [lindex [split $full \n] end] [string match "*error writing \"stdout\"*" $full] \
+        $pipe [string trim [read_text [file join $::test_build pipe.err]]]
+} -result {{status 1} 1 {status 1} {pisco: error writing "stdout": broken pipe}}
+
+test commands-cli-read-only "a leakage query creates no folder, also when it fails" -body {
+    set folder [file join $::test_build empty_folder]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [cli_in $folder leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25] status output
+    list $status [string match "pisco: leakage: no contributor model*" $output] [glob -nocomplain -directory $folder *]
+} -result {1 1 {}}
+
+test commands-cli-help "bin/pisco leakage -help prints the synopsis and exits 0" -body {
+    lassign [cli leakage -help] status output
+    list $status [lindex [split $output \n] 0]
+} -result {0 {leakage -cell NAME -process PROCESS -vdd NUMBER -temp NUMBER [-build PATH]}}
+
+test commands-cli-bad-option "a bad option of the command line prints the synopsis" -body {
+    lassign [cli leakage -cell sg13g2_inv_1 -proces tt] status output
+    list $status [lrange [split $output \n] 0 1]
+} -result {1 {{pisco: leakage: unknown option -proces} {leakage -cell NAME -process PROCESS -vdd NUMBER -temp NUMBER [-build PATH]}}}
+
+# FLOWS
+
+test commands-flow-error-line "a failing flow prints one line with its file and line, and logs the stack" -body {
+    set folder [file join $::test_build failing_flow]
+    file delete -force $folder
+    file mkdir $folder
+    set flow [file join $::tests_dir cases commands failing_flow.tcl]
+    lassign [cli_in $folder $flow] status output
+    set log [read_text [file join $folder build pisco.log]]
+    list $status [llength [split $output \n]] \
+        [string match "pisco: $flow:5: corner nosuch is not defined (stack in build/pisco.log)" $output] \
+        [string match {*invoked from within*write_liberty*} $log]
+} -result {1 1 1 1}
+
+cleanupTests
