@@ -96,17 +96,27 @@ test iddq-reference-against-hand-deck {the reference of NOR4 at A=1 equals a han
 
 # UNSEEN CHECK
 
-test iddq-unseen-point-on-grid {a grid that gains an unseen point fails the check before any run} -body {
+test iddq-unseen-point-on-grid {a grid that gains an unseen point fails the reference before any run} -body {
+    ::pisco::reset
+    define_kit ihp-sg13g2 -build $::test_build
+    define_grid -vdd {0.95 1.75 0.01} -temp {-40 125 5}
     define_cell sg13g2_inv_1
-    char_leakage -process tt
-    set folder [file join $::test_build iddq]
-    write_contributors -dir $folder
-    set path [file join $folder sg13g2_inv_1.xml]
-    set text [read_text $path]
-    set channel [open $path w]
-    puts -nonewline $channel [string map {{vdd="0.95 1 } {vdd="0.95 1 1.13 }} $text]
-    close $channel
-    check_iddq -cell sg13g2_inv_1 -process tt -model $path
+    char_iddq -cell sg13g2_inv_1 -process tt
 } -returnCodes error -result {unseen point 1.13 V -37 C lies on a grid line}
+
+test iddq-unseen-temperature-on-grid {a temperature axis through 52 C fails the check of a model} -body {
+    ::pisco::check::unseen_points [dict create vdd {0.95 1.75} temp {-40 52 125}]
+} -returnCodes error -result {unseen point 1.13 V 52 C lies on a grid line}
+
+test iddq-check-without-reference {check_iddq before char_iddq is refused} -body {
+    ::pisco::reset
+    set ::pisco::iddq::results {}
+    ::pisco::iddq::stored sg13g2_inv_1 A {0 1} tt {{1.13 -37}}
+} -returnCodes error -result {no IDDQ reference of cell sg13g2_inv_1 at process tt (run char_iddq first)}
+
+test iddq-check-other-points {a reference run at other points is refused} -body {
+    set ::pisco::iddq::results [dict create sg13g2_inv_1 [dict create tt [dict create inputs A vectors {0 1} points {{1.13 -37}} currents {}]]]
+    ::pisco::iddq::stored sg13g2_inv_1 A {0 1} tt {{1.37 -37}}
+} -returnCodes error -result {the IDDQ reference of cell sg13g2_inv_1 at process tt was run for other points}
 
 cleanupTests
