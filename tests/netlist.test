@@ -139,6 +139,22 @@ test netlist-flatten-garbled-suffix "a number with an unknown suffix fails" -bod
     ::pisco::netlist::flatten [::pisco::netlist::read [file join $cases faults.cdl]] with_garbled_suffix
 } -returnCodes error -match glob -result {*not a number: 740.00q}
 
+test netlist-flatten-short-card "a MOS card without its model fails" -body {
+    ::pisco::netlist::flatten [::pisco::netlist::read [file join $cases faults.cdl]] with_short_card
+} -returnCodes error -match glob -result {*cell with_short_card, device MN0: MOS card has 5 fields, fewer than name, four nets and model}
+
+test netlist-flatten-no-parameters "a MOS card with six fields and no parameters fails" -body {
+    ::pisco::netlist::flatten [::pisco::netlist::read [file join $cases faults.cdl]] with_no_parameters
+} -returnCodes error -match glob -result {*cell with_no_parameters, device MN0: MOS card has no parameters, so no width or length}
+
+test netlist-flatten-no-width "a MOS card without w fails" -body {
+    ::pisco::netlist::flatten [::pisco::netlist::read [file join $cases faults.cdl]] with_no_width
+} -returnCodes error -match glob -result {*cell with_no_width, device MN0: MOS card has no w= (width)}
+
+test netlist-flatten-no-length "a MOS card without l fails" -body {
+    ::pisco::netlist::flatten [::pisco::netlist::read [file join $cases faults.cdl]] with_no_length
+} -returnCodes error -match glob -result {*cell with_no_length, device MN0: MOS card has no l= (length)}
+
 test netlist-flatten-unknown-instance-cell "an instance of a cell that is not in the file fails" -body {
     ::pisco::netlist::flatten [::pisco::netlist::read [file join $cases faults.cdl]] with_unknown_instance
 } -returnCodes error -result {cell with_unknown_instance: instance X1 calls unknown cell missing_cell}
@@ -159,40 +175,40 @@ test netlist-read-missing-ends-before-subckt "a cell left open when the next one
     }
 } -match glob -result {error *open_cell*}
 
-# NUMBERS
+# SPICE VALUES
 
-test netlist-number-suffixes "scale suffixes" -body {
+test netlist-spice-value-suffixes "scale suffixes" -body {
     set result {}
     foreach {text expected} {
         1u 1e-6  740.00n 7.4e-7  2.5p 2.5e-12  3f 3e-15  4k 4e3  5meg 5e6  5MEG 5e6
         1m 1e-3  2M 2e-3  7g 7e9  1t 1e12  1.12U 1.12e-6  42 42.0
     } {
-        set value [::pisco::netlist::number $text]
+        set value [::pisco::netlist::spice_value $text]
         if {![close_enough $value $expected 1e-12]} { lappend result "$text gives $value" }
     }
     set result
 } -result {}
 
-test netlist-number-exponents "exponent forms" -body {
+test netlist-spice-value-exponents "exponent forms" -body {
     set result {}
     foreach {text expected} {
         1e-6 1e-6  1.5E3 1500.0  -2.5e-3 -2.5e-3  +3e2 300.0  .5 0.5  5. 5.0  2.5e-3u 2.5e-9
     } {
-        set value [::pisco::netlist::number $text]
+        set value [::pisco::netlist::spice_value $text]
         if {![close_enough $value $expected 1e-12]} { lappend result "$text gives $value" }
     }
     set result
 } -result {}
 
-test netlist-number-scale "values in a given unit" -body {
-    list [::pisco::netlist::number 740.00n 1e-6] [::pisco::netlist::number 1.12u 1e-6] \
-        [::pisco::netlist::number 2.516e-13 1e-12]
+test netlist-spice-value-scale "values in a given unit" -body {
+    list [::pisco::netlist::spice_value 740.00n 1e-6] [::pisco::netlist::spice_value 1.12u 1e-6] \
+        [::pisco::netlist::spice_value 2.516e-13 1e-12]
 } -match glob -result {0.74* 1.12* 0.2516*}
 
-test netlist-number-garbage "text that is not a number fails" -body {
+test netlist-spice-value-garbage "text that is not a number fails" -body {
     set accepted {}
     foreach text {abc 1.2.3 1x 1uu 1e 1e- u1 {} meg 1,5 0x10 {1 u} 1u5} {
-        if {![catch {::pisco::netlist::number $text}]} { lappend accepted $text }
+        if {![catch {::pisco::netlist::spice_value $text}]} { lappend accepted $text }
     }
     set accepted
 } -result {}

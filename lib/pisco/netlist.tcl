@@ -3,7 +3,7 @@ namespace eval ::pisco::netlist {
 }
 
 # SPICE number with an optional scale suffix, returned in the unit given by scale
-proc ::pisco::netlist::number {text {scale 1.0}} {
+proc ::pisco::netlist::spice_value {text {scale 1.0}} {
     set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     set lower [string tolower $text]
     # trailing unit letters (130nm) are refused, so that a garbled scale is never read as a unit
@@ -124,27 +124,30 @@ proc ::pisco::netlist::card {words where} {
 
 proc ::pisco::netlist::mos_card {words where} {
     variable models
-    if {[llength $words] < 6} { error "$where: MOS card has too few fields" }
+    if {[llength $words] < 6} {
+        error "$where: MOS card has [llength $words] fields, fewer than name, four nets and model"
+    }
     lassign $words name drain gate source bulk model
     if {![dict exists $models $model]} {
         error "$where: model $model is not sg13_lv_nmos or sg13_lv_pmos"
     }
+    if {[llength $words] == 6} { error "$where: MOS card has no parameters, so no width or length" }
     set params [parameters [lrange $words 6 end] $where]
-    foreach required {w l} {
-        if {![dict exists $params $required]} { error "$where: no $required" }
+    foreach {required meaning} {w width l length} {
+        if {![dict exists $params $required]} { error "$where: MOS card has no $required= ($meaning)" }
     }
     set device [dict create name $name d $drain g $gate s $source b $bulk model $model \
         type [dict get $models $model] \
-        w [number [dict get $params w] 1e-6] l [number [dict get $params l] 1e-6] \
+        w [spice_value [dict get $params w] 1e-6] l [spice_value [dict get $params l] 1e-6] \
         ng 1 m 1]
     foreach key {ng m} {
         if {[dict exists $params $key]} {
-            dict set device $key [expr {int([number [dict get $params $key]])}]
+            dict set device $key [expr {int([spice_value [dict get $params $key]])}]
         }
     }
     foreach key {as ad ps pd} {
         if {[dict exists $params $key]} {
-            dict set device $key [number [dict get $params $key]]
+            dict set device $key [spice_value [dict get $params $key]]
         }
     }
     return $device
