@@ -371,6 +371,228 @@ test contrib-round-trip-child "a fresh process evaluates from the XML and the ca
     list $wrong $code [string match *ff* $message] [dict get $child netlist]
 } -result {{} 1 1 0}
 
+# CONTRIBUTOR MODEL INTEGRITY
+
+set integrity_dir [file join $::test_build contrib_integrity]
+
+proc read_bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+proc write_bytes {path bytes} {
+    set channel [open $path wb]
+    puts -nonewline $channel $bytes
+    close $channel
+}
+
+# The NOR4 model as write_contributors leaves it, written once for the whole suite
+proc good_model_text {} {
+    global integrity_dir good_model
+    if {![info exists good_model]} {
+        characterise_nor4
+        file delete -force $integrity_dir
+        write_contributors -dir $integrity_dir
+        set good_model [read_bytes [file join $integrity_dir sg13g2_nor4_2.xml]]
+    }
+    return $good_model
+}
+
+proc reseal {text} {
+    if {![regsub { sha256="[0-9a-f]{64}"} $text {} bare]} { error "no digest to take off" }
+    return [::pisco::contrib::seal $bare]
+}
+
+# The good model with one edit, written under the given name. A resealed file carries a
+# fresh digest, so that only the structural checks stand between it and the reader.
+proc edited_model {name edit {sealing plain}} {
+    set text [good_model_text]
+    set changed [{*}$edit $text]
+    if {$changed eq $text} { error "the edit $edit changed nothing" }
+    if {$sealing eq "resealed"} { set changed [reseal $changed] }
+    set path [file join $::integrity_dir $name.xml]
+    write_bytes $path $changed
+    return $path
+}
+
+proc mapped {map text} {
+    return [string map $map $text]
+}
+
+proc first_replaced {pattern replacement text} {
+    regsub $pattern $text $replacement text
+    return $text
+}
+
+proc state_dropped {bits text} {
+    set at [string first "vector=\"$bits\">" $text]
+    set start [string last "\n  <state " $text $at]
+    set stop [string first "\n  </state>" $text $at]
+    return [string replace $text $start [expr {$stop + [string length "\n  </state>"] - 1}]]
+}
+
+proc cut_in_half {text} {
+    return [string range $text 0 [expr {[string length $text] / 2}]]
+}
+
+# The reader's message with the file's path as PATH, or a note that it read the file
+proc refusal {path} {
+    if {![catch {::pisco::contrib::read_model $path} message]} { return "read without error" }
+    return [string map [list $path PATH] $message]
+}
+
+test contrib-model-round-trip "the model read back equals the one written, grid text included" -body {
+    set path [file join $integrity_dir sg13g2_nor4_2.xml]
+    write_bytes $path [good_model_text]
+    characterise_nor4
+    set written [::pisco::cell_model sg13g2_nor4_2]
+    set model [::pisco::contrib::read_model $path]
+    set wrong {}
+    foreach key {name inputs outputs functions three_state} {
+        if {[dict get $model $key] ne [dict get $written $key]} {
+            lappend wrong "$key [dict get $model $key] against [dict get $written $key]"
+        }
+    }
+    foreach key {vdd vdd_step temp temp_step} {
+        if {[dict get $model grid $key] ne [dict get $written grid $key]} {
+            lappend wrong "grid $key [dict get $model grid $key] against [dict get $written grid $key]"
+        }
+    }
+    set contributors 0
+    foreach state [dict get $model states] original [dict get $written states] {
+        foreach key {vector when} {
+            if {[dict get $state $key] ne [dict get $original $key]} { lappend wrong "$key [dict get $state $key]" }
+        }
+        foreach contributor [dict get $state contributors] source [dict get $original contributors] {
+            incr contributors
+            foreach key {lk_type device_type width length fingers depth position count devices decks} {
+                if {[dict get $contributor $key] ne [dict get $source $key]} {
+                    lappend wrong "[dict get $state when] $key [dict get $contributor $key] against [dict get $source $key]"
+                }
+            }
+            set pins [dict map {terminal entry} [dict get $source terminals] {list [lindex $entry 0]}]
+            if {[dict get $contributor terminals] ne $pins} {
+                lappend wrong "[dict get $state when] terminals [dict get $contributor terminals] against $pins"
+            }
+        }
+    }
+    list [llength [dict get $model states]] [expr {$contributors > 16}] $wrong
+} -result {16 1 {}}
+
+test contrib-model-digest "the digest is the SHA-256 of the file without its own attribute" -body {
+    set text [good_model_text]
+    regexp {<cell sha256="([0-9a-f]{64})" } $text -> digest
+    regsub { sha256="[0-9a-f]{64}"} $text {} bare
+    set path [file join $integrity_dir bare.xml]
+    write_bytes $path $bare
+    list [string first {<?xml} $text] [expr {[lindex [exec sha256sum $path] 0] eq $digest}]
+} -result {0 1}
+
+test contrib-model-state-deleted "a deleted state is refused" -body {
+    list [refusal [edited_model state_deleted {state_dropped 0101}]] \
+        [refusal [edited_model state_deleted_resealed {state_dropped 0101} resealed]]
+} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: state 0101 is missing (15 of 16 states)}}
+
+test contrib-model-count-edited "a count changed to 3 is refused" -body {
+    refusal [edited_model count_three {first_replaced {<count>1</count>} {<count>3</count>}}]
+} -result {contributor model PATH: text does not match its sha256 digest (edited or cut off)}
+
+test contrib-model-rails-swapped "VDD and VSS swapped in every terminal are refused" -body {
+    list [refusal [edited_model rails_swapped {mapped {:VDD :VSS :VSS :VDD}}]] \
+        [refusal [edited_model rails_swapped_resealed {mapped {:VDD :VSS :VSS :VDD}} resealed]]
+} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: state 0000, tx_leakage of MN0: terminal top1 is fed by VSS, which is at the wrong level}}
+
+test contrib-model-grid-shortened "a grid that lost a voltage is refused" -body {
+    list [refusal [edited_model grid_short_end {mapped {{ 1.7 1.75"} { 1.7"}}}]] \
+        [refusal [edited_model grid_short_middle {mapped {{ 1.3 1.35 1.4 } { 1.3 1.4 }}} resealed]]
+} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: grid vdd value 1.4 at position 8 is not 0.95 + 8 x 0.05}}
+
+test contrib-model-grid-garbled "a grid step or value that is no number, or no axis, is refused" -body {
+    lmap {name map} {
+        step_zero {{vdd_step="0.05"} {vdd_step="0"}}
+        step_text {{temp_step="5"} {temp_step="five"}}
+        value_nan {{ 1.2 1.25 } { 1.2 NaN }}
+        one_value {{temp="-40 -35 } {temp="-40" x="}}
+        uneven {{ 1.2 1.25 } { 1.2 1.2501 }}
+    } {refusal [edited_model grid_$name [list mapped $map] resealed]}
+} -result {{contributor model PATH: grid vdd_step '0' is not a positive number} {contributor model PATH: grid temp_step 'five' is not a positive number} {contributor model PATH: grid vdd value 'NaN' is not a number} {contributor model PATH: grid temp '-40' has fewer than two values} {contributor model PATH: grid vdd value 1.2501 at position 6 is not 0.95 + 6 x 0.05}}
+
+test contrib-model-truncated "a file cut in half is refused, sealed again or not" -body {
+    list [refusal [edited_model truncated cut_in_half]] \
+        [regexp {^contributor model PATH: .*line} [refusal [edited_model truncated_resealed cut_in_half resealed]]]
+} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} 1}
+
+test contrib-model-not-xml "a file that is not XML, an empty file and a missing file are refused" -body {
+    set empty [file join $integrity_dir empty.xml]
+    write_bytes $empty ""
+    set missing [file join $integrity_dir missing.xml]
+    file delete $missing
+    list [refusal [file join $cases not_a_model.xml]] [refusal $empty] [refusal $missing]
+} -result {{contributor model PATH: no sha256 digest on the cell element} {contributor model PATH: no sha256 digest on the cell element} {contributor model PATH cannot be read}}
+
+test contrib-model-missing-attribute "a missing attribute is refused by name" -body {
+    lmap {name map} {
+        vector {{ vector="0000"} {}}
+        vdd_step {{ vdd_step="0.05"} {}}
+        inputs {{ inputs="A B C D"} {}}
+        process {{<deck process="tt">} {<deck>}}
+        function {{ function="!A&amp;!B&amp;!C&amp;!D"} {}}
+    } {refusal [edited_model missing_$name [list first_replaced {*}$map] resealed]}
+} -result {{contributor model PATH: state element has no vector attribute} {contributor model PATH: grid element has no vdd_step attribute} {contributor model PATH: cell element has no inputs attribute} {contributor model PATH: deck element has no process attribute} {contributor model PATH: pin element has no function attribute}}
+
+test contrib-model-count-not-positive "a count of 0, -1 or 1.5 is refused, 2 is read" -body {
+    lmap count {0 -1 1.5 2 03} {
+        refusal [edited_model count_$count [list first_replaced {<count>1</count>} <count>$count</count>] resealed]
+    }
+} -result {{contributor model PATH: state 0000, tx_leakage of MN0: count '0' is not a positive integer} {contributor model PATH: state 0000, tx_leakage of MN0: count '-1' is not a positive integer} {contributor model PATH: state 0000, tx_leakage of MN0: count '1.5' is not a positive integer} {read without error} {contributor model PATH: state 0000, tx_leakage of MN0: count '03' is not a positive integer}}
+
+test contrib-model-terminal-unknown-pin "a terminal on a pin that the cell does not have is refused" -body {
+    list [refusal [edited_model terminal_q {first_replaced {gate1:A } {gate1:Q }} resealed]] \
+        [refusal [edited_model terminal_output {first_replaced {gate1:A } {gate1:Y }} resealed]]
+} -result {{contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 names Q, which is no rail, input or three-state output of the cell} {contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 names Y, which is no rail, input or three-state output of the cell}}
+
+test contrib-model-terminal-three-state "a terminal on a three-state output is read" -body {
+    proc three_state_y {text} {
+        set text [string map {{<pin name="Y" } {<pin name="Y" three_state="A&amp;B" }} $text]
+        regsub {gate1:A } $text {gate1:Y } text
+        return $text
+    }
+    set model [::pisco::contrib::read_model [edited_model terminal_three_state three_state_y resealed]]
+    list [dict get $model three_state] [dict get [lindex [dict get [lindex [dict get $model states] 0] contributors] 0] terminals gate1]
+} -result {{Y A&B} Y}
+
+test contrib-model-terminal-level "a top on an input at 0 and a bulk on the wrong rail are refused" -body {
+    list [refusal [edited_model top_on_low_input {first_replaced {top1:VDD gate1:A } {top1:B gate1:A }} resealed]] \
+        [refusal [edited_model bulk_on_vdd {first_replaced {bulk0:VSS} {bulk0:VDD}} resealed]] \
+        [refusal [edited_model terminal_twice {first_replaced {gate1:A } {gate1:A gate1:B }} resealed]]
+} -result {{contributor model PATH: state 0000, tx_leakage of MN0: terminal top1 is fed by B, which is at the wrong level} {contributor model PATH: state 0000, tx_leakage of MN0: terminal bulk0 is fed by VDD, which is at the wrong level} {contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 appears twice}}
+
+test contrib-model-missing-deck "a tx_leakage without a deck is refused" -body {
+    refusal [edited_model missing_deck {first_replaced {\s*<deck process="tt">[0-9a-f]{64}</deck>} {}} resealed]
+} -result {contributor model PATH: state 0000, tx_leakage of MN0: no deck}
+
+test contrib-model-states-wrong "a repeated state, a when against its vector and a short vector are refused" -body {
+    proc state_repeated {text} {
+        set at [string first {vector="0001">} $text]
+        set start [string last "\n  <state " $text $at]
+        set stop [expr {[string first "\n  </state>" $text $at] + [string length "\n  </state>"] - 1}]
+        return [string range $text 0 $stop][string range $text $start end]
+    }
+    list [refusal [edited_model state_repeated state_repeated resealed]] \
+        [refusal [edited_model when_wrong {mapped {{vector="0000"} {vector="0001"}}} resealed]] \
+        [refusal [edited_model inputs_short {mapped {{inputs="A B C D"} {inputs="A B C"}}} resealed]]
+} -result {{contributor model PATH: state 0001 appears twice} {contributor model PATH: state 0001 has when '!A&!B&!C&!D', its vector gives '!A&!B&!C&D'} {contributor model PATH: state vector '0000' is not 3 digits of 0 and 1}}
+
+test contrib-model-no-deck-written "a model is not written before its tables are built" -body {
+    test_kit
+    define_cell sg13g2_inv_1
+    set folder [file join $integrity_dir before_tables]
+    file delete -force $folder
+    list [catch {write_contributors -dir $folder} message] $message [llength [glob -nocomplain -directory $folder *]]
+} -result {1 {cell sg13g2_inv_1, state !A: contributor of MN0 has no deck (run char_leakage first)} 0}
+
 # BAD INPUT
 
 test contrib-define-cell-unknown "an unknown cell is refused by name" -body {

@@ -327,6 +327,14 @@ proc ::pisco::contrib::model {cell flat analysis grid} {
 
 proc ::pisco::contrib::model_xml {model} {
     package require tdom
+    foreach state [dict get $model states] {
+        foreach contributor [dict get $state contributors] {
+            if {![dict exists $contributor decks] || ![dict size [dict get $contributor decks]]} {
+                error "cell [dict get $model name], state [dict get $state when]: contributor of\
+                    [dict get $contributor devices] has no deck (run char_leakage first)"
+            }
+        }
+    }
     set document [dom createDocument cell]
     set root [$document documentElement]
     $root setAttribute name [dict get $model name] inputs [dict get $model inputs] outputs [dict get $model outputs]
@@ -360,75 +368,211 @@ proc ::pisco::contrib::model_xml {model} {
             }
             [$item appendChild [$document createElement terminals]] appendChild [$document createTextNode [join $terminals]]
             [$item appendChild [$document createElement devices]] appendChild [$document createTextNode [dict get $contributor devices]]
-            if {[dict exists $contributor decks]} {
-                dict for {process deck_hash} [dict get $contributor decks] {
-                    set deck [$item appendChild [$document createElement deck]]
-                    $deck setAttribute process $process
-                    $deck appendChild [$document createTextNode $deck_hash]
-                }
+            dict for {process deck_hash} [dict get $contributor decks] {
+                set deck [$item appendChild [$document createElement deck]]
+                $deck setAttribute process $process
+                $deck appendChild [$document createTextNode $deck_hash]
             }
         }
     }
     set text [$document asXML -indent 2]
     $document delete
-    return "<?xml version=\"1.0\" encoding=\"UTF-8\"?>\n$text"
+    # the file's bytes, so that they are written as sealed
+    return [seal "<?xml version=\"1.0\" encoding=\"UTF-8\"?>\n$text"]
 }
 
-# A contributor model read back: enough to evaluate, with no netlist
+# MODEL DIGEST
+
+# The cell element carries sha256="HEX" as its first attribute, written straight after
+# "<cell". HEX is the SHA-256 of the file's UTF-8 bytes with that attribute and the one
+# space before it left out, so an edit anywhere else in the file changes it.
+proc ::pisco::contrib::seal {text} {
+    package require sha256
+    set bytes [encoding convertto utf-8 $text]
+    set at [string first <cell $bytes]
+    if {$at < 0} { error "model text has no cell element" }
+    set digest [::sha2::sha256 -hex $bytes]
+    return "[string range $bytes 0 $at+4] sha256=\"$digest\"[string range $bytes $at+5 end]"
+}
+
+# The text of a sealed file's bytes, or an error when the digest is missing or differs
+proc ::pisco::contrib::unseal {bytes} {
+    package require sha256
+    set at [string first <cell $bytes]
+    if {$at < 0 || ![regexp {^<cell( sha256="([0-9a-f]{64})")} [string range $bytes $at end] -> attribute digest]} {
+        error "no sha256 digest on the cell element"
+    }
+    set body "[string range $bytes 0 $at+4][string range $bytes [expr {$at + 5 + [string length $attribute]}] end]"
+    if {[::sha2::sha256 -hex $body] ne $digest} {
+        error "text does not match its sha256 digest (edited or cut off)"
+    }
+    return [encoding convertfrom utf-8 $bytes]
+}
+
+# READ BACK
+
+# A contributor model read back: enough to evaluate, with no netlist. Every state, count,
+# terminal, grid axis and deck is checked, and the digest covers what structure cannot.
 proc ::pisco::contrib::read_model {path} {
     package require tdom
     if {![file readable $path]} { error "contributor model $path cannot be read" }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
+    set channel [open $path rb]
+    set bytes [read $channel]
     close $channel
+    if {[catch {unseal $bytes} text]} { error "contributor model $path: $text" }
     if {[catch {dom parse $text} document]} { error "contributor model $path: $document" }
-    set root [$document documentElement]
-    if {[$root nodeName] ne "cell"} { error "contributor model $path: root element is not cell" }
-    set model [dict create name [$root getAttribute name] inputs [$root getAttribute inputs] \
-        outputs [$root getAttribute outputs] functions {} three_state {}]
-    set grid_node [$root selectNodes grid]
-    if {[llength $grid_node] != 1} { error "contributor model $path: no grid" }
+    set status [catch {document_model [$document documentElement]} model]
+    $document delete
+    if {$status} { error "contributor model $path: $model" }
+    return $model
+}
+
+proc ::pisco::contrib::attribute {node name} {
+    if {![$node hasAttribute $name]} { error "[$node nodeName] element has no $name attribute" }
+    return [$node getAttribute $name]
+}
+
+proc ::pisco::contrib::only_child {node tag where} {
+    set children [$node selectNodes $tag]
+    if {[llength $children] != 1} { error "$where: [llength $children] $tag elements, not one" }
+    return [lindex $children 0]
+}
+
+proc ::pisco::contrib::document_model {root} {
+    if {[$root nodeName] ne "cell"} { error "root element is [$root nodeName], not cell" }
+    set model [dict create functions {} three_state {}]
+    foreach key {name inputs outputs} {
+        set value [attribute $root $key]
+        if {![string is list $value]} { error "cell attribute $key is not a list of names" }
+        dict set model $key $value
+    }
+    set inputs [dict get $model inputs]
+    set outputs [dict get $model outputs]
+    set names [concat $inputs $outputs]
+    if {[llength [lsort -unique $names]] != [llength $names] || "VDD" in $names || "VSS" in $names} {
+        error "pins $inputs and $outputs repeat a name or a rail"
+    }
+
+    set grid_node [only_child $root grid cell]
     set grid {}
-    foreach key {vdd temp vdd_step temp_step} {
-        dict set grid $key [$grid_node getAttribute $key]
+    foreach axis {vdd temp} {
+        set values [attribute $grid_node $axis]
+        set step [attribute $grid_node ${axis}_step]
+        check_axis $axis $values $step
+        dict set grid $axis $values
+        dict set grid ${axis}_step $step
     }
     dict set model grid $grid
+
     foreach node [$root selectNodes pin] {
-        dict set model functions [$node getAttribute name] [$node getAttribute function]
+        set pin [attribute $node name]
+        if {$pin ni $outputs} { error "pin element $pin is not an output of the cell" }
+        if {[dict exists $model functions $pin]} { error "output $pin has two pin elements" }
+        dict set model functions $pin [attribute $node function]
         if {[$node hasAttribute three_state]} {
-            dict set model three_state [$node getAttribute name] [$node getAttribute three_state]
+            dict set model three_state $pin [$node getAttribute three_state]
         }
     }
+    foreach output $outputs {
+        if {![dict exists $model functions $output]} { error "output $output has no pin element" }
+    }
+
+    set count [llength $inputs]
+    set seen {}
     set states {}
     foreach state_node [$root selectNodes state] {
-        set vector [split [$state_node getAttribute vector] ""]
+        set bits [attribute $state_node vector]
+        if {![regexp {^[01]*$} $bits] || [string length $bits] != $count} {
+            error "state vector '$bits' is not $count digits of 0 and 1"
+        }
+        if {[dict exists $seen $bits]} { error "state $bits appears twice" }
+        dict set seen $bits 1
+        set vector [split $bits ""]
+        set when [attribute $state_node when]
+        if {$when ne [::pisco::logic::when $vector $inputs]} {
+            error "state $bits has when '$when', its vector gives '[::pisco::logic::when $vector $inputs]'"
+        }
         set contributors {}
         foreach item [$state_node selectNodes tx_leakage] {
-            set contributor {}
-            foreach tag {lk_type device_type width length fingers depth position count devices} {
-                set node [$item selectNodes $tag]
-                if {[llength $node] != 1} { error "contributor model $path: tx_leakage without $tag" }
-                dict set contributor $tag [$node text]
-            }
-            set terminals {}
-            foreach entry [[$item selectNodes terminals] text] {
-                if {![regexp {^([^:]+):(\S+)$} $entry -> terminal pin]} {
-                    error "contributor model $path: cannot read terminal '$entry'"
-                }
-                dict set terminals $terminal [list $pin]
-            }
-            dict set contributor terminals $terminals
-            set decks {}
-            foreach deck [$item selectNodes deck] {
-                dict set decks [$deck getAttribute process] [$deck text]
-            }
-            dict set contributor decks $decks
-            lappend contributors $contributor
+            lappend contributors [read_contributor $item $vector $inputs [dict get $model three_state] "state $bits"]
         }
-        lappend states [dict create vector $vector when [$state_node getAttribute when] contributors $contributors]
+        lappend states [dict create vector $vector when $when contributors $contributors]
+    }
+    # the first absent vector comes within as many steps as there are states
+    for {set index 0} {[dict size $seen] < (1 << $count)} {incr index} {
+        set bits [join [::pisco::logic::vector $index $count] ""]
+        if {![dict exists $seen $bits]} {
+            error "state $bits is missing ([dict size $seen] of [expr {1 << $count}] states)"
+        }
     }
     dict set model states $states
-    $document delete
     return $model
+}
+
+# The values of a grid axis must run from their first to their last by the claimed step
+proc ::pisco::contrib::check_axis {axis values step} {
+    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $decimal $step] || $step <= 0} { error "grid ${axis}_step '$step' is not a positive number" }
+    if {![string is list $values] || [llength $values] < 2} { error "grid $axis '$values' has fewer than two values" }
+    set start [lindex $values 0]
+    set index 0
+    foreach value $values {
+        if {![regexp $decimal $value]} { error "grid $axis value '$value' is not a number" }
+        set expected [expr {$start + $index * $step}]
+        if {abs($value - $expected) > 1e-9 * max(1.0, abs($expected))} {
+            error "grid $axis value $value at position $index is not $start + $index x $step"
+        }
+        incr index
+    }
+}
+
+proc ::pisco::contrib::read_contributor {item vector inputs three_state where} {
+    set contributor {}
+    foreach tag {lk_type device_type width length fingers depth position count devices} {
+        dict set contributor $tag [[only_child $item $tag "$where, tx_leakage"] text]
+    }
+    set where "$where, tx_leakage of [dict get $contributor devices]"
+    if {![regexp {^[1-9][0-9]*$} [dict get $contributor count]]} {
+        error "$where: count '[dict get $contributor count]' is not a positive integer"
+    }
+
+    # a terminal's pin must hold the level that its name says
+    set terminals {}
+    foreach entry [regexp -all -inline {\S+} [[only_child $item terminals $where] text]] {
+        if {![regexp {^((?:top|bottom|gate)[1-9][0-9]*|bulk[01]):(\S+)$} $entry -> terminal pin]} {
+            error "$where: cannot read terminal '$entry'"
+        }
+        if {[dict exists $terminals $terminal]} { error "$where: terminal $terminal appears twice" }
+        if {$pin in {VDD VSS}} {
+            set level [expr {$pin eq "VDD"}]
+        } elseif {$pin in $inputs} {
+            set level [lindex $vector [lsearch -exact $inputs $pin]]
+        } elseif {[dict exists $three_state $pin]} {
+            set level bus
+        } else {
+            error "$where: terminal $terminal names $pin, which is no rail, input or three-state output of the cell"
+        }
+        switch -glob -- $terminal {
+            top* { set wrong [expr {$level eq "0"}] }
+            bottom* { set wrong [expr {$level eq "1"}] }
+            bulk1 { set wrong [expr {$pin ne "VDD"}] }
+            bulk0 { set wrong [expr {$pin ne "VSS"}] }
+            default { set wrong 0 }
+        }
+        if {$wrong} { error "$where: terminal $terminal is fed by $pin, which is at the wrong level" }
+        dict set terminals $terminal [list $pin]
+    }
+    if {![dict size $terminals]} { error "$where: no terminal" }
+    dict set contributor terminals $terminals
+
+    set decks {}
+    foreach deck [$item selectNodes deck] {
+        set process [attribute $deck process]
+        if {[dict exists $decks $process]} { error "$where: two decks at process $process" }
+        if {![regexp {^[0-9a-f]{64}$} [$deck text]]} { error "$where: deck '[$deck text]' is not a SHA-256" }
+        dict set decks $process [$deck text]
+    }
+    if {![dict size $decks]} { error "$where: no deck" }
+    dict set contributor decks $decks
+    return $contributor
 }
