@@ -175,7 +175,7 @@ test commands-contributors-before-tables "write_contributors before char_leakage
     file delete -force $folder
     set code [catch {write_contributors -dir $folder} message]
     list $code $message [file exists $folder]
-} -result {1 {write_contributors: cell sg13g2_inv_1 has no tables yet (run char_leakage first)} 0}
+} -result {1 {cell sg13g2_inv_1, state !A: contributor of MN0 has no deck (run char_leakage first)} 0}
 
 test commands-corner-redefined "a corner redefined with other values is refused" -body {
     ::pisco::reset

@@ -269,7 +269,7 @@ proc ::define_grid {args} {
         lassign [dict get $options $axis] start stop step
         if {[catch {::pisco::tables::axis $start $stop $step} values]} { error "define_grid: -$axis: $values" }
         dict set grid $axis $values
-        dict set grid ${axis}_step $step
+        dict set grid ${axis}_step [format %.10g $step]
     }
     set ::pisco::grid $grid
     return
@@ -378,13 +378,6 @@ proc ::write_contributors {args} {
     if {![dict size $::pisco::cells]} { error "write_contributors: no cell defined" }
     set texts {}
     dict for {name model} $::pisco::cells {
-        foreach state [dict get $model states] {
-            foreach contributor [dict get $state contributors] {
-                if {![dict exists $contributor decks] || ![dict size [dict get $contributor decks]]} {
-                    error "write_contributors: cell $name has no tables yet (run char_leakage first)"
-                }
-            }
-        }
         dict set texts $name [::pisco::contrib::model_xml $model]
     }
     file mkdir $dir
