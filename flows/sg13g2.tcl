@@ -6,6 +6,7 @@ foreach cell {sg13g2_nor4_2 sg13g2_buf_8} {
 
 puts "distinct contributor decks: [char_leakage]"
 write_contributors -dir build/contrib
+char_capacitance
 foreach corner [dict keys $::pisco::corners] {
     write_liberty -corner $corner -dir build/lib
 }

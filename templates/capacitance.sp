@@ -10,11 +10,13 @@ vvss vss_pin 0 0
 @SOURCES@
 x1 @PORTS@ @CELL@
 
-* every analysis stays inside .control, so that each block of output belongs to one measure set
+* Every analysis stays inside .control, so that each block of output belongs to one measure
+* set. Each window alters every input source and runs its own transient, which starts from the
+* operating point of its side state, because in one long transient the floating nodes of a
+* PMOS stack carry charge from one window into the next.
 .control
 option temp = @TEMP@
-tran @STEP@ @STOP@
-@MEASURES@
+@WINDOWS@
 quit
 .endc
 .end

@@ -2,14 +2,24 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set build [file join $::test_build capacitance]
 define_kit ihp-sg13g2 -build $build
+define_grid -vdd {0.95 1.75 0.05} -temp {-40 125 5}
+set ::cases [file join $::tests_dir cases capacitance]
 
 set typical {process tt vdd 1.20 temp 25}
+set one_pin [::pisco::capacitance::edges [::pisco::capacitance::windows A]]
 
-# ngspice prints each measure on a line of its own
-proc meas_output {pairs} {
+# ngspice prints each measure on a line of its own, after the initial solution of its
+# transient; the word transient stands for that banner
+proc meas_output {items} {
     set lines [list "No. of Data Rows : 377"]
-    foreach {name value} $pairs {
-        lappend lines [format "%-20s=  %s from=  1.20000e-08 to=  2.40000e-08" $name $value]
+    while {[llength $items]} {
+        set items [lassign $items name]
+        if {$name eq "transient"} {
+            lappend lines "Initial Transient Solution" "--------------------------"
+            continue
+        }
+        set items [lassign $items value]
+        lappend lines [format "%-20s=  %s from=  2.00000e-09 to=  1.40000e-08" $name $value]
     }
     lappend lines "ngspice-45 done"
     return [join $lines \n]
@@ -22,56 +32,110 @@ proc close_to {a b} {
 # PARSER
 
 test capacitance-parse-1 {charges of both edges, drawn from the source} -body {
-    set charges [::pisco::capacitance::parse [::pisco::capacitance::edges A] \
-        [meas_output {rise_0 -4.49801e-15 fall_0 4.49332e-15}]]
+    set charges [::pisco::capacitance::parse $one_pin \
+        [meas_output {transient rise_0 -4.49801e-15 fall_0 4.49332e-15}]]
     list [close_to [dict get $charges rise_0] 4.49801e-15] [close_to [dict get $charges fall_0] -4.49332e-15]
 } -result {1 1}
 
 test capacitance-parse-2 {a missing measure is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] [meas_output {rise_0 -4.49801e-15}]
+    ::pisco::capacitance::parse $one_pin [meas_output {transient rise_0 -4.49801e-15}]
 } -returnCodes error -result {measure fall_0 is missing}
 
 test capacitance-parse-3 {a measure printed twice is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] \
-        [meas_output {rise_0 -4.49801e-15 fall_0 4.49332e-15 rise_0 -4.49801e-15}]
+    ::pisco::capacitance::parse $one_pin \
+        [meas_output {transient rise_0 -4.49801e-15 fall_0 4.49332e-15 rise_0 -4.49801e-15}]
 } -returnCodes error -result {measure rise_0 appears twice}
 
 test capacitance-parse-4 {a garbled number is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] \
-        [meas_output {rise_0 -4.49x01e-15 fall_0 4.49332e-15}]
+    ::pisco::capacitance::parse $one_pin \
+        [meas_output {transient rise_0 -4.49x01e-15 fall_0 4.49332e-15}]
 } -returnCodes error -match glob -result {measure rise_0 is not a number*}
 
 test capacitance-parse-5 {a rising edge that returns charge is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] \
-        [meas_output {rise_0 4.49801e-15 fall_0 4.49332e-15}]
+    ::pisco::capacitance::parse $one_pin \
+        [meas_output {transient rise_0 4.49801e-15 fall_0 4.49332e-15}]
 } -returnCodes error -match glob -result {measure rise_0: the rising edge returned*}
 
 test capacitance-parse-6 {a falling edge that draws charge is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] \
-        [meas_output {rise_0 -4.49801e-15 fall_0 -4.49332e-15}]
+    ::pisco::capacitance::parse $one_pin \
+        [meas_output {transient rise_0 -4.49801e-15 fall_0 -4.49332e-15}]
 } -returnCodes error -match glob -result {measure fall_0: the falling edge drew*}
 
 test capacitance-parse-7 {empty output is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] ""
+    ::pisco::capacitance::parse $one_pin ""
 } -returnCodes error -result {output has no measures}
 
 test capacitance-parse-8 {output without measures is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] [meas_output {}]
+    ::pisco::capacitance::parse $one_pin [meas_output {transient}]
 } -returnCodes error -result {output has no measures}
 
 test capacitance-parse-9 {a measure the deck did not ask for is an error} -body {
-    ::pisco::capacitance::parse [::pisco::capacitance::edges A] \
-        [meas_output {rise_0 -4.49801e-15 fall_0 4.49332e-15 rise_1 -4.0e-15}]
+    ::pisco::capacitance::parse $one_pin \
+        [meas_output {transient rise_0 -4.49801e-15 fall_0 4.49332e-15 rise_1 -4.0e-15}]
 } -returnCodes error -result {output has measure rise_1 that the deck did not ask for}
+
+test capacitance-parse-10 {measures of two windows in one transient are an error} -body {
+    ::pisco::capacitance::parse [::pisco::capacitance::edges {{A 0} {A 1}}] \
+        [meas_output {transient rise_0 -4.4e-15 fall_0 4.4e-15 rise_1 -4.1e-15 fall_1 4.1e-15 transient}]
+} -returnCodes error -result {measure rise_1 is not in the transient of window 1}
+
+test capacitance-parse-11 {a transient more than the windows is an error} -body {
+    ::pisco::capacitance::parse $one_pin \
+        [meas_output {transient rise_0 -4.49801e-15 fall_0 4.49332e-15 transient}]
+} -returnCodes error -result {output has 2 transients for 1 windows}
+
+test capacitance-parse-12 {output without the closing line is an error} -body {
+    ::pisco::capacitance::parse $one_pin \
+        [string map {"ngspice-45 done" ""} [meas_output {transient rise_0 -4.49801e-15 fall_0 4.49332e-15}]]
+} -returnCodes error -match glob -result {*cut off*}
+
+# nand2_1_tt.out is a run of the deck of sg13g2_nand2_1 (windows A with B=0, A with B=1,
+# B with A=0, B with A=1). Its measures give by hand, in fF:
+#   A rise (2.68432 + 4.49457) / 2 / 1.2 = 2.99120, A fall (2.85619 + 4.50642) / 2 / 1.2 = 3.06775
+#   B rise (3.44224 + 4.42499) / 2 / 1.2 = 3.27801, B fall (3.37224 + 4.36419) / 2 / 1.2 = 3.22351
+test capacitance-parse-real {a real output of sg13g2_nand2_1 against a hand calculation} -body {
+    set windows [::pisco::capacitance::windows {A B}]
+    set charges [::pisco::capacitance::parse [::pisco::capacitance::edges $windows] \
+        [read_text [file join $::cases nand2_1_tt.out]]]
+    set result [::pisco::capacitance::summary sg13g2_nand2_1 {A B} $windows 1.20 $charges]
+    set wrong {}
+    foreach {pin rise fall} {A 2.99120 3.06775 B 3.27801 3.22351} {
+        set values [dict get $result $pin]
+        foreach key {rise_capacitance fall_capacitance capacitance} \
+            wanted [list $rise $fall [expr {($rise + $fall) / 2.0}]] {
+            if {abs([dict get $values $key] * 1e3 - $wanted) > 1e-5} {
+                lappend wrong "$pin $key [dict get $values $key]"
+            }
+        }
+    }
+    list $windows $wrong
+} -result {{{A 0} {A 1} {B 0} {B 1}} {}}
+
+test capacitance-parse-real-cut-line {the real output without its last line is an error} -body {
+    set text [string trimright [read_text [file join $::cases nand2_1_tt.out]]]
+    set text [string range $text 0 [string last \n $text]]
+    ::pisco::capacitance::parse [::pisco::capacitance::edges [::pisco::capacitance::windows {A B}]] $text
+} -returnCodes error -match glob -result {*cut off*}
+
+test capacitance-parse-real-cut-window {the real output cut inside the last window is an error} -body {
+    set text [read_text [file join $::cases nand2_1_tt.out]]
+    set text [string range $text 0 [string first "rise_3 " $text]-1]
+    ::pisco::capacitance::parse [::pisco::capacitance::edges [::pisco::capacitance::windows {A B}]] $text
+} -returnCodes error -result {measure rise_3 is missing}
 
 test capacitance-summary-1 {a zero capacitance names cell, pin, side state and edge} -body {
     set charges {}
-    foreach name [dict keys [::pisco::capacitance::edges {A B}]] {
+    foreach name [dict keys [::pisco::capacitance::edges [::pisco::capacitance::windows {A B}]]] {
         dict set charges $name [expr {[string match rise_* $name] ? 3e-15 : -3e-15}]
     }
     dict set charges rise_2 0.0
-    ::pisco::capacitance::summary sg13g2_nand2_1 {A B} 1.2 $charges
+    ::pisco::capacitance::summary sg13g2_nand2_1 {A B} [::pisco::capacitance::windows {A B}] 1.2 $charges
 } -returnCodes error -match glob -result {cell sg13g2_nand2_1, pin B, side state A=0, rise edge: capacitance 0.0 pF is not positive}
+
+test capacitance-summary-2 {a pin without a window is an error} -body {
+    ::pisco::capacitance::summary sg13g2_nand2_1 {A B} {{A 0} {A 1}} 1.2 \
+        {rise_0 3e-15 fall_0 -3e-15 rise_1 3e-15 fall_1 -3e-15}
+} -returnCodes error -result {cell sg13g2_nand2_1: no window measures pin B}
 
 # SIDE STATES
 
@@ -120,27 +184,61 @@ test capacitance-states-5 {side levels take the first side input as the most sig
 
 test capacitance-deck-1 {deck layout of a four-input cell} -body {
     set ports [::pisco::capacitance::ports sg13g2_nor4_2]
-    set text [::pisco::capacitance::deck sg13g2_nor4_2 $ports {A B C D} $typical KEY]
+    set text [::pisco::capacitance::deck sg13g2_nor4_2 $ports {A B C D} \
+        [::pisco::capacitance::windows {A B C D}] $typical KEY]
     set lines [split $text \n]
-    set control [lsearch -exact $lines .control]
-    set tran [lsearch -glob $lines {tran *}]
-    set first_meas [lsearch -glob $lines {meas tran *}]
+    set first [expr {[lsearch -exact $lines {option temp = 25}] + 1}]
     set quit [lsearch -exact $lines quit]
+    set faults {}
+    set index 0
+    for {set line $first} {$line < $quit} {incr line 8} {
+        set block [lrange $lines $line [expr {$line + 7}]]
+        set sources [lmap alter [lrange $block 0 3] {lindex [split $alter] 1}]
+        if {$sources ne [list {@vin_a[pwl]} {@vin_b[pwl]} {@vin_c[pwl]} {@vin_d[pwl]}]} { lappend faults "$index: $sources" }
+        set pin [lindex [::pisco::capacitance::windows {A B C D}] $index 0]
+        set source vin_[string tolower $pin]
+        set wanted [list {tran 100p 26000p} \
+            "meas tran rise_$index integ i($source) from=2000p to=14000p" \
+            "meas tran fall_$index integ i($source) from=14000p to=26000p" "destroy all"]
+        if {[lrange $block 4 7] ne $wanted} { lappend faults "$index: [lrange $block 4 7]" }
+        incr index
+    }
     list [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] \
         [expr {[lsearch -exact $lines {x1 out_y in_a in_b in_c in_d vdd_pin vss_pin sg13g2_nor4_2}] > 0}] \
-        [llength [lsearch -all -glob $lines {meas tran *}]] \
-        [expr {$control < $tran && $tran < $first_meas && $first_meas < $quit}] \
-        [lindex [split [lindex $lines $tran]] 1] \
+        [expr {[lsearch -exact $lines .control] < $first}] $index $faults \
+        [llength [lsearch -all -glob $lines {tran *}]] \
         [expr {[string first $::env(PDK_ROOT) $text] < 0 && [string first / $text] < 0}]
-} -result {{* model key KEY} {.lib cornerMOSlv.lib mos_tt} {.include sg13g2_stdcell.spice} 1 64 1 100p 1}
+} -result {{* model key KEY} {.lib cornerMOSlv.lib mos_tt} {.include sg13g2_stdcell.spice} 1 1 32 {} 32 1}
+
+test capacitance-deck-levels {each window sets its own side levels and ramps only its pin} -body {
+    set ports [::pisco::capacitance::ports sg13g2_nor4_2]
+    set text [::pisco::capacitance::deck sg13g2_nor4_2 $ports {A B C D} {{B 6} {D 1}} $typical KEY]
+    lsearch -all -inline -glob [split $text \n] {alter *}
+} -result [list \
+    {alter @vin_a[pwl] = [ 0p 1.20 2000p 1.20 12000p 1.20 14000p 1.20 24000p 1.20 26000p 1.20 ]} \
+    {alter @vin_b[pwl] = [ 0p 0 2000p 0 12000p 1.20 14000p 1.20 24000p 0 26000p 0 ]} \
+    {alter @vin_c[pwl] = [ 0p 1.20 2000p 1.20 12000p 1.20 14000p 1.20 24000p 1.20 26000p 1.20 ]} \
+    {alter @vin_d[pwl] = [ 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 ]} \
+    {alter @vin_a[pwl] = [ 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 ]} \
+    {alter @vin_b[pwl] = [ 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 ]} \
+    {alter @vin_c[pwl] = [ 0p 1.20 2000p 1.20 12000p 1.20 14000p 1.20 24000p 1.20 26000p 1.20 ]} \
+    {alter @vin_d[pwl] = [ 0p 0 2000p 0 12000p 1.20 14000p 1.20 24000p 0 26000p 0 ]}]
 
 test capacitance-deck-2 {an input that is not a port is an error} -body {
-    ::pisco::capacitance::deck sg13g2_inv_1 {Y A VDD VSS} {B} $typical KEY
+    ::pisco::capacitance::deck sg13g2_inv_1 {Y A VDD VSS} {B} {{B 0}} $typical KEY
 } -returnCodes error -result {cell sg13g2_inv_1: input B is not a port of the SPICE netlist}
 
 test capacitance-deck-3 {inputs out of port order are an error} -body {
-    ::pisco::capacitance::deck sg13g2_nand2_1 {Y A B VDD VSS} {B A} $typical KEY
+    ::pisco::capacitance::deck sg13g2_nand2_1 {Y A B VDD VSS} {B A} {{A 0}} $typical KEY
 } -returnCodes error -match glob -result {cell sg13g2_nand2_1: inputs B A are not in the port order*}
+
+test capacitance-deck-4 {a window on a pin that is not an input is an error} -body {
+    ::pisco::capacitance::deck sg13g2_nand2_1 {Y A B VDD VSS} {A B} {{A 0} {Y 1}} $typical KEY
+} -returnCodes error -result {cell sg13g2_nand2_1: window Y 1 measures no input}
+
+test capacitance-deck-5 {a side state just past the last is an error} -body {
+    ::pisco::capacitance::deck sg13g2_nand2_1 {Y A B VDD VSS} {A B} {{A 1} {B 2}} $typical KEY
+} -returnCodes error -result {cell sg13g2_nand2_1: window B 2 has no side state of 2}
 
 # SIMULATION
 
@@ -188,7 +286,7 @@ test capacitance-reference-1 {sg13g2_inv_1 agrees with a 10 ps reference run wit
     if {[::pisco::capacitance::ports sg13g2_inv_1] ne {Y A VDD VSS}} {
         error "the reference deck expects ports Y A VDD VSS"
     }
-    set module [dict get [::pisco::capacitance::measure sg13g2_inv_1 A $typical 2] A capacitance]
+    set module [dict get [::pisco::capacitance::measure {sg13g2_inv_1 A} $typical 2] sg13g2_inv_1 A capacitance]
     set reference [reference_inverter]
     set difference [expr {($module - $reference) / $reference}]
     if {abs($difference) <= 0.02} { return ok }
@@ -197,8 +295,11 @@ test capacitance-reference-1 {sg13g2_inv_1 agrees with a 10 ps reference run wit
 
 test capacitance-measure-1 {sg13g2_nor4_2 and sg13g2_buf_8 at tt 1.20 V 25 C} -body {
     set faults {}
-    foreach {cell inputs} {sg13g2_nor4_2 {A B C D} sg13g2_buf_8 {A}} {
-        set result [::pisco::capacitance::measure $cell $inputs $typical 2]
+    set cells {sg13g2_nor4_2 {A B C D} sg13g2_buf_8 {A}}
+    set measured [::pisco::capacitance::measure $cells $typical 2]
+    if {[dict keys $measured] ne [dict keys $cells]} { lappend faults "cells [dict keys $measured]" }
+    dict for {cell inputs} $cells {
+        set result [dict get $measured $cell]
         if {[dict keys $result] ne $inputs} { lappend faults "$cell: pins [dict keys $result]" }
         dict for {pin values} $result {
             dict with values {
@@ -213,5 +314,159 @@ test capacitance-measure-1 {sg13g2_nor4_2 and sg13g2_buf_8 at tt 1.20 V 25 C} -b
     }
     set faults
 } -result {}
+
+# Pin B of sg13g2_nor4_2 at each side state in a deck of its own, with the side inputs on
+# plain dc sources and a 10 ps step
+proc separate_decks {} {
+    if {[::pisco::capacitance::ports sg13g2_nor4_2] ne {Y A B C D VDD VSS}} {
+        error "the side state deck expects ports Y A B C D VDD VSS"
+    }
+    set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
+    set template [read_text [file join $::cases nor4_2_b_side_state.sp]]
+    set jobs {}
+    foreach a {0 1.2} {
+        foreach c {0 1.2} {
+            foreach d {0 1.2} {
+                set text [string map [list @KEY@ $key @A@ $a @C@ $c @D@ $d] $template]
+                lappend jobs [dict create text $text parser side_state_parse]
+            }
+        }
+    }
+    set rises {}
+    set falls {}
+    foreach pair [::pisco::ngspice::run $jobs 2] {
+        lassign $pair rise fall
+        lappend rises $rise
+        lappend falls $fall
+    }
+    if {[llength $rises] != 8} { error "[llength $rises] of 8 side states ran" }
+    return [list [::pisco::capacitance::mean $rises] [::pisco::capacitance::mean $falls]]
+}
+
+proc side_state_parse {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(up|down)\s*=\s*(\S+)} $line -> name value]} {
+            if {[dict exists $found $name] || ![string is double -strict $value]} {
+                error "side state measure $name is not one number: $line"
+            }
+            dict set found $name $value
+        }
+    }
+    if {[dict size $found] != 2} { error "side state output has [dict size $found] of 2 measures" }
+    ::pisco::ngspice::complete $output
+    return [list [expr {-[dict get $found up] / 1.2 * 1e12}] [expr {[dict get $found down] / 1.2 * 1e12}]]
+}
+
+test capacitance-separate-side-states {sg13g2_nor4_2 B agrees within 1% with a deck per side state} -body {
+    set module [dict get [::pisco::capacitance::measure {sg13g2_nor4_2 {A B C D}} $typical 2] sg13g2_nor4_2 B]
+    lassign [separate_decks] rise fall
+    set reference [dict create rise_capacitance $rise fall_capacitance $fall capacitance [expr {($rise + $fall) / 2.0}]]
+    set faults {}
+    foreach key {capacitance rise_capacitance fall_capacitance} {
+        set difference [expr {([dict get $module $key] - [dict get $reference $key]) / [dict get $reference $key]}]
+        if {abs($difference) > 0.01} {
+            lappend faults [format "%s module %.6f pF, separate decks %.6f pF, difference %.2f%%" $key \
+                [dict get $module $key] [dict get $reference $key] [expr {100 * $difference}]]
+        }
+    }
+    set faults
+} -result {}
+
+test capacitance-window-order {every pin of sg13g2_nor4_2 with the windows in reverse order within 0.5%} -body {
+    set inputs {A B C D}
+    set results {}
+    foreach order [list [::pisco::capacitance::windows $inputs] [lreverse [::pisco::capacitance::windows $inputs]]] {
+        set job [::pisco::capacitance::job sg13g2_nor4_2 $inputs $typical $order]
+        set charges [lindex [::pisco::ngspice::run [list $job] 1] 0]
+        lappend results [::pisco::capacitance::summary sg13g2_nor4_2 $inputs $order 1.20 $charges]
+    }
+    lassign $results forward reverse
+    set faults {}
+    foreach pin $inputs {
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            set one [dict get $forward $pin $key]
+            set other [dict get $reverse $pin $key]
+            if {abs($one - $other) > 0.005 * $one} {
+                lappend faults [format "%s %s forward %.6f pF, reverse %.6f pF" $pin $key $one $other]
+            }
+        }
+    }
+    set faults
+} -result {}
+
+# STORED RESULTS
+
+define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+define_corner fast_1p65V_m40C -process ff -vdd 1.65 -temp -40
+
+test capacitance-stored-none {a cell never measured names its cell and corner} -body {
+    ::pisco::capacitance::stored typ_1p20V_25C sg13g2_nand2_1
+} -returnCodes error -result {no capacitance of cell sg13g2_nand2_1 at corner typ_1p20V_25C (run char_capacitance first)}
+
+test capacitance-char-no-cell {char_capacitance without a cell is an error} -body {
+    char_capacitance -jobs 2
+} -returnCodes error -result {char_capacitance: no cell defined}
+
+define_cell sg13g2_inv_1
+define_cell sg13g2_nand2_1
+
+test capacitance-char-options {unknown options, corners and worker counts are refused} -body {
+    set messages {}
+    foreach arguments {{-cell sg13g2_inv_1} {-jobs 0} {-jobs two} {-corner nocorner -jobs 2} {-corner {} -jobs 2}} {
+        catch {char_capacitance {*}$arguments} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {char_capacitance: unknown option -cell (known: -corner, -jobs)
+char_capacitance: -jobs needs a positive integer, got '0'
+char_capacitance: -jobs needs a positive integer, got 'two'
+corner nocorner is not defined
+char_capacitance: no corner defined or given}
+
+test capacitance-char-failed-run {a failed run at the second corner keeps nothing} -setup {
+    rename ::pisco::ngspice::run ::pisco::ngspice::real_run
+    set ::calls 0
+    proc ::pisco::ngspice::run {jobs workers} {
+        if {[incr ::calls] > 1} { error "planted failure of the second batch" }
+        return [real_run $jobs $workers]
+    }
+} -body {
+    set message [list [catch {char_capacitance -jobs 2} failure] $failure]
+    lappend message [catch {::pisco::capacitance::stored fast_1p65V_m40C sg13g2_inv_1}] \
+        [catch {::pisco::capacitance::stored typ_1p20V_25C sg13g2_inv_1}]
+} -cleanup {
+    rename ::pisco::ngspice::run {}
+    rename ::pisco::ngspice::real_run ::pisco::ngspice::run
+} -result {1 {planted failure of the second batch} 1 1}
+
+test capacitance-char-every-corner {every cell at every defined corner, as measured alone} -body {
+    set count [char_capacitance -jobs 2]
+    set faults {}
+    foreach name {typ_1p20V_25C fast_1p65V_m40C} {
+        set measured [::pisco::capacitance::measure {sg13g2_inv_1 A sg13g2_nand2_1 {A B}} [::pisco::corner $name] 2]
+        dict for {cell pins} $measured {
+            if {[::pisco::capacitance::stored $name $cell] ne $pins} { lappend faults "$name $cell" }
+        }
+    }
+    set typical_a [dict get [::pisco::capacitance::stored typ_1p20V_25C sg13g2_inv_1] A capacitance]
+    set fast_a [dict get [::pisco::capacitance::stored fast_1p65V_m40C sg13g2_inv_1] A capacitance]
+    list $count $faults [expr {$typical_a != $fast_a}]
+} -result {4 {} 1}
+
+test capacitance-char-one-corner {-corner measures the named corner only} -body {
+    define_corner typ_1p20V_125C -process tt -vdd 1.20 -temp 125
+    set count [char_capacitance -corner typ_1p20V_125C -jobs 2]
+    list $count [catch {::pisco::capacitance::stored typ_1p20V_125C sg13g2_nand2_1}]
+} -cleanup {
+    dict unset ::pisco::corners typ_1p20V_125C
+} -result {2 0}
+
+test capacitance-stored-corner-changed {a corner redefined after the runs is refused} -body {
+    define_corner fast_1p65V_m40C -process ff -vdd 1.60 -temp -40
+    ::pisco::capacitance::stored fast_1p65V_m40C sg13g2_inv_1
+} -cleanup {
+    define_corner fast_1p65V_m40C -process ff -vdd 1.65 -temp -40
+} -returnCodes error -match glob -result {capacitance of cell sg13g2_inv_1 at corner fast_1p65V_m40C was measured at *vdd 1.65*, but the corner is now *vdd 1.60* (run char_capacitance again)}
 
 cleanupTests

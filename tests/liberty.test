@@ -152,13 +152,62 @@ test liberty-units-scale {pA to the shipped 1uA and pW to 1pW} -body {
         [::pisco::liberty::scale $header capacitive_load_unit]
 } -result {1e-6 1.0 1.0}
 
+test liberty-header-flow {the header comment names the running flow script} -body {
+    set ::pisco::flow flows/unseen.tcl
+    set named [lindex [::pisco::liberty::header typ_1p20V_25C {process tt vdd 1.2 temp 25} $shipped] 0]
+    unset ::pisco::flow
+    set unnamed [lindex [::pisco::liberty::header typ_1p20V_25C {process tt vdd 1.2 temp 25} $shipped] 0]
+    list $named $unnamed
+} -cleanup {
+    unset -nocomplain ::pisco::flow
+} -result {{/* written by bin/pisco flows/unseen.tcl (write_liberty -corner typ_1p20V_25C) */} {/* written by the pisco package (write_liberty -corner typ_1p20V_25C) */}}
+
 # CELLS
 define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
 define_cell sg13g2_nor4_2
 define_cell sg13g2_buf_8
 char_leakage
+
+test liberty-before-char-capacitance {write_liberty before char_capacitance writes no file} -setup {
+    set dir [file join $::test_build lib_without_capacitance]
+    file delete -force $dir
+} -body {
+    list [catch {write_liberty -corner typ_1p20V_25C -dir $dir} message] $message \
+        [file exists [file join $dir pisco_sg13g2_stdcell_typ_1p20V_25C.lib]]
+} -result {1 {no capacitance of cell sg13g2_nor4_2 at corner typ_1p20V_25C (run char_capacitance first)} 0}
+
+char_capacitance -jobs 2
 set written [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib]]
 set library [read_liberty $written]
+
+test liberty-capacitance-as-measured {every input carries the capacitances of a fresh measurement} -body {
+    set measured [::pisco::capacitance::measure {sg13g2_nor4_2 {A B C D} sg13g2_buf_8 A} \
+        [::pisco::corner typ_1p20V_25C] 2]
+    set faults {}
+    set count 0
+    dict for {name pins} $measured {
+        foreach pin [groups [cell_group $library $name] pin] {
+            if {[attribute $pin direction] ne "input"} continue
+            foreach key {capacitance rise_capacitance fall_capacitance} {
+                set wanted [::pisco::liberty::format_value [dict get $pins [dict get $pin name] $key]]
+                if {[attribute $pin $key] ne $wanted} { lappend faults "$name [dict get $pin name] $key" }
+                incr count
+            }
+        }
+    }
+    list $count $faults
+} -result {15 {}}
+
+test liberty-writes-without-simulation {write_liberty runs no simulation and writes the same text again} -setup {
+    rename ::pisco::ngspice::run ::pisco::ngspice::real_run
+    proc ::pisco::ngspice::run {args} { error "a simulation was started" }
+} -body {
+    set again [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_again]]
+    expr {[read_text $again] eq [read_text $written]}
+} -cleanup {
+    rename ::pisco::ngspice::run {}
+    rename ::pisco::ngspice::real_run ::pisco::ngspice::run
+} -result 1
 
 test liberty-cell-area {area is the kit LEF's SIZE} -body {
     list [attribute [cell_group $library sg13g2_nor4_2] area] [attribute [cell_group $library sg13g2_buf_8] area]

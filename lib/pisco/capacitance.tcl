@@ -1,5 +1,7 @@
 namespace eval ::pisco::capacitance {
     variable netlists {}        ;# SPICE netlist path -> parsed cells
+    variable results {}         ;# corner -> cell -> pin -> capacitance, rise and fall (pF)
+    variable conditions {}      ;# corner -> process, vdd and temp that the results were measured at
 
     # Times in ps. At a 0.1 ns step the unloaded output rings under trapezoidal integration,
     # and integ applies Simpson's rule on equal steps, which does not cancel the ringing. The
@@ -76,6 +78,7 @@ proc ::pisco::capacitance::side_text {inputs pin state} {
     return [join $words]
 }
 
+
 # Pin and side state of each window, in deck order
 proc ::pisco::capacitance::windows {inputs} {
     set windows {}
@@ -88,10 +91,9 @@ proc ::pisco::capacitance::windows {inputs} {
 }
 
 # Measure name -> rise or fall
-proc ::pisco::capacitance::edges {inputs} {
+proc ::pisco::capacitance::edges {windows} {
     set edges {}
-    set count [llength [windows $inputs]]
-    for {set index 0} {$index < $count} {incr index} {
+    for {set index 0} {$index < [llength $windows]} {incr index} {
         dict set edges rise_$index rise
         dict set edges fall_$index fall
     }
@@ -100,7 +102,7 @@ proc ::pisco::capacitance::edges {inputs} {
 
 # DECK
 
-proc ::pisco::capacitance::check_inputs {cell ports inputs} {
+proc ::pisco::capacitance::check_inputs {cell ports inputs windows} {
     if {![llength $inputs]} { error "cell $cell: no input to measure" }
     foreach rail {VDD VSS} {
         if {$rail in $inputs} { error "cell $cell: supply $rail is given as an input" }
@@ -109,78 +111,87 @@ proc ::pisco::capacitance::check_inputs {cell ports inputs} {
     if {$positions ne [lsort -integer $positions]} {
         error "cell $cell: inputs $inputs are not in the port order $ports"
     }
+    set total [expr {1 << ([llength $inputs] - 1)}]
+    foreach window $windows {
+        lassign $window pin state
+        if {$pin ni $inputs} { error "cell $cell: window $window measures no input" }
+        if {![string is integer -strict $state] || $state < 0 || $state >= $total} {
+            error "cell $cell: window $window has no side state of $total"
+        }
+    }
 }
 
-proc ::pisco::capacitance::deck {cell ports inputs corner key} {
+proc ::pisco::capacitance::deck {cell ports inputs windows corner key} {
     variable step_ps
     variable ramp_ps
     variable settle_ps
     set nodes [::pisco::ngspice::cell_nodes $cell $ports $inputs]
-    check_inputs $cell $ports $inputs
+    check_inputs $cell $ports $inputs $windows
     set vdd [dict get $corner vdd]
 
-    # each window sets the side inputs, then raises and lowers the measured pin
-    set phase [expr {$ramp_ps + $settle_ps}]
-    set points {}
-    foreach pin $inputs {
-        dict set points $pin [list 0 0]
-    }
-    set measures {}
-    set start 0
-    set index 0
-    foreach window [windows $inputs] {
-        lassign $window measured state
-        set levels [side_levels $inputs $measured $state]
-        set rise [expr {$start + $phase}]
-        set fall [expr {$rise + $phase}]
-        set end [expr {$fall + $phase}]
-        foreach pin $inputs {
-            if {$pin eq $measured} {
-                set low 0
-                set high $vdd
-            } else {
-                set low [expr {[dict get $levels $pin] ? $vdd : 0}]
-                set high $low
-            }
-            set track [dict get $points $pin]
-            if {$start > 0} { lappend track ${start}p [lindex $track end] }
-            lappend track [expr {$start + $ramp_ps}]p $low ${rise}p $low \
-                [expr {$rise + $ramp_ps}]p $high ${fall}p $high [expr {$fall + $ramp_ps}]p $low
-            dict set points $pin $track
-        }
-        set source [::pisco::ngspice::input_source $measured]
-        lappend measures "meas tran rise_$index integ i($source) from=${rise}p to=${fall}p"
-        lappend measures "meas tran fall_$index integ i($source) from=${fall}p to=${end}p"
-        set start $end
-        incr index
-    }
+    # one transient per window: settle, rise, settle, fall, settle
+    set rise $settle_ps
+    set fall [expr {$rise + $ramp_ps + $settle_ps}]
+    set stop [expr {$fall + $ramp_ps + $settle_ps}]
+    set times [list 0 $rise [expr {$rise + $ramp_ps}] $fall [expr {$fall + $ramp_ps}] $stop]
 
+    # placeholders, every window alters them
     set sources {}
     foreach pin $inputs {
-        set lines [list "[::pisco::ngspice::input_source $pin] [::pisco::ngspice::input_node $pin] 0 pwl("]
-        foreach {time value} [dict get $points $pin] {
-            if {[string length [lindex $lines end]] > 72} { lappend lines + }
-            lset lines end "[lindex $lines end] $time $value"
+        lappend sources "[::pisco::ngspice::input_source $pin] [::pisco::ngspice::input_node $pin] 0 pwl([points $times {0 0 0 0 0 0}] )"
+    }
+
+    set blocks {}
+    set index 0
+    foreach window $windows {
+        lassign $window measured state
+        set levels [side_levels $inputs $measured $state]
+        foreach pin $inputs {
+            if {$pin eq $measured} {
+                set values [list 0 0 $vdd $vdd 0 0]
+            } else {
+                set values [lrepeat 6 [lindex [list 0 $vdd] [dict get $levels $pin]]]
+            }
+            lappend blocks "alter @[::pisco::ngspice::input_source $pin]\[pwl\] = \[[points $times $values] \]"
         }
-        lset lines end "[lindex $lines end] )"
-        lappend sources [join $lines \n]
+        set source [::pisco::ngspice::input_source $measured]
+        lappend blocks "tran ${step_ps}p ${stop}p" \
+            "meas tran rise_$index integ i($source) from=${rise}p to=${fall}p" \
+            "meas tran fall_$index integ i($source) from=${fall}p to=${stop}p" \
+            "destroy all"
+        incr index
     }
     return [string map [list @KEY@ $key @PROCESS@ [dict get $corner process] @VDD@ $vdd \
         @SOURCES@ [join $sources \n] @PORTS@ [join $nodes] @CELL@ $cell \
-        @TEMP@ [dict get $corner temp] @STEP@ ${step_ps}p @STOP@ ${start}p \
-        @MEASURES@ [join $measures \n]] [::pisco::ngspice::template capacitance]]
+        @TEMP@ [dict get $corner temp] @WINDOWS@ [join $blocks \n]] [::pisco::ngspice::template capacitance]]
+}
+
+proc ::pisco::capacitance::points {times values} {
+    set text ""
+    foreach time $times value $values {
+        append text " ${time}p $value"
+    }
+    return $text
 }
 
 # OUTPUT
 
 # Charge drawn from the source over each edge (C), which is -integ because i(v) flows from
-# + to - inside the source. A rising edge draws charge and a falling edge returns it.
+# + to - inside the source. A rising edge draws charge and a falling edge returns it. The
+# measures of window N must follow the (N+1)th initial transient solution, so that every
+# window is known to have started from its own operating point.
 proc ::pisco::capacitance::parse {edges output} {
     set charges {}
+    set transient -1
     foreach line [split $output \n] {
-        if {![regexp {^\s*((?:rise|fall)_\d+)\s*=\s*(\S*)} $line -> name value]} continue
+        if {[string trim $line] eq "Initial Transient Solution"} {
+            incr transient
+            continue
+        }
+        if {![regexp {^\s*((?:rise|fall)_(\d+))\s*=\s*(\S*)} $line -> name window value]} continue
         if {![dict exists $edges $name]} { error "output has measure $name that the deck did not ask for" }
         if {[dict exists $charges $name]} { error "measure $name appears twice" }
+        if {$window != $transient} { error "measure $name is not in the transient of window $window" }
         if {![string is double -strict $value]} { error "measure $name is not a number: '$value'" }
         set charge [expr {-double($value)}]
         if {[dict get $edges $name] eq "rise" && $charge < 0} {
@@ -195,6 +206,8 @@ proc ::pisco::capacitance::parse {edges output} {
     foreach name [dict keys $edges] {
         if {![dict exists $charges $name]} { error "measure $name is missing" }
     }
+    set windows [expr {[dict size $edges] / 2}]
+    if {$transient + 1 != $windows} { error "output has [expr {$transient + 1}] transients for $windows windows" }
     ::pisco::ngspice::complete $output
     return $charges
 }
@@ -202,10 +215,10 @@ proc ::pisco::capacitance::parse {edges output} {
 # MEASUREMENT
 
 # Per pin means in pF, from the charges of parse
-proc ::pisco::capacitance::summary {cell inputs vdd charges} {
+proc ::pisco::capacitance::summary {cell inputs windows vdd charges} {
     set values {}
     set index 0
-    foreach window [windows $inputs] {
+    foreach window $windows {
         lassign $window pin state
         foreach direction {rise fall} sign {1.0 -1.0} {
             set name ${direction}_$index
@@ -220,6 +233,7 @@ proc ::pisco::capacitance::summary {cell inputs vdd charges} {
     }
     set result {}
     foreach pin $inputs {
+        if {![dict exists $values $pin,rise]} { error "cell $cell: no window measures pin $pin" }
         set rise [mean [dict get $values $pin,rise]]
         set fall [mean [dict get $values $pin,fall]]
         dict set result $pin [dict create capacitance [expr {($rise + $fall) / 2.0}] \
@@ -232,11 +246,68 @@ proc ::pisco::capacitance::mean {values} {
     return [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-proc ::pisco::capacitance::measure {cell inputs corner jobs} {
-    set ports [ports $cell]
+# Runner job of one cell at one corner, every window in one deck
+proc ::pisco::capacitance::job {cell inputs corner windows} {
     set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
-    set text [deck $cell $ports $inputs $corner $key]
-    set job [dict create text $text parser [list ::pisco::capacitance::parse [edges $inputs]]]
-    set charges [lindex [::pisco::ngspice::run [list $job] $jobs] 0]
-    return [summary $cell $inputs [dict get $corner vdd] $charges]
+    set text [deck $cell [ports $cell] $inputs $windows $corner $key]
+    return [dict create text $text parser [list ::pisco::capacitance::parse [edges $windows]]]
+}
+
+# Per pin capacitance of several cells at one corner, run as one batch. cells is a dict of
+# cell -> inputs.
+proc ::pisco::capacitance::measure {cells corner jobs} {
+    set batch {}
+    dict for {cell inputs} $cells {
+        lappend batch [job $cell $inputs $corner [windows $inputs]]
+    }
+    set measured {}
+    foreach {cell inputs} $cells charges [::pisco::ngspice::run $batch $jobs] {
+        dict set measured $cell [summary $cell $inputs [windows $inputs] [dict get $corner vdd] $charges]
+    }
+    return $measured
+}
+
+# STORED RESULTS
+
+# Every input of every model at each named corner, one batch of runs per corner. Nothing is
+# kept unless every run succeeds.
+proc ::pisco::capacitance::characterise {corner_names models jobs} {
+    variable results
+    variable conditions
+    if {![llength $corner_names]} { error "char_capacitance: no corner defined or given" }
+    if {![llength $models]} { error "char_capacitance: no cell defined" }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "char_capacitance: -jobs needs a positive integer, got '$jobs'"
+    }
+    set corner_names [lsort -unique $corner_names]
+    set cells {}
+    foreach model $models {
+        dict set cells [dict get $model name] [dict get $model inputs]
+    }
+
+    set measured {}
+    foreach name $corner_names {
+        dict set measured $name [measure $cells [::pisco::corner $name] $jobs]
+    }
+    dict for {name values} $measured {
+        dict set results $name $values
+        dict set conditions $name [::pisco::corner $name]
+    }
+    return [expr {[llength $corner_names] * [dict size $cells]}]
+}
+
+# Measured pins of one cell at one corner, refused when the corner changed since
+proc ::pisco::capacitance::stored {corner_name cell} {
+    variable results
+    variable conditions
+    if {![dict exists $results $corner_name $cell]} {
+        error "no capacitance of cell $cell at corner $corner_name (run char_capacitance first)"
+    }
+    set now [::pisco::corner $corner_name]
+    set then [dict get $conditions $corner_name]
+    if {[dict get $now process] ne [dict get $then process] || [dict get $now vdd] != [dict get $then vdd]
+        || [dict get $now temp] != [dict get $then temp]} {
+        error "capacitance of cell $cell at corner $corner_name was measured at $then, but the corner is now $now (run char_capacitance again)"
+    }
+    return [dict get $results $corner_name $cell]
 }

@@ -8,9 +8,7 @@ namespace eval ::pisco::liberty {
 # Top-level attributes of a shipped Liberty file, read up to its first cell
 proc ::pisco::liberty::shipped_header {path} {
     if {![file readable $path]} { error "shipped Liberty $path cannot be read" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::pisco::ngspice::read_file $path]
     set end [string first "cell (" $text]
     if {$end < 0} { error "shipped Liberty $path has no cell" }
     set header {}
@@ -49,12 +47,9 @@ proc ::pisco::liberty::scale {header name} {
 
 proc ::pisco::liberty::lef_areas {path} {
     if {![file readable $path]} { error "LEF $path cannot be read" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set areas {}
     set macro ""
-    foreach line [split $text \n] {
+    foreach line [split [::pisco::ngspice::read_file $path] \n] {
         if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} continue
         if {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
             dict set areas $macro [expr {$width * $height}]
@@ -64,7 +59,7 @@ proc ::pisco::liberty::lef_areas {path} {
     return $areas
 }
 
-proc ::pisco::liberty::number {value} {
+proc ::pisco::liberty::format_value {value} {
     return [format %.6g $value]
 }
 
@@ -77,7 +72,12 @@ proc ::pisco::liberty::header {corner_name corner shipped} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set name pisco_sg13g2_stdcell_$corner_name
-    set lines [list "/* written by bin/pisco flows/sg13g2.tcl (write_liberty -corner $corner_name) */" \
+    if {[info exists ::pisco::flow]} {
+        set writer "bin/pisco $::pisco::flow"
+    } else {
+        set writer "the pisco package"
+    }
+    set lines [list "/* written by $writer (write_liberty -corner $corner_name) */" \
         "library ($name) \{" \
         "  comment : \"state-dependent leakage from PISCO contributor tables, pin capacitance from ngspice transients\";" \
         "  delay_model : table_lookup;"]
@@ -92,14 +92,30 @@ proc ::pisco::liberty::header {corner_name corner shipped} {
             lappend lines "  $attribute : \"$value\";"
         }
     }
-    lappend lines "  nom_process : 1;" "  nom_temperature : [number $temp];" "  nom_voltage : [number $vdd];" \
-        "  voltage_map (VDD, [number $vdd]);" "  voltage_map (VSS, 0);" \
-        "  operating_conditions ($name) \{" "    process : 1;" "    temperature : [number $temp];" \
-        "    voltage : [number $vdd];" "  \}" "  default_operating_conditions : $name;"
+    lappend lines "  nom_process : 1;" "  nom_temperature : [format_value $temp];" "  nom_voltage : [format_value $vdd];" \
+        "  voltage_map (VDD, [format_value $vdd]);" "  voltage_map (VSS, 0);" \
+        "  operating_conditions ($name) \{" "    process : 1;" "    temperature : [format_value $temp];" \
+        "    voltage : [format_value $vdd];" "  \}" "  default_operating_conditions : $name;"
     return $lines
 }
 
-proc ::pisco::liberty::library {corner_name corner models jobs} {
+proc ::pisco::liberty::library {corner_name corner models} {
+    set process [dict get $corner process]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+
+    # grid and stored measurements first
+    set capacitances {}
+    foreach model $models {
+        set cell [dict get $model name]
+        set grid [dict get $model grid]
+        if {$vdd < [lindex [dict get $grid vdd] 0] || $vdd > [lindex [dict get $grid vdd] end]
+            || $temp < [lindex [dict get $grid temp] 0] || $temp > [lindex [dict get $grid temp] end]} {
+            error "corner $corner_name lies outside the grid of $cell"
+        }
+        dict set capacitances $cell [::pisco::capacitance::stored $corner_name $cell]
+    }
+
     set kit [::pisco::kit]
     set shipped [file join [dict get $kit liberty] sg13g2_stdcell_typ_1p20V_25C.lib]
     set header [shipped_header $shipped]
@@ -107,22 +123,13 @@ proc ::pisco::liberty::library {corner_name corner models jobs} {
     set current_scale [scale $header current_unit]
     set power_scale [scale $header leakage_power_unit]
     set cap_scale [scale $header capacitive_load_unit]
-    set process [dict get $corner process]
-    set vdd [dict get $corner vdd]
-    set temp [dict get $corner temp]
 
     set lines [header $corner_name $corner $shipped]
     foreach model $models {
-        set grid [dict get $model grid]
-        if {$vdd < [lindex [dict get $grid vdd] 0] || $vdd > [lindex [dict get $grid vdd] end]
-            || $temp < [lindex [dict get $grid temp] 0] || $temp > [lindex [dict get $grid temp] end]} {
-            error "corner $corner_name lies outside the grid of [dict get $model name]"
-        }
         set cell [dict get $model name]
         if {![dict exists $areas $cell]} { error "cell $cell has no SIZE in the kit LEF" }
         set results [::pisco::evaluate::cell $model $process $vdd $temp]
-        set capacitances [::pisco::capacitance::measure $cell [dict get $model inputs] $corner $jobs]
-        lappend lines {*}[cell_group $model $results $capacitances [dict get $areas $cell] \
+        lappend lines {*}[cell_group $model $results [dict get $capacitances $cell] [dict get $areas $cell] \
             $current_scale $power_scale $cap_scale]
     }
     lappend lines "\}"
@@ -131,23 +138,23 @@ proc ::pisco::liberty::library {corner_name corner models jobs} {
 
 proc ::pisco::liberty::cell_group {model results capacitances area current_scale power_scale cap_scale} {
     set inputs [dict get $model inputs]
-    set lines [list "  cell ([dict get $model name]) \{" "    area : [number $area];" \
-        "    cell_leakage_power : [number [expr {[::pisco::evaluate::mean_power $results] * $power_scale}]];" \
+    set lines [list "  cell ([dict get $model name]) \{" "    area : [format_value $area];" \
+        "    cell_leakage_power : [format_value [expr {[::pisco::evaluate::mean_power $results] * $power_scale}]];" \
         "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : VDD;" "    \}" \
         "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    \}"]
     foreach result $results {
         lappend lines "    leakage_power () \{" "      when : \"[dict get $result when]\";" \
-            "      related_pg_pin : VDD;" "      value : [number [expr {[dict get $result power] * $power_scale}]];" "    \}"
+            "      related_pg_pin : VDD;" "      value : [format_value [expr {[dict get $result power] * $power_scale}]];" "    \}"
     }
     foreach result $results {
         set currents [dict get $result currents]
         lappend lines "    leakage_current () \{" "      when : \"[dict get $result when]\";" \
-            "      pg_current (VDD) \{" "        value : [number [expr {[dict get $currents VDD] * $current_scale}]];" "      \}" \
-            "      pg_current (VSS) \{" "        value : [number [expr {-[dict get $currents VSS] * $current_scale}]];" "      \}"
+            "      pg_current (VDD) \{" "        value : [format_value [expr {[dict get $currents VDD] * $current_scale}]];" "      \}" \
+            "      pg_current (VSS) \{" "        value : [format_value [expr {-[dict get $currents VSS] * $current_scale}]];" "      \}"
         foreach pin $inputs bit [dict get $result vector] {
             set attribute [expr {$bit ? "input_high_value" : "input_low_value"}]
             lappend lines "      gate_leakage ($pin) \{" \
-                "        $attribute : [number [expr {[dict get $currents $pin] * $current_scale}]];" "      \}"
+                "        $attribute : [format_value [expr {[dict get $currents $pin] * $current_scale}]];" "      \}"
         }
         lappend lines "    \}"
     }
@@ -157,7 +164,7 @@ proc ::pisco::liberty::cell_group {model results capacitances area current_scale
         lappend lines "    pin ($pin) \{" "      direction : input;" \
             "      related_power_pin : VDD;" "      related_ground_pin : VSS;"
         foreach key {capacitance rise_capacitance fall_capacitance} {
-            lappend lines "      $key : [number [expr {[dict get $measured $key] * $cap_scale}]];"
+            lappend lines "      $key : [format_value [expr {[dict get $measured $key] * $cap_scale}]];"
         }
         lappend lines "    \}"
     }

@@ -219,12 +219,11 @@ proc ::write_contributors {args} {
 }
 
 proc ::write_liberty {args} {
-    set options [::pisco::options write_liberty $args {corner dir jobs}]
+    set options [::pisco::options write_liberty $args {corner dir}]
     ::pisco::require write_liberty $options {corner dir}
     set name [dict get $options corner]
     set corner [::pisco::corner $name]
-    set jobs [dict get [dict merge {jobs 0} $options] jobs]
-    set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells] $jobs]
+    set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells]]
     set dir [dict get $options dir]
     file mkdir $dir
     set path [file join $dir pisco_sg13g2_stdcell_$name.lib]
@@ -241,6 +240,12 @@ proc ::check_iddq {args} {
     dict with options {
         return [::pisco::check::unseen $cell $process $jobs $report $model $title]
     }
+}
+
+proc ::char_capacitance {args} {
+    set options [::pisco::options char_capacitance $args {corner jobs}]
+    set options [dict merge [dict create corner [dict keys $::pisco::corners] jobs [::pisco::ngspice::core_count]] $options]
+    return [::pisco::capacitance::characterise [dict get $options corner] [dict values $::pisco::cells] [dict get $options jobs]]
 }
 
 package provide pisco 0.1
