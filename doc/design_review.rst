@@ -130,3 +130,23 @@ says so, and the part stands in ``signoff/pending``.
        attribute. ``evaluate`` selects by it and fails when it is absent.
      - ``contrib-round-trip-decks`` and ``contrib-round-trip-child`` (tt and ss read back from
        XML and cache alone in a new tclsh).
+   * - R15, capacitance windows share one transient
+     - Every window of a cell ran after the previous one in one transient, so the floating
+       nodes of the PMOS stack of sg13g2_nor4_2 carried charge from one side state into the
+       next. At typ_1p20V_25C pin B came out at 4.64 fF and pin C at 4.33 fF, where a
+       measurement that started each side state from its own operating point gave 4.84 fF and
+       4.48 fF. With the windows of B in reverse order the same deck gave 4.81 fF.
+     - medium
+     - Each window alters every input source and runs its own transient, which starts from
+       the operating point of its side state. A cell is still one ngspice run per corner, and
+       the parser refuses a measure outside the transient of its window. ``make lib`` at
+       typ_1p20V_25C gave, before and after the fix, sg13g2_nor4_2 A 5.285 and 5.287 fF, B
+       4.640 and 4.839 fF, C 4.328 and 4.479 fF, D 4.320 and 4.273 fF, and sg13g2_buf_8 A
+       9.679 and 9.707 fF. The measurement above agreed with the old figures of A, D and
+       sg13g2_buf_8 A within 1%.
+     - ``capacitance-separate-side-states`` (pin B within 1% of one deck per side state at a
+       10 ps step, which gave 4.838 fF) and ``capacitance-window-order`` (every pin of
+       sg13g2_nor4_2 within 0.5% with its windows in reverse order, where the shared
+       transient gave B 4.640 against 4.808 fF and C 4.328 against 4.523 fF) in
+       ``tests/capacitance.test``, and ``capacitance-parse-10`` and ``capacitance-parse-11``
+       for the parser.
