@@ -8,8 +8,8 @@ set ::cases [file join $::tests_dir cases capacitance]
 set typical {process tt vdd 1.20 temp 25}
 set one_pin [::pisco::capacitance::edges [::pisco::capacitance::windows A]]
 
-# ngspice prints each measure on a line of its own, after the initial solution of its
-# transient; the word transient stands for that banner
+# ngspice prints each measure on a line of its own after the initial solution of its
+# transient. The word transient among the items stands for that banner.
 proc meas_output {items} {
     set lines [list "No. of Data Rows : 377"]
     while {[llength $items]} {
