@@ -216,6 +216,7 @@ proc ::pisco::reset {} {
     variable cdl_cells
     unset -nocomplain cdl_cells
     set ::pisco::iddq::results {}
+    set ::pisco::capacitance::results {}
     ::pisco::tables::forget
 }
 
@@ -369,6 +370,18 @@ proc ::char_leakage {args} {
     return [dict size $decks]
 }
 
+::pisco::command char_capacitance "measures the pin capacitance of every defined cell at each corner" \
+    "one transient of the kit SPICE netlist per cell and corner, a window per pin and side state" \
+    "cache entries in BUILD/cache" {
+    -corner {kind names default "every defined corner" help "defined corners"}
+    -jobs   {kind count default "the core count" help "ngspice runs at a time"}
+}
+proc ::char_capacitance {args} {
+    set options [::pisco::arguments char_capacitance $args]
+    set corners [dict get [dict merge [dict create corner [dict keys $::pisco::corners]] $options] corner]
+    return [::pisco::capacitance::characterise $corners [dict values $::pisco::cells] [::pisco::jobs $options]]
+}
+
 ::pisco::command write_contributors "writes one contributor model per defined cell" - "DIR/CELL.xml" {
     -dir {kind path required 1 help "output folder"}
 }
@@ -391,13 +404,12 @@ proc ::write_contributors {args} {
     "DIR/pisco_sg13g2_stdcell_CORNER.lib" {
     -corner {kind name required 1 help "a defined corner"}
     -dir    {kind path required 1 help "output folder"}
-    -jobs   {kind count default "the core count" help "ngspice runs at a time"}
 }
 proc ::write_liberty {args} {
     set options [::pisco::arguments write_liberty $args]
     set name [dict get $options corner]
     set corner [::pisco::corner $name]
-    set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells] [::pisco::jobs $options]]
+    set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells]]
     set dir [dict get $options dir]
     file mkdir $dir
     set path [file join $dir pisco_sg13g2_stdcell_$name.lib]

@@ -86,6 +86,22 @@ char_leakage [-process PROCESSES] [-jobs COUNT]
 Simulates: one dc sweep over the grid per distinct contributor deck and process section.
 Writes: cache entries in BUILD/cache.
 
+## char_capacitance
+
+Measures the pin capacitance of every defined cell at each corner.
+
+```
+char_capacitance [-corner NAMES] [-jobs COUNT]
+```
+
+| argument | value | default | meaning |
+| --- | --- | --- | --- |
+| `-corner` | a list of names, each once | every defined corner | defined corners |
+| `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
+
+Simulates: one transient of the kit SPICE netlist per cell and corner, a window per pin and side state.
+Writes: cache entries in BUILD/cache.
+
 ## write_contributors
 
 Writes one contributor model per defined cell.
@@ -106,14 +122,13 @@ Writes: DIR/CELL.xml.
 Writes the Liberty of one corner with every defined cell.
 
 ```
-write_liberty -corner NAME -dir PATH [-jobs COUNT]
+write_liberty -corner NAME -dir PATH
 ```
 
 | argument | value | default | meaning |
 | --- | --- | --- | --- |
 | `-corner` | a letter or underscore, then letters, digits and underscores | required | a defined corner |
 | `-dir` | a file or folder | required | output folder |
-| `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
 
 Simulates: nothing.
 Writes: DIR/pisco_sg13g2_stdcell_CORNER.lib.
