@@ -2,7 +2,9 @@
 
 PISCO characterises the state-dependent leakage of IHP sg13g2_stdcell cells with the hybrid contributor method of "A Hybrid Approach to Standard Cell Power Characterization based on PVT Independent Contributor Modeling for use in Traditional Power Analysis Flows" (section "Main Idea: Hybrid Approach using Contributor based Models"). Every input state of a cell is split into contributors (off networks and single devices) read from the kit's CDL. Each distinct contributor is simulated once in ngspice over a grid of supply voltage and temperature, and the leakage of a cell at any PVT point is the sum of its contributors read from those tables. PISCO writes Liberty that OpenSTA and Yosys read, and one contributor model per cell in XML.
 
-It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of production characterisers. A flow is a Tcl script of those commands, run by `bin/pisco`.
+It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of production characterisers. A flow is a Tcl script of those commands, run by `bin/pisco FLOW.tcl`. Every command, with its options, units, defaults, and what it simulates and writes, is listed in [doc/commands.md](doc/commands.md), and `bin/pisco help COMMAND` or `COMMAND -help` inside a flow prints its synopsis. Only the `char_*` commands simulate.
+
+Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/` and `pisco.log`, where a failed flow leaves its Tcl stack.
 
 ## Commands
 
@@ -35,16 +37,20 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 bin/pisco leakage -cell sg13g2_nor4_2 -process tt -vdd 1.2 -temp 25
 ```
 
-It prints one CSV row per state with the columns `when,power_pW,VDD_pA,VSS_pA` and then the current into each input pin in the cell's pin order. VDD and input currents flow into the cell, VSS is the current leaving it, so VDD plus the inputs equals VSS. It reads the contributor model in `build/contrib` and the cached tables in `build/cache`, and runs no simulation. A bad option, an unknown cell, a point outside 0.9 to 1.8 V or -55 to 150 C, or a missing table gives a one-line error and a non-zero exit.
+It prints a header line and one CSV row per state. The columns are `when,bus,power_pW,VDD_pA,VSS_pA`, then the current into each input in the cell's pin order (`A_pA` and so on), then the current into each three-state output, then `extrapolated`. VDD and input currents flow into the cell and VSS is the current leaving it, so VDD plus the inputs equals VSS. `bus` is empty for every state of the cells characterised so far. `extrapolated` is 1 when the point lies outside the grid (0.95 to 1.75 V, -40 to 125 C), where the tables are extended from their last interval and the error is not bounded by the checks, and 0 inside it.
+
+The command reads the contributor model in `BUILD/contrib` and the cached tables in `BUILD/cache`, runs no simulation and creates no folder. A bad option, an unknown cell, a point outside 0.9 to 1.8 V or -55 to 150 C, a missing or damaged table or model, or a closed output pipe gives an error and a non-zero exit.
 
 ## Layout
 
 | path | holds |
 | --- | --- |
-| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, iddq, check |
+| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, iddq, check, and the commands in `pisco.tcl` |
 | `templates/` | SPICE deck templates of the contributor tables, the IDDQ reference and the capacitance runs |
 | `flows/` | characterisation flows written in the command set |
 | `signoff/` | sign-off configuration and the pending list |
 | `spec/` | locked limits and unseen points |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
-| `doc/` | design review table and committed samples |
+| `tools/` | the command reference generator and the leakage benchmark |
+| `doc/` | command reference, design review table and committed samples |
+| `reports/` | short reports, each naming the command and commit that made it |
