@@ -9,10 +9,13 @@ vsup sup 0 @VSTART@
 
 * every analysis stays inside .control, so that each output block belongs to one temperature
 .control
+set width=@WIDTH@
+set nobreak
+set numdgt=10
 foreach temp_c @TEMPS@
   option temp = $temp_c
   dc vsup @VSTART@ @VSTOP@ @VSTEP@
-@MEASURES@
+  print @CURRENTS@
   destroy all
 end
 quit

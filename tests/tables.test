@@ -39,6 +39,26 @@ test tables-axis-not-whole-steps {a range that is not a whole number of steps fa
     ::pisco::tables::axis 0.95 1.75 0.3
 } -returnCodes error -result {grid axis 0.95 to 1.75 is not a whole number of 0.3 steps}
 
+test tables-axis-most-points {an axis of 401 points is accepted} -body {
+    set values [::pisco::tables::axis 0 400 1]
+    list [llength $values] [lindex $values end]
+} -result {401 400}
+
+test tables-axis-too-many-points {an axis of 402 points fails and names its count} -body {
+    ::pisco::tables::axis 0 401 1
+} -returnCodes error -result {grid axis 0 to 401 by 1 has 402 points, more than 401}
+
+test tables-axis-millivolt-steps {0.95 to 1.75 V fits in 2 mV steps and not in 1 mV steps} -body {
+    set fits [llength [::pisco::tables::axis 0.95 1.75 0.002]]
+    catch {::pisco::tables::axis 0.95 1.75 0.001} message
+    list $fits $message
+} -result {401 {grid axis 0.95 to 1.75 by 0.001 has 801 points, more than 401}}
+
+test tables-axis-fine-end {1.70 to 1.75 V in 1 mV steps ends on 1.75 V} -body {
+    set values [::pisco::tables::axis 1.70 1.75 0.001]
+    list [llength $values] [lindex $values 1] [lindex $values end]
+} -result {51 1.701 1.75}
+
 # INTERPOLATION
 
 # A table of 3 voltages by 3 temperatures with distinct positive values, rows by temperature
@@ -186,33 +206,273 @@ test tables-interpolate-one-point-axis {an axis of one point fails} -body {
 
 set parse_volts {1.0 1.2}
 set parse_temps {25 85}
-set good_table [list \
-    bulk0 {{-1.250000e-15 -3.500000e-15} {-4.500000e-13 -9.750000e-13}} \
-    top1 {{2.000000e-10 2.400000e-10} {3.100000e-09 3.300000e-09}}]
+set good_currents [list \
+    bulk0 {{-1.250000000e-15 -3.500000000e-15} {-4.500000000e-13 -9.750000000e-13}} \
+    top1 {{2.0000000000e-10 2.4000000000e-10} {3.1000000000e-09 3.3000000000e-09}}]
+set good_table [list vdd $parse_volts temp $parse_temps currents $good_currents]
+set two_temperatures [read_text [file join $cases two-temperatures.out]]
 
-test tables-parse-two-temperatures {a hand-written output at two temperatures parses to two rows per terminal} -body {
-    ::pisco::tables::parse $parse_temps $parse_volts {bulk0 top1} [read_text [file join $cases two-temperatures.out]]
+proc parse_case {output {terminals {bulk0 top1}}} {
+    return [::pisco::tables::parse $::parse_temps $::parse_volts $terminals $output]
+}
+
+# The two-temperature case with one edit that must change it
+proc edited_case {old new} {
+    set output [string map [list $old $new] $::two_temperatures]
+    if {$output eq $::two_temperatures} { error "the edit of '$old' changed nothing" }
+    return $output
+}
+
+# Row 1 at 85 C, and the same row with the swept voltage moved by the given text
+set row_85 "1\t1.2000000000e+00\t-9.750000000e-13\t3.3000000000e-09\t\n"
+proc moved_row {voltage} {
+    return [string map [list 1.2000000000e+00 $voltage] $::row_85]
+}
+
+test tables-parse-two-temperatures {a hand-written output at two temperatures parses to two rows per terminal, with its axes} -body {
+    parse_case $two_temperatures
 } -result $good_table
 
 test tables-parse-reversed-blocks {blocks are keyed by their TEMP line, not by their order} -body {
-    ::pisco::tables::parse $parse_temps $parse_volts {bulk0 top1} [read_text [file join $cases reversed.out]]
+    parse_case [read_text [file join $cases reversed.out]]
 } -result $good_table
 
 test tables-parse-temperature-written-otherwise {temperatures given as 25.0 and 85.00 match the blocks} -body {
-    ::pisco::tables::parse {25.0 85.00} $parse_volts {bulk0 top1} [read_text [file join $cases two-temperatures.out]]
+    ::pisco::tables::parse {25.0 85.00} $parse_volts {bulk0 top1} $two_temperatures
 } -result $good_table
 
-test tables-parse-repeated-measure {a measure twice in one block fails} -body {
-    ::pisco::tables::parse $parse_temps $parse_volts {bulk0 top1} [read_text [file join $cases repeated-measure.out]]
-} -returnCodes error -result {measure top1_1 appears twice in one block}
-
-test tables-parse-missing-terminal {a terminal the output does not hold fails} -body {
-    ::pisco::tables::parse $parse_temps $parse_volts {bulk0 gate1 top1} [read_text [file join $cases two-temperatures.out]]
-} -returnCodes error -result {measure gate1_0 missing at 25 C}
+test tables-parse-missing-terminal {a terminal the output does not print fails} -body {
+    parse_case $two_temperatures {bulk0 gate1 top1}
+} -returnCodes error -result {the table at 25 C has the columns {Index v-sweep i(vbulk0) i(vtop1)}, not {Index v-sweep i(vbulk0) i(vgate1) i(vtop1)}}
 
 test tables-parse-fewer-temperatures {an output with fewer blocks than temperatures asked for fails} -body {
-    ::pisco::tables::parse {25 55 85} $parse_volts {bulk0 top1} [read_text [file join $cases two-temperatures.out]]
+    ::pisco::tables::parse {25 55 85} $parse_volts {bulk0 top1} $two_temperatures
 } -returnCodes error -result {output has 2 temperature blocks, the deck asked for 3}
+
+test tables-parse-sweep-high {a swept voltage 1.1 uV above the grid's fails} -body {
+    parse_case [edited_case $row_85 [moved_row 1.2000011000e+00]]
+} -returnCodes error -result {the table at 85 C, row 1: the sweep is at 1.2000011000e+00 V, not at the grid's 1.2 V}
+
+test tables-parse-sweep-low {a swept voltage 1.1 uV below the grid's fails} -body {
+    parse_case [edited_case $row_85 [moved_row 1.1999989000e+00]]
+} -returnCodes error -result {the table at 85 C, row 1: the sweep is at 1.1999989000e+00 V, not at the grid's 1.2 V}
+
+test tables-parse-sweep-within {a swept voltage 0.9 uV above or below the grid's parses to the same table} -body {
+    list [parse_case [edited_case $row_85 [moved_row 1.2000009000e+00]]] \
+        [parse_case [edited_case $row_85 [moved_row 1.1999991000e+00]]]
+} -result [list $good_table $good_table]
+
+test tables-parse-missing-last-row {a block without the row of its last voltage fails} -body {
+    parse_case [edited_case $row_85 ""]
+} -returnCodes error -result {the table at 85 C has rows for 1 of the 2 grid voltages}
+
+test tables-parse-missing-first-row {a block without the row of its first voltage fails} -body {
+    parse_case [edited_case "0\t1.0000000000e+00\t-4.500000000e-13\t3.1000000000e-09\t\n" ""]
+} -returnCodes error -result {the table at 85 C has row 1 where row 0 belongs}
+
+test tables-parse-extra-row {a row beyond the grid's last voltage fails} -body {
+    parse_case [edited_case $row_85 "$row_85[string map {1\t1.2 2\t1.4} $row_85]"]
+} -returnCodes error -result {the table at 85 C has a row 2 beyond the 2 grid voltages}
+
+test tables-parse-repeated-row {a row printed twice fails} -body {
+    parse_case [edited_case $row_85 $row_85$row_85]
+} -returnCodes error -result {the table at 85 C has row 1 where row 2 belongs}
+
+test tables-parse-rows-out-of-order {rows whose voltages come in reverse order fail} -body {
+    set first "0\t1.0000000000e+00\t-4.500000000e-13\t3.1000000000e-09\t\n"
+    set swapped "0\t1.2000000000e+00\t-9.750000000e-13\t3.3000000000e-09\t\n1\t1.0000000000e+00\t-4.500000000e-13\t3.1000000000e-09\t\n"
+    parse_case [edited_case $first$row_85 $swapped]
+} -returnCodes error -result {the table at 85 C, row 0: the sweep is at 1.2000000000e+00 V, not at the grid's 1.0 V}
+
+test tables-parse-garbled-number {a garbled current fails} -body {
+    parse_case [edited_case 3.3000000000e-09 3.30000O0000e-09]
+} -returnCodes error -result {the table at 85 C, row 1: '3.30000O0000e-09' is not a number}
+
+test tables-parse-short-row {a row that lacks a value fails} -body {
+    parse_case [edited_case "\t3.3000000000e-09\t\n" "\t\n"]
+} -returnCodes error -result {the table at 85 C, row 1: 2 values, not 3}
+
+test tables-parse-no-header {rows without their header line fail} -body {
+    set header "Index   v-sweep         i(vbulk0)       i(vtop1)        \n"
+    set index [string last $header $two_temperatures]
+    parse_case [string replace $two_temperatures $index [expr {$index + [string length $header] - 1}]]
+} -returnCodes error -result {the table at 85 C has a row before its header line}
+
+test tables-parse-not-done {an output without the closing line fails} -body {
+    parse_case [edited_case "ngspice-45 done\n" ""]
+} -returnCodes error -result {output does not end with ngspice's closing line (cut off)}
+
+test tables-parse-empty {empty output fails} -body {
+    parse_case ""
+} -returnCodes error -result {output has 0 temperature blocks, the deck asked for 2}
+
+# LOAD
+
+# Entries written by hand into a cache of their own; a table of 3 voltages by 3 temperatures
+set load_build [file join $::test_build tables]
+file delete -force $load_build
+define_kit ihp-sg13g2 -build $load_build
+set load_grid [dict create vdd {1.0 1.2 1.4} vdd_step 0.2 temp {0 50 100} temp_step 50]
+set load_currents [dict create \
+    bulk0 {{-2.0e-15 -3.0e-15 -5.0e-15} {-7.0e-14 -1.1e-13 -1.3e-13} {-1.7e-12 -1.9e-12 -2.3e-12}} \
+    top1 {{2.0e-12 3.0e-12 5.0e-12} {7.0e-12 1.1e-11 1.3e-11} {1.7e-11 1.9e-11 2.3e-11}}]
+set load_result [dict create vdd {1.0 1.2 1.4} temp {0 50 100} currents $load_currents]
+set load_hash [::pisco::ngspice::hash "a table written by hand"]
+set other_hash [::pisco::ngspice::hash "another table written by hand"]
+
+proc write_entry {deck_hash text} {
+    ::pisco::tables::forget
+    set path [::pisco::ngspice::cache_path $deck_hash]
+    ::pisco::ngspice::write_atomic $path $text
+    return $path
+}
+
+proc good_entry {deck_hash result} {
+    return [::pisco::ngspice::entry $deck_hash $result]
+}
+
+# Loads the hand-written table; returns the error with the cache path written as PATH
+proc load_error {{grid {}} {terminals {bulk0 top1}}} {
+    if {$grid eq ""} { set grid $::load_grid }
+    set path [::pisco::ngspice::cache_path $::load_hash]
+    if {![catch {::pisco::tables::load $::load_hash $grid $terminals} message]} { return "loaded" }
+    return [string map [list $path PATH] $message]
+}
+
+# An entry whose body is the given text under a correct digest
+proc entry_with_body {deck_hash body} {
+    set body $body\n
+    return "$::pisco::ngspice::entry_format\ndeck $deck_hash\nsha256 [::pisco::ngspice::hash $body]\n$body"
+}
+
+test tables-load-good {a good entry loads to its currents} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    expr {[::pisco::tables::load $load_hash $load_grid {bulk0 top1}] eq $load_currents}
+} -result 1
+
+test tables-load-entry-lines {an entry holds a format line, its deck hash, the SHA-256 of its body and the body} -body {
+    set lines [split [good_entry $load_hash $load_result] \n]
+    set body [join [lrange $lines 3 end] \n]
+    list [lindex $lines 0] [expr {[lindex $lines 1] eq "deck $load_hash"}] \
+        [expr {[lindex $lines 2] eq "sha256 [::pisco::ngspice::hash $body]"}] [expr {$body eq "$load_result\n"}]
+} -result {{pisco cache 1} 1 1 1}
+
+test tables-load-copied-entry {another deck's entry copied over the file fails and names the file} -body {
+    write_entry $load_hash [good_entry $other_hash $load_result]
+    load_error
+} -result "table PATH: entry holds deck $other_hash but is named $load_hash"
+
+test tables-load-edited-value {one edited value fails} -body {
+    set text [good_entry $load_hash $load_result]
+    write_entry $load_hash [string map {1.1e-11 1.2e-11} $text]
+    load_error
+} -result {table PATH: body does not match its SHA-256 (cut off or edited)}
+
+test tables-load-truncated {a truncated entry fails} -body {
+    set text [good_entry $load_hash $load_result]
+    write_entry $load_hash [string range $text 0 end-40]
+    load_error
+} -result {table PATH: body does not match its SHA-256 (cut off or edited)}
+
+test tables-load-empty {an empty entry fails} -body {
+    write_entry $load_hash ""
+    load_error
+} -result {table PATH: entry is empty}
+
+test tables-load-garbled {a garbled entry fails} -body {
+    write_entry $load_hash "%PDF-1.4 \x00\x01 garbage\n"
+    load_error
+} -result {table PATH: entry has no header of format, deck and sha256 lines}
+
+test tables-load-raw-output {an entry of raw ngspice output, as the cache held before, fails} -body {
+    write_entry $load_hash $two_temperatures
+    load_error
+} -result {table PATH: entry has no header of format, deck and sha256 lines}
+
+test tables-load-other-format {an entry of another format fails} -body {
+    write_entry $load_hash [string map {{pisco cache 1} {pisco cache 0}} [good_entry $load_hash $load_result]]
+    load_error
+} -result {table PATH: entry starts with 'pisco cache 0', not 'pisco cache 1'}
+
+test tables-load-not-a-dict {a body that is no dict fails, even under a correct digest} -body {
+    set found {}
+    foreach body [list "vdd {1.0 1.2 1.4} temp" "vdd {1.0} vdd {1.2}" "vdd \{1.0"] {
+        write_entry $load_hash [entry_with_body $load_hash $body]
+        lappend found [load_error]
+    }
+    lsort -unique $found
+} -result {{table PATH: body is not a well-formed dict}}
+
+test tables-load-shortened-voltage-axis {a grid without its last voltage fails} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    load_error [dict replace $load_grid vdd {1.0 1.2}]
+} -result {table PATH: its voltage axis {1.0 1.2 1.4} (3 points) differs from the model's grid {1.0 1.2} (2 points)}
+
+test tables-load-shortened-temperature-axis {a grid without its first temperature fails} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    load_error [dict replace $load_grid temp {50 100}]
+} -result {table PATH: its temperature axis {0 50 100} (3 points) differs from the model's grid {50 100} (2 points)}
+
+test tables-load-moved-axis {a grid of as many voltages that differ fails} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    load_error [dict replace $load_grid vdd {1.0 1.2 1.5}]
+} -result {table PATH: its voltage axis {1.0 1.2 1.4} (3 points) differs from the model's grid {1.0 1.2 1.5} (3 points)}
+
+test tables-load-axis-written-otherwise {a grid written as 1 1.20 1.4 matches the table's 1.0 1.2 1.4} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    load_error [dict replace $load_grid vdd {1 1.20 1.4}]
+} -result loaded
+
+test tables-load-other-terminals {a contributor with one terminal more or less fails} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    list [load_error {} {bulk0 gate1 top1}] [load_error {} {top1}]
+} -result {{table PATH: it holds the terminals {bulk0 top1}, the contributor has {bulk0 gate1 top1}} {table PATH: it holds the terminals {bulk0 top1}, the contributor has {top1}}}
+
+test tables-load-missing-row {a terminal with a row missing fails} -body {
+    set result $load_result
+    dict set result currents top1 [lrange [dict get $load_currents top1] 0 1]
+    write_entry $load_hash [good_entry $load_hash $result]
+    load_error
+} -result {table PATH: terminal top1 has 2 rows, not 3}
+
+test tables-load-missing-column {a row with a value missing fails} -body {
+    set result $load_result
+    dict set result currents bulk0 [lreplace [dict get $load_currents bulk0] 2 2 {-1.7e-12 -1.9e-12}]
+    write_entry $load_hash [good_entry $load_hash $result]
+    load_error
+} -result {table PATH: terminal bulk0 has a row of 2 values, not 3}
+
+test tables-load-no-axes {a result without its axes fails} -body {
+    write_entry $load_hash [good_entry $load_hash [dict create currents $load_currents]]
+    load_error
+} -result {table PATH: it holds no vdd}
+
+test tables-load-leaves-entry {the read-only load moves nothing and makes no folder} -body {
+    set text [string map {1.1e-11 1.2e-11} [good_entry $load_hash $load_result]]
+    set path [write_entry $load_hash $text]
+    load_error
+    list [expr {[read_text $path] eq $text}] [file exists [file join $load_build failed]] [file exists [file join $load_build run]]
+} -result {1 0 0}
+
+# A one-state model of one contributor on the hand-written table, as read from a contributor XML
+set load_model [dict create name synthetic inputs {A} grid $load_grid states [list [dict create \
+    vector {1} when A contributors [list [dict create count 2 \
+        terminals {top1 {VDD 1} bulk0 {VSS 0}} decks [dict create tt $load_hash]]]]]]
+
+test tables-model-evaluates {the model evaluates on the table at a grid point: VDD and VSS twice the table's currents} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    set result [lindex [::pisco::evaluate::cell $load_model tt 1.2 50] 0]
+    list [format %.4g [dict get $result currents VDD]] [format %.4g [dict get $result currents VSS]]
+} -result {22 0.22}
+
+test tables-model-grid-shortened {a model whose grid lost its last voltage fails on load, naming the file} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    set model $load_model
+    dict set model grid vdd {1.0 1.2}
+    set path [::pisco::ngspice::cache_path $load_hash]
+    catch {::pisco::evaluate::cell $model tt 1.1 50} message
+    string map [list $path PATH] $message
+} -result {table PATH: its voltage axis {1.0 1.2 1.4} (3 points) differs from the model's grid {1.0 1.2} (2 points)}
 
 # DECK
 
@@ -288,15 +548,33 @@ test tables-deck-process {the deck loads mos_tt from cornerMOSlv.lib} -body {
     lsearch -all -inline -regexp $lines {^\.lib }
 } -result {{.lib cornerMOSlv.lib mos_tt}}
 
-test tables-deck-grid {the deck sweeps the voltage axis, loops over every temperature and measures every terminal at every voltage} -body {
+test tables-deck-grid {the deck sweeps the voltage axis, loops over every temperature and prints every terminal's current} -body {
     set text [::pisco::tables::deck $off_nmos tt $grid $key]
     set lines [split $text \n]
     set loop [lsearch -inline -regexp $lines {^foreach temp_c }]
-    set measures [lsearch -all -inline -regexp $lines {^\s*meas dc }]
     list [expr {[lrange $loop 2 end] eq [dict get $grid temp]}] \
         [llength [lsearch -all -regexp $lines {^\s*dc vsup 0.95 1.75 0.05$}]] \
-        [llength $measures] [lindex $measures 0] [lindex $measures end]
-} -result {1 1 68 {  meas dc bottom1_0 find i(vbottom1) at=0.95} {  meas dc top1_16 find i(vtop1) at=1.75}}
+        [lsearch -all -inline -regexp $lines {^\s*print }] [llength [lsearch -all -regexp $lines {(?i)^\s*meas}]]
+} -result {1 1 {{  print i(vbottom1) i(vbulk0) i(vgate1) i(vtop1)}} 0}
+
+test tables-deck-print-width {the print width leaves 32 characters for the index, the sweep and each current} -body {
+    set lines [split [::pisco::tables::deck $off_nmos tt $grid $key] \n]
+    lsearch -all -inline -regexp $lines {^set (width|nobreak|numdgt)}
+} -result {{set width=192} {set nobreak} {set numdgt=10}}
+
+test tables-decks-once {decks gives each process section's deck text, its SHA-256 and a parser of its terminals} -body {
+    set decks [::pisco::tables::decks $off_nmos {tt ss} $grid $key]
+    set problems {}
+    foreach process {tt ss} {
+        set text [::pisco::tables::deck $off_nmos $process $grid $key]
+        set deck [dict get $decks $process]
+        if {[dict get $deck job text] ne $text} { lappend problems "$process: another text" }
+        if {[dict get $deck hash] ne [::sha2::sha256 -hex $text]} { lappend problems "$process: another hash" }
+        set parser [list ::pisco::tables::parse [dict get $grid temp] [dict get $grid vdd] {bottom1 bulk0 gate1 top1}]
+        if {[dict get $deck job parser] ne $parser} { lappend problems "$process: parser [dict get $deck job parser]" }
+    }
+    list [dict keys $decks] $problems
+} -result {{tt ss} {}}
 
 test tables-deck-identical {two identical contributors from different places give identical text} -body {
     set first [dict create lk_type gate_off devices MN0 count 1 \

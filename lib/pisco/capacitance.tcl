@@ -237,6 +237,6 @@ proc ::pisco::capacitance::measure {cell inputs corner jobs} {
     set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
     set text [deck $cell $ports $inputs $corner $key]
     set job [dict create text $text parser [list ::pisco::capacitance::parse [edges $inputs]]]
-    set charges [lindex [::pisco::ngspice::run [list $job] $jobs] 0]
+    set charges [lindex [::pisco::ngspice::run [list $job] $jobs write_liberty] 0]
     return [summary $cell $inputs [dict get $corner vdd] $charges]
 }

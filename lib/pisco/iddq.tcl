@@ -112,5 +112,5 @@ proc ::pisco::iddq::reference {cell inputs vectors process points jobs} {
     set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
     set text [deck $cell $ports $inputs $vectors $process $points $key]
     set job [dict create text $text parser [list ::pisco::iddq::parse $inputs $points [llength $vectors]]]
-    return [lindex [::pisco::ngspice::run [list $job] $jobs] 0]
+    return [lindex [::pisco::ngspice::run [list $job] $jobs check_iddq] 0]
 }

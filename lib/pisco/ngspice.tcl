@@ -10,17 +10,17 @@ namespace eval ::pisco::ngspice {
     variable pool
     array set pool {}
     variable templates {}       ;# deck templates by name
+    variable entry_format "pisco cache 1"
 }
 
+# Folders below the build folder are made when something is written into them, so that a
+# read-only command leaves no trace
 proc ::pisco::ngspice::setup {kit_spiceinit kit_sourcepath build_dir} {
     variable spiceinit $kit_spiceinit
     variable sourcepath $kit_sourcepath
     variable build $build_dir
     variable keys
     array unset keys
-    foreach folder [list cache run failed] {
-        file mkdir [file join $build $folder]
-    }
 }
 
 proc ::pisco::ngspice::template {name} {
@@ -77,6 +77,7 @@ proc ::pisco::ngspice::read_file {path} {
 }
 
 proc ::pisco::ngspice::write_atomic {path text} {
+    file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
     set channel [open $temporary wb]
     puts -nonewline $channel $text
@@ -181,6 +182,54 @@ proc ::pisco::ngspice::cache_path {deck_hash} {
     return [file join $build cache $deck_hash.meas]
 }
 
+# CACHE ENTRIES
+
+# A format line, the deck's hash and the SHA-256 of the body, then the body: the parser's
+# result, a dict, on one line
+proc ::pisco::ngspice::entry {deck_hash result} {
+    variable entry_format
+    set body $result\n
+    return "$entry_format\ndeck $deck_hash\nsha256 [hash $body]\n$body"
+}
+
+proc ::pisco::ngspice::check_dict {value} {
+    if {![string is list $value] || [llength $value] % 2 || 2 * [dict size $value] != [llength $value]} {
+        error "body is not a well-formed dict"
+    }
+}
+
+# Result held by the cache entry at path for deck_hash, or an error that says what is wrong
+proc ::pisco::ngspice::read_entry {path deck_hash} {
+    variable entry_format
+    set text [read_file $path]
+    if {$text eq ""} { error "entry is empty" }
+    if {![regexp {\A([^\n]*)\ndeck ([^\n]*)\nsha256 ([^\n]*)\n} $text header format held digest]} {
+        error "entry has no header of format, deck and sha256 lines"
+    }
+    if {$format ne $entry_format} { error "entry starts with '$format', not '$entry_format'" }
+    set name [file rootname [file tail $path]]
+    if {$held ne $name} { error "entry holds deck $held but is named $name" }
+    if {$held ne $deck_hash} { error "entry holds deck $held, not the deck asked for ($deck_hash)" }
+    set body [string range $text [string length $header] end]
+    if {[hash $body] ne $digest} { error "body does not match its SHA-256 (cut off or edited)" }
+    set result [string range $body 0 end-1]
+    check_dict $result
+    return $result
+}
+
+# A bad entry is kept under failed/ beside a note that says what was wrong with it
+proc ::pisco::ngspice::discard {path deck_hash problem} {
+    variable build
+    variable pool
+    set kept [file join $build failed $deck_hash]
+    file mkdir [file dirname $kept]
+    file rename -force $path $kept.meas
+    write_atomic $kept.note "cache entry $path: $problem\n"
+    puts stderr "$pool(label): cache entry $path was bad ($problem), moved to $kept.meas and run again"
+}
+
+# FAULTS
+
 # A run's output must end with the simulator's closing line, so that a cut-off output is
 # never read as a short number
 proc ::pisco::ngspice::complete {output} {
@@ -189,7 +238,7 @@ proc ::pisco::ngspice::complete {output} {
     }
 }
 
-# Lines that mean a run cannot be trusted, whatever its exit code.
+# Lines of the standard output that mean a run cannot be trusted, whatever its exit code.
 proc ::pisco::ngspice::output_fault {text} {
     foreach line [split $text \n] {
         if {[regexp -nocase {\merror\M|failed|not a valid|ignored|unknown|singular|timestep too small|no convergence} $line]} {
@@ -199,34 +248,61 @@ proc ::pisco::ngspice::output_fault {text} {
     return ""
 }
 
-# Runs each deck once, or takes its output from the cache. A job is a dict with the deck
-# text and a parser command that receives the output and returns a result or raises an error.
-proc ::pisco::ngspice::run {jobs {workers 0}} {
+# ngspice writes notes, warnings and errors to stderr. Notes tell of gmin or source stepping
+# that went on to converge. Every warning seen there was a failed stepping method, and every
+# error a failed run, so any line that is not a note is a fault.
+proc ::pisco::ngspice::error_stream_fault {text} {
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "Note: *" $line]} { return $line }
+    }
+    return ""
+}
+
+# RUNS
+
+# Runs each deck once, or takes its result from the cache. A job is a dict with the deck
+# text and a parser command that receives the standard output and returns a dict or raises
+# an error. The label starts every progress line on stderr.
+proc ::pisco::ngspice::run {jobs workers {label ngspice}} {
     variable pool
-    if {$workers <= 0} { set workers [core_count] }
+    if {![regexp {^[1-9][0-9]*$} $workers]} {
+        error "$label: the worker count must be a positive integer, got '$workers'"
+    }
     array unset pool
+    set pool(label) $label
     set pool(results) [lrepeat [llength $jobs] {}]
     set pool(queue) {}
     set pool(failures) {}
     set pool(active) 0
     set pool(free) {}
+    set pool(total) [llength $jobs]
+    set pool(done) 0
+    set pool(cached) 0
+    set pool(tenth) 0
     set index 0
     foreach job $jobs {
         set text [dict get $job text]
         set deck_hash [hash $text]
-        set cached [cache_path $deck_hash]
-        if {[file exists $cached]} {
-            set output [read_file $cached]
-            if {[catch {{*}[dict get $job parser] $output} result]} {
-                error "cached output $cached does not parse: $result"
+        set path [cache_path $deck_hash]
+        set queued 1
+        if {[file exists $path]} {
+            if {[catch {read_entry $path $deck_hash} result]} {
+                discard $path $deck_hash $result
+            } else {
+                lset pool(results) $index $result
+                incr pool(cached)
+                incr pool(done)
+                set queued 0
             }
-            lset pool(results) $index $result
-        } else {
+        }
+        if {$queued} {
             lappend pool(queue) [list $index $deck_hash $text [dict get $job parser]]
         }
         incr index
     }
-    for {set worker 0} {$worker < $workers} {incr worker} {
+    progress
+    for {set worker 0} {$worker < min($workers, [llength $pool(queue)])} {incr worker} {
         lappend pool(free) $worker
     }
     start_next
@@ -245,6 +321,17 @@ proc ::pisco::ngspice::core_count {} {
     return $count
 }
 
+# One line for each tenth of the decks done, the last one when all are done
+proc ::pisco::ngspice::progress {} {
+    variable pool
+    set tenth [expr {$pool(total) ? 10 * $pool(done) / $pool(total) : 10}]
+    if {$tenth == $pool(tenth) && $pool(total)} return
+    set pool(tenth) $tenth
+    set line "$pool(label): $pool(done) of $pool(total) decks done, $pool(cached) from the cache"
+    if {[llength $pool(failures)]} { append line ", [llength $pool(failures)] failed" }
+    puts stderr $line
+}
+
 proc ::pisco::ngspice::start_next {} {
     variable pool
     variable build
@@ -255,51 +342,72 @@ proc ::pisco::ngspice::start_next {} {
         set folder [file normalize [file join $build run w$worker]]
         prepare_folder $folder
         set deck [file join $folder $deck_hash.sp]
+        set errors [file join $folder $deck_hash.err]
         write_atomic $deck $text
-        set command [list env -C $folder PDK=ihp-sg13g2 ngspice -b $deck_hash.sp 2>@1]
+        set command [list env -C $folder PDK=ihp-sg13g2 ngspice -b $deck_hash.sp 2> $errors]
         if {[catch {open |$command r} channel]} {
-            set kept [file join $build failed $deck_hash]
-            file copy -force $deck $kept.sp
-            write_atomic $kept.log "ngspice did not start: $channel\n"
-            lappend pool(failures) "deck [file normalize $kept.sp], log [file normalize $kept.log]: ngspice did not start: $channel"
+            keep_failure $deck_hash $deck $errors "" "ngspice did not start: $channel"
             lappend pool(free) $worker
+            incr pool(done)
+            progress
             continue
         }
         fconfigure $channel -translation binary -blocking 0
         set pool(out,$channel) ""
         incr pool(active)
-        fileevent $channel readable [list ::pisco::ngspice::collect $channel $worker $index $deck_hash $deck $parser]
+        fileevent $channel readable [list ::pisco::ngspice::collect $channel $worker $index $deck_hash $deck $errors $parser]
     }
 }
 
-proc ::pisco::ngspice::collect {channel worker index deck_hash deck parser} {
+proc ::pisco::ngspice::collect {channel worker index deck_hash deck errors parser} {
     variable pool
-    variable build
     append pool(out,$channel) [read $channel]
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     set output $pool(out,$channel)
     unset pool(out,$channel)
+    set error_text [expr {[file exists $errors] ? [read_file $errors] : ""}]
     set fault ""
     if {$status} {
         set fault "ngspice exited with an error: [lindex [split $message \n] end]"
+        set line [error_stream_fault $error_text]
+        if {$line ne ""} { append fault " ($line)" }
+    } elseif {[set line [error_stream_fault $error_text]] ne ""} {
+        set fault "ngspice printed on stderr: $line"
     } elseif {[set line [output_fault $output]] ne ""} {
         set fault "ngspice printed: $line"
     } elseif {[catch {{*}$parser $output} result]} {
         set fault $result
+    } elseif {[catch {check_dict $result}]} {
+        set fault "the parser returned no dict: [string range $result 0 80]"
     }
     if {$fault eq ""} {
-        write_atomic [cache_path $deck_hash] $output
+        write_atomic [cache_path $deck_hash] [entry $deck_hash $result]
         lset pool(results) $index $result
-        file delete $deck
+        file delete $deck $errors
     } else {
-        set kept [file join $build failed $deck_hash]
-        file copy -force $deck $kept.sp
-        write_atomic $kept.log $output
-        lappend pool(failures) "deck [file normalize $kept.sp], log [file normalize $kept.log]: $fault"
+        keep_failure $deck_hash $deck $errors $output $fault
     }
+    incr pool(done)
+    progress
     lappend pool(free) $worker
     start_next
     incr pool(active) -1
+}
+
+# A failed run keeps its deck, standard output and stderr under failed/
+proc ::pisco::ngspice::keep_failure {deck_hash deck errors output fault} {
+    variable pool
+    variable build
+    set kept [file normalize [file join $build failed $deck_hash]]
+    file mkdir [file dirname $kept]
+    file rename -force $deck $kept.sp
+    write_atomic $kept.out $output
+    if {[file exists $errors]} {
+        file rename -force $errors $kept.err
+    } else {
+        write_atomic $kept.err ""
+    }
+    lappend pool(failures) "deck $kept.sp, stdout $kept.out, stderr $kept.err: $fault"
 }

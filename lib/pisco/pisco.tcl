@@ -142,7 +142,7 @@ proc ::define_cell {name} {
 # the defined corners (or of -process)
 proc ::char_leakage {args} {
     set options [::pisco::options char_leakage $args {jobs process}]
-    set jobs [dict get [dict merge {jobs 0} $options] jobs]
+    set jobs [dict get [dict merge [list jobs [::pisco::ngspice::core_count]] $options] jobs]
     if {[dict exists $options process]} {
         set processes [dict get $options process]
     } else {
@@ -156,41 +156,17 @@ proc ::char_leakage {args} {
     set grid [::pisco::grid]
     set key [::pisco::ngspice::model_key [list [file tail [dict get [::pisco::kit] corner_lib]]]]
 
-    # one job for each distinct deck
+    # one job for each distinct deck, and each contributor learns its deck at every process section
     set decks {}
-    dict for {name model} $::pisco::cells {
-        foreach state [dict get $model states] {
-            foreach contributor [dict get $state contributors] {
-                foreach process $processes {
-                    set text [::pisco::tables::deck $contributor $process $grid $key]
-                    set deck_hash [::pisco::ngspice::hash $text]
-                    if {![dict exists $decks $deck_hash]} {
-                        dict set decks $deck_hash [list $text [::pisco::tables::terminal_names $contributor]]
-                    }
-                }
-            }
-        }
-    }
-    set jobs_list {}
-    dict for {deck_hash entry} $decks {
-        lassign $entry text terminals
-        lappend jobs_list [dict create text $text parser \
-            [list ::pisco::tables::parse [dict get $grid temp] [dict get $grid vdd] $terminals]]
-    }
-    set results [::pisco::ngspice::run $jobs_list $jobs]
-    foreach deck_hash [dict keys $decks] table $results {
-        ::pisco::tables::remember $deck_hash $table
-    }
-
-    # each contributor learns its deck at every process section
+    set cells {}
     dict for {name model} $::pisco::cells {
         set states {}
         foreach state [dict get $model states] {
             set contributors {}
             foreach contributor [dict get $state contributors] {
-                foreach process $processes {
-                    set text [::pisco::tables::deck $contributor $process $grid $key]
-                    dict set contributor decks $process [::pisco::ngspice::hash $text]
+                dict for {process deck} [::pisco::tables::decks $contributor $processes $grid $key] {
+                    dict set contributor decks $process [dict get $deck hash]
+                    dict set decks [dict get $deck hash] [dict get $deck job]
                 }
                 lappend contributors $contributor
             }
@@ -198,8 +174,13 @@ proc ::char_leakage {args} {
             lappend states $state
         }
         dict set model states $states
-        dict set ::pisco::cells $name $model
+        dict set cells $name $model
     }
+    set results [::pisco::ngspice::run [dict values $decks] $jobs char_leakage]
+    foreach deck_hash [dict keys $decks] result $results {
+        ::pisco::tables::remember $deck_hash $result
+    }
+    set ::pisco::cells $cells
     return [dict size $decks]
 }
 
@@ -223,7 +204,7 @@ proc ::write_liberty {args} {
     ::pisco::require write_liberty $options {corner dir}
     set name [dict get $options corner]
     set corner [::pisco::corner $name]
-    set jobs [dict get [dict merge {jobs 0} $options] jobs]
+    set jobs [dict get [dict merge [list jobs [::pisco::ngspice::core_count]] $options] jobs]
     set text [::pisco::liberty::library $name $corner [dict values $::pisco::cells] $jobs]
     set dir [dict get $options dir]
     file mkdir $dir
@@ -236,7 +217,7 @@ proc ::check_iddq {args} {
     set options [::pisco::options check_iddq $args {cell process report title jobs model}]
     ::pisco::require check_iddq $options {cell}
     set cell [dict get $options cell]
-    set options [dict merge [dict create process [::pisco::check::limit unseen_process] jobs 0 report "" title "" \
+    set options [dict merge [dict create process [::pisco::check::limit unseen_process] jobs [::pisco::ngspice::core_count] report "" title "" \
         model [file join $::pisco::build contrib $cell.xml]] $options]
     dict with options {
         return [::pisco::check::unseen $cell $process $jobs $report $model $title]

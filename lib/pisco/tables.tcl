@@ -1,6 +1,8 @@
 namespace eval ::pisco::tables {
     variable loaded             ;# parsed tables by deck hash
     array set loaded {}
+    variable most_points 401    ;# of one axis, so that every sweep is bounded
+    variable sweep_tolerance 1e-6
 }
 
 proc ::pisco::tables::axis {start stop step} {
@@ -8,7 +10,11 @@ proc ::pisco::tables::axis {start stop step} {
         if {![string is double -strict $value]} { error "grid axis needs numbers, got '$value'" }
     }
     if {$step <= 0 || $stop <= $start} { error "grid axis $start to $stop by $step is empty" }
+    variable most_points
     set count [expr {round(($stop - $start) / $step)}]
+    if {$count + 1 > $most_points} {
+        error "grid axis $start to $stop by $step has [expr {$count + 1}] points, more than $most_points"
+    }
     if {abs($start + $count * $step - $stop) > 1e-9 * max(1.0, abs($stop))} {
         error "grid axis $start to $stop is not a whole number of $step steps"
     }
@@ -32,8 +38,9 @@ proc ::pisco::tables::terminal_names {contributor} {
 proc ::pisco::tables::deck {contributor process grid key} {
     set volts [dict get $grid vdd]
     set temps [deck_temperatures [dict get $grid temp]]
+    set terminals [terminal_names $contributor]
     set sources {}
-    foreach terminal [terminal_names $contributor] {
+    foreach terminal $terminals {
         set value [lindex [dict get $contributor terminals $terminal] 1]
         if {$value} {
             lappend sources "v$terminal sup $terminal 0"
@@ -47,26 +54,46 @@ proc ::pisco::tables::deck {contributor process grid key} {
         lassign $line d g s b model w l ng m
         lappend devices "x[incr index] $d $g $s $b $model w=${w}u l=${l}u ng=$ng m=$m"
     }
-    set measures {}
-    foreach terminal [terminal_names $contributor] {
-        set k 0
-        foreach volt $volts {
-            lappend measures "  meas dc ${terminal}_$k find i(v$terminal) at=$volt"
-            incr k
-        }
-    }
     return [string map [list \
         @KEY@ $key @PROCESS@ $process \
         @VSTART@ [lindex $volts 0] @VSTOP@ [lindex $volts end] @VSTEP@ [dict get $grid vdd_step] \
         @TEMPS@ [join $temps] \
         @SOURCES@ [join $sources \n] @DEVICES@ [join $devices \n] \
-        @MEASURES@ [join $measures \n]] [::pisco::ngspice::template contributor]]
+        @WIDTH@ [print_width [llength $terminals]] \
+        @CURRENTS@ [join [currents_printed $terminals]]] [::pisco::ngspice::template contributor]]
 }
 
-# Output of one contributor run to {terminal {rows by temperature of currents by voltage}}.
-# Blocks are keyed by the simulator's own TEMP line, one for each temperature written.
+proc ::pisco::tables::currents_printed {terminals} {
+    return [lmap terminal $terminals {string cat i(v $terminal )}]
+}
+
+# ngspice splits a printed table into pages of columns that fit the width; every column
+# of one deck must stay on one line
+proc ::pisco::tables::print_width {terminal_count} {
+    return [expr {32 * ($terminal_count + 2)}]
+}
+
+# Deck hash and job of one contributor at each process section, as
+# {process {hash HASH job {text TEXT parser COMMAND}} ...}
+proc ::pisco::tables::decks {contributor processes grid key} {
+    set parser [list ::pisco::tables::parse [dict get $grid temp] [dict get $grid vdd] [terminal_names $contributor]]
+    set result {}
+    foreach process $processes {
+        set text [deck $contributor $process $grid $key]
+        dict set result $process [dict create hash [::pisco::ngspice::hash $text] \
+            job [dict create text $text parser $parser]]
+    }
+    return $result
+}
+
+# Output of one contributor run to {vdd VOLTS temp TEMPS currents {terminal ROWS ...}}, with a
+# row of currents by voltage for each temperature. Blocks are keyed by the simulator's own
+# TEMP line, one for each temperature written, and each holds one printed row per grid
+# voltage, in order, with the swept voltage within the tolerance of the grid's.
 proc ::pisco::tables::parse {temps volts terminals output} {
+    variable sweep_tolerance
     set written [deck_temperatures $temps]
+    set columns [concat Index v-sweep [currents_printed $terminals]]
     set blocks {}
     set current ""
     foreach line [split $output \n] {
@@ -80,35 +107,55 @@ proc ::pisco::tables::parse {temps volts terminals output} {
             if {$current eq ""} { error "output has a block at $temp C that the deck did not ask for" }
             if {[dict exists $blocks $current]} { error "output has two blocks at $temp C" }
             dict set blocks $current {}
+            set header 0
             continue
         }
-        if {[regexp {^(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            if {$current eq ""} continue
-            if {![string is double -strict $value]} { error "measure $name has no number: '$value'" }
-            if {[dict exists $blocks $current $name]} { error "measure $name appears twice in one block" }
-            dict set blocks $current $name $value
+        if {$current eq ""} continue
+        set place "the table at [lindex $written $current] C"
+        if {[regexp {^Index\s} $line]} {
+            if {$header} { error "$place has two header lines" }
+            set printed [regexp -all -inline {\S+} $line]
+            if {$printed ne $columns} { error "$place has the columns {$printed}, not {$columns}" }
+            set header 1
+            continue
         }
+        if {![regexp {^(\d+)\t(.*)$} $line -> row fields]} continue
+        if {!$header} { error "$place has a row before its header line" }
+        set values [split [string trimright $fields \t] \t]
+        set count [dict size [dict get $blocks $current]]
+        if {$row ne $count} { error "$place has row $row where row $count belongs" }
+        if {$count >= [llength $volts]} { error "$place has a row $row beyond the [llength $volts] grid voltages" }
+        if {[llength $values] != [llength $columns] - 1} {
+            error "$place, row $row: [llength $values] values, not [expr {[llength $columns] - 1}]"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} { error "$place, row $row: '$value' is not a number" }
+        }
+        set values [lassign $values swept]
+        set volt [lindex $volts $count]
+        if {abs($swept - $volt) > $sweep_tolerance} {
+            error "$place, row $row: the sweep is at $swept V, not at the grid's $volt V"
+        }
+        dict set blocks $current $count $values
     }
     if {[dict size $blocks] != [llength $written]} {
         error "output has [dict size $blocks] temperature blocks, the deck asked for [llength $written]"
     }
     set table {}
-    foreach terminal $terminals {
-        set rows {}
-        for {set t 0} {$t < [llength $written]} {incr t} {
-            set row {}
-            for {set k 0} {$k < [llength $volts]} {incr k} {
-                if {![dict exists $blocks $t ${terminal}_$k]} {
-                    error "measure ${terminal}_$k missing at [lindex $written $t] C"
-                }
-                lappend row [dict get $blocks $t ${terminal}_$k]
-            }
-            lappend rows $row
+    foreach terminal $terminals { dict set table $terminal {} }
+    for {set t 0} {$t < [llength $written]} {incr t} {
+        set rows [dict get $blocks $t]
+        if {[dict size $rows] != [llength $volts]} {
+            error "the table at [lindex $written $t] C has rows for [dict size $rows] of the [llength $volts] grid voltages"
         }
-        dict set table $terminal $rows
+        set k 0
+        foreach terminal $terminals {
+            dict lappend table $terminal [lmap {row values} $rows {lindex $values $k}]
+            incr k
+        }
     }
     ::pisco::ngspice::complete $output
-    return $table
+    return [dict create vdd $volts temp $written currents $table]
 }
 
 # INTERPOLATION
@@ -155,17 +202,56 @@ proc ::pisco::tables::interpolate {volts temps rows vdd temp} {
     return [list $value [expr {$outside_v || $outside_t}]]
 }
 
-# Table of one deck, read from the cache
+# Currents by terminal of one deck, from memory or from the cache. The table must have
+# been built on the grid of the model asking for it, for the same terminals.
 proc ::pisco::tables::load {deck_hash grid terminals} {
     variable loaded
-    if {[info exists loaded($deck_hash)]} { return $loaded($deck_hash) }
     set path [::pisco::ngspice::cache_path $deck_hash]
-    if {![file exists $path]} { error "no table for deck $deck_hash: $path is missing (run char_leakage)" }
-    if {[catch {parse [dict get $grid temp] [dict get $grid vdd] $terminals [::pisco::ngspice::read_file $path]} table]} {
-        error "table $path: $table"
+    if {![info exists loaded($deck_hash)]} {
+        if {![file exists $path]} { error "no table for deck $deck_hash: $path is missing (run char_leakage)" }
+        if {[catch {::pisco::ngspice::read_entry $path $deck_hash} result]} { error "table $path: $result" }
+        set loaded($deck_hash) $result
     }
-    set loaded($deck_hash) $table
+    if {[catch {currents $loaded($deck_hash) $grid $terminals} table]} { error "table $path: $table" }
     return $table
+}
+
+proc ::pisco::tables::currents {result grid terminals} {
+    foreach key {vdd temp currents} {
+        if {![dict exists $result $key]} { error "it holds no $key" }
+    }
+    foreach axis {vdd temp} name {voltage temperature} {
+        set held [dict get $result $axis]
+        set wanted [dict get $grid $axis]
+        if {![same_axis $held $wanted]} {
+            error "its $name axis {$held} ([llength $held] points) differs from the model's grid {$wanted} ([llength $wanted] points)"
+        }
+    }
+    set table [dict get $result currents]
+    ::pisco::ngspice::check_dict $table
+    if {[lsort [dict keys $table]] ne [lsort $terminals]} {
+        error "it holds the terminals {[dict keys $table]}, the contributor has {$terminals}"
+    }
+    set row_count [llength [dict get $grid temp]]
+    set column_count [llength [dict get $grid vdd]]
+    dict for {terminal rows} $table {
+        if {[llength $rows] != $row_count} { error "terminal $terminal has [llength $rows] rows, not $row_count" }
+        foreach row $rows {
+            if {[llength $row] != $column_count} {
+                error "terminal $terminal has a row of [llength $row] values, not $column_count"
+            }
+        }
+    }
+    return $table
+}
+
+proc ::pisco::tables::same_axis {held wanted} {
+    if {$held eq $wanted} { return 1 }
+    if {[llength $held] != [llength $wanted]} { return 0 }
+    foreach a $held b $wanted {
+        if {![string is double -strict $a] || abs($a - $b) > 1e-9 * max(1.0, abs($b))} { return 0 }
+    }
+    return 1
 }
 
 proc ::pisco::tables::remember {deck_hash table} {

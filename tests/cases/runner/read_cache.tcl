@@ -11,7 +11,7 @@ set text [read $channel]
 close $channel
 set ::env(PATH) ""
 set job [dict create text $text parser [list ::pisco::tables::parse $temps $volts $terminals]]
-if {[catch {::pisco::ngspice::run [list $job] 1} results]} {
+if {[catch {::pisco::ngspice::run [list $job] 1 runner} results]} {
     puts "failed: $results"
     exit 1
 }
