@@ -416,13 +416,19 @@ proc nor4_iddq_job {} {
     return [dict create text $text parser [list ::pisco::iddq::parse {A B C D} $points 16]]
 }
 
-test runner-stderr-notes-apart {an IDDQ run whose stderr holds gmin stepping notes parses from its stdout} -body {
+# Where a note lands in a stream that joins stderr to stdout depends on when ngspice flushes
+# its output, so the parser is handed the text to check that no note reaches it
+test runner-stderr-notes-apart {an IDDQ run whose stderr holds gmin stepping notes parses from a stdout without them} -body {
     fresh_build stderr
     set job [nor4_iddq_job]
     lassign [direct_run [dict get $job text]] status out err
     set problems {}
     if {$status} { lappend problems "the direct run failed" }
     if {![string match "*Note: Starting dynamic gmin stepping*" $err]} { lappend problems "no gmin stepping note on stderr: $err" }
+    dict set job parser [list apply {{parser output} {
+        if {[string match "*gmin stepping*" $output]} { error "a note of stderr reached the parser" }
+        {*}$parser $output
+    }} [dict get $job parser]]
     if {[catch {run_one $job} result]} {
         lappend problems "the run failed: $result"
     } elseif {[dict size $result] != 80} {
