@@ -837,12 +837,15 @@ proc against_default {table volts} {
     return $problems
 }
 
-test runner-two-point-grid {a voltage axis of its two ends gives a table equal to the default grid's at both ends} -body {
+test runner-two-point-grid {voltage axes of two points, 1.20 and 1.25 V or 0.95 and 1.75 V, give tables equal to the default grid's} -body {
     use_build sweep
-    set grid [make_grid {0.95 1.75 0.8} {25 85 60}]
-    set table [run_one [contributor_job $off_nmos $grid]]
-    list [shape $table] [against_default $table {0.95 1.75}]
-} -result {{bottom1 2 2 bulk0 2 2 gate1 2 2 top1 2 2} {}}
+    set found {}
+    foreach axis {{1.2 1.25 0.05} {0.95 1.75 0.8}} {
+        set table [run_one [contributor_job $off_nmos [make_grid $axis {25 85 60}]]]
+        lappend found [shape $table] [against_default $table [lrange $axis 0 1]]
+    }
+    set found
+} -result {{bottom1 2 2 bulk0 2 2 gate1 2 2 top1 2 2} {} {bottom1 2 2 bulk0 2 2 gate1 2 2 top1 2 2} {}}
 
 test runner-fine-grid-end {1.70 to 1.75 V in 1 mV steps gives 51 voltages, equal to the default grid's at 1.70 and 1.75 V} -body {
     use_build sweep
