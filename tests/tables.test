@@ -454,6 +454,15 @@ test tables-load-leaves-entry {the read-only load moves nothing and makes no fol
     list [expr {[read_text $path] eq $text}] [file exists [file join $load_build failed]] [file exists [file join $load_build run]]
 } -result {1 0 0}
 
+test tables-load-remembered-checked {a table remembered after a load is checked again} -body {
+    write_entry $load_hash [good_entry $load_hash $load_result]
+    ::pisco::tables::load $load_hash $load_grid {bulk0 top1}
+    set result $load_result
+    dict set result currents top1 [lrange [dict get $load_currents top1] 0 1]
+    ::pisco::tables::remember $load_hash $result
+    load_error
+} -result {table PATH: terminal top1 has 2 rows, not 3}
+
 # A one-state model of one contributor on the hand-written table, as read from a contributor XML
 set load_model [dict create name synthetic inputs {A} grid $load_grid states [list [dict create \
     vector {1} when A contributors [list [dict create count 2 \

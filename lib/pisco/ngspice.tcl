@@ -249,8 +249,8 @@ proc ::pisco::ngspice::output_fault {text} {
 }
 
 # ngspice writes notes, warnings and errors to stderr. Notes tell of gmin or source stepping
-# that went on to converge. Every warning seen there was a failed stepping method, and every
-# error a failed run, so any line that is not a note is a fault.
+# that went on to converge. The warnings seen there with this kit were stepping methods that
+# failed, and the errors were failed runs or measures, so any line but a note is a fault.
 proc ::pisco::ngspice::error_stream_fault {text} {
     foreach line [split $text \n] {
         set line [string trim $line]

@@ -1,6 +1,8 @@
 namespace eval ::pisco::tables {
     variable loaded             ;# parsed tables by deck hash
     array set loaded {}
+    variable checked            ;# currents that passed the checks, by deck hash, axes and terminals
+    array set checked {}
     variable most_points 401    ;# of one axis, so that every sweep is bounded
     variable sweep_tolerance 1e-6
 }
@@ -206,6 +208,9 @@ proc ::pisco::tables::interpolate {volts temps rows vdd temp} {
 # been built on the grid of the model asking for it, for the same terminals.
 proc ::pisco::tables::load {deck_hash grid terminals} {
     variable loaded
+    variable checked
+    set key [list $deck_hash [dict get $grid vdd] [dict get $grid temp] $terminals]
+    if {[info exists checked($key)]} { return $checked($key) }
     set path [::pisco::ngspice::cache_path $deck_hash]
     if {![info exists loaded($deck_hash)]} {
         if {![file exists $path]} { error "no table for deck $deck_hash: $path is missing (run char_leakage)" }
@@ -213,6 +218,7 @@ proc ::pisco::tables::load {deck_hash grid terminals} {
         set loaded($deck_hash) $result
     }
     if {[catch {currents $loaded($deck_hash) $grid $terminals} table]} { error "table $path: $table" }
+    set checked($key) $table
     return $table
 }
 
@@ -228,9 +234,9 @@ proc ::pisco::tables::currents {result grid terminals} {
         }
     }
     set table [dict get $result currents]
-    ::pisco::ngspice::check_dict $table
-    if {[lsort [dict keys $table]] ne [lsort $terminals]} {
-        error "it holds the terminals {[dict keys $table]}, the contributor has {$terminals}"
+    if {[catch {dict keys $table} held]} { error "its currents are not a dict" }
+    if {[lsort $held] ne [lsort $terminals]} {
+        error "it holds the terminals {$held}, the contributor has {$terminals}"
     }
     set row_count [llength [dict get $grid temp]]
     set column_count [llength [dict get $grid vdd]]
@@ -256,10 +262,14 @@ proc ::pisco::tables::same_axis {held wanted} {
 
 proc ::pisco::tables::remember {deck_hash table} {
     variable loaded
+    variable checked
     set loaded($deck_hash) $table
+    array unset checked [list $deck_hash *]
 }
 
 proc ::pisco::tables::forget {} {
     variable loaded
+    variable checked
     array unset loaded
+    array unset checked
 }
