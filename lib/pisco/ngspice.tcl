@@ -184,8 +184,8 @@ proc ::pisco::ngspice::cache_path {deck_hash} {
 
 # CACHE ENTRIES
 
-# A format line, the deck's hash and the SHA-256 of the body, then the body: the parser's
-# result, a dict, on one line
+# A format line, the deck's hash and the SHA-256 of the body, then the body, which is the
+# parser's result (a dict) and a newline
 proc ::pisco::ngspice::entry {deck_hash result} {
     variable entry_format
     set body $result\n

@@ -69,8 +69,8 @@ proc ::pisco::tables::currents_printed {terminals} {
     return [lmap terminal $terminals {string cat i(v $terminal )}]
 }
 
-# ngspice splits a printed table into pages of columns that fit the width; every column
-# of one deck must stay on one line
+# ngspice splits a printed table into pages of the columns that fit its width, so the width
+# leaves room for every column of the deck
 proc ::pisco::tables::print_width {terminal_count} {
     return [expr {32 * ($terminal_count + 2)}]
 }
