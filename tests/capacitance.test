@@ -263,7 +263,7 @@ proc reference_inverter {} {
         ".endc" \
         ".end"] \n]
     set job [dict create text $text parser reference_parse]
-    return [lindex [::pisco::ngspice::run [list $job] 2] 0]
+    return [dict get [lindex [::pisco::ngspice::run [list $job] 2] 0] capacitance]
 }
 
 proc reference_parse {output} {
@@ -279,7 +279,7 @@ proc reference_parse {output} {
     if {[dict size $found] != 2} { error "reference output has [dict size $found] of 2 measures" }
     set rise [expr {-[dict get $found up] / 1.2 * 1e12}]
     set fall [expr {[dict get $found down] / 1.2 * 1e12}]
-    return [expr {($rise + $fall) / 2.0}]
+    return [dict create capacitance [expr {($rise + $fall) / 2.0}]]
 }
 
 test capacitance-reference-1 {sg13g2_inv_1 agrees with a 10 ps reference run within 2%} -body {
@@ -427,9 +427,9 @@ char_capacitance: -corner needs a list of one or more, got ''}
 test capacitance-char-failed-run {a failed run at the second corner keeps nothing} -setup {
     rename ::pisco::ngspice::run ::pisco::ngspice::real_run
     set ::calls 0
-    proc ::pisco::ngspice::run {jobs workers} {
+    proc ::pisco::ngspice::run {jobs workers label} {
         if {[incr ::calls] > 1} { error "planted failure of the second batch" }
-        return [real_run $jobs $workers]
+        return [real_run $jobs $workers $label]
     }
 } -body {
     set message [list [catch {char_capacitance -jobs 2} failure] $failure]

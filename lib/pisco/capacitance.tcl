@@ -260,7 +260,7 @@ proc ::pisco::capacitance::measure {cells corner jobs} {
         lappend batch [job $cell $inputs $corner [windows $inputs]]
     }
     set measured {}
-    foreach {cell inputs} $cells charges [::pisco::ngspice::run $batch $jobs] {
+    foreach {cell inputs} $cells charges [::pisco::ngspice::run $batch $jobs char_capacitance] {
         dict set measured $cell [summary $cell $inputs [windows $inputs] [dict get $corner vdd] $charges]
     }
     return $measured
@@ -274,9 +274,6 @@ proc ::pisco::capacitance::characterise {corner_names models jobs} {
     variable results
     if {![llength $corner_names]} { error "char_capacitance: no corner defined or given" }
     if {![llength $models]} { error "char_capacitance: no cell defined" }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "char_capacitance: -jobs needs a positive integer, got '$jobs'"
-    }
     set corner_names [lsort -unique $corner_names]
     set cells {}
     foreach model $models {

@@ -323,41 +323,17 @@ proc ::char_leakage {args} {
     set grid [::pisco::grid]
     set key [::pisco::ngspice::model_key [list [file tail [dict get [::pisco::kit] corner_lib]]]]
 
-    # one job for each distinct deck
+    # one job for each distinct deck, and each contributor learns its deck at every process section
     set decks {}
-    dict for {name model} $::pisco::cells {
-        foreach state [dict get $model states] {
-            foreach contributor [dict get $state contributors] {
-                foreach process $processes {
-                    set text [::pisco::tables::deck $contributor $process $grid $key]
-                    set deck_hash [::pisco::ngspice::hash $text]
-                    if {![dict exists $decks $deck_hash]} {
-                        dict set decks $deck_hash [list $text [::pisco::tables::terminal_names $contributor]]
-                    }
-                }
-            }
-        }
-    }
-    set jobs_list {}
-    dict for {deck_hash entry} $decks {
-        lassign $entry text terminals
-        lappend jobs_list [dict create text $text parser \
-            [list ::pisco::tables::parse [dict get $grid temp] [dict get $grid vdd] $terminals]]
-    }
-    set results [::pisco::ngspice::run $jobs_list $jobs]
-    foreach deck_hash [dict keys $decks] table $results {
-        ::pisco::tables::remember $deck_hash $table
-    }
-
-    # each contributor learns its deck at every process section
+    set cells {}
     dict for {name model} $::pisco::cells {
         set states {}
         foreach state [dict get $model states] {
             set contributors {}
             foreach contributor [dict get $state contributors] {
-                foreach process $processes {
-                    set text [::pisco::tables::deck $contributor $process $grid $key]
-                    dict set contributor decks $process [::pisco::ngspice::hash $text]
+                dict for {process deck} [::pisco::tables::decks $contributor $processes $grid $key] {
+                    dict set contributor decks $process [dict get $deck hash]
+                    dict set decks [dict get $deck hash] [dict get $deck job]
                 }
                 lappend contributors $contributor
             }
@@ -365,8 +341,13 @@ proc ::char_leakage {args} {
             lappend states $state
         }
         dict set model states $states
-        dict set ::pisco::cells $name $model
+        dict set cells $name $model
     }
+    set results [::pisco::ngspice::run [dict values $decks] $jobs char_leakage]
+    foreach deck_hash [dict keys $decks] result $results {
+        ::pisco::tables::remember $deck_hash $result
+    }
+    set ::pisco::cells $cells
     return [dict size $decks]
 }
 
