@@ -44,26 +44,28 @@ proc ::pisco::evaluate::cell {model process vdd temp} {
     return $results
 }
 
-# Current into each terminal of one contributor, and whether any lies outside the grid. The
-# terminals of a table entry sum to zero, but log interpolation of each terminal alone does not
-# keep that sum between grid points (2e-4 of VSS for sg13g2_inv_1 at 1.37 V and 52 C), so the
-# largest terminal takes the remainder and every state balances.
+# Current into each terminal of one contributor, and whether any lies outside the grid. Log
+# interpolation of each terminal alone does not keep their sum between grid points (up to 1%
+# of the largest terminal inside the grid at mos_tt, 17% at -55 C), so the largest terminal
+# takes the part of the sum that linear interpolation would not give, and each state balances
+# as well as its tables do.
 proc ::pisco::evaluate::terminal_currents {contributor process grid vdd temp} {
     set deck_hash [dict get $contributor decks $process]
     set table [::pisco::tables::load $deck_hash $grid [::pisco::tables::terminal_names $contributor]]
     set amps {}
     set outside 0
-    set sum 0.0
+    set excess 0.0
     set largest ""
     foreach terminal [::pisco::tables::terminal_names $contributor] {
-        lassign [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] \
-            [dict get $table $terminal] $vdd $temp] value flag
+        set rows [dict get $table $terminal]
+        lassign [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] $rows $vdd $temp] value flag
+        set linear [lindex [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] $rows $vdd $temp linear] 0]
         dict set amps $terminal $value
-        set sum [expr {$sum + $value}]
+        set excess [expr {$excess + $value - $linear}]
         set outside [expr {$outside || $flag}]
         if {$largest eq "" || abs($value) > abs([dict get $amps $largest])} { set largest $terminal }
     }
-    dict set amps $largest [expr {[dict get $amps $largest] - $sum}]
+    dict set amps $largest [expr {[dict get $amps $largest] - $excess}]
     return [list $amps $outside]
 }
 

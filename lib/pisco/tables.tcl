@@ -32,6 +32,11 @@ proc ::pisco::tables::deck_temperatures {temps} {
     return [lmap value $temps {format %.10g $value}]
 }
 
+# Temperatures as a table entry keeps them, in Celsius as the grid holds them
+proc ::pisco::tables::axis_text {values} {
+    return [lmap value $values {format %.10g $value}]
+}
+
 proc ::pisco::tables::terminal_names {contributor} {
     return [lsort -dictionary [dict keys [dict get $contributor terminals]]]
 }
@@ -157,7 +162,7 @@ proc ::pisco::tables::parse {temps volts terminals output} {
         }
     }
     ::pisco::ngspice::complete $output
-    return [dict create vdd $volts temp $written currents $table]
+    return [dict create vdd $volts temp [axis_text $temps] currents $table]
 }
 
 # INTERPOLATION
@@ -177,7 +182,7 @@ proc ::pisco::tables::locate {axis x} {
 
 # Bilinear in V and T on the logarithm of the current, or on the current itself where the
 # four corners do not share one sign or one is zero. Returns the value and an extrapolation flag.
-proc ::pisco::tables::interpolate {volts temps rows vdd temp} {
+proc ::pisco::tables::interpolate {volts temps rows vdd temp {rule auto}} {
     lassign [locate $volts $vdd] i u outside_v
     lassign [locate $temps $temp] j w outside_t
     set f00 [lindex $rows $j $i]
@@ -193,7 +198,7 @@ proc ::pisco::tables::interpolate {volts temps rows vdd temp} {
     }
     set positive [expr {$f00 > 0 && $f01 > 0 && $f10 > 0 && $f11 > 0}]
     set negative [expr {$f00 < 0 && $f01 < 0 && $f10 < 0 && $f11 < 0}]
-    if {$positive || $negative} {
+    if {($positive || $negative) && $rule ne "linear"} {
         set sign [expr {$positive ? 1.0 : -1.0}]
         set g [expr {(1 - $w) * ((1 - $u) * log(abs($f00)) + $u * log(abs($f01))) \
                      + $w * ((1 - $u) * log(abs($f10)) + $u * log(abs($f11)))}]
