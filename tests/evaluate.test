@@ -1,0 +1,115 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# HAND-WRITTEN TABLES
+
+# A cache of its own, a grid of 2 voltages by 2 temperatures and one contributor of three
+# terminals whose four corners all differ. top1 falls in gate1 and bottom1 (balanced), and
+# the unbalanced table adds 1 pA and 3 pA of excess at two corners.
+set hand_build [file join $::test_build evaluate]
+file delete -force $hand_build
+::pisco::reset
+define_kit ihp-sg13g2 -build $hand_build
+set hand_grid [dict create vdd {1.0 1.2} vdd_step 0.2 temp {0 100} temp_step 100]
+set gate {{-1.0e-12 -4.0e-12} {-2.0e-12 -16.0e-12}}
+set bottom {{-9.0e-12 -12.0e-12} {-50.0e-12 -70.0e-12}}
+set balanced [dict create gate1 $gate bottom1 $bottom top1 {{10.0e-12 16.0e-12} {52.0e-12 86.0e-12}}]
+set unbalanced [dict create gate1 $gate bottom1 $bottom top1 {{11.0e-12 16.0e-12} {52.0e-12 89.0e-12}}]
+
+proc hand_model {currents} {
+    set deck_hash [::pisco::ngspice::hash $currents]
+    ::pisco::tables::forget
+    ::pisco::ngspice::write_atomic [::pisco::ngspice::cache_path $deck_hash] \
+        [::pisco::ngspice::entry $deck_hash [dict create vdd {1.0 1.2} temp {0 100} currents $currents]]
+    return [dict create name hand inputs {A} grid $::hand_grid states [list [dict create \
+        vector {1} when A contributors [list [dict create count 1 \
+            terminals {top1 {VDD 1} gate1 {A 1} bottom1 {VSS 0}} decks [dict create tt $deck_hash]]]]]]
+}
+
+# Log-bilinear value of four corners f00 f01 f10 f11 (voltage along the second index)
+proc log_bilinear {rows u w} {
+    lassign [concat {*}$rows] f00 f01 f10 f11
+    set sign [expr {$f00 < 0 ? -1.0 : 1.0}]
+    return [expr {$sign * exp((1 - $w) * ((1 - $u) * log(abs($f00)) + $u * log(abs($f01)))
+        + $w * ((1 - $u) * log(abs($f10)) + $u * log(abs($f11))))}]
+}
+
+proc linear_bilinear {rows u w} {
+    lassign [concat {*}$rows] f00 f01 f10 f11
+    return [expr {(1 - $w) * ((1 - $u) * $f00 + $u * $f01) + $w * ((1 - $u) * $f10 + $u * $f11)}]
+}
+
+test evaluate-balance-hand "between grid points top1 takes minus the log values of gate1 and bottom1" -body {
+    set result [lindex [::pisco::evaluate::cell [hand_model $balanced] tt 1.15 70] 0]
+    set u 0.75
+    set w 0.7
+    set gate_pA [expr {1e12 * [log_bilinear $gate $u $w]}]
+    set bottom_pA [expr {1e12 * [log_bilinear $bottom $u $w]}]
+    set wrong {}
+    foreach {pin expected} [list A $gate_pA VSS [expr {-$bottom_pA}] VDD [expr {-$gate_pA - $bottom_pA}]] {
+        set value [dict get $result currents $pin]
+        if {abs($value - $expected) > 1e-9 * abs($expected)} { lappend wrong "$pin: $value pA, hand $expected pA" }
+    }
+    # the log value of top1 differs, or the case would not show the closure
+    set top_pA [expr {1e12 * [log_bilinear [dict get $balanced top1] $u $w]}]
+    list $wrong [expr {abs($top_pA - [dict get $result currents VDD]) > 1e-3 * abs($top_pA)}]
+} -result {{} 1}
+
+test evaluate-imbalance-kept "an unbalanced table stays unbalanced by the linear value of its excess" -body {
+    set result [lindex [::pisco::evaluate::cell [hand_model $unbalanced] tt 1.15 70] 0]
+    set currents [dict get $result currents]
+    set excess [expr {[dict get $currents VDD] + [dict get $currents A] - [dict get $currents VSS]}]
+    set hand [expr {1e12 * [linear_bilinear {{1.0e-12 0.0} {0.0 3.0e-12}} 0.75 0.7]}]
+    list [format %.6f $excess] [format %.6f $hand]
+} -result {1.650000 1.650000}
+
+test evaluate-balance-grid-point "at a grid point every terminal keeps its table value" -body {
+    set result [lindex [::pisco::evaluate::cell [hand_model $unbalanced] tt 1.2 100] 0]
+    lmap pin {VDD A VSS} { format %.6g [dict get $result currents $pin] }
+} -result {89 -16 70}
+
+test evaluate-balance-each-axis "off the grid in voltage only and in temperature only, every state balances" -body {
+    set wrong {}
+    foreach {vdd temp} {1.15 0 1.2 70 1.05 100} {
+        set currents [dict get [lindex [::pisco::evaluate::cell [hand_model $balanced] tt $vdd $temp] 0] currents]
+        set excess [expr {[dict get $currents VDD] + [dict get $currents A] - [dict get $currents VSS]}]
+        if {abs($excess) > 1e-9 * abs([dict get $currents VSS])} { lappend wrong "$vdd V $temp C: $excess pA" }
+    }
+    set wrong
+} -result {}
+
+# CHARACTERISED CELLS
+
+test evaluate-extremes-every-state "every state of nor4_2, buf_8 and inv_1 at -55 C, 150 C, 0.9 V and 1.8 V is finite and flagged" -body {
+    test_kit
+    foreach cell {sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1} { define_cell $cell }
+    char_leakage -process tt -jobs 2
+    set wrong {}
+    set count 0
+    foreach cell {sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1} {
+        set model [::pisco::cell_model $cell]
+        foreach {vdd temp} {1.2 -55 1.2 150 0.9 25 1.8 25 0.9 -55 0.9 150 1.8 -55 1.8 150} {
+            foreach result [::pisco::evaluate::cell $model tt $vdd $temp] {
+                incr count
+                set values [concat [dict values [dict get $result currents]] [dict get $result power]]
+                foreach value $values {
+                    if {![string is double -strict $value] || $value in {Inf -Inf NaN} || $value != $value} {
+                        lappend wrong "$cell [dict get $result when] $vdd V $temp C: $value"
+                    }
+                }
+                if {[dict get $result extrapolated] != 1} { lappend wrong "$cell [dict get $result when] $vdd V $temp C: not flagged" }
+            }
+        }
+    }
+    list $count $wrong
+} -result {160 {}}
+
+test evaluate-extremes-beyond-range "just past 0.9 to 1.8 V and -55 to 150 C is refused" -body {
+    set model [::pisco::cell_model sg13g2_inv_1]
+    set refused 0
+    foreach {vdd temp} {0.899 25 1.801 25 1.2 -55.01 1.2 150.01} {
+        if {[catch {::pisco::evaluate::cell $model tt $vdd $temp}]} { incr refused }
+    }
+    set refused
+} -result 4
+
+cleanupTests
