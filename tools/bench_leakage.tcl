@@ -93,7 +93,5 @@ if {[llength $slower]} {
 }
 
 file mkdir reports
-set channel [open [file join reports bench_leakage.txt] w]
-puts $channel [join $lines \n]
-close $channel
+::pisco::ngspice::write_atomic [file join reports bench_leakage.txt] [join $lines \n]\n
 puts [join $lines \n]

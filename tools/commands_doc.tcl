@@ -37,6 +37,4 @@ foreach name [dict keys $::pisco::commands] {
 }
 set text [join $lines \n]\n
 set path [expr {[llength $argv] ? [lindex $argv 0] : [file join $home doc commands.md]}]
-set channel [open $path w]
-puts -nonewline $channel $text
-close $channel
+::pisco::ngspice::write_atomic $path $text

@@ -176,7 +176,7 @@ library (pisco_sg13g2_stdcell_typ_1p20V_25C) {
         input_low_value : -3.48297e-05;
       }
       gate_leakage (C) {
-        input_high_value : 4.23423e-05;
+        input_high_value : 4.23424e-05;
       }
       gate_leakage (D) {
         input_low_value : -1.64149e-07;
@@ -323,7 +323,7 @@ library (pisco_sg13g2_stdcell_typ_1p20V_25C) {
         input_low_value : -1.76783e-05;
       }
       gate_leakage (C) {
-        input_low_value : -1.76782e-05;
+        input_low_value : -1.76783e-05;
       }
       gate_leakage (D) {
         input_high_value : 4.30976e-05;
@@ -459,33 +459,33 @@ library (pisco_sg13g2_stdcell_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00528476;
-      rise_capacitance : 0.00528465;
-      fall_capacitance : 0.00528487;
+      capacitance : 0.00528678;
+      rise_capacitance : 0.00528692;
+      fall_capacitance : 0.00528664;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00463991;
-      rise_capacitance : 0.0046618;
-      fall_capacitance : 0.00461802;
+      capacitance : 0.00483863;
+      rise_capacitance : 0.0049051;
+      fall_capacitance : 0.00477216;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00432762;
-      rise_capacitance : 0.00439193;
-      fall_capacitance : 0.00426332;
+      capacitance : 0.00447886;
+      rise_capacitance : 0.00455057;
+      fall_capacitance : 0.00440716;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00432002;
-      rise_capacitance : 0.00432511;
-      fall_capacitance : 0.00431492;
+      capacitance : 0.0042727;
+      rise_capacitance : 0.00429259;
+      fall_capacitance : 0.00425281;
     }
     pin (Y) {
       direction : output;
@@ -530,7 +530,7 @@ library (pisco_sg13g2_stdcell_typ_1p20V_25C) {
     leakage_current () {
       when : "A";
       pg_current (VDD) {
-        value : 0.000402951;
+        value : 0.00040295;
       }
       pg_current (VSS) {
         value : -0.000467639;
@@ -543,9 +543,9 @@ library (pisco_sg13g2_stdcell_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00967862;
-      rise_capacitance : 0.00968092;
-      fall_capacitance : 0.00967633;
+      capacitance : 0.00970658;
+      rise_capacitance : 0.00968767;
+      fall_capacitance : 0.0097255;
     }
     pin (X) {
       direction : output;

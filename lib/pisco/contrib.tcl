@@ -416,9 +416,7 @@ proc ::pisco::contrib::unseal {bytes} {
 proc ::pisco::contrib::read_model {path} {
     package require tdom
     if {![file readable $path]} { error "contributor model $path cannot be read" }
-    set channel [open $path rb]
-    set bytes [read $channel]
-    close $channel
+    set bytes [::pisco::ngspice::read_file $path]
     if {[catch {unseal $bytes} text]} { error "contributor model $path: $text" }
     if {[catch {dom parse $text} document]} { error "contributor model $path: $document" }
     set status [catch {document_model [$document documentElement]} model]

@@ -155,9 +155,7 @@ proc ::pisco::netlist::mos_card {words where} {
 
 proc ::pisco::netlist::read {path} {
     if {![file readable $path]} { error "netlist $path cannot be read" }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::pisco::ngspice::read_file $path]
     return [parse $text $path]
 }
 
