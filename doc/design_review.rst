@@ -3,9 +3,17 @@ Design review
 
 The plan was read by three reviewers who had only the requirements and the plan, and later by
 a second reader of the plan and the specification. Each finding below held for the plan, was
-fixed there or in the code, and is covered by the test or run named in its row. Findings R10
-and R11 came up while the first cells were built. A row whose covering part is not built yet
-says so, and the part stands in ``signoff/pending``.
+fixed there or in the code, and is covered by the test or run named in its row. Findings R10,
+R11 and R15 came up while the first cells were built and repaired. A row whose covering part is
+not built yet says so, and the part stands in ``signoff/pending``.
+
+The repairs of the runner, cache, commands and capacitance (a checked cache of parsed tables,
+printed sweep points, option tables, ``char_capacitance`` and ``char_iddq`` as the only
+simulating steps beside ``char_leakage``, each capacitance window from its own operating point,
+and balanced terminal currents between grid points) were read by one more reviewer, who had
+only their requirements and a written plan of them and ran probes of its own with ngspice 45,
+tclsh and the kit. That reading came after the repairs were built and before they landed. Its
+findings are the rows T1 to T12 in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +158,101 @@ says so, and the part stands in ``signoff/pending``.
        transient gave B 4.640 against 4.808 fF and C 4.328 against 4.523 fF) in
        ``tests/capacitance.test``, and ``capacitance-parse-10`` and ``capacitance-parse-11``
        for the parser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1, the speed of an answer rests on the C code of SHA-256
+     - With tcllib's pure Tcl SHA-256 a 52 KB cache entry hashed in 0.31 s, and a query that
+       loads 20 entries took 3.7 s against 0.2 to 0.3 s for a direct IDDQ run.
+     - medium
+     - ``.ci/run`` refuses a machine without the accelerator, and ``define_kit`` says so on
+       stderr when it is missing.
+     - ``commands-slow-hash``, the check in ``.ci/run``, and ``reports/bench_leakage.txt``.
+   * - T2, a repeated option keeps its last value
+     - ``bin/pisco leakage ... -vdd 1.2 ... -vdd 1.5`` would answer at 1.5 V with exit 0.
+     - medium
+     - The one parser refuses a second occurrence of any argument. This was built already.
+     - ``commands-repeated-option``.
+   * - T3, a model written before its tables
+     - ``write_contributors`` after ``define_cell`` alone could write deck hashes that no cache
+       entry holds.
+     - medium
+     - A contributor gets its decks only after ``char_leakage`` ran them all, and the model
+       writer refuses a contributor without a deck. This was built already.
+     - ``commands-contributors-before-tables`` and ``contrib-model-no-deck-written``.
+   * - T4, the sweep inherits ngspice's default current tolerance
+     - The all-off PMOS stack of sg13g2_nor4_2 at mos_tt, -40 C, 1.60 V gave 8.793 pA in a sweep
+       and 9.267 pA at an ``op`` with the default abstol.
+     - medium
+     - The written plan left out ``abstol=1e-15``, which every contributor and IDDQ deck
+       carries since finding R10.
+     - ``runner-abstol-default-differs`` and ``contrib-hand-table-value`` (a sweep row against
+       an ``op`` of the same device).
+   * - T5, grid axes without a bound or a point count
+     - An axis of 0.1 mV steps ran an 8001-point sweep. ``floor`` of the span over the step
+       gives 7 points for 1.0 to 1.7 V by 0.1 V, where ngspice prints 8 rows.
+     - medium
+     - ``define_grid`` takes N as the rounded span over the step plus one, refuses a stop that is
+       not a whole number of steps, and refuses more than 401 points. The parser needs one
+       row per grid voltage.
+     - ``tables-axis-too-many-points``, ``tables-axis-most-points``, ``tables-axis-not-whole-steps``
+       and ``runner-fine-grid-end``.
+   * - T6, a count of 010 read as octal
+     - ``expr {"010" + 0}`` is 8 in Tcl 8.6.
+     - low
+     - Counts are converted with ``scan %d`` and only the converted value is used.
+     - ``commands-jobs-accepted``.
+   * - T7, the flow line of an error inside a loop
+     - A ``write_liberty`` that fails on line 6 inside a ``foreach`` from line 4 was reported at
+       line 4.
+     - medium
+     - The line of the innermost file frame is moved on by the body lines of the loops and
+       branches inside it.
+     - ``commands-flow-error-nested`` (an error on line 8 inside an ``if`` inside a
+       ``foreach``).
+   * - T8, a usage error spans several lines
+     - ``char_leakage -jobs 0`` in a flow prints its error line and then the synopsis.
+     - low
+     - Kept, because the synopsis of a bad option is asked for. The first line is the error
+       with the flow file and line, and the Tcl stack goes only to ``pisco.log``.
+     - ``commands-unknown-option-synopsis`` and ``commands-flow-error-line``.
+   * - T9, progress lines and page breaks in the printed sweep
+     - ngspice printed `` Reference value :  9.50000e-01`` with a carriage return in 6 of 12
+       runs of one deck, and ``print`` without ``nobreak`` repeats its header every 55 rows.
+     - low
+     - The deck sets ``nobreak`` and a width for every column, prints currents only (the sweep
+       column comes by itself), and the parser reads only the header and the numbered rows.
+     - ``tables-parse-reference-value``, ``tables-deck-print-width`` and
+       ``runner-fine-grid-end`` (51 rows).
+   * - T10, a datasheet needs every process section
+     - The example flow defines only a mos_tt corner, and a datasheet plots every section.
+     - medium
+     - ``char_leakage -process`` takes the sections, and a writer must refuse a missing table
+       before it writes.
+     - Not built yet (``scope:datasheet``).
+   * - T11, the Z source of sg13g2_ebufn_2 in one capacitance run
+     - TE_B measured 6.142 fF with Z free and 6.315 fF with Z held at 0.
+     - low
+     - The windows of Z must not leave a source on Z for the other pins.
+     - Not built yet (``scope:three-state``).
+   * - T12, a closed standard output
+     - ``bin/pisco leakage ... >&-`` exited 0, because tclsh reopens a closed standard output on
+       /dev/null.
+     - low
+     - ``bin/pisco`` starts as a shell script that refuses a closed standard output before it
+       runs tclsh.
+     - ``commands-cli-closed-stdout`` and ``commands-cli-null-stdout``.
+
+Concerns of the same reading that had no failing case: a second bad entry of one deck would
+have replaced the first under ``failed/`` (each is now kept, ``runner-fail-twice-kept``); the
+query trusts the deck hashes of a model, so after a kit update it answers from the tables of
+the old kit until ``char_leakage`` runs again; and outside the grid the tables are extended
+with no bound on their error (the PMOS stack of sg13g2_nor4_2 was 8.6% off at 150 C and
+1.20 V), which only the ``extrapolated`` column reports.

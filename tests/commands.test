@@ -133,9 +133,27 @@ test commands-jobs-refused "every -jobs refuses abc, -3, 0, 1.5, 012x and 1025" 
     list [lsort -unique [lmap {name argument} $pairs {set argument}]] [expr {[llength $pairs] >= 6}] $wrong
 } -result {-jobs 1 {}}
 
-test commands-jobs-accepted "-jobs takes 1 and 1024" -body {
-    list [dict get [call_with char_leakage -jobs 1] jobs] [dict get [call_with char_leakage -jobs 1024] jobs]
-} -result {1 1024}
+test commands-jobs-accepted "-jobs takes 1 and 1024, and 010 as ten" -body {
+    lmap text {1 1024 010} { dict get [call_with char_leakage -jobs $text] jobs }
+} -result {1 1024 10}
+
+test commands-negative-values "negative numbers are values, not options" -body {
+    ::pisco::reset
+    define_corner cold -process ff -vdd 1.32 -temp -40
+    define_corner colder -temp -1e1 -vdd +1.32 -process ff
+    list [dict get [::pisco::corner cold] temp] [dict get [::pisco::corner colder] temp] [dict get [::pisco::corner colder] vdd]
+} -result {-40.0 -10.0 1.32}
+
+test commands-slow-hash "define_kit says so when SHA-256 runs without its C accelerator" -body {
+    ::pisco::reset
+    set saved $::sha2::accel(critcl)
+    set ::sha2::accel(critcl) 0
+    try {
+        define_kit ihp-sg13g2 -build $::test_build
+    } finally {
+        set ::sha2::accel(critcl) $saved
+    }
+} -result ihp-sg13g2 -errorOutput "define_kit: tcllib's sha256 runs without its C accelerator (install tcllib-critcl), so every answer reads slowly\n"
 
 test commands-jobs-before-any-run "char_leakage -jobs abc fails before it runs or writes anything" -body {
     test_kit
@@ -312,6 +330,20 @@ test commands-cli-read-only "a leakage query creates no folder, also when it fai
     list $status [string match "pisco: leakage: no contributor model*" $output] [glob -nocomplain -directory $folder *]
 } -result {1 1 {}}
 
+test commands-cli-closed-stdout "a closed standard output fails instead of writing to /dev/null" -body {
+    characterised
+    set errors [file join $::test_build closed.err]
+    set status [exec bash -c [format {%s leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build %s >&- 2>%s; echo "status $?"} \
+        $::pisco $::test_build $errors]]
+    list $status [string trim [read_text $errors]]
+} -result {{status 1} {pisco: standard output is closed}}
+
+test commands-cli-null-stdout "output sent to /dev/null is no fault" -body {
+    characterised
+    exec bash -c [format {%s leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build %s >/dev/null; echo "status $?"} \
+        $::pisco $::test_build]
+} -result {status 0}
+
 test commands-cli-help "bin/pisco leakage -help prints the synopsis and exits 0" -body {
     lassign [cli leakage -help] status output
     list $status [lindex [split $output \n] 0]
@@ -335,5 +367,14 @@ test commands-flow-error-line "a failing flow prints one line with its file and 
         [string match "pisco: $flow:5: corner nosuch is not defined (stack in build/pisco.log)" $output] \
         [string match {*invoked from within*write_liberty*} $log]
 } -result {1 1 1 1}
+
+test commands-flow-error-nested "an error inside a loop and a branch names its own line" -body {
+    set folder [file join $::test_build nested_flow]
+    file delete -force $folder
+    file mkdir $folder
+    set flow [file join $::tests_dir cases commands nested_flow.tcl]
+    lassign [cli_in $folder $flow] status output
+    list $status [lindex [split $output \n] end]
+} -result [list 1 "pisco: [file join $::tests_dir cases commands nested_flow.tcl]:8: corner nosuch is not defined (stack in build/pisco.log)"]
 
 cleanupTests

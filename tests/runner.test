@@ -508,6 +508,17 @@ proc other_entry {} {
     return [::pisco::ngspice::read_file [::pisco::ngspice::cache_path [job_hash $job]]]
 }
 
+test runner-fail-twice-kept "a deck that fails twice keeps both failures under build/failed" -body {
+    set build [use_build fail-twice]
+    set job [contributor_job $off_nmos $two_temperatures {sg13_lv_nmos sg13_lv_nokit}]
+    set deck_hash [job_hash $job]
+    catch {run_one $job}
+    catch {run_one $job} message
+    set kept [lsort [glob -nocomplain -tails -directory [file join $build failed] $deck_hash*]]
+    list [string match "*[file join $build failed $deck_hash-1].sp*" $message] \
+        [lmap name $kept {string map [list $deck_hash HASH] $name}]
+} -result {1 {HASH-1.err HASH-1.out HASH-1.sp HASH.err HASH.out HASH.sp}}
+
 test runner-cache-repair-copied {another deck's entry copied over the file is moved aside and the deck runs again} -body {
     repair_problems {{text} { other_entry }} "entry holds deck"
 } -result {}

@@ -298,6 +298,11 @@ test tables-parse-no-header {rows without their header line fail} -body {
     parse_case [string replace $two_temperatures $index [expr {$index + [string length $header] - 1}]]
 } -returnCodes error -result {the table at 85 C has a row before its header line}
 
+test tables-parse-reference-value "a progress line of the sweep before the table is passed over" -body {
+    set progress " Reference value :  9.50000e-01\r"
+    parse_case [edited_case "\nNo. of Data Rows : 2\n" "\n$progress\nNo. of Data Rows : 2\n$progress"]
+} -result $good_table
+
 test tables-parse-not-done {an output without the closing line fails} -body {
     parse_case [edited_case "ngspice-45 done\n" ""]
 } -returnCodes error -result {output does not end with ngspice's closing line (cut off)}

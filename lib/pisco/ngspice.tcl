@@ -217,11 +217,20 @@ proc ::pisco::ngspice::read_entry {path deck_hash} {
     return $result
 }
 
+# Base name under failed/ that no earlier failure of the same deck holds
+proc ::pisco::ngspice::kept_name {deck_hash} {
+    variable build
+    set kept [file normalize [file join $build failed $deck_hash]]
+    for {set count 1} {[llength [glob -nocomplain $kept.*]]} {incr count} {
+        set kept [file normalize [file join $build failed $deck_hash-$count]]
+    }
+    return $kept
+}
+
 # A bad entry is kept under failed/ beside a note that says what was wrong with it
 proc ::pisco::ngspice::discard {path deck_hash problem} {
-    variable build
     variable pool
-    set kept [file join $build failed $deck_hash]
+    set kept [kept_name $deck_hash]
     file mkdir [file dirname $kept]
     file rename -force $path $kept.meas
     write_atomic $kept.note "cache entry $path: $problem\n"
@@ -399,8 +408,7 @@ proc ::pisco::ngspice::collect {channel worker index deck_hash deck errors parse
 # A failed run keeps its deck, standard output and stderr under failed/
 proc ::pisco::ngspice::keep_failure {deck_hash deck errors output fault} {
     variable pool
-    variable build
-    set kept [file normalize [file join $build failed $deck_hash]]
+    set kept [kept_name $deck_hash]
     file mkdir [file dirname $kept]
     file rename -force $deck $kept.sp
     write_atomic $kept.out $output

@@ -250,6 +250,10 @@ proc ::define_kit {args} {
     foreach key {cdl spice lef liberty models corner_lib spiceinit} {
         if {![file exists [dict get $kit $key]]} { error "define_kit: $key [dict get $kit $key] is missing" }
     }
+    # every cache entry and model is checked by its SHA-256, which pure Tcl makes slower than ngspice
+    if {!$::sha2::accel(critcl)} {
+        puts stderr "define_kit: tcllib's sha256 runs without its C accelerator (install tcllib-critcl), so every answer reads slowly"
+    }
     set ::pisco::kit $kit
     set ::pisco::build [dict get $options build]
     ::pisco::ngspice::setup [dict get $kit spiceinit] [list $models [file join $cells spice]] $::pisco::build
