@@ -290,7 +290,7 @@ proc ::pisco::capacitance::characterise {corner_names models jobs} {
     return [expr {[llength $corner_names] * [dict size $cells]}]
 }
 
-# Measured pins of one cell at one corner, refused when the corner changed since
+# Measured pins of one cell at one corner
 proc ::pisco::capacitance::stored {corner_name cell} {
     variable results
     if {![dict exists $results $corner_name $cell]} {

@@ -9,7 +9,6 @@ namespace eval ::pisco {
     variable build build
     variable processes {tt ss ff sf fs}
     variable commands {}        ;# name -> summary, simulates, writes, table
-    variable axis_limit 401     ;# grid points per axis
     variable jobs_limit 1024
 }
 
@@ -28,17 +27,18 @@ proc ::pisco::command {name summary simulates writes table} {
 }
 
 proc ::pisco::kinds {} {
-    return {
+    variable jobs_limit
+    return [subst -nocommands {
         number      {NUMBER    "a decimal number"}
         range       {{START STOP STEP} "three decimal numbers"}
-        count       {COUNT     "a positive integer up to 1024"}
+        count       {COUNT     "a positive integer up to $jobs_limit"}
         name        {NAME      "a letter or underscore, then letters, digits and underscores"}
         process     {PROCESS   "one of tt ss ff sf fs"}
         processes   {PROCESSES "a list of tt ss ff sf fs, each once"}
         names       {NAMES     "a list of names, each once"}
         text        {TEXT      "any text"}
         path        {PATH      "a file or folder"}
-    }
+    }]
 }
 
 proc ::pisco::synopsis {name} {
@@ -127,7 +127,6 @@ proc ::pisco::arguments {name arguments} {
         return -level 2 [synopsis $name]
     }
     set result {}
-    set given {}
     set positional [lmap {argument row} $table {
         if {[string index $argument 0] eq "-"} continue
         set argument
@@ -146,13 +145,13 @@ proc ::pisco::arguments {name arguments} {
             set positional [lassign $positional argument]
             set text $word
         }
-        if {[dict exists $given $argument]} { usage $name "$argument is given twice" }
-        dict set given $argument 1
+        set key [string trimleft $argument -]
+        if {[dict exists $result $key]} { usage $name "$argument is given twice" }
         set row [dict get $table $argument]
         if {[catch {value [dict get $row kind] $text} value]} {
             usage $name "$argument needs $value, got '$text'"
         }
-        dict set result [string trimleft $argument -] $value
+        dict set result $key $value
     }
     foreach {argument row} $table {
         set key [string trimleft $argument -]
@@ -199,6 +198,11 @@ proc ::pisco::cdl {} {
         set cdl_cells [::pisco::netlist::read [dict get [kit] cdl]]
     }
     return $cdl_cells
+}
+
+proc ::pisco::unseen_processes {options} {
+    if {[dict exists $options process]} { return [dict get $options process] }
+    return [::pisco::check::limit unseen_process]
 }
 
 proc ::pisco::jobs {options} {
@@ -412,7 +416,7 @@ proc ::char_iddq {args} {
     set options [::pisco::arguments char_iddq $args]
     set cell [dict get $options cell]
     set model [::pisco::cell_model $cell]
-    set processes [dict get [dict merge [dict create process [::pisco::check::limit unseen_process]] $options] process]
+    set processes [::pisco::unseen_processes $options]
     set points [::pisco::check::unseen_points [::pisco::grid]]
     set vectors [lmap state [dict get $model states] {dict get $state vector}]
     ::pisco::iddq::characterise $cell [dict get $model inputs] $vectors $processes $points [::pisco::jobs $options]
@@ -430,11 +434,9 @@ proc ::char_iddq {args} {
 proc ::check_iddq {args} {
     set options [::pisco::arguments check_iddq $args]
     set cell [dict get $options cell]
-    set options [dict merge [dict create process [::pisco::check::limit unseen_process] report "" \
-        model [file join $::pisco::build contrib $cell.xml]] $options]
-    dict with options {
-        return [::pisco::check::unseen $cell $process $report $model $title]
-    }
+    set options [dict merge [dict create report "" model [file join $::pisco::build contrib $cell.xml]] $options]
+    return [::pisco::check::unseen $cell [::pisco::unseen_processes $options] [dict get $options report] \
+        [dict get $options model] [dict get $options title]]
 }
 
 ::pisco::command leakage "prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage)" - \
