@@ -224,6 +224,37 @@ test logic-three-state-none-elsewhere "no other cell has a three-state condition
     set found
 } -result {}
 
+# EXPRESSION VALUE
+
+test logic-holds-every-vector "holds agrees with the test's own reading on every vector of a three-term function" -body {
+    set inputs {A1 A2 B1 C1}
+    set text [::pisco::logic::expression {1-0- -11- ---0} $inputs]
+    set wrong {}
+    for {set index 0} {$index < 16} {incr index} {
+        set vector [::pisco::logic::vector $index 4]
+        if {[::pisco::logic::holds $text $inputs $vector] != [evaluate_expression $text [input_values $inputs $index]]} {
+            lappend wrong $vector
+        }
+    }
+    list $text $wrong
+} -result {(A1&!B1)|(A2&B1)|!C1 {}}
+
+test logic-holds-constants "0 and 1 hold as themselves" -body {
+    list [::pisco::logic::holds 0 {A} {1}] [::pisco::logic::holds 1 {A} {0}]
+} -result {0 1}
+
+test logic-holds-unknown-pin "a literal on a pin that is not an input is refused" -body {
+    ::pisco::logic::holds {A&Q} {A B} {1 1}
+} -returnCodes error -result {expression 'A&Q': 'Q' is not a literal of the inputs A B}
+
+test logic-holds-garbled "a doubled negation and an empty literal are refused" -body {
+    list [catch {::pisco::logic::holds {!!A} {A} {1}} one] $one [catch {::pisco::logic::holds {A&} {A} {1}} two] $two
+} -result {1 {expression '!!A': '!!A' is not a literal of the inputs A} 1 {expression 'A&': '' is not a literal of the inputs A}}
+
+test logic-holds-short-vector "a vector without a level for a named pin is refused" -body {
+    ::pisco::logic::holds {B} {A B} {1}
+} -returnCodes error -result {expression 'B': input B has no level in vector '1'}
+
 # SOLVER ERRORS
 
 test logic-solve-fight "two on devices joining VDD and VSS fail" -body {

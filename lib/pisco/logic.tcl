@@ -216,6 +216,29 @@ proc ::pisco::logic::net_expression {analysis net} {
     return [expression [minimise [llength $inputs] $ones $floating] $inputs]
 }
 
+# Value of a sum of products, as expression writes it, for one input vector
+proc ::pisco::logic::holds {text inputs vector} {
+    if {$text in {0 1}} { return $text }
+    foreach term [split $text |] {
+        set term [string trim $term]
+        if {[regexp {^\((.*)\)$} $term -> inner]} { set term $inner }
+        set value 1
+        foreach literal [split $term &] {
+            set literal [string trim $literal]
+            set pin [string trimleft $literal !]
+            set index [lsearch -exact $inputs $pin]
+            if {$index < 0 || [string length $literal] - [string length $pin] > 1} {
+                error "expression '$text': '$literal' is not a literal of the inputs $inputs"
+            }
+            set bit [lindex $vector $index]
+            if {$bit ni {0 1}} { error "expression '$text': input $pin has no level in vector '$vector'" }
+            if {($pin eq $literal) != $bit} { set value 0 }
+        }
+        if {$value} { return 1 }
+    }
+    return 0
+}
+
 # Input-only when string of one state, as Liberty writes it
 proc ::pisco::logic::when {vector inputs} {
     set literals {}
