@@ -45,31 +45,81 @@ test_kit
 
 # PARTITION
 
-test contrib-partition-every-state "every leaking device is in exactly one contributor, no quiet one is" -body {
+# Level of a net at DC. A floating net settles at the one level of every terminal that its
+# floating region touches (channels through other floating nets, gates and bulks), and stays
+# Z when they differ.
+proc settled_level {flat solution net} {
+    if {[dict get $solution levels $net] ne "Z"} { return [marked_level $solution $net] }
+    set region [list $net]
+    set touched {}
+    for {set index 0} {$index < [llength $region]} {incr index} {
+        set here [lindex $region $index]
+        foreach device [dict get $flat devices] {
+            if {$here ni [list [dict get $device d] [dict get $device s]]} continue
+            foreach terminal {d g s b} {
+                set other [dict get $device $terminal]
+                if {[dict get $solution levels $other] eq "Z"} {
+                    if {$terminal in {d s} && $other ni $region} { lappend region $other }
+                } else {
+                    dict set touched [marked_level $solution $other] 1
+                }
+            }
+        }
+    }
+    if {[dict size $touched] == 1} { return [dict keys $touched] }
+    return Z
+}
+
+test contrib-partition-every-state "every leaking device is in exactly one contributor, no quiet one is, at both bus levels" -body {
     set states 0
+    set buses 0
+    set quiet_in_networks 0
     set wrong {}
     foreach cell $kit_cells {
         set flat [kit_flat $cell]
         set analysis [::pisco::logic::analyse $flat $cell]
-        foreach solution [dict get $analysis states] {
+        foreach solution [::pisco::logic::leakage_states $flat $analysis $cell] {
             incr states
+            if {[dict get $solution bus] ne ""} { incr buses }
             set seen {}
             foreach contributor [::pisco::contrib::partition $cell $flat $solution] {
                 foreach name [dict get $contributor devices] { dict incr seen $name }
             }
             foreach device [dict get $flat devices] {
                 set name [dict get $device name]
-                set levels [lsort -unique [lmap terminal {d g s b} {marked_level $solution [dict get $device $terminal]}]]
+                set levels [lsort -unique [lmap terminal {d g s b} {settled_level $flat $solution [dict get $device $terminal]}]]
                 set quiet [expr {[llength $levels] == 1 && $levels in {0 1}}]
+                if {$quiet && "Z" in [lmap terminal {d s} {dict get $solution levels [dict get $device $terminal]}]} {
+                    incr quiet_in_networks
+                }
                 set count [expr {[dict exists $seen $name] ? [dict get $seen $name] : 0}]
                 if {$count != ($quiet ? 0 : 1)} {
-                    lappend wrong "$cell [join [dict get $solution vector] {}] $name at $levels in $count contributors"
+                    lappend wrong "$cell [join [dict get $solution vector] {}] bus '[dict get $solution bus]' $name at $levels in $count contributors"
                 }
             }
         }
     }
-    list $states $wrong
-} -result {128 {}}
+    list $states $buses [expr {$quiet_in_networks > 0}] $wrong
+} -result {130 4 1 {}}
+
+# A1=A2=0 and C1=1 hold Y at 0, so the NMOS pair of A1 and A2 sits at 0 around its floating
+# middle node, and it draws nothing.
+test contrib-quiet-network-a221oi "the A1-A2 NMOS pair of sg13g2_a221oi_1 at A1=A2=0, C1=1 is in no contributor" -body {
+    set flat [kit_flat sg13g2_a221oi_1]
+    set contributors [::pisco::contrib::partition sg13g2_a221oi_1 $flat [solve_state $flat sg13g2_a221oi_1 {0 0 1 0 1}]]
+    set names [concat {*}[lmap contributor $contributors {dict get $contributor devices}]]
+    list [expr {"MN0" in $names}] [expr {"MN1" in $names}] [expr {"MN2" in $names}] [expr {"MN4" in $names}]
+} -result {0 0 1 1}
+
+test contrib-quiet-network-gate-apart "a network at one level but for a gate still leaks" -body {
+    set flat [kit_flat sg13g2_a221oi_1]
+    set solution [solve_state $flat sg13g2_a221oi_1 {0 0 1 0 1}]
+    set interior {net2 1}
+    set pair [lmap device [dict get $flat devices] {expr {[dict get $device name] in {MN0 MN1} ? $device : [continue]}}]
+    set quiet [::pisco::contrib::quiet_network $pair $interior $solution]
+    dict set solution levels A1 1
+    list $quiet [::pisco::contrib::quiet_network $pair $interior $solution]
+} -result {1 0}
 
 # The PMOS of the S1 transmission gate conducts a 0 from low to Xb with its well at VDD, so
 # only its junctions leak.
@@ -493,7 +543,7 @@ test contrib-model-digest "the digest is the SHA-256 of the file without its own
 test contrib-model-state-deleted "a deleted state is refused" -body {
     list [refusal [edited_model state_deleted {state_dropped 0101}]] \
         [refusal [edited_model state_deleted_resealed {state_dropped 0101} resealed]]
-} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: state 0101 is missing (15 of 16 states)}}
+} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: state 0101 is missing (15 states read)}}
 
 test contrib-model-count-edited "a count changed to 3 is refused" -body {
     refusal [edited_model count_three {first_replaced {<count>1</count>} {<count>3</count>}}]
@@ -551,17 +601,87 @@ test contrib-model-count-not-positive "a count of 0, -1 or 1.5 is refused, 2 is 
 test contrib-model-terminal-unknown-pin "a terminal on a pin that the cell does not have is refused" -body {
     list [refusal [edited_model terminal_q {first_replaced {gate1:A } {gate1:Q }} resealed]] \
         [refusal [edited_model terminal_output {first_replaced {gate1:A } {gate1:Y }} resealed]]
-} -result {{contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 names Q, which is no rail, input or three-state output of the cell} {contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 names Y, which is no rail, input or three-state output of the cell}}
+} -result {{contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 names Q, which is no rail, input or disabled three-state output of the cell} {contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 names Y, which is no rail, input or disabled three-state output of the cell}}
 
-test contrib-model-terminal-three-state "a terminal on a three-state output is read" -body {
+test contrib-model-terminal-three-state-enabled "a terminal on a three-state output where it drives is refused" -body {
     proc three_state_y {text} {
         set text [string map {{<pin name="Y" } {<pin name="Y" three_state="A&amp;B" }} $text]
         regsub {gate1:A } $text {gate1:Y } text
         return $text
     }
-    set model [::pisco::contrib::read_model [edited_model terminal_three_state three_state_y resealed]]
-    list [dict get $model three_state] [dict get [lindex [dict get [lindex [dict get $model states] 0] contributors] 0] terminals gate1]
-} -result {{Y A&B} Y}
+    refusal [edited_model terminal_three_state three_state_y resealed]
+} -result {contributor model PATH: state 0000, tx_leakage of MN0: terminal gate1 names Y, which is no rail, input or disabled three-state output of the cell}
+
+# The sg13g2_ebufn_2 model as write_contributors leaves it
+proc good_ebufn_text {} {
+    global integrity_dir good_ebufn
+    if {![info exists good_ebufn]} {
+        test_kit
+        define_cell sg13g2_ebufn_2
+        char_leakage -process tt
+        set folder [file join $integrity_dir ebufn]
+        file delete -force $folder
+        write_contributors -dir $folder
+        set good_ebufn [read_bytes [file join $folder sg13g2_ebufn_2.xml]]
+    }
+    return $good_ebufn
+}
+
+proc edited_ebufn {name edit} {
+    set text [good_ebufn_text]
+    set changed [reseal [{*}$edit $text]]
+    if {$changed eq [reseal $text]} { error "the edit $edit changed nothing" }
+    set path [file join $::integrity_dir $name.xml]
+    write_bytes $path $changed
+    return $path
+}
+
+test contrib-model-bus-round-trip "disabled states of sg13g2_ebufn_2 are read back at both bus levels, Z booked" -body {
+    set path [file join $integrity_dir bus_good.xml]
+    write_bytes $path [good_ebufn_text]
+    set model [::pisco::contrib::read_model $path]
+    set states [lmap state [dict get $model states] {list [join [dict get $state vector] {}] [dict get $state bus]}]
+    set on_z {}
+    foreach state [dict get $model states] {
+        foreach contributor [dict get $state contributors] {
+            dict for {terminal entry} [dict get $contributor terminals] {
+                if {[lindex $entry 0] eq "Z"} { dict set on_z [join [dict get $state vector] {}][dict get $state bus] 1 }
+            }
+        }
+    }
+    list $states [lsort [dict keys $on_z]] [dict get $model three_state]
+} -result {{{00 {}} {01 0} {01 1} {10 {}} {11 0} {11 1}} {010 011 110 111} {Z TE_B}}
+
+test contrib-model-bus-missing "a disabled state without a bus level, or without its bus 1 state, is refused" -body {
+    list [refusal [edited_ebufn bus_attribute_gone {first_replaced { bus="0"} {}}]] \
+        [refusal [edited_ebufn bus_one_gone {first_replaced {(<state when="A&amp;TE_B" vector="11") bus="1">} {\1 bus="0">}}]]
+} -result {{contributor model PATH: state 01: Z is disabled, so the state needs a bus level of 0 or 1} {contributor model PATH: state 11 bus 0 appears twice}}
+
+test contrib-model-bus-garbled "a bus level of 2, or one on a driven state, is refused" -body {
+    list [refusal [edited_ebufn bus_two {first_replaced { bus="1"} { bus="2"}}]] \
+        [refusal [edited_ebufn bus_on_enabled {first_replaced {vector="00"} {vector="00" bus="0"}}]]
+} -result {{contributor model PATH: state 01 bus 2: Z is disabled, so the state needs a bus level of 0 or 1} {contributor model PATH: state 00 bus 0: no three-state output is disabled, so no bus level}}
+
+test contrib-model-bus-state-deleted "a deleted bus 1 state is refused" -body {
+    proc bus_one_dropped {text} {
+        set at [string first {vector="11" bus="1">} $text]
+        set start [string last "\n  <state " $text $at]
+        set stop [string first "\n  </state>" $text $at]
+        return [string replace $text $start [expr {$stop + [string length "\n  </state>"] - 1}]]
+    }
+    refusal [edited_ebufn bus_state_deleted bus_one_dropped]
+} -result {contributor model PATH: state 11 bus 1 is missing (5 states read)}
+
+test contrib-model-bus-terminal-level "a top on Z in a bus 0 state is refused" -body {
+    set text [good_ebufn_text]
+    set at [string first {vector="01" bus="0">} $text]
+    set before [string range $text 0 $at]
+    set after [string range $text [expr {$at + 1}] end]
+    regsub {(<terminals>[^<]*)bottom1:Z} $after {\1top9:Z} after
+    set path [file join $integrity_dir bus_top_low.xml]
+    write_bytes $path [reseal $before$after]
+    refusal $path
+} -match glob -result {contributor model PATH: state 01 bus 0, tx_leakage of *: terminal top9 is fed by Z, which is at the wrong level}
 
 test contrib-model-terminal-level "a top on an input at 0 and a bulk on the wrong rail are refused" -body {
     list [refusal [edited_model top_on_low_input {first_replaced {top1:VDD gate1:A } {top1:B gate1:A }} resealed]] \

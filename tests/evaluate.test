@@ -20,8 +20,8 @@ proc hand_model {currents} {
     ::pisco::tables::forget
     ::pisco::ngspice::write_atomic [::pisco::ngspice::cache_path $deck_hash] \
         [::pisco::ngspice::entry $deck_hash [dict create vdd {1.0 1.2} temp {0 100} currents $currents]]
-    return [dict create name hand inputs {A} grid $::hand_grid states [list [dict create \
-        vector {1} when A contributors [list [dict create count 1 \
+    return [dict create name hand inputs {A} three_state {} grid $::hand_grid states [list [dict create \
+        vector {1} bus {} when A contributors [list [dict create count 1 \
             terminals {top1 {VDD 1} gate1 {A 1} bottom1 {VSS 0}} decks [dict create tt $deck_hash]]]]]]
 }
 
@@ -79,13 +79,16 @@ test evaluate-balance-each-axis "off the grid in voltage only and in temperature
 
 # CHARACTERISED CELLS
 
-test evaluate-extremes-every-state "every state of nor4_2, buf_8 and inv_1 at -55 C, 150 C, 0.9 V and 1.8 V is finite and flagged" -body {
+set eight_cells {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
+    sg13g2_inv_1 sg13g2_nand2_1}
+
+test evaluate-extremes-every-state "every state and bus level of the eight cells at -55 C, 150 C, 0.9 V and 1.8 V is finite and flagged" -body {
     test_kit
-    foreach cell {sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1} { define_cell $cell }
+    foreach cell $eight_cells { define_cell $cell }
     char_leakage -process tt -jobs 2
     set wrong {}
     set count 0
-    foreach cell {sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1} {
+    foreach cell $eight_cells {
         set model [::pisco::cell_model $cell]
         foreach {vdd temp} {1.2 -55 1.2 150 0.9 25 1.8 25 0.9 -55 0.9 150 1.8 -55 1.8 150} {
             foreach result [::pisco::evaluate::cell $model tt $vdd $temp] {
@@ -101,7 +104,23 @@ test evaluate-extremes-every-state "every state of nor4_2, buf_8 and inv_1 at -5
         }
     }
     list $count $wrong
-} -result {160 {}}
+} -result {1040 {}}
+
+test evaluate-kirchhoff-bus "VDD, input and Z currents of sg13g2_ebufn_2 add up to VSS in every state, and not without Z" -body {
+    set wrong {}
+    set without_z {}
+    foreach result [::pisco::evaluate::cell [::pisco::cell_model sg13g2_ebufn_2] tt 1.2 25] {
+        set currents [dict get $result currents]
+        set delivered [expr {[dict get $currents VDD] + [dict get $currents A] + [dict get $currents TE_B]}]
+        set out [dict get $currents VSS]
+        set name "[join [dict get $result vector] {}][dict get $result bus]"
+        if {![close_enough [expr {$delivered + [dict get $currents Z]}] $out 1e-6]} {
+            lappend wrong [format "%s: %.6f pA in, %.6f pA out" $name [expr {$delivered + [dict get $currents Z]}] $out]
+        }
+        if {![close_enough $delivered $out 1e-2]} { lappend without_z $name }
+    }
+    list $without_z $wrong
+} -result {{010 011 110 111} {}}
 
 test evaluate-extremes-beyond-range "just past 0.9 to 1.8 V and -55 to 150 C is refused" -body {
     set model [::pisco::cell_model sg13g2_inv_1]

@@ -82,7 +82,7 @@ test iddq-parse-empty {empty output fails} -body {
 # SECOND SIMULATION
 
 test iddq-reference-against-hand-deck {the reference of NOR4 at A=1 equals a hand-written run of the cell} -body {
-    set reference [dict get [::pisco::iddq::reference sg13g2_nor4_2 {A B C D} {{1 0 0 0}} tt {{1.2 25}} 1] 0,0]
+    set reference [dict get [::pisco::iddq::reference sg13g2_nor4_2 {A B C D} {} {{{1 0 0 0} {}}} tt {{1.2 25}} 1] 0,0]
     set hand [book [run_deck nor4_a_cell.sp] {vvdd VDD vvss VSS va A vb B vc C vd D}]
     set wrong {}
     foreach pin {VDD VSS A B C D} {
@@ -93,6 +93,74 @@ test iddq-reference-against-hand-deck {the reference of NOR4 at A=1 equals a han
     }
     set wrong
 } -result {}
+
+# THREE-STATE OUTPUT ON A BUS
+
+# Blocks of the disabled sg13g2_ebufn_2 probe deck: {float|z0|z1 T A} -> source -> A
+proc probe_blocks {} {
+    global probe_blocks
+    if {[info exists probe_blocks]} { return $probe_blocks }
+    set folder [file join $::test_build probe]
+    ::pisco::ngspice::prepare_folder $folder
+    file copy -force [file join $::tests_dir cases probes ebufn_2_disabled.sp] $folder
+    set output [exec env -C $folder PDK=ihp-sg13g2 ngspice -b ebufn_2_disabled.sp 2>@1]
+    set blocks {}
+    set label ""
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {[regexp {^(float|z0|z1) T=(\S+) A=(\S+)$} $line -> kind temp level]} {
+            set label [list $kind $temp $level]
+        } elseif {$label ne "" && [regexp {^i\((\S+)\) = (\S+)$} $line -> source value]} {
+            if {![string is double -strict $value]} { error "probe: i($source) is '$value'" }
+            dict set blocks $label $source $value
+        }
+    }
+    if {[dict size $blocks] != 12} { error "probe printed [dict size $blocks] blocks, not 12" }
+    set probe_blocks $blocks
+    return $blocks
+}
+
+test iddq-reference-bus-levels {the reference holds Z at each bus level with its own source, as a hand deck does} -body {
+    set reference [::pisco::iddq::reference sg13g2_ebufn_2 {A TE_B} Z {{{0 0} {}} {{0 1} 0} {{1 1} 1}} tt {{1.2 25}} 2]
+    set saved $::cases
+    set ::cases [file join $::tests_dir cases iddq]
+    set wrong {}
+    foreach index {1 2} deck {ebufn_2_bus0.sp ebufn_2_bus1.sp} {
+        set hand [book [run_deck $deck] {vvdd VDD vvss VSS va A vte TE_B vz Z}]
+        foreach pin {VDD VSS A TE_B Z} {
+            set expected [expr {[dict get $hand $pin] * 1e12}]
+            if {![close_enough [dict get $reference 0,$index $pin] $expected 1e-3]} {
+                lappend wrong "$deck $pin: reference [dict get $reference 0,$index $pin] pA, hand deck $expected pA"
+            }
+        }
+    }
+    set ::cases $saved
+    list [lsort [dict keys [dict get $reference 0,0]]] $wrong
+} -result {{A TE_B VDD VSS} {}}
+
+test iddq-reference-bus-without-pin {a bus level on a cell without a three-state output is refused} -body {
+    ::pisco::iddq::reference sg13g2_inv_1 {A} {} {{{1} 0}} tt {{1.2 25}} 1
+} -returnCodes error -result {cell sg13g2_inv_1: state 1 has bus level '0' on bus pin ''}
+
+test iddq-reference-bus-garbled {a bus level of 2 is refused} -body {
+    ::pisco::iddq::reference sg13g2_ebufn_2 {A TE_B} Z {{{0 1} 2}} tt {{1.2 25}} 1
+} -returnCodes error -result {cell sg13g2_ebufn_2: state 01 has bus level '2' on bus pin 'Z'}
+
+# Second review, case S1: a floating Z leaves the two off networks in series sharing VDD, so
+# it draws less than the bus at 0 (129 pW against 185 pW when the case was found).
+test iddq-floating-z-below-bus {with A=0, TE_B=1 at tt 1.20 V 25 C the floating-Z probe gives less power than the bus-0 row} -body {
+    test_kit
+    define_cell sg13g2_ebufn_2
+    char_leakage -process tt
+    set bus0 ""
+    foreach result [::pisco::evaluate::cell [::pisco::cell_model sg13g2_ebufn_2] tt 1.2 25] {
+        if {[dict get $result vector] eq {0 1} && [dict get $result bus] eq "0"} { set bus0 [dict get $result power] }
+    }
+    # the probe's sources sit with their + node on the cell, so i(v) leaves the cell
+    set float [dict get [probe_blocks] {float 25 0}]
+    set floating [expr {-1.2 * ([dict get $float vvdd] + [dict get $float vte]) * 1e12}]
+    list [expr {$floating < $bus0}] [format %.0f $floating] [format %.0f $bus0]
+} -result {1 129 185}
 
 # UNSEEN CHECK
 
@@ -111,12 +179,12 @@ test iddq-unseen-temperature-on-grid {a temperature axis through 52 C fails the 
 test iddq-check-without-reference {check_iddq before char_iddq is refused} -body {
     ::pisco::reset
     set ::pisco::iddq::results {}
-    ::pisco::iddq::stored sg13g2_inv_1 A {0 1} tt {{1.13 -37}}
+    ::pisco::iddq::stored sg13g2_inv_1 A {} {{0 {}} {1 {}}} tt {{1.13 -37}}
 } -returnCodes error -result {no IDDQ reference of cell sg13g2_inv_1 at process tt (run char_iddq first)}
 
 test iddq-check-other-points {a reference run at other points is refused} -body {
-    set ::pisco::iddq::results [dict create sg13g2_inv_1 [dict create tt [dict create inputs A vectors {0 1} points {{1.13 -37}} currents {}]]]
-    ::pisco::iddq::stored sg13g2_inv_1 A {0 1} tt {{1.37 -37}}
+    set ::pisco::iddq::results [dict create sg13g2_inv_1 [dict create tt [dict create inputs A bus_pin {} states {{0 {}} {1 {}}} points {{1.13 -37}} currents {}]]]
+    ::pisco::iddq::stored sg13g2_inv_1 A {} {{0 {}} {1 {}}} tt {{1.37 -37}}
 } -returnCodes error -result {the IDDQ reference of cell sg13g2_inv_1 at process tt was run for other points}
 
 cleanupTests

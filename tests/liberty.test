@@ -265,7 +265,7 @@ test liberty-leakage-current-second-simulation {pg_current and gate_leakage of o
             dict set read [dict get $child name] [expr {$value * 1e6}]
         }
     }
-    set reference [dict get [::pisco::iddq::reference sg13g2_nor4_2 {A B C D} [list $vector] tt {{1.2 25}} 2] 0,0]
+    set reference [dict get [::pisco::iddq::reference sg13g2_nor4_2 {A B C D} {} [list [list $vector {}]] tt {{1.2 25}} 2] 0,0]
     set errors {}
     foreach pin {VDD A B C D} {
         lappend errors [expr {abs([dict get $read $pin] - [dict get $reference $pin]) / abs([dict get $reference $pin])}]
@@ -280,7 +280,7 @@ test liberty-power-second-simulation {leakage_power of one state is VDD times th
     foreach group [groups $cell leakage_power] {
         if {[when_holds [attribute $group when] {A B C D} $vector]} { set value [attribute $group value] }
     }
-    set reference [dict get [::pisco::iddq::reference sg13g2_nor4_2 {A B C D} [list $vector] tt {{1.2 25}} 2] 0,0]
+    set reference [dict get [::pisco::iddq::reference sg13g2_nor4_2 {A B C D} {} [list [list $vector {}]] tt {{1.2 25}} 2] 0,0]
     set delivered [expr {[dict get $reference VDD] + [dict get $reference A] + [dict get $reference B] + [dict get $reference D]}]
     expr {abs($value - 1.2 * $delivered) / (1.2 * $delivered) < 0.01}
 } -result 1

@@ -469,8 +469,8 @@ test tables-load-remembered-checked {a table remembered after a load is checked 
 } -result {table PATH: terminal top1 has 2 rows, not 3}
 
 # A one-state model of one contributor on the hand-written table, as read from a contributor XML
-set load_model [dict create name synthetic inputs {A} grid $load_grid states [list [dict create \
-    vector {1} when A contributors [list [dict create count 2 \
+set load_model [dict create name synthetic inputs {A} three_state {} grid $load_grid states [list [dict create \
+    vector {1} bus {} when A contributors [list [dict create count 2 \
         terminals {top1 {VDD 1} bulk0 {VSS 0}} decks [dict create tt $load_hash]]]]]]
 
 test tables-model-evaluates {the model evaluates on the table at a grid point: VDD and VSS twice the table's currents} -body {

@@ -108,14 +108,14 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
     set floor [limit iddq_floor_pA]
     set points [unseen_points [dict get $model grid]]
     set inputs [dict get $model inputs]
-    set vectors [lmap state [dict get $model states] {dict get $state vector}]
+    lassign [::pisco::iddq::model_states $model] bus_pin states
     set lines {}
     set failures 0
     set compared 0
     set items {}
     set signed {}
     foreach process $processes {
-        set reference [::pisco::iddq::stored $cell $inputs $vectors $process $points]
+        set reference [::pisco::iddq::stored $cell $inputs $bus_pin $states $process $points]
         set point_index 0
         foreach point $points {
             lassign $point vdd temp
@@ -123,14 +123,17 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
             set state_index 0
             foreach result $results {
                 set measured [dict get $reference $point_index,$state_index]
-                set delivered [::pisco::evaluate::power $vdd $inputs [dict get $result vector] $measured]
+                set sources [dict get $result sources]
+                set delivered [::pisco::evaluate::power $vdd $sources $measured]
                 set pairs [list power [dict get $result power] $delivered [expr {$floor * $vdd}]]
-                foreach pin [concat VDD VSS $inputs] {
+                foreach pin [concat VDD VSS [dict keys $sources]] {
+                    if {![dict exists $measured $pin]} { error "the IDDQ reference of $cell has no current of pin $pin" }
                     lappend pairs $pin [dict get $result currents $pin] [dict get $measured $pin] $floor
                 }
+                set name [::pisco::contrib::state_name $result]
                 foreach {pin ours theirs pin_floor} $pairs {
                     set item [compare $ours $theirs $percent $pin_floor]
-                    dict set item where [format "state %s %s at %s %s V %s C" [dict get $result when] $pin $process $vdd $temp]
+                    dict set item where [format "state %s %s at %s %s V %s C" $name $pin $process $vdd $temp]
                     dict set item values [list $ours $theirs]
                     lappend items $item
                     lappend signed [dict get $item signed_pct]
@@ -149,7 +152,7 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
     set pick [worst $items]
     lassign [dict get $pick values] ours theirs
     set head [format "unseen points of %s at %s: %d states x %d points, %d values" \
-        $cell [join $processes ,] [llength $vectors] [llength $points] $compared]
+        $cell [join $processes ,] [llength $states] [llength $points] $compared]
     set text [list $head \
         [format "  worst: %s: model %.4g, reference %.4g, error %.3g (%.2f%%), %.0f%% of its allowance" \
             [dict get $pick where] $ours $theirs [dict get $pick error] [dict get $pick signed_pct] \

@@ -17,6 +17,12 @@ proc ::pisco::contrib::feeding_pin {solution net label} {
     return [lindex $pins 0]
 }
 
+# A state by its when string, and its bus level where it has one
+proc ::pisco::contrib::state_name {state} {
+    if {[dict get $state bus] eq ""} { return [dict get $state when] }
+    return "[dict get $state when] (bus [dict get $state bus])"
+}
+
 proc ::pisco::contrib::quiet {solution device} {
     set seen {}
     foreach terminal {d g s b} {
@@ -97,8 +103,9 @@ proc ::pisco::contrib::partition {cell flat solution} {
     }
 
     set contributors {}
-    set label "cell $cell, state [join [dict get $solution vector] {}]"
+    set label [state_label $cell $solution]
     dict for {root group} $networks {
+        if {[quiet_network $group $interior $solution]} continue
         lappend contributors [network $group $interior $solution $label]
     }
     foreach device $devices {
@@ -107,6 +114,28 @@ proc ::pisco::contrib::partition {cell flat solution} {
         lappend contributors [single $device $solution $label]
     }
     return $contributors
+}
+
+proc ::pisco::contrib::state_label {cell solution} {
+    set label "cell $cell, state [join [dict get $solution vector] {}]"
+    if {[dict get $solution bus] ne ""} { append label ", bus [dict get $solution bus]" }
+    return $label
+}
+
+# A network whose boundaries, gates and bulks all sit at one level draws no current, because
+# its floating nets settle at that level. Its table would hold exact zeros.
+proc ::pisco::contrib::quiet_network {devices interior solution} {
+    set seen {}
+    foreach device $devices {
+        foreach terminal {d g s b} {
+            set net [dict get $device $terminal]
+            if {$terminal in {d s} && [dict exists $interior $net]} continue
+            set value [level $solution $net]
+            if {[dict exists $solution weak $net]} { set value w$value }
+            dict set seen $value 1
+        }
+    }
+    return [expr {[dict size $seen] == 1 && [lindex [dict keys $seen] 0] in {0 1}}]
 }
 
 proc ::pisco::contrib::single {device solution label} {
@@ -315,10 +344,10 @@ proc ::pisco::contrib::merge {contributors} {
 proc ::pisco::contrib::model {cell flat analysis grid} {
     set inputs [dict get $analysis roles inputs]
     set states {}
-    foreach solution [dict get $analysis states] {
+    foreach solution [::pisco::logic::leakage_states $flat $analysis $cell] {
         set vector [dict get $solution vector]
-        lappend states [dict create vector $vector when [::pisco::logic::when $vector $inputs] \
-            contributors [merge [partition $cell $flat $solution]]]
+        lappend states [dict create vector $vector bus [dict get $solution bus] \
+            when [::pisco::logic::when $vector $inputs] contributors [merge [partition $cell $flat $solution]]]
     }
     return [dict create name $cell inputs $inputs outputs [dict get $analysis roles outputs] \
         functions [dict get $analysis functions] three_state [dict get $analysis three_state] \
@@ -330,7 +359,7 @@ proc ::pisco::contrib::model_xml {model} {
     foreach state [dict get $model states] {
         foreach contributor [dict get $state contributors] {
             if {![dict exists $contributor decks] || ![dict size [dict get $contributor decks]]} {
-                error "cell [dict get $model name], state [dict get $state when]: contributor of\
+                error "cell [dict get $model name], state [state_name $state]: contributor of\
                     [dict get $contributor devices] has no deck (run char_leakage first)"
             }
         }
@@ -352,6 +381,7 @@ proc ::pisco::contrib::model_xml {model} {
     foreach state [dict get $model states] {
         set state_node [$root appendChild [$document createElement state]]
         $state_node setAttribute when [dict get $state when] vector [join [dict get $state vector] ""]
+        if {[dict get $state bus] ne ""} { $state_node setAttribute bus [dict get $state bus] }
         foreach contributor [dict get $state contributors] {
             set item [$state_node appendChild [$document createElement tx_leakage]]
             set rail [$item appendChild [$document createElement rail]]
@@ -483,28 +513,52 @@ proc ::pisco::contrib::document_model {root} {
         if {![regexp {^[01]*$} $bits] || [string length $bits] != $count} {
             error "state vector '$bits' is not $count digits of 0 and 1"
         }
-        if {[dict exists $seen $bits]} { error "state $bits appears twice" }
-        dict set seen $bits 1
         set vector [split $bits ""]
+        set bus [expr {[$state_node hasAttribute bus] ? [$state_node getAttribute bus] : ""}]
+        set where "state $bits[expr {$bus eq "" ? "" : " bus $bus"}]"
+        set disabled [disabled_outputs $model $vector]
+        if {[llength $disabled] && $bus ni {0 1}} {
+            error "$where: [join $disabled { and }] is disabled, so the state needs a bus level of 0 or 1"
+        }
+        if {![llength $disabled] && $bus ne ""} { error "$where: no three-state output is disabled, so no bus level" }
+        if {[dict exists $seen $bits $bus]} { error "$where appears twice" }
+        dict set seen $bits $bus 1
         set when [attribute $state_node when]
         if {$when ne [::pisco::logic::when $vector $inputs]} {
-            error "state $bits has when '$when', its vector gives '[::pisco::logic::when $vector $inputs]'"
+            error "$where has when '$when', its vector gives '[::pisco::logic::when $vector $inputs]'"
         }
+        set levels {}
+        foreach pin $disabled { dict set levels $pin $bus }
         set contributors {}
         foreach item [$state_node selectNodes tx_leakage] {
-            lappend contributors [read_contributor $item $vector $inputs [dict get $model three_state] "state $bits"]
+            lappend contributors [read_contributor $item $vector $inputs $levels $where]
         }
-        lappend states [dict create vector $vector when $when contributors $contributors]
+        lappend states [dict create vector $vector bus $bus when $when contributors $contributors]
     }
-    # the first absent vector comes within as many steps as there are states
-    for {set index 0} {[dict size $seen] < (1 << $count)} {incr index} {
-        set bits [join [::pisco::logic::vector $index $count] ""]
-        if {![dict exists $seen $bits]} {
-            error "state $bits is missing ([dict size $seen] of [expr {1 << $count}] states)"
+    # the first absent state comes within as many steps as there are vectors
+    set total 0
+    dict for {bits buses} $seen { incr total [dict size $buses] }
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        set vector [::pisco::logic::vector $index $count]
+        set bits [join $vector ""]
+        set wanted [expr {[llength [disabled_outputs $model $vector]] ? {0 1} : {{}}}]
+        foreach bus $wanted {
+            if {![dict exists $seen $bits $bus]} {
+                error "state $bits[expr {$bus eq "" ? "" : " bus $bus"}] is missing ($total states read)"
+            }
         }
     }
     dict set model states $states
     return $model
+}
+
+# Three-state outputs that float for one input vector
+proc ::pisco::contrib::disabled_outputs {model vector} {
+    set pins {}
+    dict for {pin condition} [dict get $model three_state] {
+        if {[::pisco::logic::holds $condition [dict get $model inputs] $vector]} { lappend pins $pin }
+    }
+    return $pins
 }
 
 # The values of a grid axis must run from their first to their last by the claimed step
@@ -524,7 +578,7 @@ proc ::pisco::contrib::check_axis {axis values step} {
     }
 }
 
-proc ::pisco::contrib::read_contributor {item vector inputs three_state where} {
+proc ::pisco::contrib::read_contributor {item vector inputs buses where} {
     set contributor {}
     foreach tag {lk_type device_type width length fingers depth position count devices} {
         dict set contributor $tag [[only_child $item $tag "$where, tx_leakage"] text]
@@ -545,10 +599,10 @@ proc ::pisco::contrib::read_contributor {item vector inputs three_state where} {
             set level [expr {$pin eq "VDD"}]
         } elseif {$pin in $inputs} {
             set level [lindex $vector [lsearch -exact $inputs $pin]]
-        } elseif {[dict exists $three_state $pin]} {
-            set level bus
+        } elseif {[dict exists $buses $pin]} {
+            set level [dict get $buses $pin]
         } else {
-            error "$where: terminal $terminal names $pin, which is no rail, input or three-state output of the cell"
+            error "$where: terminal $terminal names $pin, which is no rail, input or disabled three-state output of the cell"
         }
         switch -glob -- $terminal {
             top* { set wrong [expr {$level eq "0"}] }

@@ -4,7 +4,8 @@ namespace eval ::pisco::evaluate {
 }
 
 # Per-state currents of every pin and the state power of one cell at one PVT point. Currents
-# are in pA into the cell, but VSS, which is the current out of the cell. Power is in pW.
+# are in pA into the cell, but VSS, which is the current out of the cell. Power is in pW. A
+# three-state output carries the current from its bus, which is zero while it drives.
 proc ::pisco::evaluate::cell {model process vdd temp} {
     variable vdd_range
     variable temp_range
@@ -21,11 +22,12 @@ proc ::pisco::evaluate::cell {model process vdd temp} {
     set results {}
     foreach state [dict get $model states] {
         set currents [dict create VDD 0.0 VSS 0.0]
-        foreach pin $inputs { dict set currents $pin 0.0 }
+        foreach pin [concat $inputs [dict keys [dict get $model three_state]]] { dict set currents $pin 0.0 }
+        set sources [sources $model $state]
         set extrapolated 0
         foreach contributor [dict get $state contributors] {
             if {![dict exists $contributor decks $process]} {
-                error "cell $name, state [dict get $state when]: contributor has no deck at process $process (characterise it first)"
+                error "cell $name, state [::pisco::contrib::state_name $state]: contributor has no deck at process $process (characterise it first)"
             }
             set count [dict get $contributor count]
             lassign [terminal_currents $contributor $process $grid $vdd $temp] amps outside
@@ -37,9 +39,9 @@ proc ::pisco::evaluate::cell {model process vdd temp} {
         }
         # VSS is reported as the current leaving the cell
         dict set currents VSS [expr {-[dict get $currents VSS]}]
-        lappend results [dict create vector [dict get $state vector] when [dict get $state when] \
-            currents $currents power [power $vdd $inputs [dict get $state vector] $currents] \
-            extrapolated $extrapolated]
+        lappend results [dict create vector [dict get $state vector] bus [dict get $state bus] \
+            when [dict get $state when] sources $sources currents $currents \
+            power [power $vdd $sources $currents] extrapolated $extrapolated]
     }
     return $results
 }
@@ -69,17 +71,57 @@ proc ::pisco::evaluate::terminal_currents {contributor process grid vdd temp} {
     return [list $amps $outside]
 }
 
-# Power delivered by every source: VDD, and each input held at 1
-proc ::pisco::evaluate::power {vdd inputs vector currents} {
+# Pins that hold a level in one state: the inputs, and a disabled output at its bus level
+proc ::pisco::evaluate::sources {model state} {
+    set levels {}
+    foreach pin [dict get $model inputs] bit [dict get $state vector] {
+        dict set levels $pin $bit
+    }
+    foreach pin [::pisco::contrib::disabled_outputs $model [dict get $state vector]] {
+        dict set levels $pin [dict get $state bus]
+    }
+    return $levels
+}
+
+# Power delivered by every source: VDD, and each pin held at 1
+proc ::pisco::evaluate::power {vdd sources currents} {
     set delivered [dict get $currents VDD]
-    foreach pin $inputs bit $vector {
-        if {$bit} { set delivered [expr {$delivered + [dict get $currents $pin]}] }
+    dict for {pin level} $sources {
+        if {$level eq "1"} {
+            set delivered [expr {$delivered + [dict get $currents $pin]}]
+        } elseif {$level ne "0"} {
+            error "pin $pin has level '$level', not 0 or 1"
+        }
     }
     return [expr {$vdd * $delivered}]
 }
 
+# Results of one input vector: a driven state alone, or a disabled state at both bus levels
+proc ::pisco::evaluate::by_vector {results} {
+    set vectors {}
+    foreach result $results {
+        dict lappend vectors [dict get $result vector] $result
+    }
+    return $vectors
+}
+
+# The result that Liberty writes for one vector: the greater power over its bus levels, the
+# first one on a tie
+proc ::pisco::evaluate::written {results} {
+    if {![llength $results]} { error "no result to write" }
+    set pick [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {[dict get $result power] > [dict get $pick power]} { set pick $result }
+    }
+    return $pick
+}
+
+# Mean of the written state powers, every input vector equally likely
 proc ::pisco::evaluate::mean_power {results} {
     set sum 0.0
-    foreach result $results { set sum [expr {$sum + [dict get $result power]}] }
-    return [expr {$sum / [llength $results]}]
+    set vectors [by_vector $results]
+    dict for {vector group} $vectors {
+        set sum [expr {$sum + [dict get [written $group] power]}]
+    }
+    return [expr {$sum / [dict size $vectors]}]
 }

@@ -1,5 +1,5 @@
 namespace eval ::pisco::iddq {
-    variable results {}         ;# cell -> process -> inputs, vectors, points, currents
+    variable results {}         ;# cell -> process -> inputs, bus pin, states, points, currents
 }
 
 # The reference reads its ports and writes its deck without the netlist, logic, contributor or
@@ -106,32 +106,76 @@ proc ::pisco::iddq::parse {inputs points state_count output} {
     return $result
 }
 
-# Direct IDDQ runs of the kit SPICE netlist for the given states at the given points
-proc ::pisco::iddq::reference {cell inputs vectors process points jobs} {
+# Direct IDDQ runs of the kit SPICE netlist for the given states at the given points. A state
+# is an input vector and a bus level. A state with a bus level holds the three-state output
+# at that level with a source of its own, like an input, so those states run in a second deck,
+# and the output of the others is left open.
+proc ::pisco::iddq::reference {cell inputs bus_pin states process points jobs} {
     set kit [::pisco::kit]
     set ports [ports [dict get $kit spice] $cell]
     set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
-    set text [deck $cell $ports $inputs $vectors $process $points $key]
-    set job [dict create text $text parser [list ::pisco::iddq::parse $inputs $points [llength $vectors]]]
-    return [lindex [::pisco::ngspice::run [list $job] $jobs char_iddq] 0]
+    set groups [dict create open {} driven {}]
+    set index 0
+    foreach state $states {
+        lassign $state vector bus
+        if {[llength $vector] != [llength $inputs]} {
+            error "cell $cell: state [join $vector {}] does not match inputs $inputs"
+        }
+        if {$bus eq ""} {
+            dict lappend groups open [list $index $vector]
+        } elseif {$bus in {0 1} && $bus_pin ne ""} {
+            dict lappend groups driven [list $index [concat $vector $bus]]
+        } else {
+            error "cell $cell: state [join $vector {}] has bus level '$bus' on bus pin '$bus_pin'"
+        }
+        incr index
+    }
+    set jobs_list {}
+    set taken {}
+    dict for {group entries} $groups {
+        if {![llength $entries]} continue
+        set pins [expr {$group eq "driven" ? [concat $inputs [list $bus_pin]] : $inputs}]
+        set vectors [lmap entry $entries {lindex $entry 1}]
+        set text [deck $cell $ports $pins $vectors $process $points $key]
+        lappend jobs_list [dict create text $text parser [list ::pisco::iddq::parse $pins $points [llength $vectors]]]
+        lappend taken [lmap entry $entries {lindex $entry 0}]
+    }
+    set currents {}
+    foreach indices $taken result [::pisco::ngspice::run $jobs_list $jobs char_iddq] {
+        for {set point 0} {$point < [llength $points]} {incr point} {
+            set position 0
+            foreach index $indices {
+                dict set currents $point,$index [dict get $result $point,$position]
+                incr position
+            }
+        }
+    }
+    return $currents
+}
+
+# Bus pin and states {vector bus} of a contributor model, in its own order
+proc ::pisco::iddq::model_states {model} {
+    set buses [dict keys [dict get $model three_state]]
+    if {[llength $buses] > 1} { error "cell [dict get $model name]: more than one three-state output ($buses)" }
+    return [list [lindex $buses 0] [lmap state [dict get $model states] {list [dict get $state vector] [dict get $state bus]}]]
 }
 
 # Runs the reference of one cell at each process section and keeps it for the checks
-proc ::pisco::iddq::characterise {cell inputs vectors processes points jobs} {
+proc ::pisco::iddq::characterise {cell inputs bus_pin states processes points jobs} {
     variable results
     foreach process $processes {
-        dict set results $cell $process [dict create inputs $inputs vectors $vectors points $points \
-            currents [reference $cell $inputs $vectors $process $points $jobs]]
+        dict set results $cell $process [dict create inputs $inputs bus_pin $bus_pin states $states points $points \
+            currents [reference $cell $inputs $bus_pin $states $process $points $jobs]]
     }
 }
 
-proc ::pisco::iddq::stored {cell inputs vectors process points} {
+proc ::pisco::iddq::stored {cell inputs bus_pin states process points} {
     variable results
     if {![dict exists $results $cell $process]} {
         error "no IDDQ reference of cell $cell at process $process (run char_iddq first)"
     }
     set entry [dict get $results $cell $process]
-    foreach key {inputs vectors points} {
+    foreach key {inputs bus_pin states points} {
         if {[dict get $entry $key] ne [set $key]} {
             error "the IDDQ reference of cell $cell at process $process was run for other $key"
         }

@@ -142,11 +142,13 @@ proc ::pisco::liberty::cell_group {model results capacitances area current_scale
         "    cell_leakage_power : [format_value [expr {[::pisco::evaluate::mean_power $results] * $power_scale}]];" \
         "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : VDD;" "    \}" \
         "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    \}"]
-    foreach result $results {
+    # a disabled state writes its greater bus power, and the currents of that bus level
+    set written [lmap {vector group} [::pisco::evaluate::by_vector $results] {::pisco::evaluate::written $group}]
+    foreach result $written {
         lappend lines "    leakage_power () \{" "      when : \"[dict get $result when]\";" \
             "      related_pg_pin : VDD;" "      value : [format_value [expr {[dict get $result power] * $power_scale}]];" "    \}"
     }
-    foreach result $results {
+    foreach result $written {
         set currents [dict get $result currents]
         lappend lines "    leakage_current () \{" "      when : \"[dict get $result when]\";" \
             "      pg_current (VDD) \{" "        value : [format_value [expr {[dict get $currents VDD] * $current_scale}]];" "      \}" \
@@ -174,6 +176,10 @@ proc ::pisco::liberty::cell_group {model results capacitances area current_scale
             "      function : \"[dict get $model functions $pin]\";"
         if {[dict exists $model three_state $pin]} {
             lappend lines "      three_state : \"[dict get $model three_state $pin]\";"
+            if {![dict exists $capacitances $pin]} { error "cell [dict get $model name]: no capacitance for three-state pin $pin" }
+            foreach key {capacitance rise_capacitance fall_capacitance} {
+                lappend lines "      $key : [format_value [expr {[dict get $capacitances $pin $key] * $cap_scale}]];"
+            }
         }
         lappend lines "    \}"
     }

@@ -51,7 +51,7 @@ proc ::pisco::logic::conducting {device gate_level} {
 
 # Switch-level solution of one state. Returns net levels (0, 1 or Z), the nets that hold
 # their level only weakly, device on/off and the group of every net.
-proc ::pisco::logic::solve {flat roles vector cell} {
+proc ::pisco::logic::solve {flat roles vector cell {bus {}}} {
     set devices [dict get $flat devices]
     set nets {}
     foreach device $devices {
@@ -61,8 +61,13 @@ proc ::pisco::logic::solve {flat roles vector cell} {
     foreach pin [dict get $roles inputs] level $vector {
         dict set sources $pin $level
     }
-    foreach pin [dict keys $sources] { dict set nets $pin 1 }
     set label "cell $cell, state [join $vector {}]"
+    dict for {pin level} $bus {
+        if {$pin ni [dict get $roles outputs]} { error "$label: bus pin $pin is not an output" }
+        dict set sources $pin $level
+        append label ", bus $pin=$level"
+    }
+    foreach pin [dict keys $sources] { dict set nets $pin 1 }
 
     set levels $sources
     set passes [expr {[dict size $nets] + 1}]
@@ -136,7 +141,8 @@ proc ::pisco::logic::solve {flat roles vector cell} {
             error "$label: net $gate floats at the gate of [dict get $device name]"
         }
     }
-    return [dict create vector $vector levels $levels weak $weak on $state groups $groups sources $sources]
+    return [dict create vector $vector bus [join [dict values $bus] ""] levels $levels weak $weak on $state \
+        groups $groups sources $sources]
 }
 
 # A 1 that arrives only through NMOS, or a 0 only through PMOS, is weak
@@ -198,6 +204,27 @@ proc ::pisco::logic::analyse {flat cell} {
         }
     }
     return [dict create roles $roles states $states functions $functions three_state $three_state]
+}
+
+# States whose leakage is characterised. A disabled three-state output sits on a bus that
+# another driver holds, so its state is solved twice, with the output as a strong source at 0
+# and at 1. A floating output is never characterised.
+proc ::pisco::logic::leakage_states {flat analysis cell} {
+    set roles [dict get $analysis roles]
+    set buses [dict keys [dict get $analysis three_state]]
+    if {[llength $buses] > 1} { error "cell $cell: more than one three-state output ($buses)" }
+    set solutions {}
+    foreach state [dict get $analysis states] {
+        set floating [lmap pin $buses {expr {[dict get $state levels $pin] eq "Z" ? $pin : [continue]}}]
+        if {![llength $floating]} {
+            lappend solutions $state
+            continue
+        }
+        foreach level {0 1} {
+            lappend solutions [solve $flat $roles [dict get $state vector] $cell [list [lindex $floating 0] $level]]
+        }
+    }
+    return $solutions
 }
 
 # Logic expression of any net over the input pins, floating states as don't-cares

@@ -407,7 +407,7 @@ proc ::write_liberty {args} {
 }
 
 ::pisco::command char_iddq "runs the direct IDDQ reference of a defined cell at the unseen points" \
-    "one run of the kit SPICE netlist per process section, every state at every unseen point" "cache entries in BUILD/cache" {
+    "one run of the kit SPICE netlist per process section, every state at every unseen point, and one more for the states of a three-state output on a bus" "cache entries in BUILD/cache" {
     -cell    {kind name required 1 help "a defined cell"}
     -process {kind processes default "unseen_process of the limits" help "process sections"}
     -jobs    {kind count default "the core count" help "ngspice runs at a time"}
@@ -418,8 +418,8 @@ proc ::char_iddq {args} {
     set model [::pisco::cell_model $cell]
     set processes [::pisco::unseen_processes $options]
     set points [::pisco::check::unseen_points [::pisco::grid]]
-    set vectors [lmap state [dict get $model states] {dict get $state vector}]
-    ::pisco::iddq::characterise $cell [dict get $model inputs] $vectors $processes $points [::pisco::jobs $options]
+    lassign [::pisco::iddq::model_states $model] bus_pin states
+    ::pisco::iddq::characterise $cell [dict get $model inputs] $bus_pin $states $processes $points [::pisco::jobs $options]
     return [llength $processes]
 }
 
@@ -462,7 +462,7 @@ proc ::pisco::leakage {args} {
     set pins [concat VDD VSS $inputs $buses]
     set rows [list [join [concat when bus power_pW [lmap pin $pins {string cat $pin _pA}] extrapolated] ,]]
     foreach result $results {
-        set row [list [dict get $result when] "" [format %.6g [dict get $result power]]]
+        set row [list [dict get $result when] [dict get $result bus] [format %.6g [dict get $result power]]]
         foreach pin $pins {
             if {![dict exists $result currents $pin]} {
                 error "leakage: cell $cell has no current for pin $pin in state [dict get $result when]"

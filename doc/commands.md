@@ -147,7 +147,7 @@ char_iddq -cell NAME [-process PROCESSES] [-jobs COUNT]
 | `-process` | a list of tt ss ff sf fs, each once | unseen_process of the limits | process sections |
 | `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
 
-Simulates: one run of the kit SPICE netlist per process section, every state at every unseen point.
+Simulates: one run of the kit SPICE netlist per process section, every state at every unseen point, and one more for the states of a three-state output on a bus.
 Writes: cache entries in BUILD/cache.
 
 ## check_iddq
