@@ -1,5 +1,6 @@
 TCLSH ?= tclsh
-UNSEEN_CELLS = sg13g2_nor4_2 sg13g2_buf_8
+UNSEEN_CELLS = sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8 \
+               sg13g2_inv_1 sg13g2_nand2_1
 
 .PHONY: lib test unit unseen clean
 

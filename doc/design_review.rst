@@ -4,7 +4,8 @@ Design review
 The plan was read by three reviewers who had only the requirements and the plan, and later by
 a second reader of the plan and the specification. Each finding below held for the plan, was
 fixed there or in the code, and is covered by the test or run named in its row. Findings R10,
-R11 and R15 came up while the first cells were built and repaired. A row whose covering part is
+R11 and R15 came up while the first cells were built and repaired. S1 and R12 to R14 come
+from the second reading. A row whose covering part is
 not built yet says so, and the part stands in ``signoff/pending``.
 
 The repairs of the runner, cache, commands and capacitance (a checked cache of parsed tables,
@@ -31,9 +32,9 @@ findings are the rows T1 to T12 in the second table.
      - high
      - Every device outside a network whose terminals are not all at one level is a single
        device contributor, typed gate_on, gate_off or junction.
-     - ``contrib-partition-every-state`` (every state of the eight cells) and
-       ``contrib-transmission-gate-pmos``. The unseen-point check of sg13g2_mux4_1 at mos_ss is
-       not built yet (the cell is not characterised).
+     - ``contrib-partition-every-state`` (every state and bus level of the eight cells) and
+       ``contrib-transmission-gate-pmos``. The unseen-point check of sg13g2_mux4_1 runs at
+       mos_tt (``make unseen``). At mos_ss it is not built yet (``scope:unseen-points``).
    * - R2, two spinning ngspice threads
      - Two unpinned ``ngspice -b`` jobs on 2 cores took 24.7 s for an 8-state batch that took
        1.3 s pinned.
@@ -126,10 +127,14 @@ findings are the rows T1 to T12 in the second table.
        figures are 7.0 nW floating and 12.9 nW with Z at 0. On a driven bus the floating figure
        is 30% to 46% low. The probe deck is ``tests/cases/probes/ebufn_2_disabled.sp``.
      - high
-     - Disabled states are to be characterised with Z driven to 0 and to 1 in the contributor
-       and IDDQ decks, with the greater power written.
-     - Not built yet. The rule stands in the ``present`` row of sg13g2_ebufn_2 in
-       ``signoff/pending``.
+     - A disabled state is solved twice, with Z as a strong source at 0 and at 1. Each bus
+       level has its own contributors, its own booking (Z feeds the groups it reaches) and its
+       own IDDQ reference, which holds Z with a source of its own. Liberty takes the greater
+       bus power, and the CSV gives both rows with Z's current.
+     - ``iddq-floating-z-below-bus`` (the probe deck against the bus-0 row of the model, 129 pW
+       against 185 pW), ``iddq-reference-bus-levels`` (the reference against hand decks with Z
+       held at 0 and at 1), ``liberty-bus-greater-power``, ``commands-cli-bus`` and the
+       unseen-point check of sg13g2_ebufn_2 at mos_tt with the bus driven (``make unseen``).
    * - S2, one deck hash for five process sections
      - A model characterised at tt and ss and read back in a new process held one ``deck``
        hash, so it found no ss table or returned tt currents as ss.
@@ -138,6 +143,36 @@ findings are the rows T1 to T12 in the second table.
        attribute. ``evaluate`` selects by it and fails when it is absent.
      - ``contrib-round-trip-decks`` and ``contrib-round-trip-child`` (tt and ss read back from
        XML and cache alone in a new tclsh).
+   * - R12, ABC also needs a buffer
+     - The eight cells without sg13g2_buf_8 stopped ``abc -liberty`` with "cannot detect the
+       buffer gate", also with the shipped typical file restricted by ``-dont_use``.
+       sg13g2_ebufn_2 does not count.
+     - medium
+     - sg13g2_buf_8 joins sg13g2_inv_1 and sg13g2_nand2_1 as a cell without which a corner's
+       power check is left out and listed.
+     - Not built yet. The power check and its test that removes each cell in turn stand in
+       ``scope:opensta-power``.
+   * - R13, the OpenSTA sum cannot catch an inverted literal
+     - Inverting C1 in the lowest state of sg13g2_a221oi_1 moved OpenSTA's leakage by -0.81%
+       for the instance and -0.12% for a four-cell design, under the 1% bound.
+     - high
+     - The written Liberty is read back by OpenSTA's rule, summing every group whose ``when``
+       holds for each input vector, and compared per state with the IDDQ reference.
+     - Not built yet. The written-Liberty check and the fault stand in
+       ``scope:fault:when-literal`` and ``scope:histograms``.
+   * - R14, zero and sign-changing tables outside the grid
+     - The junction contributor of the transmission gate of sg13g2_mux4_1 has a gate current
+       of -6.3e-39 A at -40 C and +2.7e-50 A at -35 C, and a network of sg13g2_a221oi_1 with
+       every terminal at 0 gives exactly 0 A. A log rule outside the grid raises a domain error
+       at -55 C.
+     - high
+     - One rule inside and outside the grid (log only where the four values share a sign and
+       none is zero). A network whose boundaries, gates and bulks sit at one level is quiet and
+       gets no deck.
+     - ``evaluate-extremes-every-state`` (every state and bus level of the eight cells at
+       -55 C, 150 C, 0.9 V and 1.8 V), ``contrib-quiet-network-a221oi``,
+       ``contrib-partition-every-state`` (130 states, floating nets settled), and
+       ``tables-interpolate-other-sign`` and ``tables-interpolate-zero-corner``.
    * - R15, capacitance windows share one transient
      - Every window of a cell ran after the previous one in one transient, so the floating
        nodes of the PMOS stack of sg13g2_nor4_2 carried charge from one side state into the

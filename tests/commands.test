@@ -266,6 +266,29 @@ test commands-cli-header "the leakage CSV starts with its header and has one row
     list $status [lindex $lines 0] [llength $lines] [lmap line [lrange $lines 1 end] {lindex [split $line ,] 0}]
 } -result {0 when,bus,power_pW,VDD_pA,VSS_pA,A_pA,extrapolated 3 {!A A}}
 
+test commands-cli-bus "sg13g2_ebufn_2 prints six rows: two driven states and two disabled ones at both bus levels" -body {
+    test_kit
+    define_cell sg13g2_ebufn_2
+    char_leakage -process tt -jobs 2
+    write_contributors -dir [file join $::test_build contrib]
+    lassign [cli leakage -cell sg13g2_ebufn_2 -process tt -vdd 1.2 -temp 25 -build $::test_build] status output
+    set lines [split $output \n]
+    set rows [lmap line [lrange $lines 1 end] {split $line ,}]
+
+    # power by hand: VDD, and every pin at 1, the bus included
+    set wrong {}
+    foreach row $rows {
+        lassign $row when bus power vdd vss a te_b z
+        set delivered $vdd
+        if {[string match {A*} $when]} { set delivered [expr {$delivered + $a}] }
+        if {[string match {*&TE_B} $when]} { set delivered [expr {$delivered + $te_b}] }
+        if {$bus eq "1"} { set delivered [expr {$delivered + $z}] }
+        if {![close_enough $power [expr {1.2 * $delivered}] 1e-5]} { lappend wrong "$when bus $bus: $power pW, by hand [expr {1.2 * $delivered}]" }
+        if {$bus eq "" && $z != 0} { lappend wrong "$when: a driven output carries $z pA" }
+    }
+    list $status [lindex $lines 0] [lmap row $rows {lrange $row 0 1}] $wrong
+} -result {0 when,bus,power_pW,VDD_pA,VSS_pA,A_pA,TE_B_pA,Z_pA,extrapolated {{!A&!TE_B {}} {!A&TE_B 0} {!A&TE_B 1} {A&!TE_B {}} {A&TE_B 0} {A&TE_B 1}} {}}
+
 test commands-cli-octal "-temp 012 gives the 12 C rows, not the 10 C ones" -body {
     characterised
     set rows {}

@@ -79,6 +79,38 @@ test evaluate-balance-each-axis "off the grid in voltage only and in temperature
 
 # CHARACTERISED CELLS
 
+# WRITTEN STATE
+
+test evaluate-written-greater-both-orders "the greater bus power is written, whichever bus level comes first" -body {
+    set low [dict create bus 0 power 129.0]
+    set high [dict create bus 1 power 185.0]
+    list [dict get [::pisco::evaluate::written [list $low $high]] bus] [dict get [::pisco::evaluate::written [list $high $low]] bus]
+} -result {1 1}
+
+test evaluate-written-tie-and-single "a tie keeps the first bus level, and a driven state is written as it is" -body {
+    set one [dict create bus 0 power 185.0]
+    set two [dict create bus 1 power 185.0]
+    list [dict get [::pisco::evaluate::written [list $one $two]] bus] [dict get [::pisco::evaluate::written [list $two $one]] bus] \
+        [dict get [::pisco::evaluate::written [list [dict create bus {} power 3.0]]] power]
+} -result {0 1 3.0}
+
+test evaluate-written-none "no result to write is an error" -body {
+    ::pisco::evaluate::written {}
+} -returnCodes error -result {no result to write}
+
+test evaluate-mean-power-by-vector "the mean power takes each input vector once, at its written bus level" -body {
+    set results [list [dict create vector {0 0} bus {} power 300.0] [dict create vector {0 1} bus 0 power 185.0] \
+        [dict create vector {0 1} bus 1 power 139.0] [dict create vector {1 1} bus 0 power 230.0] \
+        [dict create vector {1 1} bus 1 power 235.0]]
+    ::pisco::evaluate::mean_power $results
+} -result 240.0
+
+test evaluate-power-bus-level "power counts a disabled output at 1 and refuses a level that is no 0 or 1" -body {
+    set currents {VDD 10.0 A 2.0 TE_B 3.0 Z 5.0}
+    list [::pisco::evaluate::power 1.2 {A 0 TE_B 1 Z 1} $currents] [::pisco::evaluate::power 1.2 {A 0 TE_B 1 Z 0} $currents] \
+        [catch {::pisco::evaluate::power 1.2 {A 0 TE_B 1 Z {}} $currents} message] $message
+} -result {21.599999999999998 15.6 1 {pin Z has level '', not 0 or 1}}
+
 set eight_cells {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
     sg13g2_inv_1 sg13g2_nand2_1}
 

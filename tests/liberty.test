@@ -304,4 +304,68 @@ test liberty-corner-outside-grid {a corner outside the grid is refused} -body {
     write_liberty -corner too_hot -dir [file join $::test_build lib]
 } -returnCodes error -match glob -result {*outside the grid*}
 
+# THREE-STATE OUTPUT ON A BUS
+
+test_kit
+define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+define_cell sg13g2_ebufn_2
+char_leakage -process tt -jobs 2
+char_capacitance -jobs 2
+set bus_library [read_liberty [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_bus]]]
+set bus_states {{{0 1} 0} {{0 1} 1} {{1 1} 0} {{1 1} 1}}
+set bus_reference [::pisco::iddq::reference sg13g2_ebufn_2 {A TE_B} Z $bus_states tt {{1.2 25}} 2]
+
+# A disabled state's group holds the greater of its two bus powers, checked here against a
+# direct run of the cell with Z held by its own source at each level
+test liberty-bus-greater-power {each disabled state of sg13g2_ebufn_2 writes the greater bus power of a direct run} -body {
+    set cell [cell_group $bus_library sg13g2_ebufn_2]
+    set result {}
+    foreach vector {{0 1} {1 1}} {
+        set powers {}
+        foreach bus {0 1} {
+            set index [lsearch -exact $bus_states [list $vector $bus]]
+            set measured [dict get $bus_reference 0,$index]
+            set delivered [expr {[dict get $measured VDD] + [lindex $vector 0] * [dict get $measured A] + [dict get $measured TE_B] + $bus * [dict get $measured Z]}]
+            lappend powers [expr {1.2 * $delivered}]
+        }
+        set written {}
+        foreach group [groups $cell leakage_power] {
+            if {[when_holds [attribute $group when] {A TE_B} $vector]} { lappend written [attribute $group value] }
+        }
+        set greater [tcl::mathfunc::max {*}$powers]
+        lappend result [llength $written] [expr {abs([lindex $written 0] - $greater) / $greater < 0.01}] \
+            [expr {[lindex $powers 0] > [lindex $powers 1] ? "bus 0" : "bus 1"}]
+    }
+    set result
+} -result {1 1 {bus 0} 1 1 {bus 0}}
+
+test liberty-bus-leakage-current {a disabled state's leakage_current holds the pg currents of its written bus level} -body {
+    set cell [cell_group $bus_library sg13g2_ebufn_2]
+    set wrong {}
+    foreach vector {{0 1} {1 1}} {
+        set measured [dict get $bus_reference 0,[lsearch -exact $bus_states [list $vector 0]]]
+        foreach group [groups $cell leakage_current] {
+            if {![when_holds [attribute $group when] {A TE_B} $vector]} continue
+            foreach child [dict get $group groups] {
+                set pin [dict get $child name]
+                set value [expr {[lindex [dict get $child attributes] 1] * 1e6}]
+                set wanted [expr {$pin eq "VSS" ? -[dict get $measured VSS] : [dict get $measured $pin]}]
+                if {abs($value - $wanted) > 0.01 * abs($wanted)} { lappend wrong "$vector $pin: $value pA, direct run $wanted pA" }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test liberty-bus-pin {Z carries its function, three_state and a driver-off capacitance} -body {
+    set cell [cell_group $bus_library sg13g2_ebufn_2]
+    foreach pin [groups $cell pin] {
+        if {[dict get $pin name] ne "Z"} continue
+        return [list [attribute $pin direction] [attribute $pin function] [attribute $pin three_state] \
+            [expr {[attribute $pin capacitance] > 0}] [expr {[attribute $pin rise_capacitance] > 0}] \
+            [expr {[attribute $pin fall_capacitance] > 0}]]
+    }
+    error "no pin Z"
+} -result {output A TE_B 1 1 1}
+
 cleanupTests

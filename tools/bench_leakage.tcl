@@ -33,14 +33,14 @@ proc contributor_run {cell whens} {
 }
 
 # The simulator's results are cached, so the cache is emptied before every direct run
-proc direct_run {cell inputs vectors} {
+proc direct_run {cell inputs bus_pin states} {
     global process vdd temp
     file delete {*}[glob -nocomplain -directory [file join build bench cache] *]
     set start [clock microseconds]
-    set result [::pisco::iddq::reference $cell $inputs $vectors $process [list [list $vdd $temp]] 1]
+    set result [::pisco::iddq::reference $cell $inputs $bus_pin $states $process [list [list $vdd $temp]] 1]
     set seconds [seconds_since $start]
-    if {[dict size $result] != [llength $vectors]} {
-        error "direct run of $cell gave [dict size $result] states, not [llength $vectors]"
+    if {[dict size $result] != [llength $states]} {
+        error "direct run of $cell gave [dict size $result] states, not [llength $states]"
     }
     return $seconds
 }
@@ -71,12 +71,12 @@ foreach cell $cells {
     }
     set states [dict get $model states]
     set whens [lmap state $states {dict get $state when}]
-    set vectors [lmap state $states {dict get $state vector}]
+    lassign [::pisco::iddq::model_states $model] bus_pin reference_states
     set contributor {}
     set direct {}
     for {set run 0} {$run < $repeats} {incr run} {
         lappend contributor [contributor_run $cell $whens]
-        lappend direct [direct_run $cell [dict get $model inputs] $vectors]
+        lappend direct [direct_run $cell [dict get $model inputs] $bus_pin $reference_states]
     }
     set ratio [expr {[median $direct] / [median $contributor]}]
     if {$ratio < 1} { lappend slower $cell }

@@ -10,8 +10,8 @@ Everything a flow makes goes below the build folder, which is `build` in the fol
 
 | command | does |
 | --- | --- |
-| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib` and `build/contrib` |
-| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`) and the check against direct IDDQ runs at the unseen points of `spec/limits` |
+| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib` and `build/contrib`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C |
+| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`) and the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` (`make unseen`, reports in `build/reports`) |
 
 A release is signed off by the sign-off command, which this project needs on PATH:
 
@@ -37,7 +37,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 bin/pisco leakage -cell sg13g2_nor4_2 -process tt -vdd 1.2 -temp 25
 ```
 
-It prints a header line and one CSV row per state. The columns are `when,bus,power_pW,VDD_pA,VSS_pA`, then the current into each input in the cell's pin order (`A_pA` and so on), then the current into each three-state output, then `extrapolated`. VDD and input currents flow into the cell and VSS is the current leaving it, so VDD plus the inputs equals VSS. `bus` is empty for every state of the cells characterised so far. `extrapolated` is 1 when the point lies outside the grid (0.95 to 1.75 V, -40 to 125 C), where the tables are extended from their last interval and the error is not bounded by the checks, and 0 inside it.
+It prints a header line and one CSV row per state. The columns are `when,bus,power_pW,VDD_pA,VSS_pA`, then the current into each input in the cell's pin order (`A_pA` and so on), then the current into each three-state output (`Z_pA`), then `extrapolated`. VDD, input and output currents flow into the cell and VSS is the current leaving it, so VDD plus the inputs and outputs equals VSS. A state in which a three-state output is disabled has two rows, with `bus` 0 and 1: the output sits on a bus that another driver holds at that level, and its current is the one from the bus. `bus` is empty in the other rows, whose output current is 0. The power of a row is VDD times the current from every source at 1, the bus included, and Liberty takes the greater of the two bus rows. For sg13g2_ebufn_2 the query prints six rows. `extrapolated` is 1 when the point lies outside the grid (0.95 to 1.75 V, -40 to 125 C), where the tables are extended from their last interval and the error is not bounded by the checks, and 0 inside it.
 
 The command reads the contributor model in `BUILD/contrib` and the cached tables in `BUILD/cache`, runs no simulation and creates no folder. A bad option, an unknown cell, a point outside 0.9 to 1.8 V or -55 to 150 C, a missing or damaged table or model, or a closed output pipe gives an error and a non-zero exit.
 
