@@ -29,6 +29,20 @@ proc close_to {a b} {
     return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}]
 }
 
+# Cell model as define_cell gives it, with the ports of the kit SPICE netlist that are
+# neither inputs nor supplies as its outputs
+proc kit_model {cell inputs {three_state {}}} {
+    set outputs {}
+    foreach port [::pisco::capacitance::ports $cell] {
+        if {$port ni [concat $inputs VDD VSS]} { lappend outputs $port }
+    }
+    return [dict create name $cell inputs $inputs outputs $outputs three_state $three_state]
+}
+
+proc kit_models {cells} {
+    return [lmap {cell inputs} $cells {kit_model $cell $inputs}]
+}
+
 # PARSER
 
 test capacitance-parse-1 {charges of both edges, drawn from the source} -body {
@@ -234,11 +248,115 @@ test capacitance-deck-3 {inputs out of port order are an error} -body {
 
 test capacitance-deck-4 {a window on a pin that is not an input is an error} -body {
     ::pisco::capacitance::deck sg13g2_nand2_1 {Y A B VDD VSS} {A B} {{A 0} {Y 1}} $typical KEY
-} -returnCodes error -result {cell sg13g2_nand2_1: window Y 1 measures no input}
+} -returnCodes error -result {cell sg13g2_nand2_1: window Y 1 measures no input or three-state output}
 
 test capacitance-deck-5 {a side state just past the last is an error} -body {
     ::pisco::capacitance::deck sg13g2_nand2_1 {Y A B VDD VSS} {A B} {{A 1} {B 2}} $typical KEY
 } -returnCodes error -result {cell sg13g2_nand2_1: window B 2 has no side state of 2}
+
+# SHA-256 of the decks with the model key KEY, as written before three-state outputs were
+# measured
+test capacitance-deck-unchanged {decks of cells without a three-state output keep their text} -body {
+    set hashes {}
+    foreach {cell inputs} {sg13g2_nor4_2 {A B C D} sg13g2_buf_8 A} {
+        set model [kit_model $cell $inputs]
+        set windows [::pisco::capacitance::windows $inputs [dict get $model three_state]]
+        set text [::pisco::capacitance::deck $cell [::pisco::capacitance::ports $cell] $inputs $windows \
+            $typical KEY [dict get $model three_state]]
+        lappend hashes $cell [::pisco::ngspice::hash $text]
+    }
+    set hashes
+} -result {sg13g2_nor4_2 b0d79028e2edc4bab4f49fa72044ec4fee190c86da737022c4fceaec75d5221a sg13g2_buf_8 570a7402313f6bcf023c7dd97840324f4db62c13ed861a5f32a0f124c4c1b2cf}
+
+# THREE-STATE OUTPUTS
+
+# Each window of the deck as its ramped source, the link resistance and the TE_B level
+proc window_summary {text} {
+    set summary {}
+    set window {}
+    foreach line [split $text \n] {
+        if {[regexp {^alter @rlink_z\[resistance\] = (\S+)$} $line -> ohm]} { lappend window link=$ohm }
+        if {[regexp {^alter @vin_te_b\[pwl\] = \[ 0p (\S+) } $line -> level]} { lappend window TE_B=$level }
+        if {[regexp {^meas tran rise_\d+ integ i\((\S+)\)} $line -> source]} { set window [linsert $window 0 $source] }
+        if {$line eq "destroy all"} {
+            lappend summary $window
+            set window {}
+        }
+    }
+    return $summary
+}
+
+test capacitance-three-state-windows {sg13g2_ebufn_2 drives Z at both disabled vectors and no enabled one} -body {
+    set windows [::pisco::capacitance::windows {A TE_B} {Z TE_B}]
+    set driven [lmap window $windows {
+        lassign $window pin state
+        if {$pin ne "Z"} continue
+        ::pisco::capacitance::side_text {A TE_B} Z $state
+    }]
+    set text [::pisco::capacitance::deck sg13g2_ebufn_2 [::pisco::capacitance::ports sg13g2_ebufn_2] {A TE_B} \
+        $windows $typical KEY {Z TE_B}]
+    list $windows $driven [window_summary $text] \
+        [lsearch -all -inline -regexp [split $text \n] {^(vin_z|rlink_z|x1) }]
+} -result {{{A 0} {A 1} {TE_B 0} {TE_B 1} {Z 1} {Z 3}} {{A=0 TE_B=1} {A=1 TE_B=1}} {{vin_a TE_B=0 link=1e15} {vin_a TE_B=1.20 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_z TE_B=1.20 link=1} {vin_z TE_B=1.20 link=1}} {{vin_z in_z 0 pwl( 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 )} {rlink_z in_z out_z 1e15} {x1 out_z in_a in_te_b vdd_pin vss_pin sg13g2_ebufn_2}}}
+
+test capacitance-three-state-enabled {a window that drives Z while its driver is on is an error} -body {
+    set messages {}
+    foreach window {{Z 0} {Z 2} {Z 4}} {
+        catch {::pisco::capacitance::deck sg13g2_ebufn_2 {Z A TE_B VDD VSS} {A TE_B} [list {A 0} $window] \
+            $typical KEY {Z TE_B}} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {cell sg13g2_ebufn_2: window Z 0 drives output Z while its driver is on
+cell sg13g2_ebufn_2: window Z 2 drives output Z while its driver is on
+cell sg13g2_ebufn_2: window Z 4 has no side state of 4}
+
+test capacitance-three-state-pins {a three-state pin that is no output, or no port, or a model without three_state is an error} -body {
+    set messages {}
+    foreach {outputs three_state} {Z {A TE_B} Z {Y TE_B} {Z Q} {Q TE_B}} {
+        set model [dict create name sg13g2_ebufn_2 inputs {A TE_B} outputs $outputs three_state $three_state]
+        catch {::pisco::capacitance::measure [list $model] $typical 1} message
+        lappend messages $message
+    }
+    catch {::pisco::capacitance::measure [list {name sg13g2_ebufn_2 inputs {A TE_B} outputs Z}] $typical 1} message
+    lappend messages $message
+    join $messages \n
+} -result {cell sg13g2_ebufn_2: three-state pin A is not an output of the cell (outputs Z)
+cell sg13g2_ebufn_2: three-state pin Y is not an output of the cell (outputs Z)
+cell sg13g2_ebufn_2: three-state output Q is not a port of the SPICE netlist
+cell model without three_state: name sg13g2_ebufn_2 inputs {A TE_B} outputs Z}
+
+test capacitance-three-state-garbled {a garbled or never true three_state condition is an error} -body {
+    set messages {}
+    foreach condition {{TE_B &} TE_X (TE_B !!TE_B TE_B| {TE_B + A} {TE_B&!TE_B} {}} {
+        set model [dict create name sg13g2_ebufn_2 inputs {A TE_B} outputs Z three_state [list Z $condition]]
+        catch {::pisco::capacitance::measure [list $model] $typical 1} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {cell sg13g2_ebufn_2: three-state output Z: expression 'TE_B &': '' is not a literal of the inputs A TE_B
+cell sg13g2_ebufn_2: three-state output Z: expression 'TE_X': 'TE_X' is not a literal of the inputs A TE_B
+cell sg13g2_ebufn_2: three-state output Z: expression '(TE_B': '(TE_B' is not a literal of the inputs A TE_B
+cell sg13g2_ebufn_2: three-state output Z: expression '!!TE_B': '!!TE_B' is not a literal of the inputs A TE_B
+cell sg13g2_ebufn_2: three-state output Z: three_state 'TE_B|' has an empty term
+cell sg13g2_ebufn_2: three-state output Z: expression 'TE_B + A': 'TE_B + A' is not a literal of the inputs A TE_B
+cell sg13g2_ebufn_2: three-state output Z never floats (three_state 'TE_B&!TE_B')
+cell sg13g2_ebufn_2: three-state output Z never floats (three_state '')}
+
+# Y floats at states 24 to 31 (A&B), and the second condition adds state 23
+test capacitance-three-state-sample {eight disabled vectors are all taken, and nine are thinned to eight} -body {
+    set inputs {A B C D E}
+    set results {}
+    foreach condition {A&B (A&B)|(A&!B&C&D&E)} {
+        set states [lmap window [::pisco::capacitance::windows $inputs [list Y $condition]] {
+            if {[lindex $window 0] ne "Y"} continue
+            lindex $window 1
+        }]
+        set again [::pisco::capacitance::disabled_states $inputs Y $condition]
+        lappend results $states [expr {$again eq $states}]
+    }
+    set results
+} -result {{24 25 26 27 28 29 30 31} 1 {24 25 26 27 28 29 30 31} 1}
 
 # SIMULATION
 
@@ -286,7 +404,7 @@ test capacitance-reference-1 {sg13g2_inv_1 agrees with a 10 ps reference run wit
     if {[::pisco::capacitance::ports sg13g2_inv_1] ne {Y A VDD VSS}} {
         error "the reference deck expects ports Y A VDD VSS"
     }
-    set module [dict get [::pisco::capacitance::measure {sg13g2_inv_1 A} $typical 2] sg13g2_inv_1 A capacitance]
+    set module [dict get [::pisco::capacitance::measure [kit_models {sg13g2_inv_1 A}] $typical 2] sg13g2_inv_1 A capacitance]
     set reference [reference_inverter]
     set difference [expr {($module - $reference) / $reference}]
     if {abs($difference) <= 0.02} { return ok }
@@ -296,7 +414,7 @@ test capacitance-reference-1 {sg13g2_inv_1 agrees with a 10 ps reference run wit
 test capacitance-measure-1 {sg13g2_nor4_2 and sg13g2_buf_8 at tt 1.20 V 25 C} -body {
     set faults {}
     set cells {sg13g2_nor4_2 {A B C D} sg13g2_buf_8 {A}}
-    set measured [::pisco::capacitance::measure $cells $typical 2]
+    set measured [::pisco::capacitance::measure [kit_models $cells] $typical 2]
     if {[dict keys $measured] ne [dict keys $cells]} { lappend faults "cells [dict keys $measured]" }
     dict for {cell inputs} $cells {
         set result [dict get $measured $cell]
@@ -359,7 +477,7 @@ proc side_state_parse {output} {
 }
 
 test capacitance-separate-side-states {sg13g2_nor4_2 B agrees within 1% with a deck per side state} -body {
-    set module [dict get [::pisco::capacitance::measure {sg13g2_nor4_2 {A B C D}} $typical 2] sg13g2_nor4_2 B]
+    set module [dict get [::pisco::capacitance::measure [kit_models {sg13g2_nor4_2 {A B C D}}] $typical 2] sg13g2_nor4_2 B]
     lassign [separate_decks] rise fall
     set reference [dict create rise_capacitance $rise fall_capacitance $fall capacitance [expr {($rise + $fall) / 2.0}]]
     set faults {}
@@ -390,6 +508,127 @@ test capacitance-window-order {every pin of sg13g2_nor4_2 with the windows in re
             if {abs($one - $other) > 0.005 * $one} {
                 lappend faults [format "%s %s forward %.6f pF, reverse %.6f pF" $pin $key $one $other]
             }
+        }
+    }
+    set faults
+} -result {}
+
+test capacitance-three-state-inputs {the open link leaves A and TE_B of sg13g2_ebufn_2 as without it, within 0.1%} -body {
+    set with [dict get [::pisco::capacitance::measure [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
+        $typical 3] sg13g2_ebufn_2]
+    set without [dict get [::pisco::capacitance::measure [kit_models {sg13g2_ebufn_2 {A TE_B}}] \
+        $typical 3] sg13g2_ebufn_2]
+    set faults {}
+    foreach pin {A TE_B} {
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            set one [dict get $with $pin $key]
+            set other [dict get $without $pin $key]
+            if {abs($one - $other) > 0.001 * $other} {
+                lappend faults [format "%s %s with Z %.6f pF, without %.6f pF" $pin $key $one $other]
+            }
+        }
+    }
+    list [dict keys $with] [dict keys $without] $faults
+} -result {{A TE_B Z} {A TE_B} {}}
+
+test capacitance-three-state-order {sg13g2_ebufn_2 with Z measured first agrees within 0.5%} -body {
+    set inputs {A TE_B}
+    set results {}
+    set windows [::pisco::capacitance::windows $inputs {Z TE_B}]
+    foreach order [list $windows [lreverse $windows]] {
+        set job [::pisco::capacitance::job sg13g2_ebufn_2 $inputs $typical $order {Z TE_B}]
+        set charges [lindex [::pisco::ngspice::run [list $job] 1] 0]
+        lappend results [::pisco::capacitance::summary sg13g2_ebufn_2 $inputs $order 1.20 $charges {Z TE_B}]
+    }
+    lassign $results forward reverse
+    set faults {}
+    foreach pin {A TE_B Z} {
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            set one [dict get $forward $pin $key]
+            set other [dict get $reverse $pin $key]
+            if {abs($one - $other) > 0.005 * $one} {
+                lappend faults [format "%s %s forward %.6f pF, reverse %.6f pF" $pin $key $one $other]
+            }
+        }
+    }
+    set faults
+} -result {}
+
+# The edges differ by the charge that the stack node between the off driver transistors keeps
+# after the falling edge, against its operating point before the rising one. Both levels lie
+# within the weak inversion of its transistor, about 0.2 V, and the node adds 4.8 fF once that
+# transistor conducts (the step of C(V) in the AC runs at A=1). That is 0.8 fF on one of the
+# two side states, 0.4 fF or 8% of the pin figure, so the bound is 10%.
+test capacitance-three-state-z {Z of sg13g2_ebufn_2 at tt 1.20 V 25 C is positive, rise and fall within 10%} -body {
+    set values [dict get [::pisco::capacitance::measure [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
+        $typical 3] sg13g2_ebufn_2 Z]
+    dict with values {
+        set faults {}
+        if {!($capacitance > 0 && $rise_capacitance > 0 && $fall_capacitance > 0)} { lappend faults "not positive: $values" }
+        if {abs($rise_capacitance - $fall_capacitance) > 0.10 * $capacitance} { lappend faults "edges apart: $values" }
+        if {![close_to $capacitance [expr {($rise_capacitance + $fall_capacitance) / 2.0}]]} { lappend faults "mean: $values" }
+    }
+    set faults
+} -result {}
+
+# Small-signal capacitance of Z at 25 biases from 0 to 1.20 V, one deck for each level of A.
+# The mean of C(V) over the swing, by the trapezoidal rule, is charge over swing.
+proc z_small_signal {} {
+    if {[::pisco::capacitance::ports sg13g2_ebufn_2] ne {Z A TE_B VDD VSS}} {
+        error "the small-signal deck expects ports Z A TE_B VDD VSS"
+    }
+    set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
+    set template [read_text [file join $::cases ebufn_2_z_ac.sp]]
+    set biases {}
+    for {set index 0} {$index <= 24} {incr index} { lappend biases [format %.2f [expr {$index * 0.05}]] }
+    set jobs {}
+    foreach level {0 1.2} {
+        set text [string map [list @KEY@ $key @A@ $level @BIASES@ $biases] $template]
+        lappend jobs [dict create text $text parser [list z_small_signal_parse $biases]]
+    }
+    return [lmap result [::pisco::ngspice::run $jobs 2] {dict get $result capacitance}]
+}
+
+proc z_small_signal_parse {biases output} {
+    set values {}
+    foreach line [split $output \n] {
+        if {![regexp {^point\s+(\S+)\s+(\S+)\s*$} $line -> bias value]} continue
+        if {[llength $values] == [llength $biases] || $bias ne [lindex $biases [llength $values]]} {
+            error "small-signal point at $bias out of order"
+        }
+        if {![string is double -strict $value] || $value <= 0} { error "small-signal point $line is no capacitance" }
+        lappend values $value
+    }
+    if {[llength $values] != [llength $biases]} { error "[llength $values] of [llength $biases] small-signal points" }
+    ::pisco::ngspice::complete $output
+    set sum [expr {([lindex $values 0] + [lindex $values end]) / 2.0}]
+    foreach value [lrange $values 1 end-1] { set sum [expr {$sum + $value}] }
+    return [dict create capacitance [expr {$sum / ([llength $values] - 1) * 1e12}]]
+}
+
+# The methods differ only in the stack node between the off driver transistors, which C(V)
+# shows as a 4.8 fF step where its transistor leaves weak inversion. Where the step falls
+# depends on the rate, and the ramp has no single frequency: from 1 MHz to 100 MHz the AC
+# figure of each state moves by up to 7%, so the bound is 8% for each state. That still tells
+# the two states apart (4.5 and 5.4 fF). Found 4.533 against 4.529 fF at A=0 and 5.527 against
+# 5.351 fF at A=1.
+test capacitance-three-state-ac {Z of sg13g2_ebufn_2 at each disabled state against small-signal runs within 8%} -body {
+    set windows [::pisco::capacitance::windows {A TE_B} {Z TE_B}]
+    set job [::pisco::capacitance::job sg13g2_ebufn_2 {A TE_B} $typical $windows {Z TE_B}]
+    set charges [lindex [::pisco::ngspice::run [list $job] 1] 0]
+    set transient {}
+    foreach state {1 3} {
+        set index [lsearch -exact $windows [list Z $state]]
+        set rise [expr {[dict get $charges rise_$index] / 1.20 * 1e12}]
+        set fall [expr {-[dict get $charges fall_$index] / 1.20 * 1e12}]
+        lappend transient [expr {($rise + $fall) / 2.0}]
+    }
+    set faults {}
+    foreach level {0 1} one $transient other [z_small_signal] {
+        set difference [expr {($one - $other) / $other}]
+        if {abs($difference) > 0.08} {
+            lappend faults [format "A=%d transient %.6f pF, small-signal %.6f pF, difference %.2f%%" \
+                $level $one $other [expr {100 * $difference}]]
         }
     }
     set faults
@@ -444,7 +683,7 @@ test capacitance-char-every-corner {every cell at every defined corner, as measu
     set count [char_capacitance -jobs 2]
     set faults {}
     foreach name {typ_1p20V_25C fast_1p65V_m40C} {
-        set measured [::pisco::capacitance::measure {sg13g2_inv_1 A sg13g2_nand2_1 {A B}} [::pisco::corner $name] 2]
+        set measured [::pisco::capacitance::measure [kit_models {sg13g2_inv_1 A sg13g2_nand2_1 {A B}}] [::pisco::corner $name] 2]
         dict for {cell pins} $measured {
             if {[::pisco::capacitance::stored $name $cell] ne $pins} { lappend faults "$name $cell" }
         }
@@ -469,5 +708,17 @@ test capacitance-stored-corner-changed {a corner cannot be redefined under its m
         [expr {[::pisco::capacitance::stored fast_1p65V_m40C sg13g2_inv_1] eq $before}] \
         [dict get [::pisco::corner fast_1p65V_m40C] vdd]
 } -result {1 1 1 1.65}
+
+test capacitance-char-three-state {char_capacitance stores Z of sg13g2_ebufn_2 next to its inputs, as measured alone} -body {
+    define_cell sg13g2_ebufn_2
+    set count [char_capacitance -corner typ_1p20V_25C -jobs 3]
+    set stored [::pisco::capacitance::stored typ_1p20V_25C sg13g2_ebufn_2]
+    set alone [::pisco::capacitance::measure [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
+        [::pisco::corner typ_1p20V_25C] 3]
+    list $count [dict get [::pisco::cell_model sg13g2_ebufn_2] three_state] [dict keys $stored] \
+        [expr {$stored eq [dict get $alone sg13g2_ebufn_2]}]
+} -cleanup {
+    dict unset ::pisco::cells sg13g2_ebufn_2
+} -result {3 {Z TE_B} {A TE_B Z} 1}
 
 cleanupTests

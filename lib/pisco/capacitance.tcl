@@ -15,6 +15,12 @@ namespace eval ::pisco::capacitance {
     variable full_inputs 4      ;# wider cells take a sample of side states
     variable sample_size 8
     variable seed 12345
+
+    # A three-state output is driven through a link resistor, which is opened so that the
+    # output is unloaded while an input is measured. At 1 ohm the link drops about 1 uV at the
+    # ramp current, and at 1e15 ohm it conducts no more than gmin.
+    variable link_on_ohm 1
+    variable link_off_ohm 1e15
 }
 
 proc ::pisco::capacitance::ports {cell} {
@@ -30,19 +36,24 @@ proc ::pisco::capacitance::ports {cell} {
 # SIDE STATES
 
 # States of the other inputs while one pin is measured, as integers with the first side
-# input in the most significant bit. Wider cells draw their sample with a generator of their
-# own, which leaves the seed of rand() alone.
+# input in the most significant bit
 proc ::pisco::capacitance::side_states {inputs} {
     variable full_inputs
-    variable sample_size
-    variable seed
-    set width [expr {[llength $inputs] - 1}]
-    set total [expr {1 << $width}]
+    set total [expr {1 << ([llength $inputs] - 1)}]
     if {[llength $inputs] <= $full_inputs} {
         set states {}
         for {set state 0} {$state < $total} {incr state} { lappend states $state }
         return $states
     }
+    return [draw $total]
+}
+
+# Fixed sample of distinct integers below total, in increasing order. The generator is our
+# own, which leaves the seed of rand() alone.
+proc ::pisco::capacitance::draw {total} {
+    variable sample_size
+    variable seed
+    if {$total <= $sample_size} { error "a sample of $sample_size needs more than $total states" }
     set x $seed
     set states {}
     while {[llength $states] < $sample_size} {
@@ -51,6 +62,32 @@ proc ::pisco::capacitance::side_states {inputs} {
         if {$state ni $states} { lappend states $state }
     }
     return [lsort -integer $states]
+}
+
+# Input vectors, as integers over every input, at which a three-state output floats. More
+# than sample_size of them are thinned to a fixed sample.
+proc ::pisco::capacitance::disabled_states {inputs output condition} {
+    variable sample_size
+    # holds takes an empty term as true
+    foreach term [split $condition |] {
+        if {[regexp {^\s*\(?\s*\)?\s*$} $term]} {
+            error "three-state output $output: three_state '$condition' has an empty term"
+        }
+    }
+    set count [llength $inputs]
+    set states {}
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        set vector [::pisco::logic::vector $state $count]
+        if {[catch {::pisco::logic::holds $condition $inputs $vector} floats]} {
+            error "three-state output $output: $floats"
+        }
+        if {$floats} { lappend states $state }
+    }
+    if {![llength $states]} {
+        error "three-state output $output never floats (three_state '$condition')"
+    }
+    if {[llength $states] <= $sample_size} { return $states }
+    return [lmap index [draw [llength $states]] {lindex $states $index}]
 }
 
 proc ::pisco::capacitance::side_inputs {inputs pin} {
@@ -78,12 +115,18 @@ proc ::pisco::capacitance::side_text {inputs pin state} {
 }
 
 
-# Pin and side state of each window, in deck order
-proc ::pisco::capacitance::windows {inputs} {
+# Pin and side state of each window, in deck order. A three-state output follows the inputs,
+# and its side state is a disabled vector over every input.
+proc ::pisco::capacitance::windows {inputs {three_state {}}} {
     set windows {}
     foreach pin $inputs {
         foreach state [side_states $inputs] {
             lappend windows [list $pin $state]
+        }
+    }
+    dict for {output condition} $three_state {
+        foreach state [disabled_states $inputs $output $condition] {
+            lappend windows [list $output $state]
         }
     }
     return $windows
@@ -101,7 +144,7 @@ proc ::pisco::capacitance::edges {windows} {
 
 # DECK
 
-proc ::pisco::capacitance::check_inputs {cell ports inputs windows} {
+proc ::pisco::capacitance::check_inputs {cell ports inputs windows {three_state {}}} {
     if {![llength $inputs]} { error "cell $cell: no input to measure" }
     foreach rail {VDD VSS} {
         if {$rail in $inputs} { error "cell $cell: supply $rail is given as an input" }
@@ -110,34 +153,66 @@ proc ::pisco::capacitance::check_inputs {cell ports inputs windows} {
     if {$positions ne [lsort -integer $positions]} {
         error "cell $cell: inputs $inputs are not in the port order $ports"
     }
-    set total [expr {1 << ([llength $inputs] - 1)}]
+    foreach output [dict keys $three_state] {
+        if {$output ni $ports} { error "cell $cell: three-state output $output is not a port of the SPICE netlist" }
+        if {$output in $inputs || $output in {VDD VSS}} {
+            error "cell $cell: three-state output $output is an input or a supply"
+        }
+    }
+    set count [llength $inputs]
     foreach window $windows {
         lassign $window pin state
-        if {$pin ni $inputs} { error "cell $cell: window $window measures no input" }
+        if {$pin in $inputs} {
+            set total [expr {1 << ($count - 1)}]
+        } elseif {[dict exists $three_state $pin]} {
+            set total [expr {1 << $count}]
+        } else {
+            error "cell $cell: window $window measures no input or three-state output"
+        }
         if {![string is integer -strict $state] || $state < 0 || $state >= $total} {
             error "cell $cell: window $window has no side state of $total"
+        }
+        if {[dict exists $three_state $pin] &&
+            ![::pisco::logic::holds [dict get $three_state $pin] $inputs [::pisco::logic::vector $state $count]]} {
+            error "cell $cell: window $window drives output $pin while its driver is on"
         }
     }
 }
 
-proc ::pisco::capacitance::deck {cell ports inputs windows corner key} {
+proc ::pisco::capacitance::link {output} {
+    return rlink_[string tolower $output]
+}
+
+proc ::pisco::capacitance::deck {cell ports inputs windows corner key {three_state {}}} {
     variable step_ps
     variable ramp_ps
     variable settle_ps
+    variable link_on_ohm
+    variable link_off_ohm
     set nodes [::pisco::ngspice::cell_nodes $cell $ports $inputs]
-    check_inputs $cell $ports $inputs $windows
+    check_inputs $cell $ports $inputs $windows $three_state
     set vdd [dict get $corner vdd]
+    set outputs [dict keys $three_state]
 
     # one transient per window: settle, rise, settle, fall, settle
     set rise $settle_ps
     set fall [expr {$rise + $ramp_ps + $settle_ps}]
     set stop [expr {$fall + $ramp_ps + $settle_ps}]
     set times [list 0 $rise [expr {$rise + $ramp_ps}] $fall [expr {$fall + $ramp_ps}] $stop]
+    set ramp [list 0 0 $vdd $vdd 0 0]
 
     # placeholders, every window alters them
     set sources {}
     foreach pin $inputs {
         lappend sources "[::pisco::ngspice::input_source $pin] [::pisco::ngspice::input_node $pin] 0 pwl([points $times {0 0 0 0 0 0}] )"
+    }
+    if {[llength $outputs]} {
+        lappend sources "* three-state outputs are linked to their sources by $link_on_ohm ohm in their own windows and $link_off_ohm ohm in the others"
+    }
+    foreach pin $outputs {
+        set node [lindex $nodes [lsearch -exact $ports $pin]]
+        lappend sources "[::pisco::ngspice::input_source $pin] [::pisco::ngspice::input_node $pin] 0 pwl([points $times {0 0 0 0 0 0}] )" \
+            "[link $pin] [::pisco::ngspice::input_node $pin] $node $link_off_ohm"
     }
 
     set blocks {}
@@ -147,11 +222,20 @@ proc ::pisco::capacitance::deck {cell ports inputs windows corner key} {
         set levels [side_levels $inputs $measured $state]
         foreach pin $inputs {
             if {$pin eq $measured} {
-                set values [list 0 0 $vdd $vdd 0 0]
+                set values $ramp
             } else {
                 set values [lrepeat 6 [lindex [list 0 $vdd] [dict get $levels $pin]]]
             }
             lappend blocks "alter @[::pisco::ngspice::input_source $pin]\[pwl\] = \[[points $times $values] \]"
+        }
+        foreach pin $outputs {
+            if {$pin eq $measured} {
+                lappend blocks "alter @[::pisco::ngspice::input_source $pin]\[pwl\] = \[[points $times $ramp] \]" \
+                    "alter @[link $pin]\[resistance\] = $link_on_ohm"
+            } else {
+                lappend blocks "alter @[::pisco::ngspice::input_source $pin]\[pwl\] = \[[points $times {0 0 0 0 0 0}] \]" \
+                    "alter @[link $pin]\[resistance\] = $link_off_ohm"
+            }
         }
         set source [::pisco::ngspice::input_source $measured]
         lappend blocks "tran ${step_ps}p ${stop}p" \
@@ -213,8 +297,8 @@ proc ::pisco::capacitance::parse {edges output} {
 
 # MEASUREMENT
 
-# Per pin means in pF, from the charges of parse
-proc ::pisco::capacitance::summary {cell inputs windows vdd charges} {
+# Per pin means in pF, from the charges of parse, the inputs first
+proc ::pisco::capacitance::summary {cell inputs windows vdd charges {three_state {}}} {
     set values {}
     set index 0
     foreach window $windows {
@@ -231,7 +315,7 @@ proc ::pisco::capacitance::summary {cell inputs windows vdd charges} {
         incr index
     }
     set result {}
-    foreach pin $inputs {
+    foreach pin [concat $inputs [dict keys $three_state]] {
         if {![dict exists $values $pin,rise]} { error "cell $cell: no window measures pin $pin" }
         set rise [mean [dict get $values $pin,rise]]
         set fall [mean [dict get $values $pin,fall]]
@@ -246,48 +330,70 @@ proc ::pisco::capacitance::mean {values} {
 }
 
 # Runner job of one cell at one corner, every window in one deck
-proc ::pisco::capacitance::job {cell inputs corner windows} {
+proc ::pisco::capacitance::job {cell inputs corner windows {three_state {}}} {
     set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
-    set text [deck $cell [ports $cell] $inputs $windows $corner $key]
+    set text [deck $cell [ports $cell] $inputs $windows $corner $key $three_state]
     return [dict create text $text parser [list ::pisco::capacitance::parse [edges $windows]]]
 }
 
-# Per pin capacitance of several cells at one corner, run as one batch. cells is a dict of
-# cell -> inputs.
-proc ::pisco::capacitance::measure {cells corner jobs} {
+# The pins that a model names, and the conditions of its three-state outputs
+proc ::pisco::capacitance::check_model {model} {
+    foreach key {name inputs outputs three_state} {
+        if {![dict exists $model $key]} { error "cell model without $key: $model" }
+    }
+    set cell [dict get $model name]
+    set outputs [dict get $model outputs]
+    dict for {output condition} [dict get $model three_state] {
+        if {$output ni $outputs} {
+            error "cell $cell: three-state pin $output is not an output of the cell (outputs $outputs)"
+        }
+        if {[catch {disabled_states [dict get $model inputs] $output $condition} message]} {
+            error "cell $cell: $message"
+        }
+    }
+}
+
+# Per pin capacitance of several cell models at one corner, run as one batch
+proc ::pisco::capacitance::measure {models corner jobs} {
+    foreach model $models {
+        check_model $model
+    }
     set batch {}
-    dict for {cell inputs} $cells {
-        lappend batch [job $cell $inputs $corner [windows $inputs]]
+    foreach model $models {
+        set inputs [dict get $model inputs]
+        set three_state [dict get $model three_state]
+        lappend batch [job [dict get $model name] $inputs $corner [windows $inputs $three_state] $three_state]
     }
     set measured {}
-    foreach {cell inputs} $cells charges [::pisco::ngspice::run $batch $jobs char_capacitance] {
-        dict set measured $cell [summary $cell $inputs [windows $inputs] [dict get $corner vdd] $charges]
+    foreach model $models charges [::pisco::ngspice::run $batch $jobs char_capacitance] {
+        set cell [dict get $model name]
+        set inputs [dict get $model inputs]
+        set three_state [dict get $model three_state]
+        dict set measured $cell [summary $cell $inputs [windows $inputs $three_state] \
+            [dict get $corner vdd] $charges $three_state]
     }
     return $measured
 }
 
 # STORED RESULTS
 
-# Every input of every model at each named corner, one batch of runs per corner. Nothing is
-# kept unless every run succeeds.
+# Every input and three-state output of every model at each named corner, one batch of runs
+# per corner. Nothing is kept unless every run succeeds.
 proc ::pisco::capacitance::characterise {corner_names models jobs} {
     variable results
     if {![llength $corner_names]} { error "char_capacitance: no corner defined or given" }
     if {![llength $models]} { error "char_capacitance: no cell defined" }
     set corner_names [lsort -unique $corner_names]
-    set cells {}
-    foreach model $models {
-        dict set cells [dict get $model name] [dict get $model inputs]
-    }
+    set cells [lsort -unique [lmap model $models {dict get $model name}]]
 
     set measured {}
     foreach name $corner_names {
-        dict set measured $name [measure $cells [::pisco::corner $name] $jobs]
+        dict set measured $name [measure $models [::pisco::corner $name] $jobs]
     }
     dict for {name values} $measured {
         dict set results $name $values
     }
-    return [expr {[llength $corner_names] * [dict size $cells]}]
+    return [expr {[llength $corner_names] * [llength $cells]}]
 }
 
 # Measured pins of one cell at one corner
