@@ -39,10 +39,6 @@ proc kit_model {cell inputs {three_state {}}} {
     return [dict create name $cell inputs $inputs outputs $outputs three_state $three_state]
 }
 
-proc kit_models {cells} {
-    return [lmap {cell inputs} $cells {kit_model $cell $inputs}]
-}
-
 # PARSER
 
 test capacitance-parse-1 {charges of both edges, drawn from the source} -body {
@@ -315,10 +311,10 @@ test capacitance-three-state-pins {a three-state pin that is no output, or no po
     set messages {}
     foreach {outputs three_state} {Z {A TE_B} Z {Y TE_B} {Z Q} {Q TE_B}} {
         set model [dict create name sg13g2_ebufn_2 inputs {A TE_B} outputs $outputs three_state $three_state]
-        catch {::pisco::capacitance::measure [list $model] $typical 1} message
+        catch {::pisco::capacitance::measure_models [list $model] $typical 1} message
         lappend messages $message
     }
-    catch {::pisco::capacitance::measure [list {name sg13g2_ebufn_2 inputs {A TE_B} outputs Z}] $typical 1} message
+    catch {::pisco::capacitance::measure_models [list {name sg13g2_ebufn_2 inputs {A TE_B} outputs Z}] $typical 1} message
     lappend messages $message
     join $messages \n
 } -result {cell sg13g2_ebufn_2: three-state pin A is not an output of the cell (outputs Z)
@@ -330,7 +326,7 @@ test capacitance-three-state-garbled {a garbled or never true three_state condit
     set messages {}
     foreach condition {{TE_B &} TE_X (TE_B !!TE_B TE_B| {TE_B + A} {TE_B&!TE_B} {}} {
         set model [dict create name sg13g2_ebufn_2 inputs {A TE_B} outputs Z three_state [list Z $condition]]
-        catch {::pisco::capacitance::measure [list $model] $typical 1} message
+        catch {::pisco::capacitance::measure_models [list $model] $typical 1} message
         lappend messages $message
     }
     join $messages \n
@@ -404,7 +400,7 @@ test capacitance-reference-1 {sg13g2_inv_1 agrees with a 10 ps reference run wit
     if {[::pisco::capacitance::ports sg13g2_inv_1] ne {Y A VDD VSS}} {
         error "the reference deck expects ports Y A VDD VSS"
     }
-    set module [dict get [::pisco::capacitance::measure [kit_models {sg13g2_inv_1 A}] $typical 2] sg13g2_inv_1 A capacitance]
+    set module [dict get [::pisco::capacitance::measure {sg13g2_inv_1 A} $typical 2] sg13g2_inv_1 A capacitance]
     set reference [reference_inverter]
     set difference [expr {($module - $reference) / $reference}]
     if {abs($difference) <= 0.02} { return ok }
@@ -414,7 +410,7 @@ test capacitance-reference-1 {sg13g2_inv_1 agrees with a 10 ps reference run wit
 test capacitance-measure-1 {sg13g2_nor4_2 and sg13g2_buf_8 at tt 1.20 V 25 C} -body {
     set faults {}
     set cells {sg13g2_nor4_2 {A B C D} sg13g2_buf_8 {A}}
-    set measured [::pisco::capacitance::measure [kit_models $cells] $typical 2]
+    set measured [::pisco::capacitance::measure $cells $typical 2]
     if {[dict keys $measured] ne [dict keys $cells]} { lappend faults "cells [dict keys $measured]" }
     dict for {cell inputs} $cells {
         set result [dict get $measured $cell]
@@ -477,7 +473,7 @@ proc side_state_parse {output} {
 }
 
 test capacitance-separate-side-states {sg13g2_nor4_2 B agrees within 1% with a deck per side state} -body {
-    set module [dict get [::pisco::capacitance::measure [kit_models {sg13g2_nor4_2 {A B C D}}] $typical 2] sg13g2_nor4_2 B]
+    set module [dict get [::pisco::capacitance::measure {sg13g2_nor4_2 {A B C D}} $typical 2] sg13g2_nor4_2 B]
     lassign [separate_decks] rise fall
     set reference [dict create rise_capacitance $rise fall_capacitance $fall capacitance [expr {($rise + $fall) / 2.0}]]
     set faults {}
@@ -514,9 +510,9 @@ test capacitance-window-order {every pin of sg13g2_nor4_2 with the windows in re
 } -result {}
 
 test capacitance-three-state-inputs {the open link leaves A and TE_B of sg13g2_ebufn_2 as without it, within 0.1%} -body {
-    set with [dict get [::pisco::capacitance::measure [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
+    set with [dict get [::pisco::capacitance::measure_models [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
         $typical 3] sg13g2_ebufn_2]
-    set without [dict get [::pisco::capacitance::measure [kit_models {sg13g2_ebufn_2 {A TE_B}}] \
+    set without [dict get [::pisco::capacitance::measure {sg13g2_ebufn_2 {A TE_B}} \
         $typical 3] sg13g2_ebufn_2]
     set faults {}
     foreach pin {A TE_B} {
@@ -556,11 +552,11 @@ test capacitance-three-state-order {sg13g2_ebufn_2 with Z measured first agrees 
 
 # The edges differ by the charge that the stack node between the off driver transistors keeps
 # after the falling edge, against its operating point before the rising one. Both levels lie
-# within the weak inversion of its transistor, about 0.2 V, and the node adds 4.8 fF once that
-# transistor conducts (the step of C(V) in the AC runs at A=1). That is 0.8 fF on one of the
-# two side states, 0.4 fF or 8% of the pin figure, so the bound is 10%.
+# within the weak inversion of its transistor, about 0.2 V wide, and the node adds up to 4.9 fF
+# (at A=1 the AC runs give 2.4 fF at 0 V and 7.3 fF at 1.20 V). That is 0.8 fF on one edge of
+# one of the two side states, 0.4 fF or 8% of the pin figure, so the bound is 10%.
 test capacitance-three-state-z {Z of sg13g2_ebufn_2 at tt 1.20 V 25 C is positive, rise and fall within 10%} -body {
-    set values [dict get [::pisco::capacitance::measure [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
+    set values [dict get [::pisco::capacitance::measure_models [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
         $typical 3] sg13g2_ebufn_2 Z]
     dict with values {
         set faults {}
@@ -572,8 +568,9 @@ test capacitance-three-state-z {Z of sg13g2_ebufn_2 at tt 1.20 V 25 C is positiv
 } -result {}
 
 # Small-signal capacitance of Z at 25 biases from 0 to 1.20 V, one deck for each level of A.
-# The mean of C(V) over the swing, by the trapezoidal rule, is charge over swing.
-proc z_small_signal {} {
+# The mean of C(V) over the swing, by the trapezoidal rule, is charge over swing. The
+# frequency 15.9155 MHz is 1/(2 pi 10 ns), the rate of the transient ramp.
+proc z_small_signal {{frequency 15.9155e6}} {
     if {[::pisco::capacitance::ports sg13g2_ebufn_2] ne {Z A TE_B VDD VSS}} {
         error "the small-signal deck expects ports Z A TE_B VDD VSS"
     }
@@ -583,7 +580,7 @@ proc z_small_signal {} {
     for {set index 0} {$index <= 24} {incr index} { lappend biases [format %.2f [expr {$index * 0.05}]] }
     set jobs {}
     foreach level {0 1.2} {
-        set text [string map [list @KEY@ $key @A@ $level @BIASES@ $biases] $template]
+        set text [string map [list @KEY@ $key @A@ $level @BIASES@ $biases @FREQ@ $frequency] $template]
         lappend jobs [dict create text $text parser [list z_small_signal_parse $biases]]
     }
     return [lmap result [::pisco::ngspice::run $jobs 2] {dict get $result capacitance}]
@@ -607,10 +604,11 @@ proc z_small_signal_parse {biases output} {
 }
 
 # The methods differ only in the stack node between the off driver transistors, which C(V)
-# shows as a 4.8 fF step where its transistor leaves weak inversion. Where the step falls
-# depends on the rate, and the ramp has no single frequency: from 1 MHz to 100 MHz the AC
-# figure of each state moves by up to 7%, so the bound is 8% for each state. That still tells
-# the two states apart (4.5 and 5.4 fF). Found 4.533 against 4.529 fF at A=0 and 5.527 against
+# takes in where its transistor leaves weak inversion (at A=1 from 2.4 fF below 0.25 V to
+# 7.3 fF at 1.20 V). Where that happens depends on the rate, and the ramp has no single
+# frequency. A decade either side of the ramp rate moves the AC figure of each state by up to
+# 7% (capacitance-three-state-ac-rate), so the bound is 8% for each state. That still tells the
+# two states apart (4.5 and 5.4 fF). Found 4.533 against 4.529 fF at A=0 and 5.527 against
 # 5.351 fF at A=1.
 test capacitance-three-state-ac {Z of sg13g2_ebufn_2 at each disabled state against small-signal runs within 8%} -body {
     set windows [::pisco::capacitance::windows {A TE_B} {Z TE_B}]
@@ -629,6 +627,16 @@ test capacitance-three-state-ac {Z of sg13g2_ebufn_2 at each disabled state agai
         if {abs($difference) > 0.08} {
             lappend faults [format "A=%d transient %.6f pF, small-signal %.6f pF, difference %.2f%%" \
                 $level $one $other [expr {100 * $difference}]]
+        }
+    }
+    set faults
+} -result {}
+
+test capacitance-three-state-ac-rate {the small-signal figures of Z move by less than 8% from 1 MHz to 100 MHz} -body {
+    set faults {}
+    foreach level {0 1} slow [z_small_signal 1e6] fast [z_small_signal 100e6] middle [z_small_signal] {
+        if {abs($slow - $fast) > 0.08 * $middle} {
+            lappend faults [format "A=%d 1 MHz %.6f pF, 100 MHz %.6f pF" $level $slow $fast]
         }
     }
     set faults
@@ -683,7 +691,7 @@ test capacitance-char-every-corner {every cell at every defined corner, as measu
     set count [char_capacitance -jobs 2]
     set faults {}
     foreach name {typ_1p20V_25C fast_1p65V_m40C} {
-        set measured [::pisco::capacitance::measure [kit_models {sg13g2_inv_1 A sg13g2_nand2_1 {A B}}] [::pisco::corner $name] 2]
+        set measured [::pisco::capacitance::measure {sg13g2_inv_1 A sg13g2_nand2_1 {A B}} [::pisco::corner $name] 2]
         dict for {cell pins} $measured {
             if {[::pisco::capacitance::stored $name $cell] ne $pins} { lappend faults "$name $cell" }
         }
@@ -713,7 +721,7 @@ test capacitance-char-three-state {char_capacitance stores Z of sg13g2_ebufn_2 n
     define_cell sg13g2_ebufn_2
     set count [char_capacitance -corner typ_1p20V_25C -jobs 3]
     set stored [::pisco::capacitance::stored typ_1p20V_25C sg13g2_ebufn_2]
-    set alone [::pisco::capacitance::measure [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
+    set alone [::pisco::capacitance::measure_models [list [kit_model sg13g2_ebufn_2 {A TE_B} {Z TE_B}]] \
         [::pisco::corner typ_1p20V_25C] 3]
     list $count [dict get [::pisco::cell_model sg13g2_ebufn_2] three_state] [dict keys $stored] \
         [expr {$stored eq [dict get $alone sg13g2_ebufn_2]}]

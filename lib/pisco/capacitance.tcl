@@ -353,8 +353,18 @@ proc ::pisco::capacitance::check_model {model} {
     }
 }
 
+# Per pin capacitance of several cells without three-state outputs at one corner. cells is
+# a dict of cell -> inputs.
+proc ::pisco::capacitance::measure {cells corner jobs} {
+    set models {}
+    dict for {cell inputs} $cells {
+        lappend models [dict create name $cell inputs $inputs outputs {} three_state {}]
+    }
+    return [measure_models $models $corner $jobs]
+}
+
 # Per pin capacitance of several cell models at one corner, run as one batch
-proc ::pisco::capacitance::measure {models corner jobs} {
+proc ::pisco::capacitance::measure_models {models corner jobs} {
     foreach model $models {
         check_model $model
     }
@@ -388,7 +398,7 @@ proc ::pisco::capacitance::characterise {corner_names models jobs} {
 
     set measured {}
     foreach name $corner_names {
-        dict set measured $name [measure $models [::pisco::corner $name] $jobs]
+        dict set measured $name [measure_models $models [::pisco::corner $name] $jobs]
     }
     dict for {name values} $measured {
         dict set results $name $values

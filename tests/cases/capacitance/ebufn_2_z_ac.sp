@@ -10,14 +10,12 @@ vte_b te_b 0 dc 1.2
 vz z 0 dc 0 ac 1
 x1 z a te_b vdd 0 sg13g2_ebufn_2
 
-* 15.9 MHz is 1/(2 pi 10 ns), the rate of the transient ramp. A stack node behind a weakly
-* conducting transistor is counted from the same point of its weak inversion as in the ramp.
 .control
 option temp = 25
 foreach bias @BIASES@
   alter vz dc = $bias
-  ac lin 1 15.9155meg 15.9155meg
-  let c = imag(-i(vz)) / (2 * pi * 15.9155e6)
+  ac lin 1 @FREQ@ @FREQ@
+  let c = imag(-i(vz)) / (2 * pi * @FREQ@)
   echo point $bias $&c
   destroy all
 end
