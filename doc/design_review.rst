@@ -275,8 +275,10 @@ findings are the rows T1 to T12 in the second table.
    * - T11, the Z source of sg13g2_ebufn_2 in one capacitance run
      - TE_B measured 6.142 fF with Z free and 6.315 fF with Z held at 0.
      - low
-     - The windows of Z must not leave a source on Z for the other pins.
-     - Not built yet (``scope:three-state``).
+     - Z's ramp source reaches the pin through a link resistor of 1 ohm in Z's own windows
+       and 1e15 ohm in the others, so Z is unloaded while an input is measured.
+     - ``capacitance-three-state-inputs`` (A and TE_B within 0.1% of a deck without a source
+       on Z) and ``capacitance-three-state-windows``.
    * - T12, a closed standard output
      - ``bin/pisco leakage ... >&-`` exited 0, because tclsh reopens a closed standard output on
        /dev/null.

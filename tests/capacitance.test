@@ -334,7 +334,7 @@ test capacitance-three-state-garbled {a garbled or never true three_state condit
 cell sg13g2_ebufn_2: three-state output Z: expression 'TE_X': 'TE_X' is not a literal of the inputs A TE_B
 cell sg13g2_ebufn_2: three-state output Z: expression '(TE_B': '(TE_B' is not a literal of the inputs A TE_B
 cell sg13g2_ebufn_2: three-state output Z: expression '!!TE_B': '!!TE_B' is not a literal of the inputs A TE_B
-cell sg13g2_ebufn_2: three-state output Z: three_state 'TE_B|' has an empty term
+cell sg13g2_ebufn_2: three-state output Z: expression 'TE_B|' has an empty term
 cell sg13g2_ebufn_2: three-state output Z: expression 'TE_B + A': 'TE_B + A' is not a literal of the inputs A TE_B
 cell sg13g2_ebufn_2: three-state output Z never floats (three_state 'TE_B&!TE_B')
 cell sg13g2_ebufn_2: three-state output Z never floats (three_state '')}

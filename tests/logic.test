@@ -251,6 +251,12 @@ test logic-holds-garbled "a doubled negation and an empty literal are refused" -
     list [catch {::pisco::logic::holds {!!A} {A} {1}} one] $one [catch {::pisco::logic::holds {A&} {A} {1}} two] $two
 } -result {1 {expression '!!A': '!!A' is not a literal of the inputs A} 1 {expression 'A&': '' is not a literal of the inputs A}}
 
+test logic-holds-empty-term "an empty term is refused, not read as true" -body {
+    lmap text {{TE_B|} {A||B} {()} {|A}} {
+        list [catch {::pisco::logic::holds $text {A B TE_B} {0 0 0}} message] $message
+    }
+} -result {{1 {expression 'TE_B|' has an empty term}} {1 {expression 'A||B' has an empty term}} {1 {expression '()' has an empty term}} {1 {expression '|A' has an empty term}}}
+
 test logic-holds-short-vector "a vector without a level for a named pin is refused" -body {
     ::pisco::logic::holds {B} {A B} {1}
 } -returnCodes error -result {expression 'B': input B has no level in vector '1'}

@@ -68,12 +68,6 @@ proc ::pisco::capacitance::draw {total} {
 # than sample_size of them are thinned to a fixed sample.
 proc ::pisco::capacitance::disabled_states {inputs output condition} {
     variable sample_size
-    # holds takes an empty term as true
-    foreach term [split $condition |] {
-        if {[regexp {^\s*\(?\s*\)?\s*$} $term]} {
-            error "three-state output $output: three_state '$condition' has an empty term"
-        }
-    }
     set count [llength $inputs]
     set states {}
     for {set state 0} {$state < (1 << $count)} {incr state} {

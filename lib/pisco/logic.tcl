@@ -248,7 +248,8 @@ proc ::pisco::logic::holds {text inputs vector} {
     if {$text in {0 1}} { return $text }
     foreach term [split $text |] {
         set term [string trim $term]
-        if {[regexp {^\((.*)\)$} $term -> inner]} { set term $inner }
+        if {[regexp {^\((.*)\)$} $term -> inner]} { set term [string trim $inner] }
+        if {$term eq ""} { error "expression '$text' has an empty term" }
         set value 1
         foreach literal [split $term &] {
             set literal [string trim $literal]
