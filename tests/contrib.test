@@ -662,6 +662,10 @@ test contrib-model-bus-garbled "a bus level of 2, or one on a driven state, is r
         [refusal [edited_ebufn bus_on_enabled {first_replaced {vector="00"} {vector="00" bus="0"}}]]
 } -result {{contributor model PATH: state 01 bus 2: Z is disabled, so the state needs a bus level of 0 or 1} {contributor model PATH: state 00 bus 0: no three-state output is disabled, so no bus level}}
 
+test contrib-model-bus-two-outputs "a cell with two three-state outputs is refused" -body {
+    refusal [edited_ebufn two_buses {mapped {{outputs="Z"} {outputs="Z Y"} {<pin name="Z" function="A" three_state="TE_B"/>} {<pin name="Z" function="A" three_state="TE_B"/><pin name="Y" function="A" three_state="TE_B"/>}}}]
+} -result {contributor model PATH: more than one three-state output (Z Y)}
+
 test contrib-model-bus-state-deleted "a deleted bus 1 state is refused" -body {
     proc bus_one_dropped {text} {
         set at [string first {vector="11" bus="1">} $text]

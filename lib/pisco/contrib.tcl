@@ -23,15 +23,19 @@ proc ::pisco::contrib::state_name {state} {
     return "[dict get $state when] (bus [dict get $state bus])"
 }
 
-proc ::pisco::contrib::quiet {solution device} {
+# Whether nets all sit at one strong level
+proc ::pisco::contrib::one_level {solution nets} {
     set seen {}
-    foreach terminal {d g s b} {
-        set net [dict get $device $terminal]
+    foreach net $nets {
         set value [level $solution $net]
         if {[dict exists $solution weak $net]} { set value w$value }
         dict set seen $value 1
     }
     return [expr {[dict size $seen] == 1 && [lindex [dict keys $seen] 0] in {0 1}}]
+}
+
+proc ::pisco::contrib::quiet {solution device} {
+    return [one_level $solution [lmap terminal {d g s b} {dict get $device $terminal}]]
 }
 
 # Devices of one state grouped into off networks and single devices
@@ -125,17 +129,14 @@ proc ::pisco::contrib::state_label {cell solution} {
 # A network whose boundaries, gates and bulks all sit at one level draws no current, because
 # its floating nets settle at that level. Its table would hold exact zeros.
 proc ::pisco::contrib::quiet_network {devices interior solution} {
-    set seen {}
+    set nets {}
     foreach device $devices {
         foreach terminal {d g s b} {
             set net [dict get $device $terminal]
-            if {$terminal in {d s} && [dict exists $interior $net]} continue
-            set value [level $solution $net]
-            if {[dict exists $solution weak $net]} { set value w$value }
-            dict set seen $value 1
+            if {$terminal ni {d s} || ![dict exists $interior $net]} { lappend nets $net }
         }
     }
-    return [expr {[dict size $seen] == 1 && [lindex [dict keys $seen] 0] in {0 1}}]
+    return [one_level $solution $nets]
 }
 
 proc ::pisco::contrib::single {device solution label} {
@@ -504,6 +505,9 @@ proc ::pisco::contrib::document_model {root} {
     foreach output $outputs {
         if {![dict exists $model functions $output]} { error "output $output has no pin element" }
     }
+    if {[dict size [dict get $model three_state]] > 1} {
+        error "more than one three-state output ([dict keys [dict get $model three_state]])"
+    }
 
     set count [llength $inputs]
     set seen {}
@@ -535,7 +539,7 @@ proc ::pisco::contrib::document_model {root} {
         }
         lappend states [dict create vector $vector bus $bus when $when contributors $contributors]
     }
-    # the first absent state comes within as many steps as there are vectors
+    # every vector, at each bus level that a disabled output needs
     set total 0
     dict for {bits buses} $seen { incr total [dict size $buses] }
     for {set index 0} {$index < (1 << $count)} {incr index} {

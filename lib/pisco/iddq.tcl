@@ -130,18 +130,18 @@ proc ::pisco::iddq::reference {cell inputs bus_pin states process points jobs} {
         }
         incr index
     }
-    set jobs_list {}
+    set batch {}
     set taken {}
     dict for {group entries} $groups {
         if {![llength $entries]} continue
         set pins [expr {$group eq "driven" ? [concat $inputs [list $bus_pin]] : $inputs}]
         set vectors [lmap entry $entries {lindex $entry 1}]
         set text [deck $cell $ports $pins $vectors $process $points $key]
-        lappend jobs_list [dict create text $text parser [list ::pisco::iddq::parse $pins $points [llength $vectors]]]
+        lappend batch [dict create text $text parser [list ::pisco::iddq::parse $pins $points [llength $vectors]]]
         lappend taken [lmap entry $entries {lindex $entry 0}]
     }
     set currents {}
-    foreach indices $taken result [::pisco::ngspice::run $jobs_list $jobs char_iddq] {
+    foreach indices $taken result [::pisco::ngspice::run $batch $jobs char_iddq] {
         for {set point 0} {$point < [llength $points]} {incr point} {
             set position 0
             foreach index $indices {
