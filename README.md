@@ -28,6 +28,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | Tcl 8.6 with tcllib, tcllib-critcl and tDOM | the package, its SHA-256 cache keys and the contributor XML |
 | ngspice 45 | every table, capacitance and reference run |
 | OpenSTA (`sta`) and Yosys | read the written Liberty (through `signoff`) |
+| Icarus Verilog (`iverilog`, `vvp`) | runs the kit Verilog models in the logic tests |
 | `signoff` | sign-off of the written Liberty against fresh ngspice runs |
 | the IHP kit in `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE netlist, LEF, shipped Liberty, models and `.spiceinit` |
 
