@@ -2,4 +2,14 @@ package require pisco
 
 define_kit ihp-sg13g2
 define_grid -vdd {0.95 1.75 0.05} -temp {-40 125 5}
-define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+
+# CORNERS
+define_corner typ_1p20V_25C   -process tt -vdd 1.20 -temp 25
+define_corner typ_1p50V_25C   -process tt -vdd 1.50 -temp 25
+define_corner slow_1p08V_125C -process ss -vdd 1.08 -temp 125
+define_corner slow_1p35V_125C -process ss -vdd 1.35 -temp 125
+define_corner fast_1p32V_m40C -process ff -vdd 1.32 -temp -40
+define_corner fast_1p65V_m40C -process ff -vdd 1.65 -temp -40
+define_corner typ_1p20V_125C  -process tt -vdd 1.20 -temp 125
+define_corner sf_1p20V_25C    -process sf -vdd 1.20 -temp 25
+define_corner fs_1p20V_25C    -process fs -vdd 1.20 -temp 25

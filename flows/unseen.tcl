@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set processes [lassign $argv cell]
 if {$cell eq ""} { error "flows/unseen.tcl needs a cell name" }
-if {![llength $processes]} { set processes tt }
+if {![llength $processes]} { set processes [::pisco::check::limit unseen_process] }
 
 define_cell $cell
 char_leakage -process $processes
