@@ -671,21 +671,25 @@ char_capacitance: -jobs needs a positive integer up to 1024, got 'two'
 corner nocorner is not defined
 char_capacitance: -corner needs a list of one or more, got ''}
 
-test capacitance-char-failed-run {a failed run at the second corner keeps nothing} -setup {
+test capacitance-char-failed-run {a failed run at one corner keeps nothing of any corner} -setup {
     rename ::pisco::ngspice::run ::pisco::ngspice::real_run
     set ::calls 0
     proc ::pisco::ngspice::run {jobs workers label} {
-        if {[incr ::calls] > 1} { error "planted failure of the second batch" }
-        return [real_run $jobs $workers $label]
+        incr ::calls
+        set results [real_run $jobs $workers $label]
+        foreach job $jobs {
+            if {[string match "*mos_ff*" [dict get $job text]]} { error "planted failure of a mos_ff deck" }
+        }
+        return $results
     }
 } -body {
-    set message [list [catch {char_capacitance -jobs 2} failure] $failure]
+    set message [list [catch {char_capacitance -jobs 2} failure] $failure $::calls]
     lappend message [catch {::pisco::capacitance::stored fast_1p65V_m40C sg13g2_inv_1}] \
         [catch {::pisco::capacitance::stored typ_1p20V_25C sg13g2_inv_1}]
 } -cleanup {
     rename ::pisco::ngspice::run {}
     rename ::pisco::ngspice::real_run ::pisco::ngspice::run
-} -result {1 {planted failure of the second batch} 1 1}
+} -result {1 {planted failure of a mos_ff deck} 1 1 1}
 
 test capacitance-char-every-corner {every cell at every defined corner, as measured alone} -body {
     set count [char_capacitance -jobs 2]

@@ -200,4 +200,27 @@ test check-unseen-in-spec {1.735 V and 123.5 C are unseen points of spec/limits}
     list [expr {1.735 in [dict get $limits unseen_vdd]}] [expr {123.5 in [dict get $limits unseen_temp]}]
 } -result {1 1}
 
+# REPORT BY SECTION
+
+test check-unseen-each-section {each process section gets its own worst value and histogram} -body {
+    define_cell sg13g2_inv_1
+    char_leakage -process {tt ss} -jobs 2
+    set folder [file join $::test_build check_sections]
+    write_contributors -dir $folder
+    char_iddq -cell sg13g2_inv_1 -process {tt ss} -jobs 2
+    set report [file join $folder unseen.txt]
+    set result [check_iddq -cell sg13g2_inv_1 -process {tt ss} -model [file join $folder sg13g2_inv_1.xml] -report $report]
+    set text [read_text $report]
+    set counts {}
+    dict for {process section} [dict get $result sections] {
+        lappend counts $process [::tcl::mathop::+ {*}[dict get $section histogram]] \
+            [string match "* at $process *" [dict get $section worst where]] \
+            [regexp -line "^  mos_$process worst: state " $text] \
+            [regexp -line "^  mos_$process signed error of every current and power:" $text]
+    }
+    list [dict get $result compared] $counts [lindex [split $text \n] end-1]
+} -cleanup {
+    dict unset ::pisco::cells sg13g2_inv_1
+} -result {144 {tt 72 1 1 1 ss 72 1 1 1} {UNSEEN PASS sg13g2_inv_1}}
+
 cleanupTests

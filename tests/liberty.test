@@ -83,6 +83,34 @@ test_kit
 set shipped [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
 
 # HEADER
+# Header of one Liberty file against its corner, as a list of what differs
+proc header_faults {path name corner} {
+    set library [read_liberty $path]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set wrong {}
+    foreach {value wanted} [list [attribute $library nom_voltage] $vdd [attribute $library nom_temperature] $temp] {
+        if {$value != $wanted} { lappend wrong "$name: $value not $wanted" }
+    }
+    set conditions [lindex [groups $library operating_conditions] 0]
+    if {[attribute $conditions voltage] != $vdd || [attribute $conditions temperature] != $temp} {
+        lappend wrong "$name: operating conditions"
+    }
+    if {[attribute $library default_operating_conditions] ne [dict get $conditions name]} {
+        lappend wrong "$name: default_operating_conditions"
+    }
+    set maps {}
+    foreach {key value} [dict get $library attributes] {
+        if {$key eq "voltage_map"} { lappend maps [split [string map {" " ""} $value] ,] }
+    }
+    if {[llength $maps] != 2 || [lindex $maps 0 0] ne "VDD" || [lindex $maps 0 1] != $vdd
+        || [lindex $maps 1] ne {VSS 0}} {
+        lappend wrong "$name: voltage_map $maps"
+    }
+    if {[dict get $library name] ne "pisco_sg13g2_stdcell_$name"} { lappend wrong "$name: library name" }
+    return $wrong
+}
+
 test liberty-header-every-corner {each corner's header states its own voltage and temperature} -body {
     set corners [locked_corners]
     set wrong {}
@@ -92,31 +120,33 @@ test liberty-header-every-corner {each corner's header states its own voltage an
         puts $channel [join [::pisco::liberty::header $name $corner $shipped] \n]
         puts $channel "\}"
         close $channel
-        set library [read_liberty $path]
-        set vdd [dict get $corner vdd]
-        set temp [dict get $corner temp]
-        foreach {value wanted} [list [attribute $library nom_voltage] $vdd [attribute $library nom_temperature] $temp] {
-            if {$value != $wanted} { lappend wrong "$name: $value not $wanted" }
-        }
-        set conditions [lindex [groups $library operating_conditions] 0]
-        if {[attribute $conditions voltage] != $vdd || [attribute $conditions temperature] != $temp} {
-            lappend wrong "$name: operating conditions"
-        }
-        if {[attribute $library default_operating_conditions] ne [dict get $conditions name]} {
-            lappend wrong "$name: default_operating_conditions"
-        }
-        set maps {}
-        foreach {key value} [dict get $library attributes] {
-            if {$key eq "voltage_map"} { lappend maps [split [string map {" " ""} $value] ,] }
-        }
-        if {[llength $maps] != 2 || [lindex $maps 0 0] ne "VDD" || [lindex $maps 0 1] != $vdd
-            || [lindex $maps 1] ne {VSS 0}} {
-            lappend wrong "$name: voltage_map $maps"
-        }
-        if {[dict get $library name] ne "pisco_sg13g2_stdcell_$name"} { lappend wrong "$name: library name" }
+        lappend wrong {*}[header_faults $path $name $corner]
     }
     list [dict size $corners] $wrong
 } -result {9 {}}
+
+# The flow's own files, so make lib must run before this suite
+test liberty-header-every-written-file {every Liberty file of make lib states its corner's voltage and temperature} -body {
+    set corners [locked_corners]
+    set folder [file join $::tests_dir .. build lib]
+    set written [lsort [glob -nocomplain -directory $folder -tails pisco_sg13g2_stdcell_*.lib]]
+    set wanted [lsort [lmap name [dict keys $corners] {string cat pisco_sg13g2_stdcell_ $name .lib}]]
+    if {$written ne $wanted} { error "build/lib holds {$written}, not the locked corners' {$wanted}" }
+    set wrong {}
+    dict for {name corner} $corners {
+        lappend wrong {*}[header_faults [file join $folder pisco_sg13g2_stdcell_$name.lib] $name $corner]
+    }
+    list [llength $written] $wrong
+} -result {9 {}}
+
+test liberty-header-faults-seen {the header comparison sees a wrong voltage, temperature and name} -body {
+    set path [file join $::test_build liberty_header_wrong.lib]
+    set channel [open $path w]
+    puts $channel [join [::pisco::liberty::header typ_1p50V_25C {process tt vdd 1.50 temp 25} $shipped] \n]
+    puts $channel "\}"
+    close $channel
+    header_faults $path slow_1p08V_125C {process ss vdd 1.08 temp 125}
+} -result {{slow_1p08V_125C: 1.5 not 1.08} {slow_1p08V_125C: 25 not 125} {slow_1p08V_125C: operating conditions} {slow_1p08V_125C: voltage_map {VDD 1.5} {VSS 0}} {slow_1p08V_125C: library name}}
 
 test liberty-header-units-follow-shipped {units and thresholds are the shipped typical file's} -body {
     set corner {process ss vdd 1.08 temp 125}

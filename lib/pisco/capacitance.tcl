@@ -359,6 +359,13 @@ proc ::pisco::capacitance::measure {cells corner jobs} {
 
 # Per pin capacitance of several cell models at one corner, run as one batch
 proc ::pisco::capacitance::measure_models {models corner jobs} {
+    return [dict get [measure_corners $models [dict create only $corner] $jobs] only]
+}
+
+# Per pin capacitance of several cell models at several corners, every deck in one batch, so
+# that the long sg13g2_mux4_1 runs of all corners share the workers. corners is a dict of
+# name -> corner, and the result a dict of name -> cell -> pin -> figures.
+proc ::pisco::capacitance::measure_corners {models corners jobs} {
     foreach model $models {
         check_model $model
     }
@@ -366,23 +373,30 @@ proc ::pisco::capacitance::measure_models {models corner jobs} {
     foreach model $models {
         set inputs [dict get $model inputs]
         set three_state [dict get $model three_state]
-        lappend batch [job [dict get $model name] $inputs $corner [windows $inputs $three_state] $three_state]
+        dict for {name corner} $corners {
+            lappend batch [job [dict get $model name] $inputs $corner [windows $inputs $three_state] $three_state]
+        }
     }
+    set charges [::pisco::ngspice::run $batch $jobs char_capacitance]
     set measured {}
-    foreach model $models charges [::pisco::ngspice::run $batch $jobs char_capacitance] {
+    set index 0
+    foreach model $models {
         set cell [dict get $model name]
         set inputs [dict get $model inputs]
         set three_state [dict get $model three_state]
-        dict set measured $cell [summary $cell $inputs [windows $inputs $three_state] \
-            [dict get $corner vdd] $charges $three_state]
+        dict for {name corner} $corners {
+            dict set measured $name $cell [summary $cell $inputs [windows $inputs $three_state] \
+                [dict get $corner vdd] [lindex $charges $index] $three_state]
+            incr index
+        }
     }
     return $measured
 }
 
 # STORED RESULTS
 
-# Every input and three-state output of every model at each named corner, one batch of runs
-# per corner. Nothing is kept unless every run succeeds.
+# Every input and three-state output of every model at each named corner, all in one batch of
+# runs. Nothing is kept unless every run succeeds.
 proc ::pisco::capacitance::characterise {corner_names models jobs} {
     variable results
     if {![llength $corner_names]} { error "char_capacitance: no corner defined or given" }
@@ -390,11 +404,11 @@ proc ::pisco::capacitance::characterise {corner_names models jobs} {
     set corner_names [lsort -unique $corner_names]
     set cells [lsort -unique [lmap model $models {dict get $model name}]]
 
-    set measured {}
+    set corners {}
     foreach name $corner_names {
-        dict set measured $name [measure_models $models [::pisco::corner $name] $jobs]
+        dict set corners $name [::pisco::corner $name]
     }
-    dict for {name values} $measured {
+    dict for {name values} [measure_corners $models $corners $jobs] {
         dict set results $name $values
     }
     return [expr {[llength $corner_names] * [llength $cells]}]

@@ -113,9 +113,10 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
     set failures 0
     set compared 0
     set items {}
-    set signed {}
+    set sections {}
     foreach process $processes {
         set reference [::pisco::iddq::stored $cell $inputs $bus_pin $states $process $points]
+        set section_items {}
         set point_index 0
         foreach point $points {
             lassign $point vdd temp
@@ -135,8 +136,7 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
                     set item [compare $ours $theirs $percent $pin_floor]
                     dict set item where [format "state %s %s at %s %s V %s C" $name $pin $process $vdd $temp]
                     dict set item values [list $ours $theirs]
-                    lappend items $item
-                    lappend signed [dict get $item signed_pct]
+                    lappend section_items $item
                     incr compared
                     if {![dict get $item pass]} {
                         incr failures
@@ -148,16 +148,18 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
             }
             incr point_index
         }
+        lappend items {*}$section_items
+        dict set sections $process [dict create worst [worst $section_items] \
+            histogram [histogram [lmap item $section_items {dict get $item signed_pct}]]]
     }
-    set pick [worst $items]
-    lassign [dict get $pick values] ours theirs
     set head [format "unseen points of %s at %s: %d states x %d points, %d values" \
         $cell [join $processes ,] [llength $states] [llength $points] $compared]
-    set text [list $head \
-        [format "  worst: %s: model %.4g, reference %.4g, error %.3g (%.2f%%), %.0f%% of its allowance" \
-            [dict get $pick where] $ours $theirs [dict get $pick error] [dict get $pick signed_pct] \
-            [expr {100.0 * [dict get $pick error] / [dict get $pick allowed]}]] \
-        "  signed error of every current and power:" [histogram_text [histogram $signed]]]
+    set pick [worst $items]
+    set text [list $head "  worst: [worst_text $pick]"]
+    dict for {process section} $sections {
+        lappend text "  mos_$process worst: [worst_text [dict get $section worst]]" \
+            "  mos_$process signed error of every current and power:" [histogram_text [dict get $section histogram]]
+    }
     lappend text {*}$lines
     if {$failures} {
         lappend text "UNSEEN FAIL $cell: $failures of $compared values beyond the limit"
@@ -170,5 +172,12 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
         file mkdir [file dirname $report]
         ::pisco::ngspice::write_atomic $report [expr {$title eq "" ? "" : "$title\n"}]$text\n
     }
-    return [dict create cell $cell failures $failures compared $compared worst $pick]
+    return [dict create cell $cell failures $failures compared $compared worst $pick sections $sections]
+}
+
+proc ::pisco::check::worst_text {item} {
+    lassign [dict get $item values] ours theirs
+    return [format "%s: model %.4g, reference %.4g, error %.3g (%.2f%%), %.0f%% of its allowance" \
+        [dict get $item where] $ours $theirs [dict get $item error] [dict get $item signed_pct] \
+        [expr {100.0 * [dict get $item error] / [dict get $item allowed]}]]
 }
