@@ -33,8 +33,8 @@ findings are the rows T1 to T12 in the second table.
      - Every device outside a network whose terminals are not all at one level is a single
        device contributor, typed gate_on, gate_off or junction.
      - ``contrib-partition-every-state`` (every state and bus level of the eight cells) and
-       ``contrib-transmission-gate-pmos``. The unseen-point check of sg13g2_mux4_1 runs at
-       mos_tt (``make unseen``). At mos_ss it is not built yet (``scope:unseen-points``).
+       ``contrib-transmission-gate-pmos``, and the unseen-point check of sg13g2_mux4_1 at all
+       five sections, mos_ss included (``make unseen``).
    * - R2, two spinning ngspice threads
      - Two unpinned ``ngspice -b`` jobs on 2 cores took 24.7 s for an 8-state batch that took
        1.3 s pinned.
@@ -49,8 +49,9 @@ findings are the rows T1 to T12 in the second table.
      - high
      - Units and thresholds come from the shipped header. Voltage, temperature, operating
        conditions and ``default_operating_conditions`` come from the corner.
-     - ``liberty-header-every-corner`` (all nine corners) and the liberty check of
-       ``signoff run``.
+     - ``liberty-header-every-corner`` (all nine corners), ``liberty-header-every-written-file``
+       (the nine files of ``make lib``), ``liberty-header-faults-seen`` and the liberty check of
+       ``signoff run``, which now reads all nine corners.
    * - R4, the kelvin fault could only crash
      - sg13g2_buf_8 at 52 C passed as 325.15 to ``evaluate`` trips its range check, which no
        check counts as a catch.
@@ -142,7 +143,9 @@ findings are the rows T1 to T12 in the second table.
      - Each ``tx_leakage`` holds one ``deck`` element per process section with a ``process``
        attribute. ``evaluate`` selects by it and fails when it is absent.
      - ``contrib-round-trip-decks`` and ``contrib-round-trip-child`` (tt and ss read back from
-       XML and cache alone in a new tclsh).
+       XML and cache alone in a new tclsh), and ``commands-cli-two-sections`` (``bin/pisco
+       leakage`` at mos_ss and mos_ff in a fresh process, and a refusal at mos_sf, which the
+       model has no deck for).
    * - R12, ABC also needs a buffer
      - The eight cells without sg13g2_buf_8 stopped ``abc -liberty`` with "cannot detect the
        buffer gate", also with the shipped typical file restricted by ``-dont_use``.

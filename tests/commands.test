@@ -289,6 +289,40 @@ test commands-cli-bus "sg13g2_ebufn_2 prints six rows: two driven states and two
     list $status [lindex $lines 0] [lmap row $rows {lrange $row 0 1}] $wrong
 } -result {0 when,bus,power_pW,VDD_pA,VSS_pA,A_pA,TE_B_pA,Z_pA,extrapolated {{!A&!TE_B {}} {!A&TE_B 0} {!A&TE_B 1} {A&!TE_B {}} {A&TE_B 0} {A&TE_B 1}} {}}
 
+test commands-cli-two-sections "a fresh process answers at mos_ss and mos_ff from the model and cache, and refuses mos_sf" -body {
+    test_kit
+    define_cell sg13g2_nand2_1
+    char_leakage -process {ss ff} -jobs 2
+    set folder [file join $::test_build two_sections]
+    file delete -force $folder
+    write_contributors -dir [file join $folder contrib]
+    file link -symbolic [file join $folder cache] [file join $::test_build cache]
+    set decks [lsort -unique [lmap deck [regexp -all -inline {<deck process="[a-z]+"} [read_text [file join $folder contrib sg13g2_nand2_1.xml]]] {
+        lindex [split $deck \"] 1
+    }]]
+
+    # each section's rows against the same sums in this process
+    set wrong {}
+    foreach process {ss ff} {
+        lassign [cli leakage -cell sg13g2_nand2_1 -process $process -vdd 1.37 -temp 52 -build $folder] status output
+        if {$status} { lappend wrong "$process: $output"; continue }
+        dict set rows $process [lrange [split $output \n] 1 end]
+        foreach line [dict get $rows $process] result [::pisco::evaluate::cell [::pisco::cell_model sg13g2_nand2_1] $process 1.37 52] {
+            set fields [split $line ,]
+            if {[lindex $fields 0] ne [dict get $result when]
+                || ![close_enough [lindex $fields 2] [dict get $result power] 1e-5]
+                || ![close_enough [lindex $fields 3] [dict get $result currents VDD] 1e-5]} {
+                lappend wrong "$process: $line"
+            }
+        }
+    }
+    set ratio [expr {[lindex [split [lindex [dict get $rows ff] 0] ,] 2] / [lindex [split [lindex [dict get $rows ss] 0] ,] 2]}]
+    lassign [cli leakage -cell sg13g2_nand2_1 -process sf -vdd 1.37 -temp 52 -build $folder] status output
+    list $decks $wrong [expr {$ratio > 2}] $status [string match "pisco: cell sg13g2_nand2_1, state *: contributor has no deck at process sf*" $output]
+} -cleanup {
+    dict unset ::pisco::cells sg13g2_nand2_1
+} -result {{ff ss} {} 1 1 1}
+
 test commands-cli-octal "-temp 012 gives the 12 C rows, not the 10 C ones" -body {
     characterised
     set rows {}
