@@ -183,8 +183,86 @@ test iddq-check-without-reference {check_iddq before char_iddq is refused} -body
 } -returnCodes error -result {no IDDQ reference of cell sg13g2_inv_1 at process tt (run char_iddq first)}
 
 test iddq-check-other-points {a reference run at other points is refused} -body {
-    set ::pisco::iddq::results [dict create sg13g2_inv_1 [dict create tt [dict create inputs A bus_pin {} states {{0 {}} {1 {}}} points {{1.13 -37}} currents {}]]]
+    set ::pisco::iddq::results [dict create sg13g2_inv_1 [dict create tt [dict create unseen [dict create inputs A bus_pin {} states {{0 {}} {1 {}}} points {{1.13 -37}} currents {}]]]]
     ::pisco::iddq::stored sg13g2_inv_1 A {} {{0 {}} {1 {}}} tt {{1.37 -37}}
 } -returnCodes error -result {the IDDQ reference of cell sg13g2_inv_1 at process tt was run for other points}
+
+# CORNER REFERENCE
+
+proc corner_kit {} {
+    test_kit
+    define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+    define_corner typ_1p50V_25C -process tt -vdd 1.50 -temp 25
+    define_corner slow_1p08V_125C -process ss -vdd 1.08 -temp 125
+    define_cell sg13g2_inv_1
+}
+
+# The unseen-style run holds the two corner points among other points in another order, so it
+# is another deck and another ngspice run. A corner that took the other corner's point would
+# be off by far more than the tolerance, because leakage grows fast from 1.2 V to 1.5 V.
+test iddq-corner-against-reference {char_iddq -corner at two tt corners of sg13g2_inv_1 gives the currents of a reference run at their points} -body {
+    corner_kit
+    set sections [char_iddq -cell sg13g2_inv_1 -corner {typ_1p50V_25C typ_1p20V_25C} -jobs 1]
+    set other [::pisco::iddq::reference sg13g2_inv_1 A {} {{0 {}} {1 {}}} tt {{1.13 -37} {1.5 25} {1.2 25}} 1]
+    set wrong {}
+    foreach name {typ_1p20V_25C typ_1p50V_25C} point {2 1} {
+        set entry [::pisco::iddq::at_corner sg13g2_inv_1 $name [::pisco::corner $name]]
+        foreach state {0 1} {
+            foreach pin {VDD VSS A} {
+                set corner_value [dict get $entry currents $state $pin]
+                set reference_value [dict get $other $point,$state $pin]
+                if {![close_enough $corner_value $reference_value 1e-6]} {
+                    lappend wrong "$name state $state $pin: corner $corner_value pA, reference $reference_value pA"
+                }
+            }
+        }
+    }
+    set low [dict get [::pisco::iddq::at_corner sg13g2_inv_1 typ_1p20V_25C [::pisco::corner typ_1p20V_25C]] currents 1 VDD]
+    set high [dict get [::pisco::iddq::at_corner sg13g2_inv_1 typ_1p50V_25C [::pisco::corner typ_1p50V_25C]] currents 1 VDD]
+    list $sections $wrong [expr {$high > 1.2 * $low}]
+} -result {1 {} 1}
+
+test iddq-corner-beside-unseen {unseen and corner references of one cell and section stand side by side} -body {
+    corner_kit
+    char_iddq -cell sg13g2_inv_1 -corner typ_1p20V_25C -jobs 1
+    set before [::pisco::iddq::at_corner sg13g2_inv_1 typ_1p20V_25C [::pisco::corner typ_1p20V_25C]]
+    char_iddq -cell sg13g2_inv_1 -process tt -jobs 1
+    set points [::pisco::check::unseen_points [::pisco::grid]]
+    set unseen [::pisco::iddq::stored sg13g2_inv_1 A {} {{0 {}} {1 {}}} tt $points]
+    set after [::pisco::iddq::at_corner sg13g2_inv_1 typ_1p20V_25C [::pisco::corner typ_1p20V_25C]]
+    char_iddq -cell sg13g2_inv_1 -corner typ_1p20V_25C -jobs 1
+    list [dict size $unseen] [expr {$before eq $after}] \
+        [dict size [::pisco::iddq::stored sg13g2_inv_1 A {} {{0 {}} {1 {}}} tt $points]]
+} -result {18 1 18}
+
+test iddq-corner-sections {corners of two process sections take one run each and keep their own process} -body {
+    corner_kit
+    set sections [char_iddq -cell sg13g2_inv_1 -corner {typ_1p20V_25C slow_1p08V_125C} -jobs 2]
+    set slow [::pisco::iddq::at_corner sg13g2_inv_1 slow_1p08V_125C [::pisco::corner slow_1p08V_125C]]
+    set typical [::pisco::iddq::at_corner sg13g2_inv_1 typ_1p20V_25C [::pisco::corner typ_1p20V_25C]]
+    list $sections [dict get $slow point] [lmap state {0 1} {expr {[dict get $slow currents $state VDD] > 3 * [dict get $typical currents $state VDD]}}] \
+        [dict exists $::pisco::iddq::results sg13g2_inv_1 ss corners slow_1p08V_125C]
+} -result {2 {1.08 125.0} {1 1} 1}
+
+test iddq-corner-without-run {a corner without its run is refused} -body {
+    corner_kit
+    ::pisco::iddq::at_corner sg13g2_inv_1 typ_1p50V_25C [::pisco::corner typ_1p50V_25C]
+} -returnCodes error -result {no IDDQ reference of cell sg13g2_inv_1 at corner typ_1p50V_25C (run char_iddq -cell sg13g2_inv_1 -corner typ_1p50V_25C first)}
+
+test iddq-corner-other-point {a corner whose point differs from its run is refused} -body {
+    set ::pisco::iddq::results [dict create sg13g2_inv_1 [dict create tt [dict create corners [dict create typ_1p20V_25C \
+        [dict create inputs A bus_pin {} states {{0 {}} {1 {}}} point {1.2 25} currents {}]]]]]
+    ::pisco::iddq::at_corner sg13g2_inv_1 typ_1p20V_25C {process tt vdd 1.2 temp 27}
+} -returnCodes error -result {the IDDQ reference of cell sg13g2_inv_1 at corner typ_1p20V_25C was run at 1.2 V 25 C, not 1.2 V 27 C}
+
+test iddq-corner-with-process {-corner and -process together are refused} -body {
+    corner_kit
+    char_iddq -cell sg13g2_inv_1 -corner typ_1p20V_25C -process tt
+} -returnCodes error -result {char_iddq: -corner runs at each corner's own process section, so -process cannot be given with it}
+
+test iddq-corner-undefined {a corner that is not defined is refused} -body {
+    corner_kit
+    char_iddq -cell sg13g2_inv_1 -corner {typ_1p20V_25C nokit_corner}
+} -returnCodes error -result {corner nokit_corner is not defined}
 
 cleanupTests

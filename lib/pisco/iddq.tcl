@@ -1,5 +1,5 @@
 namespace eval ::pisco::iddq {
-    variable results {}         ;# cell -> process -> inputs, bus pin, states, points, currents
+    variable results {}         ;# cell -> process -> unseen or corners -> corner name -> reference
 }
 
 # The reference reads its ports and writes its deck without the netlist, logic, contributor or
@@ -160,25 +160,67 @@ proc ::pisco::iddq::model_states {model} {
     return [list [lindex $buses 0] [lmap state [dict get $model states] {list [dict get $state vector] [dict get $state bus]}]]
 }
 
-# Runs the reference of one cell at each process section and keeps it for the checks
+# Runs the reference of one cell at the unseen points of each process section
 proc ::pisco::iddq::characterise {cell inputs bus_pin states processes points jobs} {
     variable results
     foreach process $processes {
-        dict set results $cell $process [dict create inputs $inputs bus_pin $bus_pin states $states points $points \
-            currents [reference $cell $inputs $bus_pin $states $process $points $jobs]]
+        dict set results $cell $process unseen [dict create inputs $inputs bus_pin $bus_pin states $states \
+            points $points currents [reference $cell $inputs $bus_pin $states $process $points $jobs]]
     }
 }
 
+# Runs the reference of one cell at the corners' own points. The corners of one process
+# section share one run, and each corner keeps its own point's currents by state index.
+proc ::pisco::iddq::characterise_corners {cell inputs bus_pin states corners jobs} {
+    variable results
+    set sections {}
+    dict for {name corner} $corners {
+        dict lappend sections [dict get $corner process] $name
+    }
+    dict for {process names} $sections {
+        set points [lmap name $names {list [dict get $corners $name vdd] [dict get $corners $name temp]}]
+        set currents [reference $cell $inputs $bus_pin $states $process $points $jobs]
+        set point_index 0
+        foreach name $names point $points {
+            set by_state {}
+            for {set state 0} {$state < [llength $states]} {incr state} {
+                dict set by_state $state [dict get $currents $point_index,$state]
+            }
+            dict set results $cell $process corners $name [dict create inputs $inputs bus_pin $bus_pin \
+                states $states point $point currents $by_state]
+            incr point_index
+        }
+    }
+    return [dict size $sections]
+}
+
+# Reference at the unseen points, as "point,state" -> currents
 proc ::pisco::iddq::stored {cell inputs bus_pin states process points} {
     variable results
-    if {![dict exists $results $cell $process]} {
+    if {![dict exists $results $cell $process unseen]} {
         error "no IDDQ reference of cell $cell at process $process (run char_iddq first)"
     }
-    set entry [dict get $results $cell $process]
+    set entry [dict get $results $cell $process unseen]
     foreach key {inputs bus_pin states points} {
         if {[dict get $entry $key] ne [set $key]} {
             error "the IDDQ reference of cell $cell at process $process was run for other $key"
         }
     }
     return [dict get $entry currents]
+}
+
+# Reference at one corner: inputs, bus pin, states {vector bus}, point and currents by state
+# index. A corner defined again at another point no longer matches its run.
+proc ::pisco::iddq::at_corner {cell name corner} {
+    variable results
+    set process [dict get $corner process]
+    if {![dict exists $results $cell $process corners $name]} {
+        error "no IDDQ reference of cell $cell at corner $name (run char_iddq -cell $cell -corner $name first)"
+    }
+    set entry [dict get $results $cell $process corners $name]
+    lassign [dict get $entry point] vdd temp
+    if {abs($vdd - [dict get $corner vdd]) > 1e-9 || abs($temp - [dict get $corner temp]) > 1e-9} {
+        error "the IDDQ reference of cell $cell at corner $name was run at $vdd V $temp C, not [dict get $corner vdd] V [dict get $corner temp] C"
+    }
+    return $entry
 }

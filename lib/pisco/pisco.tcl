@@ -406,20 +406,32 @@ proc ::write_liberty {args} {
     return $path
 }
 
-::pisco::command char_iddq "runs the direct IDDQ reference of a defined cell at the unseen points" \
-    "one run of the kit SPICE netlist per process section, every state at every unseen point, and one more for the states of a three-state output on a bus" "cache entries in BUILD/cache" {
+::pisco::command char_iddq "runs the direct IDDQ reference of a defined cell at the unseen points or at defined corners" \
+    "one run of the kit SPICE netlist per process section, every state at every unseen point or at the points of the named corners in that section, and one more for the states of a three-state output on a bus" "cache entries in BUILD/cache" {
     -cell    {kind name required 1 help "a defined cell"}
-    -process {kind processes default "unseen_process of the limits" help "process sections"}
+    -process {kind processes default "unseen_process of the limits" help "process sections of the unseen points"}
+    -corner  {kind names default "none (the unseen points)" help "defined corners, each run at its own process section, VDD and temperature instead of the unseen points"}
     -jobs    {kind count default "the core count" help "ngspice runs at a time"}
 }
 proc ::char_iddq {args} {
     set options [::pisco::arguments char_iddq $args]
     set cell [dict get $options cell]
     set model [::pisco::cell_model $cell]
+    lassign [::pisco::iddq::model_states $model] bus_pin states
+    set jobs [::pisco::jobs $options]
+    if {[dict exists $options corner]} {
+        if {[dict exists $options process]} {
+            error "char_iddq: -corner runs at each corner's own process section, so -process cannot be given with it"
+        }
+        set corners {}
+        foreach name [dict get $options corner] {
+            dict set corners $name [::pisco::corner $name]
+        }
+        return [::pisco::iddq::characterise_corners $cell [dict get $model inputs] $bus_pin $states $corners $jobs]
+    }
     set processes [::pisco::unseen_processes $options]
     set points [::pisco::check::unseen_points [::pisco::grid]]
-    lassign [::pisco::iddq::model_states $model] bus_pin states
-    ::pisco::iddq::characterise $cell [dict get $model inputs] $bus_pin $states $processes $points [::pisco::jobs $options]
+    ::pisco::iddq::characterise $cell [dict get $model inputs] $bus_pin $states $processes $points $jobs
     return [llength $processes]
 }
 

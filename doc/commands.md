@@ -135,19 +135,20 @@ Writes: DIR/pisco_sg13g2_stdcell_CORNER.lib.
 
 ## char_iddq
 
-Runs the direct IDDQ reference of a defined cell at the unseen points.
+Runs the direct IDDQ reference of a defined cell at the unseen points or at defined corners.
 
 ```
-char_iddq -cell NAME [-process PROCESSES] [-jobs COUNT]
+char_iddq -cell NAME [-process PROCESSES] [-corner NAMES] [-jobs COUNT]
 ```
 
 | argument | value | default | meaning |
 | --- | --- | --- | --- |
 | `-cell` | a letter or underscore, then letters, digits and underscores | required | a defined cell |
-| `-process` | a list of tt ss ff sf fs, each once | unseen_process of the limits | process sections |
+| `-process` | a list of tt ss ff sf fs, each once | unseen_process of the limits | process sections of the unseen points |
+| `-corner` | a list of names, each once | none (the unseen points) | defined corners, each run at its own process section, VDD and temperature instead of the unseen points |
 | `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
 
-Simulates: one run of the kit SPICE netlist per process section, every state at every unseen point, and one more for the states of a three-state output on a bus.
+Simulates: one run of the kit SPICE netlist per process section, every state at every unseen point or at the points of the named corners in that section, and one more for the states of a three-state output on a bus.
 Writes: cache entries in BUILD/cache.
 
 ## check_iddq
