@@ -12,7 +12,7 @@ namespace eval ::pisco {
     variable jobs_limit 1024
 }
 
-foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty iddq check} {
+foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty iddq check written} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
@@ -449,6 +449,22 @@ proc ::check_iddq {args} {
     set options [dict merge [dict create report "" model [file join $::pisco::build contrib $cell.xml]] $options]
     return [::pisco::check::unseen $cell [::pisco::unseen_processes $options] [dict get $options report] \
         [dict get $options model] [dict get $options title]]
+}
+
+::pisco::command check_liberty "reads a written Liberty back by OpenSTA's rule and compares every state with the IDDQ reference of char_iddq -corner" - \
+    "the report, when -report is given" {
+    -lib    {kind path required 1 help "written Liberty file"}
+    -corner {kind name required 1 help "the defined corner that the file was written for"}
+    -cell   {kind names default "every cell of the file" help "cells to check"}
+    -report {kind path default "none" help "report file"}
+    -title  {kind text value "" help "first line of the report"}
+}
+proc ::check_liberty {args} {
+    set options [::pisco::arguments check_liberty $args]
+    set name [dict get $options corner]
+    set options [dict merge [dict create cell {} report ""] $options]
+    return [::pisco::written::check [dict get $options lib] $name [::pisco::corner $name] [dict get $options cell] \
+        [dict get $options report] [dict get $options title]]
 }
 
 ::pisco::command leakage "prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage)" - \

@@ -170,6 +170,25 @@ check_iddq -cell NAME [-process PROCESSES] [-model PATH] [-report PATH] [-title 
 Simulates: nothing.
 Writes: the report, when -report is given.
 
+## check_liberty
+
+Reads a written Liberty back by OpenSTA's rule and compares every state with the IDDQ reference of char_iddq -corner.
+
+```
+check_liberty -lib PATH -corner NAME [-cell NAMES] [-report PATH] [-title TEXT]
+```
+
+| argument | value | default | meaning |
+| --- | --- | --- | --- |
+| `-lib` | a file or folder | required | written Liberty file |
+| `-corner` | a letter or underscore, then letters, digits and underscores | required | the defined corner that the file was written for |
+| `-cell` | a list of names, each once | every cell of the file | cells to check |
+| `-report` | a file or folder | none | report file |
+| `-title` | any text | empty | first line of the report |
+
+Simulates: nothing.
+Writes: the report, when -report is given.
+
 ## leakage
 
 Prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage).
