@@ -12,7 +12,7 @@ namespace eval ::pisco {
     variable jobs_limit 1024
 }
 
-foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty iddq check} {
+foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty iddq check written} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
@@ -406,20 +406,32 @@ proc ::write_liberty {args} {
     return $path
 }
 
-::pisco::command char_iddq "runs the direct IDDQ reference of a defined cell at the unseen points" \
-    "one run of the kit SPICE netlist per process section, every state at every unseen point, and one more for the states of a three-state output on a bus" "cache entries in BUILD/cache" {
+::pisco::command char_iddq "runs the direct IDDQ reference of a defined cell at the unseen points or at defined corners" \
+    "one run of the kit SPICE netlist per process section, every state at every unseen point or at the points of the named corners in that section, and one more for the states of a three-state output on a bus" "cache entries in BUILD/cache" {
     -cell    {kind name required 1 help "a defined cell"}
-    -process {kind processes default "unseen_process of the limits" help "process sections"}
+    -process {kind processes default "unseen_process of the limits" help "process sections of the unseen points"}
+    -corner  {kind names default "none (the unseen points)" help "defined corners, each run at its own process section, VDD and temperature instead of the unseen points"}
     -jobs    {kind count default "the core count" help "ngspice runs at a time"}
 }
 proc ::char_iddq {args} {
     set options [::pisco::arguments char_iddq $args]
     set cell [dict get $options cell]
     set model [::pisco::cell_model $cell]
+    lassign [::pisco::iddq::model_states $model] bus_pin states
+    set jobs [::pisco::jobs $options]
+    if {[dict exists $options corner]} {
+        if {[dict exists $options process]} {
+            error "char_iddq: -corner runs at each corner's own process section, so -process cannot be given with it"
+        }
+        set corners {}
+        foreach name [dict get $options corner] {
+            dict set corners $name [::pisco::corner $name]
+        }
+        return [::pisco::iddq::characterise_corners $cell [dict get $model inputs] $bus_pin $states $corners $jobs]
+    }
     set processes [::pisco::unseen_processes $options]
     set points [::pisco::check::unseen_points [::pisco::grid]]
-    lassign [::pisco::iddq::model_states $model] bus_pin states
-    ::pisco::iddq::characterise $cell [dict get $model inputs] $bus_pin $states $processes $points [::pisco::jobs $options]
+    ::pisco::iddq::characterise $cell [dict get $model inputs] $bus_pin $states $processes $points $jobs
     return [llength $processes]
 }
 
@@ -437,6 +449,22 @@ proc ::check_iddq {args} {
     set options [dict merge [dict create report "" model [file join $::pisco::build contrib $cell.xml]] $options]
     return [::pisco::check::unseen $cell [::pisco::unseen_processes $options] [dict get $options report] \
         [dict get $options model] [dict get $options title]]
+}
+
+::pisco::command check_liberty "reads a written Liberty back by OpenSTA's rule and compares every state with the IDDQ reference of char_iddq -corner" - \
+    "the report, when -report is given" {
+    -lib    {kind path required 1 help "written Liberty file"}
+    -corner {kind name required 1 help "the defined corner that the file was written for"}
+    -cell   {kind names default "every cell of the file" help "cells to check"}
+    -report {kind path default "none" help "report file"}
+    -title  {kind text value "" help "first line of the report"}
+}
+proc ::check_liberty {args} {
+    set options [::pisco::arguments check_liberty $args]
+    set name [dict get $options corner]
+    set options [dict merge [dict create cell {} report ""] $options]
+    return [::pisco::written::check [dict get $options lib] $name [::pisco::corner $name] [dict get $options cell] \
+        [dict get $options report] [dict get $options title]]
 }
 
 ::pisco::command leakage "prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage)" - \
