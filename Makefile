@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 UNSEEN_CELLS = sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8 \
                sg13g2_inv_1 sg13g2_nand2_1
 
-.PHONY: lib test unit unseen clean
+.PHONY: lib test unit unseen written clean
 
 lib:
 	bin/pisco flows/sg13g2.tcl
@@ -13,7 +13,10 @@ unit:
 unseen:
 	@status=0; for cell in $(UNSEEN_CELLS); do bin/pisco flows/unseen.tcl $$cell || status=1; done; exit $$status
 
-test: lib unit unseen
+written:
+	bin/pisco flows/written.tcl
+
+test: lib unit unseen written
 
 clean:
 	rm -rf build

@@ -244,6 +244,25 @@ test iddq-corner-sections {corners of two process sections take one run each and
         [dict exists $::pisco::iddq::results sg13g2_inv_1 ss corners slow_1p08V_125C]
 } -result {2 {1.08 125.0} {1 1} 1}
 
+test iddq-sections-one-batch {the decks of several sections go to the runner in one batch and give the currents of separate runs} -setup {
+    rename ::pisco::ngspice::run ::pisco::ngspice::real_run
+    set ::batches {}
+    proc ::pisco::ngspice::run {jobs workers label} {
+        lappend ::batches [llength $jobs]
+        return [real_run $jobs $workers $label]
+    }
+} -body {
+    set states {{{0 0} {}} {{0 1} 0} {{0 1} 1} {{1 0} {}}}
+    set runs {{tt {{1.2 25}}} {ss {{1.08 125} {1.35 125}}}}
+    set together [::pisco::iddq::references sg13g2_ebufn_2 {A TE_B} Z $states $runs 2]
+    set alone [lmap run $runs {::pisco::iddq::reference sg13g2_ebufn_2 {A TE_B} Z $states {*}$run 2}]
+    list $::batches [expr {$together eq $alone}] [dict size [lindex $together 1]] \
+        [expr {[dict get [lindex $together 1] 0,1 VDD] != [dict get [lindex $together 1] 1,1 VDD]}]
+} -cleanup {
+    rename ::pisco::ngspice::run {}
+    rename ::pisco::ngspice::real_run ::pisco::ngspice::run
+} -result {{4 2 2} 1 8 1}
+
 test iddq-corner-without-run {a corner without its run is refused} -body {
     corner_kit
     ::pisco::iddq::at_corner sg13g2_inv_1 typ_1p50V_25C [::pisco::corner typ_1p50V_25C]

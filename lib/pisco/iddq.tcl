@@ -111,6 +111,12 @@ proc ::pisco::iddq::parse {inputs points state_count output} {
 # at that level with a source of its own, like an input, so those states run in a second deck,
 # and the output of the others is left open.
 proc ::pisco::iddq::reference {cell inputs bus_pin states process points jobs} {
+    return [lindex [references $cell $inputs $bus_pin $states [list [list $process $points]] $jobs] 0]
+}
+
+# The same for several runs {process points}, all decks in one batch so that the sections
+# share the workers. Returns the currents of each run in order.
+proc ::pisco::iddq::references {cell inputs bus_pin states runs jobs} {
     set kit [::pisco::kit]
     set ports [ports [dict get $kit spice] $cell]
     set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
@@ -132,25 +138,30 @@ proc ::pisco::iddq::reference {cell inputs bus_pin states process points jobs} {
     }
     set batch {}
     set taken {}
-    dict for {group entries} $groups {
-        if {![llength $entries]} continue
-        set pins [expr {$group eq "driven" ? [concat $inputs [list $bus_pin]] : $inputs}]
-        set vectors [lmap entry $entries {lindex $entry 1}]
-        set text [deck $cell $ports $pins $vectors $process $points $key]
-        lappend batch [dict create text $text parser [list ::pisco::iddq::parse $pins $points [llength $vectors]]]
-        lappend taken [lmap entry $entries {lindex $entry 0}]
+    foreach run $runs {
+        lassign $run process points
+        dict for {group entries} $groups {
+            if {![llength $entries]} continue
+            set pins [expr {$group eq "driven" ? [concat $inputs [list $bus_pin]] : $inputs}]
+            set vectors [lmap entry $entries {lindex $entry 1}]
+            set text [deck $cell $ports $pins $vectors $process $points $key]
+            lappend batch [dict create text $text parser [list ::pisco::iddq::parse $pins $points [llength $vectors]]]
+            lappend taken [list $run [lmap entry $entries {lindex $entry 0}]]
+        }
     }
     set currents {}
-    foreach indices $taken result [::pisco::ngspice::run $batch $jobs char_iddq] {
+    foreach entry $taken result [::pisco::ngspice::run $batch $jobs char_iddq] {
+        lassign $entry run indices
+        set points [lindex $run 1]
         for {set point 0} {$point < [llength $points]} {incr point} {
             set position 0
             foreach index $indices {
-                dict set currents $point,$index [dict get $result $point,$position]
+                dict set currents $run $point,$index [dict get $result $point,$position]
                 incr position
             }
         }
     }
-    return $currents
+    return [lmap run $runs {dict get $currents $run}]
 }
 
 # Bus pin and states {vector bus} of a contributor model, in its own order
@@ -163,9 +174,10 @@ proc ::pisco::iddq::model_states {model} {
 # Runs the reference of one cell at the unseen points of each process section
 proc ::pisco::iddq::characterise {cell inputs bus_pin states processes points jobs} {
     variable results
-    foreach process $processes {
+    set runs [lmap process $processes {list $process $points}]
+    foreach process $processes currents [references $cell $inputs $bus_pin $states $runs $jobs] {
         dict set results $cell $process unseen [dict create inputs $inputs bus_pin $bus_pin states $states \
-            points $points currents [reference $cell $inputs $bus_pin $states $process $points $jobs]]
+            points $points currents $currents]
     }
 }
 
@@ -177,9 +189,13 @@ proc ::pisco::iddq::characterise_corners {cell inputs bus_pin states corners job
     dict for {name corner} $corners {
         dict lappend sections [dict get $corner process] $name
     }
+    set runs {}
     dict for {process names} $sections {
-        set points [lmap name $names {list [dict get $corners $name vdd] [dict get $corners $name temp]}]
-        set currents [reference $cell $inputs $bus_pin $states $process $points $jobs]
+        lappend runs [list $process [lmap name $names {list [dict get $corners $name vdd] [dict get $corners $name temp]}]]
+    }
+    foreach run $runs currents [references $cell $inputs $bus_pin $states $runs $jobs] {
+        lassign $run process points
+        set names [dict get $sections $process]
         set point_index 0
         foreach name $names point $points {
             set by_state {}

@@ -10,8 +10,24 @@ Everything a flow makes goes below the build folder, which is `build` in the fol
 
 | command | does |
 | --- | --- |
-| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib` and `build/contrib`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C |
-| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`) and the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` (`make unseen`, reports in `build/reports`) |
+| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib` and `build/contrib`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below |
+| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`), the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`make unseen`), and the check of every written Liberty file against direct IDDQ runs at its own corner (`make written`). Reports go to `build/reports` |
+
+The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), and each corner's Liberty is evaluated from the tables of its section.
+
+| corner | section | VDD (V) | temperature (C) |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | mos_tt | 1.20 | 25 |
+| typ_1p50V_25C | mos_tt | 1.50 | 25 |
+| typ_1p20V_125C | mos_tt | 1.20 | 125 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+| slow_1p35V_125C | mos_ss | 1.35 | 125 |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 |
+| fast_1p65V_m40C | mos_ff | 1.65 | -40 |
+| sf_1p20V_25C | mos_sf | 1.20 | 25 |
+| fs_1p20V_25C | mos_fs | 1.20 | 25 |
+
+The written-Liberty check (`check_liberty`, run by `flows/written.tcl`) reads each file back as OpenSTA reads leakage. For every input vector it adds the value of every `leakage_power` group whose `when` holds, so a state written twice reads twice and a vector without a group reads zero, and it reads the `leakage_current` groups the same way. Every state's power and pin currents are then compared with a direct IDDQ run of the kit SPICE netlist at the corner's own section, voltage and temperature. The limit is that of `spec/limits` (5% or 2 pA, and 2 pA times VDD for power). Each report gives the worst value and a histogram of signed errors per cell.
 
 A release is signed off by the sign-off command, which this project needs on PATH:
 
@@ -20,6 +36,15 @@ signoff run signoff/pisco.toml
 ```
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every open item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages, runs `make test` and the sign-off, and prints `signoff/pending`.
+
+Sign-off plants each fault of `tests/faults/` in a copy of the project and its build, and the named check must then print a value beyond the limit:
+
+| fault | cell | check |
+| --- | --- | --- |
+| `nor_series_stack`: a series stack counted once per off device | sg13g2_nor4_2 | unseen points |
+| `kelvin`: contributor decks run 273.15 C hot | sg13g2_buf_8 | unseen points |
+| `pg_pin`: the current of a gate at 1 booked to VDD | sg13g2_nor4_2 | unseen points (pin currents) |
+| `when_literal`: C1 inverted in the `when` of state A1&A2&!B1&!B2&C1 | sg13g2_a221oi_1 | written Liberty |
 
 ## Needs
 
@@ -46,12 +71,12 @@ The command reads the contributor model in `BUILD/contrib` and the cached tables
 
 | path | holds |
 | --- | --- |
-| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, iddq, check, and the commands in `pisco.tcl` |
+| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, iddq, check (unseen points), written (written Liberty), and the commands in `pisco.tcl` |
 | `templates/` | SPICE deck templates of the contributor tables, the IDDQ reference and the capacitance runs |
 | `flows/` | characterisation flows written in the command set |
 | `signoff/` | sign-off configuration and the pending list |
 | `spec/` | locked limits and unseen points |
-| `tests/` | tcltest suites, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
+| `tests/` | tcltest suites, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs, each with a `[[fault]]` entry in `signoff/pisco.toml`) |
 | `tools/` | the command reference generator and the leakage benchmark |
 | `doc/` | command reference, design review table and committed samples |
 | `reports/` | short reports, each naming the command and commit that made it |
