@@ -161,8 +161,12 @@ findings are the rows T1 to T12 in the second table.
      - high
      - The written Liberty is read back by OpenSTA's rule, summing every group whose ``when``
        holds for each input vector, and compared per state with the IDDQ reference.
-     - Not built yet. The written-Liberty check and the fault stand in
-       ``scope:fault:when-literal`` and ``scope:histograms``.
+     - ``[[fault]] when_literal`` in ``signoff/pisco.toml``. Its patch inverts C1 in the
+       ``when`` of state A1&A2&!B1&!B2&C1, and ``check_liberty`` (``flows/written.tcl``)
+       then reads that state as zero and A1&A2&!B1&!B2&!C1 as the sum of both at every
+       corner. ``written-duplicated-state``, ``written-orphaned-vector``,
+       ``written-inverted-literal`` and the other cases of ``tests/written.test`` cover the
+       read-back.
    * - R14, zero and sign-changing tables outside the grid
      - The junction contributor of the transmission gate of sg13g2_mux4_1 has a gate current
        of -6.3e-39 A at -40 C and +2.7e-50 A at -35 C, and a network of sg13g2_a221oi_1 with
