@@ -9,12 +9,12 @@ vsup sup 0 @VSTART@
 
 * every analysis stays inside .control, so that each output block belongs to one temperature
 .control
-set width=@WIDTH@
 set nobreak
 set numdgt=10
 foreach temp_c @TEMPS@
   option temp = $temp_c
   dc vsup @VSTART@ @VSTOP@ @VSTEP@
+  set width=@WIDTH@
   print @CURRENTS@
   destroy all
 end

@@ -571,10 +571,11 @@ test tables-deck-grid {the deck sweeps the voltage axis, loops over every temper
         [lsearch -all -inline -regexp $lines {^\s*print }] [llength [lsearch -all -regexp $lines {(?i)^\s*meas}]]
 } -result {1 1 {{  print i(vbottom1) i(vbulk0) i(vgate1) i(vtop1)}} 0}
 
-test tables-deck-print-width {the print width leaves 32 characters for the index, the sweep and each current} -body {
+test tables-deck-print-width {the print width leaves 32 characters for the index, the sweep and each current, set just before the print} -body {
     set lines [split [::pisco::tables::deck $off_nmos tt $grid $key] \n]
-    lsearch -all -inline -regexp $lines {^set (width|nobreak|numdgt)}
-} -result {{set width=192} {set nobreak} {set numdgt=10}}
+    set print [lsearch -regexp $lines {^\s*print }]
+    list [lsearch -all -inline -regexp $lines {^\s*set (width|nobreak|numdgt)}] [lindex $lines [expr {$print - 1}]]
+} -result {{{set nobreak} {set numdgt=10} {  set width=192}} {  set width=192}}
 
 test tables-decks-once {decks gives each process section's deck text, its SHA-256 and a parser of its terminals} -body {
     set decks [::pisco::tables::decks $off_nmos {tt ss} $grid $key]

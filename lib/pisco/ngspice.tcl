@@ -247,12 +247,12 @@ proc ::pisco::ngspice::complete {output} {
     }
 }
 
-# Lines of the standard output that mean a run cannot be trusted, whatever its exit code.
+# First line of the standard output that means a run cannot be trusted, whatever its exit
+# code. One search over the whole text, because a batch prints megabytes.
 proc ::pisco::ngspice::output_fault {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {\merror\M|failed|not a valid|ignored|unknown|singular|timestep too small|no convergence} $line]} {
-            return [string trim $line]
-        }
+    set pattern {^[^\n]*(?:\merror\M|failed|not a valid|ignored|unknown|singular|timestep too small|no convergence)[^\n]*}
+    if {[regexp -nocase -line -- $pattern $text line]} {
+        return [string trim $line]
     }
     return ""
 }
@@ -272,11 +272,16 @@ proc ::pisco::ngspice::error_stream_fault {text} {
 
 # Runs each deck once, or takes its result from the cache. A job is a dict with the deck
 # text and a parser command that receives the standard output and returns a dict or raises
-# an error. The label starts every progress line on stderr.
-proc ::pisco::ngspice::run {jobs workers {label ngspice}} {
+# an error. A job may also name a batch command. Jobs that name the same one and are not
+# cached run together, at most batch_most to a run: the command receives their texts and
+# returns the text of one deck and a command that cuts its output into one output per job.
+# Every job keeps its own cache entry. The label starts every progress line on stderr.
+proc ::pisco::ngspice::run {jobs workers {label ngspice} {batch_most 1}} {
     variable pool
-    if {![regexp {^[1-9][0-9]*$} $workers]} {
-        error "$label: the worker count must be a positive integer, got '$workers'"
+    foreach {name value} [list "worker count" $workers "batch size" $batch_most] {
+        if {![regexp {^[1-9][0-9]*$} $value]} {
+            error "$label: the $name must be a positive integer, got '$value'"
+        }
     }
     array unset pool
     set pool(label) $label
@@ -289,6 +294,9 @@ proc ::pisco::ngspice::run {jobs workers {label ngspice}} {
     set pool(done) 0
     set pool(cached) 0
     set pool(tenth) 0
+
+    # jobs not in the cache, one entry per deck text, by batch command
+    set missing {}
     set index 0
     foreach job $jobs {
         set text [dict get $job text]
@@ -306,10 +314,41 @@ proc ::pisco::ngspice::run {jobs workers {label ngspice}} {
             }
         }
         if {$queued} {
-            lappend pool(queue) [list $index $deck_hash $text [dict get $job parser]]
+            set batch [expr {[dict exists $job batch] ? [dict get $job batch] : ""}]
+            if {[dict exists $missing $batch $deck_hash]} {
+                dict with missing $batch $deck_hash { lappend indices $index }
+            } else {
+                dict set missing $batch $deck_hash [dict create indices [list $index] text $text parser [dict get $job parser]]
+            }
         }
         incr index
     }
+
+    # runs: one per deck without a batch command, and the rest in batches spread over the workers
+    dict for {batch members} $missing {
+        if {$batch eq ""} {
+            dict for {deck_hash member} $members {
+                lappend pool(queue) [dict create text [dict get $member text] split "" members [list $deck_hash $member]]
+            }
+            continue
+        }
+        set hashes [dict keys $members]
+        set size [llength $hashes]
+        set count [expr {max(($size + $batch_most - 1) / $batch_most, min($workers, $size))}]
+        for {set part 0} {$part < $count} {incr part} {
+            set taken [lrange $hashes [expr {$part * $size / $count}] [expr {($part + 1) * $size / $count - 1}]]
+            set texts [lmap deck_hash $taken {dict get $members $deck_hash text}]
+            if {[catch {{*}$batch $texts} made]} {
+                error "$label: decks [join $taken {, }] cannot run as one batch: $made"
+            }
+            set run [dict create text [dict get $made text] split [dict get $made split] members {}]
+            foreach deck_hash $taken {
+                dict set run members $deck_hash [dict get $members $deck_hash]
+            }
+            lappend pool(queue) $run
+        }
+    }
+
     progress
     for {set worker 0} {$worker < min($workers, [llength $pool(queue)])} {incr worker} {
         lappend pool(free) $worker
@@ -341,13 +380,23 @@ proc ::pisco::ngspice::progress {} {
     puts stderr $line
 }
 
+# Decks that a run stands for, counted with every job that asked for them
+proc ::pisco::ngspice::job_count {run} {
+    set count 0
+    foreach member [dict values [dict get $run members]] {
+        incr count [llength [dict get $member indices]]
+    }
+    return $count
+}
+
 proc ::pisco::ngspice::start_next {} {
     variable pool
     variable build
     while {[llength $pool(queue)] && [llength $pool(free)]} {
-        set pool(queue) [lassign $pool(queue) job]
+        set pool(queue) [lassign $pool(queue) run]
         set pool(free) [lassign $pool(free) worker]
-        lassign $job index deck_hash text parser
+        set text [dict get $run text]
+        set deck_hash [hash $text]
         set folder [file normalize [file join $build run w$worker]]
         prepare_folder $folder
         set deck [file join $folder $deck_hash.sp]
@@ -355,20 +404,22 @@ proc ::pisco::ngspice::start_next {} {
         write_atomic $deck $text
         set command [list env -C $folder PDK=ihp-sg13g2 ngspice -b $deck_hash.sp 2> $errors]
         if {[catch {open |$command r} channel]} {
-            keep_failure $deck_hash $deck $errors "" "ngspice did not start: $channel"
+            keep_failure $run $deck_hash $deck $errors "" "ngspice did not start: $channel"
             lappend pool(free) $worker
-            incr pool(done)
+            incr pool(done) [job_count $run]
             progress
             continue
         }
         fconfigure $channel -translation binary -blocking 0
         set pool(out,$channel) ""
         incr pool(active)
-        fileevent $channel readable [list ::pisco::ngspice::collect $channel $worker $index $deck_hash $deck $errors $parser]
+        fileevent $channel readable [list ::pisco::ngspice::collect $channel $worker $run $deck_hash $deck $errors]
     }
 }
 
-proc ::pisco::ngspice::collect {channel worker index deck_hash deck errors parser} {
+# A run's output is checked as a whole, then cut into one output per deck for its parser.
+# Nothing of a run is cached unless every deck of it parses.
+proc ::pisco::ngspice::collect {channel worker run deck_hash deck errors} {
     variable pool
     append pool(out,$channel) [read $channel]
     if {![eof $channel]} return
@@ -377,6 +428,7 @@ proc ::pisco::ngspice::collect {channel worker index deck_hash deck errors parse
     set output $pool(out,$channel)
     unset pool(out,$channel)
     set error_text [expr {[file exists $errors] ? [read_file $errors] : ""}]
+    set members [dict get $run members]
     set fault ""
     if {$status} {
         set fault "ngspice exited with an error: [lindex [split $message \n] end]"
@@ -386,27 +438,49 @@ proc ::pisco::ngspice::collect {channel worker index deck_hash deck errors parse
         set fault "ngspice printed on stderr: $line"
     } elseif {[set line [output_fault $output]] ne ""} {
         set fault "ngspice printed: $line"
-    } elseif {[catch {{*}$parser $output} result]} {
-        set fault $result
-    } elseif {[catch {check_dict $result}]} {
-        set fault "the parser returned no dict: [string range $result 0 80]"
+    } elseif {[dict get $run split] eq ""} {
+        set outputs [list $output]
+    } elseif {[catch {{*}[dict get $run split] $output} outputs]} {
+        set fault $outputs
+    } elseif {[llength $outputs] != [dict size $members]} {
+        set fault "the batch output was cut into [llength $outputs] outputs for [dict size $members] decks"
+    }
+    set results {}
+    if {$fault eq ""} {
+        foreach {member_hash member} $members member_output $outputs {
+            if {[catch {{*}[dict get $member parser] $member_output} result]} {
+                set fault $result
+            } elseif {[catch {check_dict $result}]} {
+                set fault "the parser returned no dict: [string range $result 0 80]"
+            }
+            if {$fault ne ""} {
+                if {[dict size $members] > 1} { set fault "deck $member_hash: $fault" }
+                break
+            }
+            lappend results $member_hash $result
+        }
     }
     if {$fault eq ""} {
-        write_atomic [cache_path $deck_hash] [entry $deck_hash $result]
-        lset pool(results) $index $result
+        foreach {member_hash result} $results {
+            write_atomic [cache_path $member_hash] [entry $member_hash $result]
+            foreach index [dict get $members $member_hash indices] {
+                lset pool(results) $index $result
+            }
+        }
         file delete $deck $errors
     } else {
-        keep_failure $deck_hash $deck $errors $output $fault
+        keep_failure $run $deck_hash $deck $errors $output $fault
     }
-    incr pool(done)
+    incr pool(done) [job_count $run]
     progress
     lappend pool(free) $worker
     start_next
     incr pool(active) -1
 }
 
-# A failed run keeps its deck, standard output and stderr under failed/
-proc ::pisco::ngspice::keep_failure {deck_hash deck errors output fault} {
+# A failed run keeps its deck, standard output and stderr under failed/. A batch is named by
+# the hash of its own text, and its error lists the hashes of its decks.
+proc ::pisco::ngspice::keep_failure {run deck_hash deck errors output fault} {
     variable pool
     set kept [kept_name $deck_hash]
     file mkdir [file dirname $kept]
@@ -417,5 +491,9 @@ proc ::pisco::ngspice::keep_failure {deck_hash deck errors output fault} {
     } else {
         write_atomic $kept.err ""
     }
-    lappend pool(failures) "deck $kept.sp, stdout $kept.out, stderr $kept.err: $fault"
+    set where "deck $kept.sp, stdout $kept.out, stderr $kept.err"
+    if {[dict get $run split] ne ""} {
+        set where "batch $where, decks [join [dict keys [dict get $run members]] {, }]"
+    }
+    lappend pool(failures) "$where: $fault"
 }

@@ -5,6 +5,9 @@ namespace eval ::pisco::tables {
     array set checked {}
     variable most_points 401    ;# of one axis, so that every sweep is bounded
     variable sweep_tolerance 1e-6
+    variable shared_nodes {0 sup}   ;# ground and the swept supply, common to every deck of a batch
+    variable shared             ;# SHA-256 of the shared lines by deck hash
+    array set shared {}
 }
 
 proc ::pisco::tables::axis {start stop step} {
@@ -81,14 +84,16 @@ proc ::pisco::tables::print_width {terminal_count} {
 }
 
 # Deck hash and job of one contributor at each process section, as
-# {process {hash HASH job {text TEXT parser COMMAND}} ...}
+# {process {hash HASH job {text TEXT parser COMMAND batch COMMAND}} ...}. Decks whose shared
+# lines agree get the same batch command, so the runner may put them into one run.
 proc ::pisco::tables::decks {contributor processes grid key} {
     set parser [list ::pisco::tables::parse [dict get $grid temp] [dict get $grid vdd] [terminal_names $contributor]]
     set result {}
     foreach process $processes {
         set text [deck $contributor $process $grid $key]
+        set batch [list ::pisco::tables::batch [shared_hash $text]]
         dict set result $process [dict create hash [::pisco::ngspice::hash $text] \
-            job [dict create text $text parser $parser]]
+            job [dict create text $text parser $parser batch $batch]]
     }
     return $result
 }
@@ -126,7 +131,9 @@ proc ::pisco::tables::parse {temps volts terminals output} {
             set header 1
             continue
         }
-        if {![regexp {^(\d+)\t(.*)$} $line -> row fields]} continue
+        # a capture of the rest of the line costs more than the rest of the parse
+        if {![regexp {^(\d+)\t} $line -> row]} continue
+        set fields [string range $line [string length $row]+1 end]
         if {!$header} { error "$place has a row before its header line" }
         set values [split [string trimright $fields \t] \t]
         set count [dict size [dict get $blocks $current]]
@@ -163,6 +170,258 @@ proc ::pisco::tables::parse {temps volts terminals output} {
     }
     ::pisco::ngspice::complete $output
     return [dict create vdd $volts temp [axis_text $temps] currents $table]
+}
+
+# BATCHES
+
+# A contributor deck split into the lines that every deck of a batch shares and its own
+# lines. Its own lines are the sources and devices that reach a node other than ground and
+# sup, and the width and print lines in .control. Each group of own lines must be contiguous
+# and stands as {elements} or {prints} among the {shared LINE} items of the skeleton.
+proc ::pisco::tables::deck_parts {text} {
+    variable shared_nodes
+    set skeleton {}
+    set elements {}
+    set prints {}
+    set inside 0
+    set lines [split $text \n]
+    lappend skeleton [list shared [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        set kind shared
+        if {$inside} {
+            if {$first eq ".endc"} {
+                set inside 0
+            } elseif {$first eq "print" || [regexp {^set width=\d+$} [string trim $line]]} {
+                set kind prints
+            }
+        } elseif {$first eq ".control"} {
+            set inside 1
+        } elseif {$first ne "" && ![string match {[*.]*} $first]} {
+            foreach node [element_nodes $line] {
+                if {[string tolower $node] ni $shared_nodes} { set kind elements }
+            }
+        }
+        if {$kind eq "shared"} {
+            lappend skeleton [list shared $line]
+            continue
+        }
+        lappend $kind $line
+        if {[lindex $skeleton end] ne [list $kind]} {
+            if {[list $kind] in $skeleton} { error "the deck's own $kind are not together: '$line'" }
+            lappend skeleton [list $kind]
+        }
+    }
+    foreach kind {elements prints} {
+        if {[list $kind] ni $skeleton} { error "the deck has no $kind of its own" }
+    }
+    if {[llength [lsearch -all -regexp $prints {^\s*print\s}]] != 1} { error "the deck has [llength $prints] own print lines, not one print" }
+    return [dict create skeleton $skeleton elements $elements prints $prints]
+}
+
+# Nodes of a source or subcircuit instance line
+proc ::pisco::tables::element_nodes {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set positional [lsearch -all -inline -not -glob $words *=*]
+    switch -- [string tolower [string index $line 0]] {
+        v {
+            if {[llength $words] < 4} { error "source line '$line' has no two nodes and a value" }
+            return [lrange $words 1 2]
+        }
+        x {
+            if {[llength $positional] < 3} { error "instance line '$line' has no nodes and subcircuit" }
+            return [lrange $positional 1 end-1]
+        }
+    }
+    error "line '$line' is neither a voltage source nor a subcircuit instance"
+}
+
+# Element name and nodes of a source or instance line, less ground and sup, in lower case
+proc ::pisco::tables::element_names {line} {
+    variable shared_nodes
+    set names [list [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]]
+    foreach node [element_nodes $line] {
+        set node [string tolower $node]
+        if {$node ni $shared_nodes} { lappend names $node }
+    }
+    return $names
+}
+
+# SHA-256 of the shared lines, kept by deck hash because many contributors give one deck
+proc ::pisco::tables::shared_hash {text} {
+    variable shared
+    set deck_hash [::pisco::ngspice::hash $text]
+    if {![info exists shared($deck_hash)]} {
+        set shared($deck_hash) [::pisco::ngspice::hash [dict get [deck_parts $text] skeleton]]
+    }
+    return $shared($deck_hash)
+}
+
+# Own line of a deck with its element name and own nodes given the suffix
+proc ::pisco::tables::rename_element {line suffix} {
+    variable shared_nodes
+    set words [regexp -all -inline {\S+} $line]
+    set nodes [element_nodes $line]
+    set renamed [list [lindex $words 0]$suffix]
+    foreach word [lrange $words 1 [llength $nodes]] {
+        lappend renamed [expr {[string tolower $word] in $shared_nodes ? $word : "$word$suffix"}]
+    }
+    return [join [concat $renamed [lrange $words [expr {[llength $nodes] + 1}] end]]]
+}
+
+# One deck that runs several contributor decks of one section as one circuit. Deck K of the
+# batch gives its own sources, devices and nodes the suffix _mK, while ground, sup and every
+# shared line are written once. Its print is preceded by an echo of its hash, which
+# split_batch uses to cut the output apart. Returns {text BATCH split COMMAND}.
+proc ::pisco::tables::batch {shared texts} {
+    if {![llength $texts]} { error "a batch needs one deck at least" }
+    set hashes {}
+    set members {}
+    set names {}
+    set skeleton {}
+    set index 0
+    foreach text $texts {
+        incr index
+        set deck_hash [::pisco::ngspice::hash $text]
+        if {$deck_hash in $hashes} { error "deck $deck_hash is twice in the batch" }
+        lappend hashes $deck_hash
+        set parts [deck_parts $text]
+        if {![llength $skeleton]} {
+            set skeleton [dict get $parts skeleton]
+            if {[::pisco::ngspice::hash $skeleton] ne $shared} {
+                error "deck $deck_hash does not belong to the batch of shared lines $shared"
+            }
+        } elseif {[dict get $parts skeleton] ne $skeleton} {
+            foreach mine [dict get $parts skeleton] theirs $skeleton {
+                if {$mine ne $theirs} break
+            }
+            error "deck $deck_hash cannot join the batch: its shared line '[lindex $mine 1]' differs from '[lindex $theirs 1]' of deck [lindex $hashes 0]"
+        }
+        set suffix _m$index
+        set sources {}
+        set lines [list "* deck $deck_hash"]
+        set own {}
+        foreach line [dict get $parts elements] {
+            set line [rename_element $line $suffix]
+            lappend own {*}[element_names $line]
+            if {[string match {[vV]*} $line]} { lappend sources [lindex [element_names $line] 0] }
+            lappend lines $line
+        }
+        lappend names {*}[lsort -unique $own]
+        set columns {}
+        regexp {^\s*} [lindex [dict get $parts prints] 0] indent
+        set prints [list "${indent}echo pisco deck $deck_hash"]
+        foreach line [dict get $parts prints] {
+            if {[regexp {^(\s*)print\s+(.*)$} $line -> indent expressions]} {
+                set renamed {}
+                foreach expression [regexp -all -inline {\S+} $expressions] {
+                    if {![regexp {^i\((\S+)\)$} $expression -> source]
+                            || [string tolower $source$suffix] ni $sources} {
+                        error "deck $deck_hash prints '$expression', which is no current of its own sources"
+                    }
+                    lappend renamed "i($source$suffix)"
+                    lappend columns "i($source$suffix)" $expression
+                }
+                set line "${indent}print [join $renamed]"
+            }
+            lappend prints $line
+        }
+        lappend members [dict create hash $deck_hash lines $lines prints $prints columns $columns]
+    }
+
+    # names of different decks and the shared ones must stay apart after the suffix
+    set shared_names {}
+    foreach item $skeleton {
+        lassign $item kind line
+        if {$kind eq "shared" && [regexp {^[vVxX]} $line]} { lappend shared_names [lindex [element_names $line] 0] }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} { error "two decks of the batch share a name after the suffix" }
+    foreach name $names {
+        if {$name in $shared_names} { error "the batch name $name is also a shared one" }
+    }
+
+    set lines {}
+    foreach item $skeleton {
+        lassign $item kind line
+        switch -- $kind {
+            shared { lappend lines $line }
+            elements { foreach member $members { lappend lines {*}[dict get $member lines] } }
+            prints { foreach member $members { lappend lines {*}[dict get $member prints] } }
+        }
+    }
+    set split_members [lmap member $members {dict create hash [dict get $member hash] columns [dict get $member columns]}]
+    return [dict create text [join $lines \n] split [list ::pisco::tables::split_batch $split_members]]
+}
+
+# Output of a batch run cut into the output that each deck's own run would print, in the
+# order of the batch: the lines before the first TEMP line, then at every TEMP line that line,
+# the lines up to the first echo and the deck's own print with its columns named as in its
+# own deck, and at the end the closing line. Each TEMP block must hold every deck's print once.
+proc ::pisco::tables::split_batch {members output} {
+    ::pisco::ngspice::complete $output
+    set end [string last "\nngspice-" $output]
+    set closing [string range $output [expr {$end + 1}] end]
+    set body [string range $output 0 $end]
+    set hashes {}
+    foreach member $members {
+        set deck_hash [dict get $member hash]
+        lappend hashes $deck_hash
+        set columns($deck_hash) [dict get $member columns]
+        set cut($deck_hash) ""
+    }
+    set starts [line_starts $body "Doing analysis at TEMP = "]
+    lappend starts [string length $body]
+    set preamble [string range $body 0 [expr {[lindex $starts 0] - 1}]]
+    if {[llength [line_starts $preamble "pisco deck"]]} {
+        error "batch output has a deck line before any TEMP line"
+    }
+    foreach start [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        set block [string range $body $start [expr {$next - 1}]]
+        regexp {^Doing analysis at TEMP = (\S+)} $block -> temp
+        set marks [line_starts $block "pisco deck"]
+        set head [string range $block 0 [expr {[llength $marks] ? [lindex $marks 0] - 1 : "end"}]]
+        set seen {}
+        foreach mark $marks following [concat [lrange $marks 1 end] [string length $block]] {
+            set line_end [string first \n $block $mark]
+            if {$line_end < 0 || $line_end > $following} { set line_end $following }
+            set line [string range $block $mark [expr {$line_end - 1}]]
+            if {![regexp {^pisco deck ([0-9a-f]+)$} $line -> owner] || [string length $owner] != 64} {
+                error "batch output has a garbled deck line '$line'"
+            }
+            if {$owner ni $hashes} { error "batch output has a print of deck $owner, which is not in the batch" }
+            if {$owner in $seen} { error "batch output has two prints of deck $owner at $temp C" }
+            lappend seen $owner
+            set section [string range $block [expr {$line_end + 1}] [expr {$following - 1}]]
+            append cut($owner) $head [rename_header $section $columns($owner)]
+        }
+        foreach deck_hash $hashes {
+            if {$deck_hash ni $seen} { error "batch output has no print of deck $deck_hash at $temp C" }
+        }
+    }
+    return [lmap deck_hash $hashes {string cat $preamble $cut($deck_hash) $closing}]
+}
+
+# Offsets of the lines of text that begin with prefix
+proc ::pisco::tables::line_starts {text prefix} {
+    set found {}
+    if {[string equal -length [string length $prefix] $prefix $text]} { lappend found 0 }
+    set at 0
+    while {[set at [string first \n$prefix $text $at]] >= 0} {
+        lappend found [incr at]
+    }
+    return $found
+}
+
+# The Index line of a printed table with the columns mapped back to the deck's own names
+proc ::pisco::tables::rename_header {text columns} {
+    foreach at [line_starts $text Index] {
+        set line_end [string first \n $text $at]
+        if {$line_end < 0} { set line_end [string length $text] }
+        set text [string replace $text $at [expr {$line_end - 1}] \
+            [string map $columns [string range $text $at [expr {$line_end - 1}]]]]
+    }
+    return $text
 }
 
 # INTERPOLATION
