@@ -591,6 +591,17 @@ test tables-decks-once {decks gives each process section's deck text, its SHA-25
     list [dict keys $decks] $problems
 } -result {{tt ss} {}}
 
+test tables-decks-batch-command {decks of one section share a batch command, and the two sections have two} -body {
+    set stack [dict create body {{top1 gate1 n1 bulk1 sg13_lv_pmos 2.24 0.13 2 1} {n1 gate2 bottom1 bulk1 sg13_lv_pmos 2.24 0.13 2 1}} \
+        terminals {top1 {VDD 1} gate1 {A 1} gate2 {B 0} bottom1 {Y 0} bulk1 {VDD 1}}]
+    set first [::pisco::tables::decks $off_nmos {tt ss} $grid $key]
+    set second [::pisco::tables::decks $stack {tt ss} $grid $key]
+    set tt [dict get $first tt job batch]
+    set ss [dict get $first ss job batch]
+    list [lindex $tt 0] [expr {$tt eq [dict get $second tt job batch]}] [expr {$ss eq [dict get $second ss job batch]}] \
+        [expr {$tt ne $ss}] [expr {[dict get $first tt hash] ne [dict get $second tt hash]}]
+} -result {::pisco::tables::batch 1 1 1 1}
+
 test tables-deck-identical {two identical contributors from different places give identical text} -body {
     set first [dict create lk_type gate_off devices MN0 count 1 \
         body {{top1 gate1 bottom1 bulk0 sg13_lv_nmos 1.48 0.13 2 1}} \
@@ -609,5 +620,200 @@ test tables-deck-other-process {another process section gives another text, diff
     }
     set differing
 } -result {{.lib cornerMOSlv.lib mos_tt} {.lib cornerMOSlv.lib mos_ss}}
+
+# BATCH DECK
+
+set stack_contributor [dict create \
+    body {{top1 gate1 n1 bulk1 sg13_lv_pmos 2.24 0.13 2 1} {n1 gate2 bottom1 bulk1 sg13_lv_pmos 2.24 0.13 2 1}} \
+    terminals {top1 {VDD 1} gate1 {A 1} gate2 {B 0} bottom1 {Y 0} bulk1 {VDD 1}}]
+
+proc batch_of {texts} {
+    return [::pisco::tables::batch [::pisco::tables::shared_hash [lindex $texts 0]] $texts]
+}
+
+proc tt_texts {} {
+    return [list [::pisco::tables::deck $::off_nmos tt $::grid $::key] [::pisco::tables::deck $::stack_contributor tt $::grid $::key]]
+}
+
+test tables-batch-shared-once {a batch of two decks holds the model line, options, supply, sweep and loop once, and an echo and a print per deck in order} -body {
+    set texts [tt_texts]
+    set lines [split [dict get [batch_of $texts] text] \n]
+    set counts [lmap pattern {{^\.lib } {^\.option } {^vsup } {^foreach } {^\s*dc vsup } {^\s*destroy all$} {^\.control$} {^\.endc$} {^\s*set width=}} {
+        llength [lsearch -all -regexp $lines $pattern]
+    }]
+    set echoes [lmap line [lsearch -all -inline -regexp $lines {^\s*echo }] {lindex $line 3}]
+    list $counts [expr {$echoes eq [lmap text $texts {::pisco::ngspice::hash $text}]}] \
+        [lsearch -all -inline -regexp $lines {^\s*print }] [lindex $lines 0]
+} -result {{1 1 1 1 1 1 1 1 2} 1 {{  print i(vbottom1_m1) i(vbulk0_m1) i(vgate1_m1) i(vtop1_m1)} {  print i(vbottom1_m2) i(vbulk1_m2) i(vgate1_m2) i(vgate2_m2) i(vtop1_m2)}} {* pisco contributor deck}}
+
+test tables-batch-names {every own source, device and node of deck K ends in _mK, and only sup and ground are shared} -body {
+    set problems {}
+    set member 0
+    foreach line [split [dict get [batch_of [tt_texts]] text] \n] {
+        if {[regexp {^\* deck } $line]} { incr member; continue }
+        if {![regexp {^[vx]} $line] || [string match "vsup *" $line]} continue
+        foreach name [::pisco::tables::element_names $line] {
+            if {![string match *_m$member $name]} { lappend problems "deck $member: $name" }
+        }
+        foreach node [::pisco::tables::element_nodes $line] {
+            if {$node ni {0 sup} && ![string match *_m$member $node]} { lappend problems "deck $member: node $node" }
+        }
+    }
+    list $member $problems
+} -result {2 {}}
+
+test tables-batch-one-deck {a batch of one deck, less the suffix _m1, its deck comment and its echo, is the deck's own text} -body {
+    set text [::pisco::tables::deck $stack_contributor tt $grid $key]
+    set deck_hash [::pisco::ngspice::hash $text]
+    set lines [split [dict get [batch_of [list $text]] text] \n]
+    set lines [lsearch -all -inline -not -exact $lines "* deck $deck_hash"]
+    set lines [lsearch -all -inline -not -exact $lines "  echo pisco deck $deck_hash"]
+    set back [string map {_m1 ""} [join $lines \n]]
+    list [expr {$back eq $text}] [expr {[join $lines \n] ne $text}]
+} -result {1 1}
+
+test tables-batch-other-section {decks of mos_tt and mos_ss are refused as one batch, naming the differing line} -body {
+    set tt [::pisco::tables::deck $off_nmos tt $grid $key]
+    set ss [::pisco::tables::deck $stack_contributor ss $grid $key]
+    batch_of [list $tt $ss]
+} -returnCodes error -match glob -result {deck * cannot join the batch: its shared line '.lib cornerMOSlv.lib mos_ss' differs from '.lib cornerMOSlv.lib mos_tt' of deck *}
+
+test tables-batch-other-temperatures {decks that write other temperatures are refused as one batch} -body {
+    set few [dict replace $grid temp {25 85} temp_step 60]
+    batch_of [list [::pisco::tables::deck $off_nmos tt $grid $key] [::pisco::tables::deck $stack_contributor tt $few $key]]
+} -returnCodes error -match glob -result {deck * cannot join the batch: its shared line 'foreach temp_c 25 85' differs from 'foreach temp_c -40 -35 *' of deck *}
+
+test tables-batch-other-options {decks with other options are refused as one batch} -body {
+    set text [::pisco::tables::deck $stack_contributor tt $grid $key]
+    set edited [string map {abstol=1e-15 abstol=1e-16} $text]
+    if {$edited eq $text} { error "the edit changed nothing" }
+    batch_of [list [::pisco::tables::deck $off_nmos tt $grid $key] $edited]
+} -returnCodes error -match glob -result {deck * cannot join the batch: its shared line '.option gmin=1e-15 abstol=1e-16' differs from '.option gmin=1e-15 abstol=1e-15' of deck *}
+
+test tables-batch-other-group {decks under the shared hash of another group are refused} -body {
+    set ss [::pisco::tables::shared_hash [::pisco::tables::deck $off_nmos ss $grid $key]]
+    ::pisco::tables::batch $ss [tt_texts]
+} -returnCodes error -match glob -result {deck * does not belong to the batch of shared lines *}
+
+test tables-batch-twice {one deck twice in a batch is refused} -body {
+    set text [::pisco::tables::deck $off_nmos tt $grid $key]
+    batch_of [list $text $text]
+} -returnCodes error -result "deck [::pisco::ngspice::hash [::pisco::tables::deck $off_nmos tt $grid $key]] is twice in the batch"
+
+test tables-batch-foreign-print {a deck that prints a current of a source not its own is refused} -body {
+    set text [::pisco::tables::deck $off_nmos tt $grid $key]
+    batch_of [list [string map {"print i(vbottom1)" "print i(vsup) i(vbottom1)"} $text]]
+} -returnCodes error -match glob -result {deck * prints 'i(vsup)', which is no current of its own sources}
+
+test tables-batch-no-print {a deck without a print is refused} -body {
+    set text [::pisco::tables::deck $off_nmos tt $grid $key]
+    batch_of [list [regsub -line {^\s*print .*$} $text {}]]
+} -returnCodes error -result {the deck has 0 print lines of its own, not one}
+
+test tables-batch-other-element {a line that is neither a source nor a subcircuit instance is refused} -body {
+    set text [::pisco::tables::deck $off_nmos tt $grid $key]
+    batch_of [list [string map [list "vsup sup 0" "rleak top1 0 1e12\nvsup sup 0"] $text]]
+} -returnCodes error -result {line 'rleak top1 0 1e12' is neither a voltage source nor a subcircuit instance}
+
+# BATCH OUTPUT
+
+# Two decks written by hand, each with two terminals at two temperatures, as a batch prints them
+set first_hash [::pisco::ngspice::hash "first deck written by hand"]
+set second_hash [::pisco::ngspice::hash "second deck written by hand"]
+set batch_members [list \
+    [dict create hash $first_hash columns {i(vbulk0_m1) i(vbulk0) i(vtop1_m1) i(vtop1)}] \
+    [dict create hash $second_hash columns {i(vgate1_m2) i(vgate1) i(vtop1_m2) i(vtop1)}]]
+set second_table [list vdd $parse_volts temp $parse_temps currents [list \
+    gate1 {{6.2500000000e-14 8.7500000000e-14} {2.5000000000e-12 3.7500000000e-12}} \
+    top1 {{-1.100000000e-12 -1.300000000e-12} {-4.700000000e-11 -5.300000000e-11}}]]
+set batch_output [read_text [file join $cases batch-two-decks.out]]
+
+proc split_case {output} {
+    return [::pisco::tables::split_batch $::batch_members $output]
+}
+
+proc parse_split {output} {
+    lassign [split_case $output] first second
+    return [list [parse_case $first] [parse_case $second {gate1 top1}]]
+}
+
+# The hand-written batch output with one edit that must change it
+proc edited_batch {old new} {
+    set output [string map [list $old $new] $::batch_output]
+    if {$output eq $::batch_output} { error "the edit of '$old' changed nothing" }
+    return $output
+}
+
+# The block at 85 C of the hand-written batch output, and the output before it
+proc batch_at_85 {} {
+    set at [string first "Doing analysis at TEMP = 85" $::batch_output]
+    return [list [string range $::batch_output 0 [expr {$at - 1}]] [string range $::batch_output $at end]]
+}
+
+test tables-split-two-decks {a batch output of two decks splits into two outputs that parse to each deck's table} -body {
+    parse_split $batch_output
+} -result [list $good_table $second_table]
+
+test tables-split-same-as-single {the first deck's split output parses to the table of the single output written by hand} -body {
+    expr {[parse_case [lindex [split_case $batch_output] 0]] eq [parse_case $two_temperatures]}
+} -result 1
+
+test tables-split-keeps-temperature-lines {every split output holds each TEMP line once and ends with the closing line} -body {
+    lmap output [split_case $batch_output] {
+        list [regexp -all -line {^Doing analysis at TEMP} $output] [regexp {\nngspice-45 done\n$} $output] \
+            [regexp -all -line {^pisco deck} $output]
+    }
+} -result {{2 1 0} {2 1 0}}
+
+test tables-split-missing-print {a TEMP block without the second deck's print fails} -body {
+    lassign [batch_at_85] head tail
+    set at [string first "pisco deck $second_hash" $tail]
+    split_case "$head[string range $tail 0 [expr {$at - 1}]]ngspice-45 done\n"
+} -returnCodes error -result "batch output has no print of deck $second_hash at 85.000000 C"
+
+test tables-split-repeated-print {a print of the first deck twice in one TEMP block fails} -body {
+    lassign [batch_at_85] head tail
+    set at [string first "pisco deck $second_hash" $tail]
+    set first [string range $tail [string first "pisco deck $first_hash" $tail] [expr {$at - 1}]]
+    split_case "$head[string range $tail 0 [expr {$at - 1}]]$first[string range $tail $at end]"
+} -returnCodes error -result "batch output has two prints of deck $first_hash at 85.000000 C"
+
+test tables-split-foreign-print {a print of a deck that is not in the batch fails} -body {
+    set other [::pisco::ngspice::hash "a third deck"]
+    lassign [batch_at_85] head tail
+    split_case $head[string map [list $second_hash $other] $tail]
+} -returnCodes error -result "batch output has a print of deck [::pisco::ngspice::hash {a third deck}], which is not in the batch"
+
+test tables-split-garbled-deck-line {a cut deck line fails} -body {
+    split_case [edited_batch "pisco deck $second_hash" "pisco deck [string range $second_hash 0 40]"]
+} -returnCodes error -result "batch output has a garbled deck line 'pisco deck [string range $second_hash 0 40]'"
+
+test tables-split-deck-before-temperature {a print before any TEMP line fails} -body {
+    split_case [edited_batch "Circuit: *" "pisco deck $first_hash\nCircuit: *"]
+} -returnCodes error -result {batch output has a deck line before any TEMP line}
+
+test tables-split-stray-block {a third TEMP block without prints, as a stray analysis card would print, fails} -body {
+    split_case [edited_batch "ngspice-45 done\n" "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\nngspice-45 done\n"]
+} -returnCodes error -result "batch output has no print of deck $first_hash at 85.000000 C"
+
+test tables-split-not-done {a batch output without the closing line fails} -body {
+    split_case [edited_batch "ngspice-45 done\n" ""]
+} -returnCodes error -result {output does not end with ngspice's closing line (cut off)}
+
+test tables-split-other-deck-columns {a print under the first deck's echo with the second deck's columns fails in the first deck's parser} -body {
+    lassign [batch_at_85] head tail
+    set tail [string map [list "i(vbulk0_m1)    i(vtop1_m1)" "i(vgate1_m2)    i(vtop1_m2)"] $tail]
+    parse_case [lindex [split_case $head$tail] 0]
+} -returnCodes error -result {the table at 85 C has the columns {Index v-sweep i(vgate1_m2) i(vtop1_m2)}, not {Index v-sweep i(vbulk0) i(vtop1)}}
+
+test tables-split-swapped-decks {prints in the other order at one temperature give the same tables} -body {
+    lassign [batch_at_85] head tail
+    set first_at [string first "pisco deck $first_hash" $tail]
+    set second_at [string first "pisco deck $second_hash" $tail]
+    set done_at [string first "ngspice-45 done" $tail]
+    set swapped [string range $tail 0 [expr {$first_at - 1}]][string range $tail $second_at [expr {$done_at - 1}]]
+    append swapped [string range $tail $first_at [expr {$second_at - 1}]] [string range $tail $done_at end]
+    parse_split $head$swapped
+} -result [list $good_table $second_table]
 
 cleanupTests

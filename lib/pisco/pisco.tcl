@@ -314,11 +314,9 @@ proc ::define_cell {args} {
 }
 
 ::pisco::command char_leakage "builds every contributor table that the defined cells need" \
-    "one dc sweep over the grid per distinct contributor deck and process section, with up to -batch decks of a section in one run" \
-    "cache entries in BUILD/cache" {
+    "one dc sweep over the grid per distinct contributor deck and process section" "cache entries in BUILD/cache" {
     -process {kind processes default "the sections of the defined corners" help "process sections"}
     -jobs    {kind count default "the core count" help "ngspice runs at a time"}
-    -batch   {kind count value 10 help "most contributor decks of one section in one ngspice run"}
 }
 proc ::char_leakage {args} {
     set options [::pisco::arguments char_leakage $args]
@@ -353,7 +351,7 @@ proc ::char_leakage {args} {
         dict set model states $states
         dict set cells $name $model
     }
-    set results [::pisco::ngspice::run [dict values $decks] $jobs char_leakage [dict get $options batch]]
+    set results [::pisco::ngspice::run [dict values $decks] $jobs char_leakage $::pisco::tables::batch_most]
     foreach deck_hash [dict keys $decks] result $results {
         ::pisco::tables::remember $deck_hash $result
     }

@@ -5,6 +5,7 @@ namespace eval ::pisco::tables {
     array set checked {}
     variable most_points 401    ;# of one axis, so that every sweep is bounded
     variable sweep_tolerance 1e-6
+    variable batch_most 10      ;# contributor decks of one section in one ngspice run
     variable shared_nodes {0 sup}   ;# ground and the swept supply, common to every deck of a batch
     variable shared             ;# SHA-256 of the shared lines by deck hash
     array set shared {}
@@ -216,7 +217,8 @@ proc ::pisco::tables::deck_parts {text} {
     foreach kind {elements prints} {
         if {[list $kind] ni $skeleton} { error "the deck has no $kind of its own" }
     }
-    if {[llength [lsearch -all -regexp $prints {^\s*print\s}]] != 1} { error "the deck has [llength $prints] own print lines, not one print" }
+    set count [llength [lsearch -all -regexp $prints {^\s*print\s}]]
+    if {$count != 1} { error "the deck has $count print lines of its own, not one" }
     return [dict create skeleton $skeleton elements $elements prints $prints]
 }
 
@@ -382,7 +384,7 @@ proc ::pisco::tables::split_batch {members output} {
         set marks [line_starts $block "pisco deck"]
         set head [string range $block 0 [expr {[llength $marks] ? [lindex $marks 0] - 1 : "end"}]]
         set seen {}
-        foreach mark $marks following [concat [lrange $marks 1 end] [string length $block]] {
+        foreach mark $marks following [lrange [concat $marks [string length $block]] 1 end] {
             set line_end [string first \n $block $mark]
             if {$line_end < 0 || $line_end > $following} { set line_end $following }
             set line [string range $block $mark [expr {$line_end - 1}]]

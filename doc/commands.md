@@ -75,16 +75,15 @@ Writes: nothing.
 Builds every contributor table that the defined cells need.
 
 ```
-char_leakage [-process PROCESSES] [-jobs COUNT] [-batch COUNT]
+char_leakage [-process PROCESSES] [-jobs COUNT]
 ```
 
 | argument | value | default | meaning |
 | --- | --- | --- | --- |
 | `-process` | a list of tt ss ff sf fs, each once | the sections of the defined corners | process sections |
 | `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
-| `-batch` | a positive integer up to 1024 | `10` | most contributor decks of one section in one ngspice run |
 
-Simulates: one dc sweep over the grid per distinct contributor deck and process section, with up to -batch decks of a section in one run.
+Simulates: one dc sweep over the grid per distinct contributor deck and process section.
 Writes: cache entries in BUILD/cache.
 
 ## char_capacitance
