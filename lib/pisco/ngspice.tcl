@@ -454,7 +454,7 @@ proc ::pisco::ngspice::collect {channel worker run deck_hash deck errors} {
                 set fault "the parser returned no dict: [string range $result 0 80]"
             }
             if {$fault ne ""} {
-                if {[dict size $members] > 1} { set fault "deck $member_hash: $fault" }
+                if {[dict get $run split] ne ""} { set fault "deck $member_hash: $fault" }
                 break
             }
             lappend results $member_hash $result
