@@ -351,7 +351,7 @@ proc ::char_leakage {args} {
         dict set model states $states
         dict set cells $name $model
     }
-    set results [::pisco::ngspice::run [dict values $decks] $jobs char_leakage]
+    set results [::pisco::ngspice::run [dict values $decks] $jobs char_leakage $::pisco::tables::batch_most]
     foreach deck_hash [dict keys $decks] result $results {
         ::pisco::tables::remember $deck_hash $result
     }
