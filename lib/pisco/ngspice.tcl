@@ -324,7 +324,9 @@ proc ::pisco::ngspice::run {jobs workers {label ngspice} {batch_most 1}} {
         incr index
     }
 
-    # runs: one per deck without a batch command, and the rest in batches spread over the workers
+    # runs: one per deck without a batch command, and the rest in even batches of at most
+    # batch_most. The members of a batch move each other's currents within the solver's
+    # tolerance, so the split follows the deck count alone and never the worker count.
     dict for {batch members} $missing {
         if {$batch eq ""} {
             dict for {deck_hash member} $members {
@@ -334,7 +336,7 @@ proc ::pisco::ngspice::run {jobs workers {label ngspice} {batch_most 1}} {
         }
         set hashes [dict keys $members]
         set size [llength $hashes]
-        set count [expr {max(($size + $batch_most - 1) / $batch_most, min($workers, $size))}]
+        set count [expr {($size + $batch_most - 1) / $batch_most}]
         for {set part 0} {$part < $count} {incr part} {
             set taken [lrange $hashes [expr {$part * $size / $count}] [expr {($part + 1) * $size / $count - 1}]]
             set texts [lmap deck_hash $taken {dict get $members $deck_hash text}]
