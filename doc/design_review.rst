@@ -90,16 +90,25 @@ findings are the rows T1 to T12 in the second table.
      - 66 decks at 5 sections and 578 grid points solve 190,740 points against 16,000 for
        brute force on the eight cells.
      - low
-     - The benchmark reports the break-even and a loss as a loss.
-     - Not built yet (``scope:tat-benchmark``).
+     - The benchmark reports the break-even and a loss as a loss. The contributor decks of one
+       section run up to ten to an ngspice run, so the model loads once per batch. Each deck
+       keeps its own text, hash and cache entry.
+     - The batching is built (``runner-batch-*`` and ``tables-batch-*``, and
+       ``runner-batch-agrees`` against single runs). With an empty cache on 2 pinned cores
+       ``char_leakage`` of the eight cells at five sections took 48 to 62 s unbatched (at
+       9e451d7) and 23 to 25 s batched. The benchmark itself is not built yet
+       (``scope:tat-benchmark``).
    * - R9, IDDQ and capacitance runs cost far more than planned
      - A ``.dc`` sweep that hits 1.13, 1.37 and 1.735 V needs 5 mV steps (34 s for
        sg13g2_mux4_1), and a 1 ps capacitance transient of that cell took 5.7 s.
      - medium
      - IDDQ decks use ``alter`` and ``op`` at the check points (``templates/iddq.sp``), and
        capacitance uses a 0.1 ns step.
-     - The CI time on 2 cores, printed by ``.ci/run``. The sg13g2_mux4_1 budget is not met or
-       missed yet, because the cell is not characterised.
+     - The CI time on 2 cores, printed by ``.ci/run``. On a fresh clone of f9a9eef pinned to
+       2 cores with an empty cache and an empty HOME, ``make test`` took 296 s and
+       ``signoff run`` 214 s, 8.5 minutes in all. ``bin/pisco flows/unseen.tcl sg13g2_mux4_1``
+       at f9a9eef, with its tables cached and its IDDQ runs not, took 39 s on 2 pinned cores
+       (57 s of CPU for five sections at nine points).
    * - R10, ngspice's current tolerance hides pA leakage
      - With the default ``abstol`` of 1 pA, a dc sweep of an off NMOS (W 1.48 um, ng 2) gave
        5.61 pA of bulk current at 1.70 V and -40 C where a tight tolerance gives 6.15 pA. The

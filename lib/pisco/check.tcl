@@ -166,13 +166,18 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
     } else {
         lappend text "UNSEEN PASS $cell"
     }
-    set text [join $text \n]
+    publish $text $report $title
+    return [dict create cell $cell failures $failures compared $compared worst $pick sections $sections]
+}
+
+# Prints the lines of a report, and writes them after the title line when a file is named
+proc ::pisco::check::publish {lines report title} {
+    set text [join $lines \n]
     puts $text
     if {$report ne ""} {
         file mkdir [file dirname $report]
         ::pisco::ngspice::write_atomic $report [expr {$title eq "" ? "" : "$title\n"}]$text\n
     }
-    return [dict create cell $cell failures $failures compared $compared worst $pick sections $sections]
 }
 
 proc ::pisco::check::worst_text {item} {

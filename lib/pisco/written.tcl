@@ -476,11 +476,6 @@ proc ::pisco::written::check {path corner_name corner cells report title} {
     } else {
         lappend text "WRITTEN PASS $corner_name"
     }
-    set text [join $text \n]
-    puts $text
-    if {$report ne ""} {
-        file mkdir [file dirname $report]
-        ::pisco::ngspice::write_atomic $report [expr {$title eq "" ? "" : "$title\n"}]$text\n
-    }
+    ::pisco::check::publish $text $report $title
     return [dict create corner $corner_name failures $failures compared $compared worst $pick]
 }
