@@ -5,8 +5,11 @@ The plan was read by three reviewers who had only the requirements and the plan,
 a second reader of the plan and the specification. Each finding below held for the plan, was
 fixed there or in the code, and is covered by the test or run named in its row. Findings R10,
 R11 and R15 came up while the first cells were built and repaired. S1 and R12 to R14 come
-from the second reading. A row whose covering part is
-not built yet says so, and the part stands in ``signoff/pending``.
+from the second reading. R16 to R19 come from a reading of the batched contributor runs by
+one reviewer who had only the requirements and a plan of the batching, and who ran probes
+of its own with ngspice 45 and copies of the project. That reading came after the batching
+was built. A row whose covering part is not built yet says so, and the part stands in
+``signoff/pending``.
 
 The repairs of the runner, cache, commands and capacitance (a checked cache of parsed tables,
 printed sweep points, option tables, ``char_capacitance`` and ``char_iddq`` as the only
@@ -209,6 +212,51 @@ findings are the rows T1 to T12 in the second table.
        transient gave B 4.640 against 4.808 fF and C 4.328 against 4.523 fF) in
        ``tests/capacitance.test``, and ``capacitance-parse-10`` and ``capacitance-parse-11``
        for the parser.
+   * - R16, a batched deck's entry depends on its batch
+     - The members of a batch iterate until the slowest has converged, so each stops at
+       another point within ngspice's current tolerance of about 1e-15 A. The same 300 decks
+       run in two groupings gave 235,182 of 930,580 currents that differ under one hash (for
+       example -2.096680597e-12 A against -2.093782484e-12 A), and a flow run after a smaller
+       one on the same cache wrote 79 lines of its Liberty files differently in the last digit.
+       ``reltol=1e-9`` left differences of 1.2e-3, and a smaller ``vntol`` made a batch 50 times
+       slower.
+     - high
+     - Not fixed. The split of the missing decks into batches follows their count alone, not
+       the worker count, so a cold build is the same on any machine. The differences stay
+       within 1.1 times one Newton tolerance of a single run, 2000 times below the 2 pA floor of
+       the checks.
+     - ``runner-batch-history``, listed in ``signoff/pending`` as a miss (1267 of 19652
+       currents of seven sg13g2_nor4_2 decks differ, the most by 3.33e-16 A, when an eighth
+       deck of their batch was cached first), and ``runner-batch-agrees`` (within twice the
+       Newton tolerance of single runs).
+   * - R17, the per-pin currents of a state miss Kirchhoff's law by the simulator's resolution
+     - Single runs leave up to 1.2e-15 A of residual in the terminal currents of a contributor,
+       whatever gmin is, so six states of sg13g2_nor4_2 balanced only to 1.8e-6 of their VSS
+       current (175.815806 pA in, 175.815487 pA out) with or without batches.
+     - medium
+     - A table is closed when it is loaded. The largest terminal at each grid point takes the
+       residual, and a residual beyond 1e-14 A plus 1e-6 of the largest current fails the load
+       as a broken table. The cache keeps what ngspice printed.
+     - ``tables-balance-largest-takes`` (both orders), ``tables-balance-smaller-terminal``,
+       ``tables-balance-inside-limit`` and ``tables-balance-past-limit``, and
+       ``contrib-kirchhoff-nor4`` and ``evaluate-kirchhoff-bus``, which now pass.
+   * - R18, ngspice cuts a column name to 15 characters
+     - ``print i(vbottom10_m10)`` heads its column ``i(vbottom10_m10``, which the split of a
+       batch output cannot map back. Batches of ten decks and terminal names of up to 7
+       characters just fit.
+     - low
+     - A batch refuses a column name longer than 15 characters when it is composed, before
+       any run.
+     - ``tables-batch-column-fifteen`` and ``tables-batch-column-sixteen``.
+   * - R19, one bad deck fails its whole batch
+     - A batch whose output holds an error names all its members and caches nothing, and a
+       rerun forms the same batch and fails the same way, while the failing deck's own text
+       was not kept.
+     - low
+     - Each deck of a failed batch is kept under ``failed/`` by its own hash next to the batch
+       deck and its output, so that it can be run alone. The batch still fails as a whole.
+     - ``runner-batch-fail-model``, ``runner-batch-fail-parser`` and
+       ``runner-batch-fail-lost-echo`` check the kept decks.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # A cache of its own, a grid of 2 voltages by 2 temperatures and one contributor of three
 # terminals whose four corners all differ. top1 falls in gate1 and bottom1 (balanced), and
-# the unbalanced table adds 1 pA and 3 pA of excess at two corners.
+# the unbalanced table adds 1 fA and 3 fA of excess at two corners, inside the 10 fA that a
+# load closes.
 set hand_build [file join $::test_build evaluate]
 file delete -force $hand_build
 ::pisco::reset
@@ -13,7 +14,7 @@ set hand_grid [dict create vdd {1.0 1.2} vdd_step 0.2 temp {0 100} temp_step 100
 set gate {{-1.0e-12 -4.0e-12} {-2.0e-12 -16.0e-12}}
 set bottom {{-9.0e-12 -12.0e-12} {-50.0e-12 -70.0e-12}}
 set balanced [dict create gate1 $gate bottom1 $bottom top1 {{10.0e-12 16.0e-12} {52.0e-12 86.0e-12}}]
-set unbalanced [dict create gate1 $gate bottom1 $bottom top1 {{11.0e-12 16.0e-12} {52.0e-12 89.0e-12}}]
+set unbalanced [dict create gate1 $gate bottom1 $bottom top1 {{10.001e-12 16.0e-12} {52.0e-12 86.003e-12}}]
 
 proc hand_model {currents} {
     set deck_hash [::pisco::ngspice::hash $currents]
@@ -54,18 +55,22 @@ test evaluate-balance-hand "between grid points top1 takes minus the log values 
     list $wrong [expr {abs($top_pA - [dict get $result currents VDD]) > 1e-3 * abs($top_pA)}]
 } -result {{} 1}
 
-test evaluate-imbalance-kept "an unbalanced table stays unbalanced by the linear value of its excess" -body {
+test evaluate-imbalance-closed "a table that misses balance by 1 fA and 3 fA is closed on load, between grid points as well" -body {
     set result [lindex [::pisco::evaluate::cell [hand_model $unbalanced] tt 1.15 70] 0]
     set currents [dict get $result currents]
     set excess [expr {[dict get $currents VDD] + [dict get $currents A] - [dict get $currents VSS]}]
-    set hand [expr {1e12 * [linear_bilinear {{1.0e-12 0.0} {0.0 3.0e-12}} 0.75 0.7]}]
-    list [format %.6f $excess] [format %.6f $hand]
-} -result {1.650000 1.650000}
+    set balanced_vdd [dict get [lindex [::pisco::evaluate::cell [hand_model $balanced] tt 1.15 70] 0] currents VDD]
+    list [expr {abs($excess) < 1e-9 * [dict get $currents VSS]}] [expr {abs([dict get $currents VDD] - $balanced_vdd) < 1e-9 * $balanced_vdd}]
+} -result {1 1}
 
-test evaluate-balance-grid-point "at a grid point every terminal keeps its table value" -body {
-    set result [lindex [::pisco::evaluate::cell [hand_model $unbalanced] tt 1.2 100] 0]
-    lmap pin {VDD A VSS} { format %.6g [dict get $result currents $pin] }
-} -result {89 -16 70}
+test evaluate-balance-grid-point "at a grid point every terminal keeps its table value, and the largest one loses the residual" -body {
+    set values {}
+    foreach currents [list $balanced $unbalanced] {
+        set result [lindex [::pisco::evaluate::cell [hand_model $currents] tt 1.2 100] 0]
+        lappend values [lmap pin {VDD A VSS} { format %.9g [dict get $result currents $pin] }]
+    }
+    set values
+} -result {{86 -16 70} {86 -16 70}}
 
 test evaluate-balance-each-axis "off the grid in voltage only and in temperature only, every state balances" -body {
     set wrong {}

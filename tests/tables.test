@@ -319,7 +319,7 @@ file delete -force $load_build
 define_kit ihp-sg13g2 -build $load_build
 set load_grid [dict create vdd {1.0 1.2 1.4} vdd_step 0.2 temp {0 50 100} temp_step 50]
 set load_currents [dict create \
-    bulk0 {{-2.0e-15 -3.0e-15 -5.0e-15} {-7.0e-14 -1.1e-13 -1.3e-13} {-1.7e-12 -1.9e-12 -2.3e-12}} \
+    bulk0 {{-2.0e-12 -3.0e-12 -5.0e-12} {-7.0e-12 -1.1e-11 -1.3e-11} {-1.7e-11 -1.9e-11 -2.3e-11}} \
     top1 {{2.0e-12 3.0e-12 5.0e-12} {7.0e-12 1.1e-11 1.3e-11} {1.7e-11 1.9e-11 2.3e-11}}]
 set load_result [dict create vdd {1.0 1.2 1.4} temp {0 50 100} currents $load_currents]
 set load_hash [::pisco::ngspice::hash "a table written by hand"]
@@ -442,7 +442,7 @@ test tables-load-missing-row {a terminal with a row missing fails} -body {
 
 test tables-load-missing-column {a row with a value missing fails} -body {
     set result $load_result
-    dict set result currents bulk0 [lreplace [dict get $load_currents bulk0] 2 2 {-1.7e-12 -1.9e-12}]
+    dict set result currents bulk0 [lreplace [dict get $load_currents bulk0] 2 2 {-1.7e-11 -1.9e-11}]
     write_entry $load_hash [good_entry $load_hash $result]
     load_error
 } -result {table PATH: terminal bulk0 has a row of 2 values, not 3}
@@ -477,7 +477,7 @@ test tables-model-evaluates {the model evaluates on the table at a grid point: V
     write_entry $load_hash [good_entry $load_hash $load_result]
     set result [lindex [::pisco::evaluate::cell $load_model tt 1.2 50] 0]
     list [format %.4g [dict get $result currents VDD]] [format %.4g [dict get $result currents VSS]]
-} -result {22 0.22}
+} -result {22 22}
 
 test tables-model-grid-shortened {a model whose grid lost its last voltage fails on load, naming the file} -body {
     write_entry $load_hash [good_entry $load_hash $load_result]
@@ -487,6 +487,53 @@ test tables-model-grid-shortened {a model whose grid lost its last voltage fails
     catch {::pisco::evaluate::cell $model tt 1.1 50} message
     string map [list $path PATH] $message
 } -result {table PATH: its voltage axis {1.0 1.2 1.4} (3 points) differs from the model's grid {1.0 1.2} (2 points)}
+
+# BALANCE
+
+# Two terminals that miss balance by the given residual at the voltage 1.2 V and 50 C
+proc residual_table {residual {order {top1 bulk0}}} {
+    set top {{2.0e-12 3.0e-12 5.0e-12} {7.0e-12 1.1e-11 1.3e-11} {1.7e-11 1.9e-11 2.3e-11}}
+    set bulk [lmap row $top {lmap value $row {expr {-$value}}}]
+    lset top 1 1 [expr {1.1e-11 + $residual}]
+    set currents {}
+    foreach terminal $order {
+        dict set currents $terminal [expr {$terminal eq "top1" ? $top : $bulk}]
+    }
+    return $currents
+}
+
+proc balanced_load {currents} {
+    write_entry $::load_hash [good_entry $::load_hash [dict create vdd {1.0 1.2 1.4} temp {0 50 100} currents $currents]]
+    return [::pisco::tables::load $::load_hash $::load_grid {bulk0 top1}]
+}
+
+test tables-balance-largest-takes {a residual of 3 fA goes to the larger terminal, whichever comes first} -body {
+    set result {}
+    foreach order {{top1 bulk0} {bulk0 top1}} {
+        set table [balanced_load [residual_table 3e-15 $order]]
+        lappend result [format %.6g [lindex [dict get $table top1] 1 1]] [format %.6g [lindex [dict get $table bulk0] 1 1]] \
+            [format %.6g [lindex [dict get $table top1] 2 2]]
+    }
+    set result
+} -result {1.1e-11 -1.1e-11 2.3e-11 1.1e-11 -1.1e-11 2.3e-11}
+
+test tables-balance-smaller-terminal {the residual goes to bulk0 where bulk0 is the larger one} -body {
+    set currents [residual_table 0]
+    dict set currents bulk0 [lreplace [dict get $currents bulk0] 1 1 {-7.0e-12 -1.1003e-11 -1.3e-11}]
+    set table [balanced_load $currents]
+    list [format %.6g [lindex [dict get $table top1] 1 1]] [format %.6g [lindex [dict get $table bulk0] 1 1]]
+} -result {1.1e-11 -1.1e-11}
+
+test tables-balance-inside-limit {a residual just inside 1e-14 A plus 1e-6 of the largest current loads} -body {
+    set table [balanced_load [residual_table 1.0010e-14]]
+    format %.6g [expr {[lindex [dict get $table top1] 1 1] + [lindex [dict get $table bulk0] 1 1]}]
+} -result 0
+
+test tables-balance-past-limit {a residual just past 1e-14 A plus 1e-6 of the largest current fails, naming the point} -body {
+    write_entry $load_hash [good_entry $load_hash [dict create vdd {1.0 1.2 1.4} temp {0 50 100} currents [residual_table 1.0012e-14]]]
+    catch {::pisco::tables::load $load_hash $load_grid {bulk0 top1}} message
+    string map [list [::pisco::ngspice::cache_path $load_hash] PATH] $message
+} -result {table PATH: its terminal currents sum to 1e-14 A at row 1, column 1, beyond the 1e-14 A plus 1e-6 of the largest}
 
 # DECK
 
@@ -661,6 +708,27 @@ test tables-batch-names {every own source, device and node of deck K ends in _mK
     }
     list $member $problems
 } -result {2 {}}
+
+# Ten decks of the off NMOS with other widths, the terminal bottom1 renamed as given
+proc ten_texts {bottom} {
+    set texts {}
+    foreach width {1.40 1.41 1.42 1.43 1.44 1.45 1.46 1.47 1.48 1.49} {
+        set contributor [dict create body [list [list top1 gate1 $bottom bulk0 sg13_lv_nmos $width 0.13 2 1]] \
+            terminals [list top1 {VDD 1} gate1 {A 0} $bottom {VSS 0} bulk0 {VSS 0}]]
+        lappend texts [::pisco::tables::deck $contributor tt $::grid $::key]
+    }
+    return $texts
+}
+
+test tables-batch-column-fifteen {the tenth deck's column i(vbottom1_m10) has the 15 characters that ngspice prints} -body {
+    regexp -inline {i\(vbottom1_m10\)} [dict get [batch_of [ten_texts bottom1]] text]
+} -result {i(vbottom1_m10)}
+
+test tables-batch-column-sixteen {a column of 16 characters, i(vbottom10_m10), is refused before any run} -body {
+    set texts [ten_texts bottom10]
+    catch {batch_of $texts} message
+    string map [list [::pisco::ngspice::hash [lindex $texts end]] HASH] $message
+} -result {deck HASH: the batch column i(vbottom10_m10) is longer than the 15 characters that ngspice prints}
 
 test tables-batch-one-deck {a batch of one deck, less the suffix _m1, its deck comment and its echo, is the deck's own text} -body {
     set text [::pisco::tables::deck $stack_contributor tt $grid $key]

@@ -494,7 +494,12 @@ proc ::pisco::ngspice::keep_failure {run deck_hash deck errors output fault} {
         write_atomic $kept.err ""
     }
     set where "deck $kept.sp, stdout $kept.out, stderr $kept.err"
+
+    # each deck of a failed batch is kept as well, so that it can be run alone
     if {[dict get $run split] ne ""} {
+        dict for {member_hash member} [dict get $run members] {
+            write_atomic [kept_name $member_hash].sp [dict get $member text]
+        }
         set where "batch $where, decks [join [dict keys [dict get $run members]] {, }]"
     }
     lappend pool(failures) "$where: $fault"

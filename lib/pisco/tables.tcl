@@ -5,6 +5,7 @@ namespace eval ::pisco::tables {
     array set checked {}
     variable most_points 401    ;# of one axis, so that every sweep is bounded
     variable sweep_tolerance 1e-6
+    variable balance_limit {1e-14 1e-6}     ;# A, and a share of the largest terminal current
     variable batch_most 10      ;# contributor decks of one section in one ngspice run
     variable shared_nodes {0 sup}   ;# ground and the swept supply, common to every deck of a batch
     variable shared             ;# SHA-256 of the shared lines by deck hash
@@ -322,8 +323,13 @@ proc ::pisco::tables::batch {shared texts} {
                             || [string tolower $source$suffix] ni $sources} {
                         error "deck $deck_hash prints '$expression', which is no current of its own sources"
                     }
-                    lappend renamed "i($source$suffix)"
-                    lappend columns "i($source$suffix)" $expression
+                    # ngspice cuts a column name to 15 characters, which the split could not map back
+                    set column "i($source$suffix)"
+                    if {[string length $column] > 15} {
+                        error "deck $deck_hash: the batch column $column is longer than the 15 characters that ngspice prints"
+                    }
+                    lappend renamed $column
+                    lappend columns $column $expression
                 }
                 set line "${indent}print [join $renamed]"
             }
@@ -511,6 +517,39 @@ proc ::pisco::tables::currents {result grid terminals} {
         foreach row $rows {
             if {[llength $row] != $column_count} {
                 error "terminal $terminal has a row of [llength $row] values, not $column_count"
+            }
+        }
+    }
+    return [balance $table $row_count $column_count]
+}
+
+# The terminal currents of a contributor sum to zero by Kirchhoff's law, but ngspice resolves
+# each source current only to about 1e-16 A, and up to 1.2e-15 A was seen. The largest
+# terminal at each point takes that residual, so that the booked pin currents of every state
+# balance. A residual beyond the limit means a broken table, not rounding.
+proc ::pisco::tables::balance {table row_count column_count} {
+    variable balance_limit
+    set terminals [dict keys $table]
+    for {set row 0} {$row < $row_count} {incr row} {
+        for {set column 0} {$column < $column_count} {incr column} {
+            set sum 0.0
+            set largest ""
+            foreach terminal $terminals {
+                set value [lindex [dict get $table $terminal] $row $column]
+                if {![string is double -strict $value]} { error "terminal $terminal holds '$value', not a number" }
+                set sum [expr {$sum + $value}]
+                if {$largest eq "" || abs($value) > abs($most)} {
+                    set largest $terminal
+                    set most $value
+                }
+            }
+            if {abs($sum) > [lindex $balance_limit 0] + [lindex $balance_limit 1] * abs($most)} {
+                error "its terminal currents sum to [format %.3g $sum] A at row $row, column $column, beyond the [join $balance_limit { A plus }] of the largest"
+            }
+            if {$sum != 0} {
+                set rows [dict get $table $largest]
+                lset rows $row $column [expr {$most - $sum}]
+                dict set table $largest $rows
             }
         }
     }
