@@ -529,31 +529,43 @@ proc ::pisco::tables::currents {result grid terminals} {
 # balance. A residual beyond the limit means a broken table, not rounding.
 proc ::pisco::tables::balance {table row_count column_count} {
     variable balance_limit
+    lassign $balance_limit floor share
     set terminals [dict keys $table]
+    set result {}
+    foreach terminal $terminals {
+        dict set result $terminal {}
+    }
     for {set row 0} {$row < $row_count} {incr row} {
+        set lines [lmap terminal $terminals {lindex [dict get $table $terminal] $row}]
         for {set column 0} {$column < $column_count} {incr column} {
             set sum 0.0
-            set largest ""
-            foreach terminal $terminals {
-                set value [lindex [dict get $table $terminal] $row $column]
-                if {![string is double -strict $value]} { error "terminal $terminal holds '$value', not a number" }
+            set largest 0
+            set most 0.0
+            set index 0
+            foreach line $lines {
+                set value [lindex $line $column]
+                if {![string is double -strict $value]} {
+                    error "terminal [lindex $terminals $index] holds '$value', not a number"
+                }
                 set sum [expr {$sum + $value}]
-                if {$largest eq "" || abs($value) > abs($most)} {
-                    set largest $terminal
+                if {abs($value) > abs($most)} {
+                    set largest $index
                     set most $value
                 }
+                incr index
             }
-            if {abs($sum) > [lindex $balance_limit 0] + [lindex $balance_limit 1] * abs($most)} {
-                error "its terminal currents sum to [format %.3g $sum] A at row $row, column $column, beyond the [join $balance_limit { A plus }] of the largest"
+            if {abs($sum) > $floor + $share * abs($most)} {
+                error "its terminal currents sum to [format %.3g $sum] A at row $row, column $column, beyond the $floor A plus $share of the largest"
             }
             if {$sum != 0} {
-                set rows [dict get $table $largest]
-                lset rows $row $column [expr {$most - $sum}]
-                dict set table $largest $rows
+                lset lines $largest $column [expr {$most - $sum}]
             }
         }
+        foreach terminal $terminals line $lines {
+            dict lappend result $terminal $line
+        }
     }
-    return $table
+    return $result
 }
 
 proc ::pisco::tables::same_axis {held wanted} {
