@@ -524,9 +524,10 @@ proc ::pisco::tables::currents {result grid terminals} {
 }
 
 # The terminal currents of a contributor sum to zero by Kirchhoff's law, but ngspice resolves
-# each source current only to about 1e-16 A, and up to 1.2e-15 A was seen. The largest
-# terminal at each point takes that residual, so that the booked pin currents of every state
-# balance. A residual beyond the limit means a broken table, not rounding.
+# each source current only to about 1e-16 A (at most 1.24e-15 A over the 300 tables of make
+# lib at f9a9eef). The largest terminal at each point takes that residual, so that the booked
+# pin currents of every state balance. A residual beyond the limit means a broken table, not
+# rounding.
 proc ::pisco::tables::balance {table row_count column_count} {
     variable balance_limit
     lassign $balance_limit floor share

@@ -6,7 +6,7 @@ It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of product
 
 Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/` and `pisco.log`, where a failed flow leaves its Tcl stack.
 
-The contributor decks of one process section run up to ten to an ngspice run, so that the models load once for ten decks, and each deck keeps its own cache entry under its own hash. The decks of a batch iterate together until the slowest has converged, so an entry can differ from the deck's single run, or from a run in another batch, by up to about one Newton tolerance (0.1% of the current plus 1e-15 A). A cold build splits the decks by their count alone and gives the same entries on any machine, but a deck that ran beside other decks on a warm cache can hold other last digits. A table is closed by Kirchhoff's law when it is loaded: the largest terminal takes the residual that ngspice leaves (up to 1.2e-15 A was seen), and a residual beyond 1e-14 A plus 1e-6 of the largest current stops the load.
+The contributor decks of one process section run up to ten to an ngspice run, so that the models load once for ten decks, and each deck keeps its own cache entry under its own hash. The decks of a batch iterate together until the slowest has converged, so an entry can differ from the deck's single run, or from a run in another batch, by up to about one Newton tolerance (0.1% of the current plus 1e-15 A). A cold build splits the decks by their count alone and gives the same entries on any machine, but a deck that ran beside other decks on a warm cache can hold other last digits. A table is closed by Kirchhoff's law when it is loaded: the largest terminal takes the residual that ngspice leaves (at most 1.24e-15 A over the 300 tables of `make lib` at f9a9eef), and a residual beyond 1e-14 A plus 1e-6 of the largest current stops the load.
 
 ## Commands
 
