@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-foreach cell {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
-              sg13g2_inv_1 sg13g2_nand2_1} {
+foreach cell $default_cells {
     define_cell $cell
 }
 

@@ -2,10 +2,7 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set cells $argv
-if {![llength $cells]} {
-    set cells {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
-               sg13g2_inv_1 sg13g2_nand2_1}
-}
+if {![llength $cells]} { set cells $default_cells }
 set corners [dict keys $::pisco::corners]
 
 # Cells are defined for their states only. No contributor table is built, so the check

@@ -180,9 +180,12 @@ proc ::pisco::check::publish {lines report title} {
     }
 }
 
-proc ::pisco::check::worst_text {item} {
-    lassign [dict get $item values] ours theirs
-    return [format "%s: model %.4g, reference %.4g, error %.3g (%.2f%%), %.0f%% of its allowance" \
-        [dict get $item where] $ours $theirs [dict get $item error] [dict get $item signed_pct] \
+# One line of a worst value: where, the value under its label, the reference and the error,
+# each with the unit that the item's values carry after the two numbers, if any
+proc ::pisco::check::worst_text {item {label model}} {
+    lassign [dict get $item values] ours theirs unit
+    set unit [expr {$unit eq "" ? "" : " $unit"}]
+    return [format "%s: %s %.4g%s, reference %.4g%s, error %.3g%s (%.2f%%), %.0f%% of its allowance" \
+        [dict get $item where] $label $ours $unit $theirs $unit [dict get $item error] $unit [dict get $item signed_pct] \
         [expr {100.0 * [dict get $item error] / [dict get $item allowed]}]]
 }

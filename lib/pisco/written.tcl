@@ -143,12 +143,9 @@ proc ::pisco::written::known {body allowed where} {
     }
 }
 
-# A decimal number; scan reads 012 as twelve where expr would read it as octal
+# A decimal number by the option reader's rule, so that 012 reads as twelve
 proc ::pisco::written::number {value where} {
-    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp $decimal $value] || [scan $value %g number] != 1 || abs($number) == Inf} {
-        error "$where: '$value' is not a number"
-    }
+    if {[catch {::pisco::value number $value} number]} { error "$where: '$value' is not a number" }
     return $number
 }
 
@@ -334,7 +331,7 @@ proc ::pisco::written::read_back {data inputs vector} {
         foreach pin $inputs bit $vector {
             set name [expr {$bit ? "input_high_value" : "input_low_value"}]
             if {![dict exists $entry gate $pin $name]} {
-                error "cell $cell: the leakage_current group at line [dict get $entry line] holds for [when $inputs $vector] but has no $name of pin $pin"
+                error "cell $cell: the leakage_current group at line [dict get $entry line] holds for [::pisco::logic::when $vector $inputs] but has no $name of pin $pin"
             }
             dict set currents $pin [expr {[dict get $currents $pin] + [dict get $entry gate $pin $name]}]
         }
@@ -342,18 +339,10 @@ proc ::pisco::written::read_back {data inputs vector} {
     return [dict create power $power currents $currents power_groups $power_groups current_groups $current_groups]
 }
 
-proc ::pisco::written::when {inputs vector} {
-    return [join [lmap pin $inputs bit $vector {expr {$bit ? $pin : "!$pin"}}] &]
-}
-
 proc ::pisco::written::vectors {count} {
     set vectors {}
-    for {set value 0} {$value < (1 << $count)} {incr value} {
-        set vector {}
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend vector [expr {($value >> $bit) & 1}]
-        }
-        lappend vectors $vector
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        lappend vectors [::pisco::logic::vector $state $count]
     }
     return $vectors
 }
@@ -373,7 +362,7 @@ proc ::pisco::written::reference_state {reference vector disabled vdd} {
     set pick {}
     foreach bus [expr {$disabled ? {0 1} : {{}}}] {
         if {![dict exists $index [join $vector ""],$bus]} {
-            error "state [when $inputs $vector][expr {$bus eq "" ? "" : " (bus $bus)"}] has no IDDQ reference"
+            error "state [::pisco::logic::when $vector $inputs][expr {$bus eq "" ? "" : " (bus $bus)"}] has no IDDQ reference"
         }
         set currents [dict get $reference currents [dict get $index [join $vector ""],$bus]]
         set sources {}
@@ -433,7 +422,7 @@ proc ::pisco::written::check {path corner_name corner cells report title} {
                 if {[dict get $read $kind] == 0} { dict incr unmatched $kind }
                 if {[dict get $read $kind] > 1} { dict incr repeated $kind }
             }
-            set name [when $inputs $vector][expr {[dict get $expected bus] eq "" ? "" : " (bus [dict get $expected bus])"}]
+            set name [::pisco::logic::when $vector $inputs][expr {[dict get $expected bus] eq "" ? "" : " (bus [dict get $expected bus])"}]
             set pairs [list power [dict get $read power] [dict get $expected power] [expr {$floor * $vdd}] pW]
             foreach pin [concat VDD VSS $inputs] {
                 if {![dict exists $expected currents $pin]} { error "the IDDQ reference of $cell has no current of pin $pin" }
@@ -464,12 +453,9 @@ proc ::pisco::written::check {path corner_name corner cells report title} {
     }
 
     set pick [::pisco::check::worst $items]
-    lassign [dict get $pick values] ours theirs unit
     set text [list [format "written Liberty %s at %s (%s, %g V, %g C) read back by the sum of every group whose when holds: %d cells, %d states, %d values" \
             $path $corner_name [dict get $corner process] $vdd [dict get $corner temp] [llength $cells] $state_count $compared] \
-        [format "  worst: %s: Liberty %.4g %s, reference %.4g %s, error %.3g %s (%.2f%%), %.0f%% of its allowance" \
-            [dict get $pick where] $ours $unit $theirs $unit [dict get $pick error] $unit [dict get $pick signed_pct] \
-            [expr {100.0 * [dict get $pick error] / [dict get $pick allowed]}]]]
+        "  worst: [::pisco::check::worst_text $pick Liberty]"]
     lappend text {*}$sections {*}$lines
     if {$failures} {
         lappend text "WRITTEN FAIL $corner_name: $failures of $compared values beyond the limit"
