@@ -12,7 +12,7 @@ namespace eval ::pisco {
     variable jobs_limit 1024
 }
 
-foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty iddq check written} {
+foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg iddq check written} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
