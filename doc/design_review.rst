@@ -5,7 +5,10 @@ The plan was read by three reviewers who had only the requirements and the plan,
 a second reader of the plan and the specification. Each finding below held for the plan, was
 fixed there or in the code, and is covered by the test or run named in its row. Findings R10,
 R11 and R15 came up while the first cells were built and repaired. S1 and R12 to R14 come
-from the second reading. R16 to R19 come from a reading of the batched contributor runs by
+from the second reading. E1 and V1 come from the third round, after the plan was revised
+for a grid of -55 to 150 C and the datasheet: E1 from a probe of the landed code against
+direct runs at 150 C, and V1 from one reviewer who had only the requirements and the revised
+plan. R16 to R19 come from a reading of the batched contributor runs by
 one reviewer who had only the requirements and a plan of the batching, and who ran probes
 of its own with ngspice 45 and copies of the project. That reading came after the batching
 was built. A row whose covering part is not built yet says so, and the part stands in
@@ -182,14 +185,15 @@ findings are the rows T1 to T12 in the second table.
    * - R14, zero and sign-changing tables outside the grid
      - The junction contributor of the transmission gate of sg13g2_mux4_1 has a gate current
        of -6.3e-39 A at -40 C and +2.7e-50 A at -35 C, and a network of sg13g2_a221oi_1 with
-       every terminal at 0 gives exactly 0 A. A log rule outside the grid raises a domain error
+       every terminal at 0 gives exactly 0 A. A log rule outside the grid raised a domain error
        at -55 C.
      - high
-     - One rule inside and outside the grid (log only where the four values share a sign and
-       none is zero). A network whose boundaries, gates and bulks sit at one level is quiet and
-       gets no deck.
+     - One rule for every interval (log only where the four values share a sign and none is
+       zero). A network whose boundaries, gates and bulks sit at one level is quiet and gets no
+       deck. The extension of the edge intervals beyond the grid is retired by E1: the grid
+       now spans -55 to 150 C and 0.9 to 1.8 V, and a point outside it is refused.
      - ``evaluate-extremes-every-state`` (every state and bus level of the eight cells at
-       -55 C, 150 C, 0.9 V and 1.8 V), ``contrib-quiet-network-a221oi``,
+       -55 C, 150 C, 0.9 V and 1.8 V, now the corners of the grid), ``contrib-quiet-network-a221oi``,
        ``contrib-partition-every-state`` (130 states, floating nets settled), and
        ``tables-interpolate-other-sign`` and ``tables-interpolate-zero-corner``.
    * - R15, capacitance windows share one transient
@@ -225,9 +229,9 @@ findings are the rows T1 to T12 in the second table.
        the worker count, so a cold build is the same on any machine. The differences stay
        within 1.1 times one Newton tolerance of a single run, 2000 times below the 2 pA floor of
        the checks.
-     - ``runner-batch-history``, listed in ``signoff/pending`` as a miss (1267 of 19652
-       currents of seven sg13g2_nor4_2 decks differ, the most by 3.33e-16 A, when an eighth
-       deck of their batch was cached first), and ``runner-batch-agrees`` (within twice the
+     - ``runner-batch-history``, listed in ``signoff/pending`` as a miss (1749 of 27132
+       currents of seven sg13g2_nor4_2 decks differ on the grid of -55 to 150 C, the most by
+       3.33e-16 A, when an eighth deck of their batch was cached first), and ``runner-batch-agrees`` (within twice the
        Newton tolerance of single runs).
    * - R17, the per-pin currents of a state miss Kirchhoff's law by the simulator's resolution
      - Single runs leave up to 1.2e-15 A of residual in the terminal currents of a contributor,
@@ -257,6 +261,31 @@ findings are the rows T1 to T12 in the second table.
        deck and its output, so that it can be run alone. The batch still fails as a whole.
      - ``runner-batch-fail-model``, ``runner-batch-fail-parser`` and
        ``runner-batch-fail-lost-echo`` check the kept decks.
+   * - E1, extension of the last interval to 150 C
+     - At mos_tt, 1.20 V and 150 C, 185 of 1,034 per-state values of the eight cells lay beyond
+       5% or 2 pA of a direct run, the worst at +9.42% (sg13g2_nor4_2, A&B&C&!D, VDD), because
+       junction and gate-induced drain leakage bend upwards above 125 C. The tables stopped at
+       125 C and their last interval was extended in log current. A quadratic in log current
+       did better (3.7%) but is still a fit.
+     - high
+     - The grid spans -55 to 150 C and 0.9 to 1.8 V, the whole range that the query and the
+       datasheet accept, and ``evaluate`` refuses a point outside it. Points outside -40 to
+       125 C are flagged extrapolated, because the kit's models are used there beyond the
+       range of its corners, but their values come from the tables like any other.
+     - The unseen points at -52 C and 147.5 C and at 0.93 V and 1.785 V at all five sections
+       (``make unseen``), ``check-unseen-first-interval``, ``check-unseen-last-interval``,
+       ``evaluate-outside-grid``, ``commands-cli-outside-grid``, ``commands-cli-extrapolated``
+       and the ``tables-interpolate-below-*`` and ``-above-*`` refusals.
+   * - V1, new unseen points against the locked specification
+     - The reviewer read the project's ``spec/limits``, equal to the lock as it stood, whose
+       points (1.735 V, 123.5 C) no longer reach the last intervals of the widened grid.
+     - medium
+     - None to the design. The lock is revised with the plan, and ``spec/limits`` is copied
+       from it as it stands, with unseen voltages 0.93, 1.13, 1.37 and 1.785 V and
+       temperatures -52, -37, 52, 123.5 and 147.5 C. Without the copy the check would miss
+       the last intervals.
+     - The ``lock`` check of ``signoff run`` in the project folder, ``check-limits-real``,
+       ``check-unseen-in-spec``, and the unseen points at 1.785 V and 147.5 C.
 
 .. list-table::
    :header-rows: 1
@@ -333,9 +362,10 @@ findings are the rows T1 to T12 in the second table.
    * - T10, a datasheet needs every process section
      - The example flow defines only a mos_tt corner, and a datasheet plots every section.
      - medium
-     - ``char_leakage -process`` takes the sections, and a writer must refuse a missing table
-       before it writes.
-     - Not built yet (``scope:datasheet``).
+     - ``char_leakage -process`` takes the sections. ``write_datasheet`` plots the sections
+       of the defined corners and evaluates every file of every cell before it writes one, so
+       a missing table stops it with nothing written.
+     - ``datasheet-missing-section`` and ``datasheet-nothing-written-on-error``.
    * - T11, the Z source of sg13g2_ebufn_2 in one capacitance run
      - TE_B measured 6.142 fF with Z free and 6.315 fF with Z held at 0.
      - low
@@ -354,6 +384,6 @@ findings are the rows T1 to T12 in the second table.
 Concerns of the same reading that had no failing case: a second bad entry of one deck would
 have replaced the first under ``failed/`` (each is now kept, ``runner-fail-twice-kept``); the
 query trusts the deck hashes of a model, so after a kit update it answers from the tables of
-the old kit until ``char_leakage`` runs again; and outside the grid the tables are extended
-with no bound on their error (the PMOS stack of sg13g2_nor4_2 was 8.6% off at 150 C and
-1.20 V), which only the ``extrapolated`` column reports.
+the old kit until ``char_leakage`` runs again. The third concern, tables extended outside
+the grid with no bound on their error (the PMOS stack of sg13g2_nor4_2 was 8.6% off at 150 C
+and 1.20 V), is gone with E1.

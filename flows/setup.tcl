@@ -1,7 +1,7 @@
 package require pisco
 
 define_kit ihp-sg13g2
-define_grid -vdd {0.95 1.75 0.05} -temp {-40 125 5}
+define_grid -vdd {0.9 1.8 0.05} -temp {-55 150 5}
 
 set default_cells {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
                    sg13g2_inv_1 sg13g2_nand2_1}

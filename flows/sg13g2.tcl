@@ -10,3 +10,6 @@ char_capacitance
 foreach corner [dict keys $::pisco::corners] {
     write_liberty -corner $corner -dir build/lib
 }
+
+if {[catch {exec git rev-parse --short HEAD} commit]} { set commit "outside git" }
+write_datasheet -dir build/datasheet -unseen reports -title "`bin/pisco flows/sg13g2.tcl` (make lib) at commit $commit"

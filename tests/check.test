@@ -121,13 +121,13 @@ test check-histogram-garbled {a garbled value fails} -body {
 
 # LIMITS FILE
 
-test check-limits-real {spec/limits holds 5, 2, 50 and 1, five sections, three voltages and three temperatures} -body {
+test check-limits-real {spec/limits holds 5, 2, 50 and 1, five sections, four voltages and five temperatures} -body {
     set limits [::pisco::check::read_limits $limits_path]
     list [dict get $limits iddq_error_pct] [dict get $limits iddq_floor_pA] \
         [dict get $limits shipped_median_error_pct] [dict get $limits power_sum_error_pct] \
         [lsort [dict get $limits unseen_process]] [llength [dict get $limits unseen_vdd]] \
         [llength [dict get $limits unseen_temp]]
-} -result {5 2 50 1 {ff fs sf ss tt} 3 3}
+} -result {5 2 50 1 {ff fs sf ss tt} 4 5}
 
 test check-limits-missing-file {a missing limits file fails} -body {
     ::pisco::check::read_limits [file join $cases no-such-limits]
@@ -182,27 +182,40 @@ test check-unseen-off-grid {no unseen point of spec/limits lies on the default g
         if {[::pisco::check::on_grid $temp [dict get $grid temp]]} { lappend on "$temp C" }
     }
     list [llength [dict get $grid vdd]] [llength [dict get $grid temp]] $on
-} -result {17 34 {}}
+} -result {19 42 {}}
 
-test check-unseen-last-interval {1.735 V and 123.5 C lie inside the last interval of each axis} -body {
+test check-unseen-last-interval {1.785 V and 147.5 C lie inside the last interval of each axis} -body {
     set grid [::pisco::grid]
     set result {}
-    foreach axis [list [dict get $grid vdd] [dict get $grid temp]] value {1.735 123.5} {
-        lassign [::pisco::tables::locate $axis $value] index fraction outside
-        lappend result [expr {$index == [llength $axis] - 2}] [format %.9f $fraction] $outside \
+    foreach axis [list [dict get $grid vdd] [dict get $grid temp]] value {1.785 147.5} {
+        lassign [::pisco::tables::locate $axis $value] index fraction
+        lappend result [expr {$index == [llength $axis] - 2}] [format %.9f $fraction] \
             [expr {[lindex $axis end-1] < $value && $value < [lindex $axis end]}]
     }
     set result
-} -result {1 0.700000000 0 1 1 0.700000000 0 1}
+} -result {1 0.700000000 1 1 0.500000000 1}
 
-test check-unseen-in-spec {1.735 V and 123.5 C are unseen points of spec/limits} -body {
+test check-unseen-first-interval {0.93 V and -52 C lie inside the first interval of each axis} -body {
+    set grid [::pisco::grid]
+    set result {}
+    foreach axis [list [dict get $grid vdd] [dict get $grid temp]] value {0.93 -52} {
+        lassign [::pisco::tables::locate $axis $value] index fraction
+        lappend result $index [format %.9f $fraction] [expr {[lindex $axis 0] < $value && $value < [lindex $axis 1]}]
+    }
+    set result
+} -result {0 0.600000000 1 0 0.600000000 1}
+
+test check-unseen-in-spec {the first and last intervals and both ends outside -40 to 125 C hold unseen points of spec/limits} -body {
     set limits [::pisco::check::read_limits $limits_path]
-    list [expr {1.735 in [dict get $limits unseen_vdd]}] [expr {123.5 in [dict get $limits unseen_temp]}]
-} -result {1 1}
+    lassign [dict get $limits extrapolated_outside_C] low high
+    list [expr {0.93 in [dict get $limits unseen_vdd]}] [expr {1.785 in [dict get $limits unseen_vdd]}] \
+        [expr {-52 in [dict get $limits unseen_temp]}] [expr {147.5 in [dict get $limits unseen_temp]}] \
+        [expr {-52 < $low}] [expr {147.5 > $high}]
+} -result {1 1 1 1 1 1}
 
 # REPORT BY SECTION
 
-test check-unseen-each-section {each process section gets its own worst value and histogram} -body {
+test check-unseen-each-section {each process section gets its own worst value, its worst outside -40 to 125 C and a histogram} -body {
     define_cell sg13g2_inv_1
     char_leakage -process {tt ss} -jobs 2
     set folder [file join $::test_build check_sections]
@@ -216,11 +229,13 @@ test check-unseen-each-section {each process section gets its own worst value an
         lappend counts $process [::tcl::mathop::+ {*}[dict get $section histogram]] \
             [string match "* at $process *" [dict get $section worst where]] \
             [regexp -line "^  mos_$process worst: state " $text] \
+            [regexp {at [a-z]+ [0-9.]+ V (-52|147.5) C$} [dict get $section worst_outside where]] \
+            [regexp -line "^  mos_$process worst outside -40 to 125 C: state .* (-52|147.5) C: model " $text] \
             [regexp -line "^  mos_$process signed error of every current and power:" $text]
     }
     list [dict get $result compared] $counts [lindex [split $text \n] end-1]
 } -cleanup {
     dict unset ::pisco::cells sg13g2_inv_1
-} -result {144 {tt 72 1 1 1 ss 72 1 1 1} {UNSEEN PASS sg13g2_inv_1}}
+} -result {320 {tt 160 1 1 1 1 1 ss 160 1 1 1 1 1} {UNSEEN PASS sg13g2_inv_1}}
 
 cleanupTests

@@ -346,15 +346,25 @@ test commands-cli-refused "hexadecimal and NaN options fail with one line that n
     set wrong
 } -result {}
 
-test commands-cli-extrapolated "the extrapolated column is 1 outside the grid on either axis and 0 inside" -body {
+test commands-cli-extrapolated "the extrapolated column is 1 exactly outside -40 to 125 C, and 0 at either end of that range" -body {
     characterised
     set flags {}
-    foreach {vdd temp} {1.2 25 1.75 125 0.9 25 1.8 25 1.2 -55 1.2 150 1.74 124} {
+    foreach {vdd temp} {1.2 25 1.8 125 0.9 -40 1.2 -40.01 1.2 125.01 0.9 -55 1.8 150 1.37 52} {
         lassign [cli leakage -cell sg13g2_inv_1 -process tt -vdd $vdd -temp $temp -build $::test_build] status output
         lappend flags [lsort -unique [lmap line [lrange [split $output \n] 1 end] {lindex [split $line ,] end}]]
     }
     set flags
-} -result {0 0 1 1 1 1 0}
+} -result {0 0 0 1 1 1 1 0}
+
+test commands-cli-outside-grid "a point just outside the grid on either end of either axis is refused" -body {
+    characterised
+    set answers {}
+    foreach {vdd temp} {0.8999 25 1.8001 25 1.2 -55.01 1.2 150.01} {
+        lassign [cli leakage -cell sg13g2_inv_1 -process tt -vdd $vdd -temp $temp -build $::test_build] status output
+        lappend answers $status [lindex [split $output \n] 0]
+    }
+    set answers
+} -result {1 {pisco: cell sg13g2_inv_1: VDD 0.8999 V is outside the grid, 0.9 to 1.8 V} 1 {pisco: cell sg13g2_inv_1: VDD 1.8001 V is outside the grid, 0.9 to 1.8 V} 1 {pisco: cell sg13g2_inv_1: temperature -55.01 C is outside the grid, -55 to 150 C} 1 {pisco: cell sg13g2_inv_1: temperature 150.01 C is outside the grid, -55 to 150 C}}
 
 test commands-cli-kirchhoff "each CSV row balances: VDD plus the inputs equals VSS" -body {
     characterised

@@ -16,7 +16,7 @@ file mkdir $::test_build
 proc test_kit {} {
     ::pisco::reset
     define_kit ihp-sg13g2 -build $::test_build
-    define_grid -vdd {0.95 1.75 0.05} -temp {-40 125 5}
+    define_grid -vdd {0.9 1.8 0.05} -temp {-55 150 5}
 }
 
 proc read_text {path} {

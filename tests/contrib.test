@@ -346,7 +346,7 @@ test contrib-hand-table-value "table of one off NMOS matches a direct run at a g
         }
     }
     list $t $v [dict get $contributor lk_type] $wrong
-} -result {13 5 channel {}}
+} -result {16 6 channel {}}
 
 # CONTRIBUTOR MODEL ROUND TRIP
 
@@ -555,19 +555,19 @@ test contrib-model-rails-swapped "VDD and VSS swapped in every terminal are refu
 } -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: state 0000, tx_leakage of MN0: terminal top1 is fed by VSS, which is at the wrong level}}
 
 test contrib-model-grid-shortened "a grid that lost a voltage is refused" -body {
-    list [refusal [edited_model grid_short_end {mapped {{ 1.7 1.75"} { 1.7"}}}]] \
+    list [refusal [edited_model grid_short_end {mapped {{ 1.75 1.8"} { 1.75"}}}]] \
         [refusal [edited_model grid_short_middle {mapped {{ 1.3 1.35 1.4 } { 1.3 1.4 }}} resealed]]
-} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: grid vdd value 1.4 at position 8 is not 0.95 + 8 x 0.05}}
+} -result {{contributor model PATH: text does not match its sha256 digest (edited or cut off)} {contributor model PATH: grid vdd value 1.4 at position 9 is not 0.9 + 9 x 0.05}}
 
 test contrib-model-grid-garbled "a grid step or value that is no number, or no axis, is refused" -body {
     lmap {name map} {
         step_zero {{vdd_step="0.05"} {vdd_step="0"}}
         step_text {{temp_step="5"} {temp_step="five"}}
         value_nan {{ 1.2 1.25 } { 1.2 NaN }}
-        one_value {{temp="-40 -35 } {temp="-40" x="}}
+        one_value {{temp="-55 -50 } {temp="-55" x="}}
         uneven {{ 1.2 1.25 } { 1.2 1.2501 }}
     } {refusal [edited_model grid_$name [list mapped $map] resealed]}
-} -result {{contributor model PATH: grid vdd_step '0' is not a positive number} {contributor model PATH: grid temp_step 'five' is not a positive number} {contributor model PATH: grid vdd value 'NaN' is not a number} {contributor model PATH: grid temp '-40' has fewer than two values} {contributor model PATH: grid vdd value 1.2501 at position 6 is not 0.95 + 6 x 0.05}}
+} -result {{contributor model PATH: grid vdd_step '0' is not a positive number} {contributor model PATH: grid temp_step 'five' is not a positive number} {contributor model PATH: grid vdd value 'NaN' is not a number} {contributor model PATH: grid temp '-55' has fewer than two values} {contributor model PATH: grid vdd value 1.2501 at position 7 is not 0.9 + 7 x 0.05}}
 
 test contrib-model-truncated "a file cut in half is refused, sealed again or not" -body {
     list [refusal [edited_model truncated cut_in_half]] \
@@ -744,7 +744,7 @@ test contrib-evaluate-range "evaluation outside 0.9 to 1.8 V or -55 to 150 C fai
         lappend result [catch {::pisco::evaluate::cell $model tt $vdd $temp}]
     }
     set result
-} -result {1 {cell sg13g2_nor4_2: VDD 0.85 V is outside 0.9 to 1.8 V} 1 {cell sg13g2_nor4_2: VDD 1.85 V is outside 0.9 to 1.8 V} 1 {cell sg13g2_nor4_2: temperature -60 C is outside -55 to 150 C} 1 {cell sg13g2_nor4_2: temperature 155 C is outside -55 to 150 C} 0 0}
+} -result {1 {cell sg13g2_nor4_2: VDD 0.85 V is outside the grid, 0.9 to 1.8 V} 1 {cell sg13g2_nor4_2: VDD 1.85 V is outside the grid, 0.9 to 1.8 V} 1 {cell sg13g2_nor4_2: temperature -60 C is outside the grid, -55 to 150 C} 1 {cell sg13g2_nor4_2: temperature 155 C is outside the grid, -55 to 150 C} 0 0}
 
 test contrib-evaluate-just-past-range "a point just past each end of the range fails, the ends themselves pass" -body {
     set model [::pisco::cell_model sg13g2_nor4_2]

@@ -22,7 +22,7 @@ proc hand_model {currents} {
     ::pisco::ngspice::write_atomic [::pisco::ngspice::cache_path $deck_hash] \
         [::pisco::ngspice::entry $deck_hash [dict create vdd {1.0 1.2} temp {0 100} currents $currents]]
     return [dict create name hand inputs {A} three_state {} grid $::hand_grid states [list [dict create \
-        vector {1} bus {} when A contributors [list [dict create count 1 \
+        vector {1} bus {} when A contributors [list [dict create count 1 lk_type channel \
             terminals {top1 {VDD 1} gate1 {A 1} bottom1 {VSS 0}} decks [dict create tt $deck_hash]]]]]]
 }
 
@@ -82,6 +82,41 @@ test evaluate-balance-each-axis "off the grid in voltage only and in temperature
     set wrong
 } -result {}
 
+# POWER BY CONTRIBUTOR TYPE
+
+test evaluate-type-power-hand "a channel and a junction contributor of one deck split the power as booked by hand" -body {
+    # at 1.2 V and 100 C: top1 86 pA, gate1 -16 pA, bottom1 -70 pA into the deck
+    set model [hand_model $balanced]
+    set deck_hash [dict get [lindex [dict get [lindex [dict get $model states] 0] contributors] 0] decks tt]
+    set junction [dict create count 2 lk_type junction terminals {top1 {VDD 1} gate1 {VSS 0} bottom1 {A 1}} \
+        decks [dict create tt $deck_hash]]
+    dict set model states [list [dict create vector {1} bus {} when A contributors \
+        [list [lindex [dict get [lindex [dict get $model states] 0] contributors] 0] $junction]]]
+    set result [lindex [::pisco::evaluate::cell $model tt 1.2 100] 0]
+    # channel: 1.2 V x (86 - 16) pA; junction: 1.2 V x 2 x (86 - 70) pA
+    list [format %.6g [dict get $result power]] [lmap {type value} [dict get $result type_power] {format "%s %.6g" $type $value}]
+} -result {122.4 {{channel 84} {gate_on 0} {gate_off 0} {junction 38.4}}}
+
+test evaluate-type-unknown "a contributor of an unknown type is refused" -body {
+    set model [hand_model $balanced]
+    set state [lindex [dict get $model states] 0]
+    set contributor [lindex [dict get $state contributors] 0]
+    dict set contributor lk_type drain
+    dict set state contributors [list $contributor]
+    dict set model states [list $state]
+    ::pisco::evaluate::cell $model tt 1.2 100
+} -returnCodes error -match glob -result {*cell hand: contributor type 'drain' is not one of channel gate_on gate_off junction}
+
+test evaluate-outside-grid "a point just outside the model's grid on each side of each axis is refused, its edges are not" -body {
+    set model [hand_model $balanced]
+    set answers {}
+    foreach {vdd temp} {0.999 50 1.201 50 1.1 -0.01 1.1 100.01 1.0 0 1.2 100} {
+        lappend answers [catch {::pisco::evaluate::cell $model tt $vdd $temp} message]
+    }
+    catch {::pisco::evaluate::cell $model tt 1.1 100.01} message
+    lappend answers $message
+} -result {1 1 1 1 0 0 {cell hand: temperature 100.01 C is outside the grid, 0 to 100 C}}
+
 # CHARACTERISED CELLS
 
 # WRITTEN STATE
@@ -119,7 +154,7 @@ test evaluate-power-bus-level "power counts a disabled output at 1 and refuses a
 set eight_cells {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
     sg13g2_inv_1 sg13g2_nand2_1}
 
-test evaluate-extremes-every-state "every state and bus level of the eight cells at -55 C, 150 C, 0.9 V and 1.8 V is finite and flagged" -body {
+test evaluate-extremes-every-state "every state and bus level of the eight cells at -55 C, 150 C, 0.9 V and 1.8 V is finite, and flagged exactly outside -40 to 125 C" -body {
     test_kit
     foreach cell $eight_cells { define_cell $cell }
     char_leakage -process tt -jobs 2
@@ -136,7 +171,7 @@ test evaluate-extremes-every-state "every state and bus level of the eight cells
                         lappend wrong "$cell [dict get $result when] $vdd V $temp C: $value"
                     }
                 }
-                if {[dict get $result extrapolated] != 1} { lappend wrong "$cell [dict get $result when] $vdd V $temp C: not flagged" }
+                if {[dict get $result extrapolated] != ($temp != 25)} { lappend wrong "$cell [dict get $result when] $vdd V $temp C: flag [dict get $result extrapolated]" }
             }
         }
     }

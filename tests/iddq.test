@@ -167,14 +167,14 @@ test iddq-floating-z-below-bus {with A=0, TE_B=1 at tt 1.20 V 25 C the floating-
 test iddq-unseen-point-on-grid {a grid that gains an unseen point fails the reference before any run} -body {
     ::pisco::reset
     define_kit ihp-sg13g2 -build $::test_build
-    define_grid -vdd {0.95 1.75 0.01} -temp {-40 125 5}
+    define_grid -vdd {0.9 1.8 0.01} -temp {-55 150 5}
     define_cell sg13g2_inv_1
     char_iddq -cell sg13g2_inv_1 -process tt
-} -returnCodes error -result {unseen point 1.13 V -37 C lies on a grid line}
+} -returnCodes error -result {unseen point 0.93 V -52 C lies on a grid line}
 
 test iddq-unseen-temperature-on-grid {a temperature axis through 52 C fails the check of a model} -body {
     ::pisco::check::unseen_points [dict create vdd {0.95 1.75} temp {-40 52 125}]
-} -returnCodes error -result {unseen point 1.13 V 52 C lies on a grid line}
+} -returnCodes error -result {unseen point 0.93 V 52 C lies on a grid line}
 
 test iddq-check-without-reference {check_iddq before char_iddq is refused} -body {
     ::pisco::reset
@@ -233,7 +233,7 @@ test iddq-corner-beside-unseen {unseen and corner references of one cell and sec
     char_iddq -cell sg13g2_inv_1 -corner typ_1p20V_25C -jobs 1
     list [dict size $unseen] [expr {$before eq $after}] \
         [dict size [::pisco::iddq::stored sg13g2_inv_1 A {} {{0 {}} {1 {}}} tt $points]]
-} -result {18 1 18}
+} -result {40 1 40}
 
 test iddq-corner-sections {corners of two process sections take one run each and keep their own process} -body {
     corner_kit

@@ -330,7 +330,7 @@ test liberty-pins {inputs carry capacitance and supplies, the output its functio
 } -result {A 1 VDD B 1 VDD C 1 VDD D 1 VDD Y !A&!B&!C&!D}
 
 test liberty-corner-outside-grid {a corner outside the grid is refused} -body {
-    define_corner too_hot -process tt -vdd 1.2 -temp 140
+    define_corner too_hot -process tt -vdd 1.2 -temp 155
     write_liberty -corner too_hot -dir [file join $::test_build lib]
 } -returnCodes error -match glob -result {*outside the grid*}
 

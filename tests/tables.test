@@ -83,20 +83,20 @@ proc linear_mix {f00 f01 f10 f11 u w} {
 
 test tables-interpolate-first-interval {off the grid in the first interval of both axes} -body {
     # 1.07 V is 0.35 of the way from 1.0 to 1.2 V, 20 C is 0.4 of the way from 0 to 50 C
-    lassign [::pisco::tables::interpolate $volts $temps $rows 1.07 20] value flag
+    lassign [::pisco::tables::interpolate $volts $temps $rows 1.07 20] value
     set expected [log_mix 2.0e-12 3.0e-12 7.0e-12 1.1e-11 0.35 0.4]
-    list [expr {[relative $value $expected] < 1e-9}] $flag
-} -result {1 0}
+    expr {[relative $value $expected] < 1e-9}
+} -result 1
 
 test tables-interpolate-last-interval {off the grid in the last interval of both axes} -body {
     # 1.33 V is 0.65 of the way from 1.2 to 1.4 V, 71 C is 0.42 of the way from 50 to 100 C
-    lassign [::pisco::tables::interpolate $volts $temps $rows 1.33 71] value flag
+    lassign [::pisco::tables::interpolate $volts $temps $rows 1.33 71] value
     set expected [log_mix 1.1e-11 1.3e-11 1.9e-11 2.3e-11 0.65 0.42]
-    list [expr {[relative $value $expected] < 1e-9}] $flag
-} -result {1 0}
+    expr {[relative $value $expected] < 1e-9}
+} -result 1
 
 test tables-interpolate-not-linear {the log mix differs from the linear mix on these corners} -body {
-    lassign [::pisco::tables::interpolate $volts $temps $rows 1.07 20] value flag
+    lassign [::pisco::tables::interpolate $volts $temps $rows 1.07 20] value
     expr {[relative $value [linear_mix 2.0e-12 3.0e-12 7.0e-12 1.1e-11 0.35 0.4]] > 1e-3}
 } -result 1
 
@@ -106,10 +106,10 @@ test tables-interpolate-other-sign {a corner of the other sign makes the mix lin
         {7.0e-12 1.1e-11 1.3e-11}
         {1.7e-11 1.9e-11 2.3e-11}
     }
-    lassign [::pisco::tables::interpolate $volts $temps $mixed 1.07 20] value flag
+    lassign [::pisco::tables::interpolate $volts $temps $mixed 1.07 20] value
     set expected [linear_mix 2.0e-12 -3.0e-12 7.0e-12 1.1e-11 0.35 0.4]
-    list [expr {[relative $value $expected] < 1e-9}] $flag
-} -result {1 0}
+    expr {[relative $value $expected] < 1e-9}
+} -result 1
 
 test tables-interpolate-zero-corner {a zero corner makes the mix linear on the current} -body {
     set zero {
@@ -117,56 +117,52 @@ test tables-interpolate-zero-corner {a zero corner makes the mix linear on the c
         {7.0e-12 1.1e-11 1.3e-11}
         {1.7e-11 1.9e-11 0.0}
     }
-    lassign [::pisco::tables::interpolate $volts $temps $zero 1.33 71] value flag
+    lassign [::pisco::tables::interpolate $volts $temps $zero 1.33 71] value
     set expected [linear_mix 1.1e-11 1.3e-11 1.9e-11 0.0 0.65 0.42]
-    list [expr {[relative $value $expected] < 1e-9}] $flag
-} -result {1 0}
+    expr {[relative $value $expected] < 1e-9}
+} -result 1
 
 test tables-interpolate-all-negative {all-negative corners mix on the log of the magnitude and keep the sign} -body {
     set negative [lmap row $rows {lmap value $row {expr {-$value}}}]
-    lassign [::pisco::tables::interpolate $volts $temps $negative 1.07 20] value flag
+    lassign [::pisco::tables::interpolate $volts $temps $negative 1.07 20] value
     set expected [expr {-[log_mix 2.0e-12 3.0e-12 7.0e-12 1.1e-11 0.35 0.4]}]
-    list [expr {$value < 0}] [expr {[relative $value $expected] < 1e-9}] $flag
-} -result {1 1 0}
-
-test tables-interpolate-below-voltage {below the voltage axis: extrapolated from the first interval, flagged} -body {
-    # 0.9 V is -0.5 of the way from 1.0 to 1.2 V
-    lassign [::pisco::tables::interpolate $volts $temps $rows 0.9 20] value flag
-    list [expr {[relative $value [log_mix 2.0e-12 3.0e-12 7.0e-12 1.1e-11 -0.5 0.4]] < 1e-9}] $flag
+    list [expr {$value < 0}] [expr {[relative $value $expected] < 1e-9}]
 } -result {1 1}
 
-test tables-interpolate-above-voltage {above the voltage axis: extrapolated from the last interval, flagged} -body {
-    # 1.5 V is 1.5 of the way from 1.2 to 1.4 V
-    lassign [::pisco::tables::interpolate $volts $temps $rows 1.5 71] value flag
-    list [expr {[relative $value [log_mix 1.1e-11 1.3e-11 1.9e-11 2.3e-11 1.5 0.42]] < 1e-9}] $flag
-} -result {1 1}
+test tables-interpolate-below-voltage {just below the voltage axis is refused, its first point is not} -body {
+    list [catch {::pisco::tables::interpolate $volts $temps $rows 0.9999 20} message] $message \
+        [expr {[::pisco::tables::interpolate $volts $temps $rows 1.0 20] > 0}]
+} -result {1 {0.9999 lies outside the grid axis 1.0 to 1.4} 1}
 
-test tables-interpolate-below-temperature {below the temperature axis: extrapolated from the first interval, flagged} -body {
-    # -10 C is -0.2 of the way from 0 to 50 C
-    lassign [::pisco::tables::interpolate $volts $temps $rows 1.07 -10] value flag
-    list [expr {[relative $value [log_mix 2.0e-12 3.0e-12 7.0e-12 1.1e-11 0.35 -0.2]] < 1e-9}] $flag
-} -result {1 1}
+test tables-interpolate-above-voltage {just above the voltage axis is refused, its last point is not} -body {
+    list [catch {::pisco::tables::interpolate $volts $temps $rows 1.4001 71} message] $message \
+        [expr {[::pisco::tables::interpolate $volts $temps $rows 1.4 71] > 0}]
+} -result {1 {1.4001 lies outside the grid axis 1.0 to 1.4} 1}
 
-test tables-interpolate-above-temperature {above the temperature axis: extrapolated from the last interval, flagged} -body {
-    # 110 C is 1.2 of the way from 50 to 100 C
-    lassign [::pisco::tables::interpolate $volts $temps $rows 1.33 110] value flag
-    list [expr {[relative $value [log_mix 1.1e-11 1.3e-11 1.9e-11 2.3e-11 0.65 1.2]] < 1e-9}] $flag
-} -result {1 1}
+test tables-interpolate-below-temperature {just below the temperature axis is refused, its first point is not} -body {
+    list [catch {::pisco::tables::interpolate $volts $temps $rows 1.07 -0.001} message] $message \
+        [expr {[::pisco::tables::interpolate $volts $temps $rows 1.07 0] > 0}]
+} -result {1 {-0.001 lies outside the grid axis 0 to 100} 1}
 
-test tables-interpolate-edges-not-flagged {the ends of both axes are inside, not flagged} -body {
+test tables-interpolate-above-temperature {just above the temperature axis is refused, its last point is not} -body {
+    list [catch {::pisco::tables::interpolate $volts $temps $rows 1.33 100.001} message] $message \
+        [expr {[::pisco::tables::interpolate $volts $temps $rows 1.33 100] > 0}]
+} -result {1 {100.001 lies outside the grid axis 0 to 100} 1}
+
+test tables-interpolate-edges {the four corners of the grid give their table values} -body {
     lmap point {{1.0 0} {1.4 0} {1.0 100} {1.4 100}} {
-        lindex [::pisco::tables::interpolate $volts $temps $rows {*}$point] 1
+        ::pisco::tables::interpolate $volts $temps $rows {*}$point
     }
-} -result {0 0 0 0}
+} -result {2.0e-12 5.0e-12 1.7e-11 2.3e-11}
 
 test tables-interpolate-grid-points {every grid point gives its table value exactly} -body {
     set problems {}
     foreach temp $temps row $rows {
         foreach volt $volts expected $row {
-            lassign [::pisco::tables::interpolate $volts $temps $rows $volt $temp] value flag
-            if {$value != $expected || $flag} {
-                lappend problems [format "%s V %s C: %.17g, flag %s, table %s (relative %.2g)" \
-                    $volt $temp $value $flag $expected [relative $value $expected]]
+            lassign [::pisco::tables::interpolate $volts $temps $rows $volt $temp] value
+            if {$value != $expected} {
+                lappend problems [format "%s V %s C: %.17g, table %s (relative %.2g)" \
+                    $volt $temp $value $expected [relative $value $expected]]
             }
         }
     }
@@ -182,8 +178,8 @@ test tables-interpolate-grid-points-linear {grid points of a table with a zero c
     set problems {}
     foreach temp {0 50} row [lrange $zero 0 1] {
         foreach volt {1.0 1.2} expected [lrange $row 0 1] {
-            lassign [::pisco::tables::interpolate $volts $temps $zero $volt $temp] value flag
-            if {$value != $expected || $flag} { lappend problems "$volt V $temp C: $value, flag $flag" }
+            lassign [::pisco::tables::interpolate $volts $temps $zero $volt $temp] value
+            if {$value != $expected} { lappend problems "$volt V $temp C: $value" }
         }
     }
     set problems
@@ -470,7 +466,7 @@ test tables-load-remembered-checked {a table remembered after a load is checked 
 
 # A one-state model of one contributor on the hand-written table, as read from a contributor XML
 set load_model [dict create name synthetic inputs {A} three_state {} grid $load_grid states [list [dict create \
-    vector {1} bus {} when A contributors [list [dict create count 2 \
+    vector {1} bus {} when A contributors [list [dict create count 2 lk_type channel \
         terminals {top1 {VDD 1} bulk0 {VSS 0}} decks [dict create tt $load_hash]]]]]]
 
 test tables-model-evaluates {the model evaluates on the table at a grid point: VDD and VSS twice the table's currents} -body {
@@ -614,7 +610,7 @@ test tables-deck-grid {the deck sweeps the voltage axis, loops over every temper
     set lines [split $text \n]
     set loop [lsearch -inline -regexp $lines {^foreach temp_c }]
     list [expr {[lrange $loop 2 end] eq [dict get $grid temp]}] \
-        [llength [lsearch -all -regexp $lines {^\s*dc vsup 0.95 1.75 0.05$}]] \
+        [llength [lsearch -all -regexp $lines {^\s*dc vsup 0.9 1.8 0.05$}]] \
         [lsearch -all -inline -regexp $lines {^\s*print }] [llength [lsearch -all -regexp $lines {(?i)^\s*meas}]]
 } -result {1 1 {{  print i(vbottom1) i(vbulk0) i(vgate1) i(vtop1)}} 0}
 
@@ -749,7 +745,7 @@ test tables-batch-other-section {decks of mos_tt and mos_ss are refused as one b
 test tables-batch-other-temperatures {decks that write other temperatures are refused as one batch} -body {
     set few [dict replace $grid temp {25 85} temp_step 60]
     batch_of [list [::pisco::tables::deck $off_nmos tt $grid $key] [::pisco::tables::deck $stack_contributor tt $few $key]]
-} -returnCodes error -match glob -result {deck * cannot join the batch: its shared line 'foreach temp_c 25 85' differs from 'foreach temp_c -40 -35 *' of deck *}
+} -returnCodes error -match glob -result {deck * cannot join the batch: its shared line 'foreach temp_c 25 85' differs from 'foreach temp_c -55 -50 *' of deck *}
 
 test tables-batch-other-options {decks with other options are refused as one batch} -body {
     set text [::pisco::tables::deck $stack_contributor tt $grid $key]

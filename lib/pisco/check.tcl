@@ -117,6 +117,7 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
     foreach process $processes {
         set reference [::pisco::iddq::stored $cell $inputs $bus_pin $states $process $points]
         set section_items {}
+        set outside_items {}
         set point_index 0
         foreach point $points {
             lassign $point vdd temp
@@ -137,6 +138,7 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
                     dict set item where [format "state %s %s at %s %s V %s C" $name $pin $process $vdd $temp]
                     dict set item values [list $ours $theirs]
                     lappend section_items $item
+                    if {[dict get $result extrapolated]} { lappend outside_items $item }
                     incr compared
                     if {![dict get $item pass]} {
                         incr failures
@@ -150,14 +152,22 @@ proc ::pisco::check::unseen {cell processes report model_path {title ""}} {
         }
         lappend items {*}$section_items
         dict set sections $process [dict create worst [worst $section_items] \
+            worst_outside [expr {[llength $outside_items] ? [worst $outside_items] : ""}] \
             histogram [histogram [lmap item $section_items {dict get $item signed_pct}]]]
     }
     set head [format "unseen points of %s at %s: %d states x %d points, %d values" \
         $cell [join $processes ,] [llength $states] [llength $points] $compared]
     set pick [worst $items]
     set text [list $head "  worst: [worst_text $pick]"]
+    set range [join [limit extrapolated_outside_C] " to "]
     dict for {process section} $sections {
-        lappend text "  mos_$process worst: [worst_text [dict get $section worst]]" \
+        lappend text "  mos_$process worst: [worst_text [dict get $section worst]]"
+        if {[dict get $section worst_outside] eq ""} {
+            lappend text "  mos_$process worst outside $range C: no unseen point lies there"
+        } else {
+            lappend text "  mos_$process worst outside $range C: [worst_text [dict get $section worst_outside]]"
+        }
+        lappend text \
             "  mos_$process signed error of every current and power:" [histogram_text [dict get $section histogram]]
     }
     lappend text {*}$lines

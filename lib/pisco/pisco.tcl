@@ -12,7 +12,7 @@ namespace eval ::pisco {
     variable jobs_limit 1024
 }
 
-foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg iddq check written} {
+foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
@@ -406,6 +406,40 @@ proc ::write_liberty {args} {
     return $path
 }
 
+::pisco::command write_datasheet "writes one datasheet per defined cell: state tables, worst and least states, plots and accuracy" - \
+    "DIR/CELL.md, DIR/CELL.csv, DIR/CELL_plot.csv and one DIR/CELL_PLOT.svg per section and corner" {
+    -cell   {kind names default "every defined cell" help "defined cells"}
+    -dir    {kind path required 1 help "output folder"}
+    -unseen {kind path value reports help "folder of the unseen-point reports of make unseen (unseen_CELL.txt)"}
+    -title  {kind text value "this flow" help "the run that made the datasheet, named in its head"}
+}
+proc ::write_datasheet {args} {
+    set options [::pisco::arguments write_datasheet $args]
+    set cells [dict get [dict merge [dict create cell [dict keys $::pisco::cells]] $options] cell]
+    if {![llength $cells]} { error "write_datasheet: no cell defined" }
+    set corners $::pisco::corners
+    if {![dict size $corners]} { error "write_datasheet: no corner defined" }
+    set processes [::pisco::datasheet::sections $corners]
+
+    # every file of every cell before any is written
+    set files {}
+    foreach cell $cells {
+        set model [::pisco::cell_model $cell]
+        set capacitances {}
+        foreach name [dict keys $corners] {
+            dict set capacitances $name [::pisco::capacitance::stored $name $cell]
+        }
+        set accuracy [::pisco::datasheet::accuracy [file join [dict get $options unseen] unseen_$cell.txt] $cell $processes]
+        set files [dict merge $files [::pisco::datasheet::files $model $corners $capacitances $accuracy [dict get $options title]]]
+    }
+    set dir [dict get $options dir]
+    file mkdir $dir
+    dict for {name text} $files {
+        ::pisco::ngspice::write_atomic [file join $dir $name] $text
+    }
+    return [lsort [dict keys $files]]
+}
+
 ::pisco::command char_iddq "runs the direct IDDQ reference of a defined cell at the unseen points or at defined corners" \
     "one run of the kit SPICE netlist per process section, every state at every unseen point or at the points of the named corners in that section, and one more for the states of a three-state output on a bus" "cache entries in BUILD/cache" {
     -cell    {kind name required 1 help "a defined cell"}
@@ -468,11 +502,11 @@ proc ::check_liberty {args} {
 }
 
 ::pisco::command leakage "prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage)" - \
-    "standard output only" {
+    "standard output only, one row per state and bus level. Its extrapolated column is 1 where the temperature lies outside extrapolated_outside_C of the limits (-40 to 125 C), because the kit's models are used there beyond the range of its corners. The value still comes from the tables" {
     -cell    {kind name required 1 help "a cell with a contributor model in BUILD/contrib"}
     -process {kind process required 1 help "process section"}
-    -vdd     {kind number required 1 help "supply in V, 0.9 to 1.8"}
-    -temp    {kind number required 1 help "temperature in C, -55 to 150"}
+    -vdd     {kind number required 1 help "supply in V, inside the grid of the model (0.9 to 1.8 from make lib)"}
+    -temp    {kind number required 1 help "temperature in C, inside the grid of the model (-55 to 150 from make lib)"}
     -build   {kind path value build help "folder that holds contrib and cache"}
 }
 

@@ -434,24 +434,26 @@ proc ::pisco::tables::rename_header {text columns} {
 
 # INTERPOLATION
 
-# Interval of an axis that holds x, and the fraction along it. Outside the axis the
-# first or last interval is used and the point is flagged.
+# Interval of an axis that holds x, and the fraction along it. A point outside the axis is
+# refused, because no value is extended beyond a table.
 proc ::pisco::tables::locate {axis x} {
     set last [expr {[llength $axis] - 2}]
     if {$last < 0} { error "an axis needs two points at least" }
-    set outside [expr {$x < [lindex $axis 0] || $x > [lindex $axis end]}]
+    if {$x < [lindex $axis 0] || $x > [lindex $axis end]} {
+        error "$x lies outside the grid axis [lindex $axis 0] to [lindex $axis end]"
+    }
     set index 0
     while {$index < $last && $x > [lindex $axis [expr {$index + 1}]]} { incr index }
     set low [lindex $axis $index]
     set high [lindex $axis [expr {$index + 1}]]
-    return [list $index [expr {double($x - $low) / ($high - $low)}] $outside]
+    return [list $index [expr {double($x - $low) / ($high - $low)}]]
 }
 
 # Bilinear in V and T on the logarithm of the current, or on the current itself where the
-# four corners do not share one sign or one is zero. Returns the value and an extrapolation flag.
+# four corners do not share one sign or one is zero
 proc ::pisco::tables::interpolate {volts temps rows vdd temp {rule auto}} {
-    lassign [locate $volts $vdd] i u outside_v
-    lassign [locate $temps $temp] j w outside_t
+    lassign [locate $volts $vdd] i u
+    lassign [locate $temps $temp] j w
     set f00 [lindex $rows $j $i]
     set f01 [lindex $rows $j [expr {$i + 1}]]
     set f10 [lindex $rows [expr {$j + 1}] $i]
@@ -461,7 +463,7 @@ proc ::pisco::tables::interpolate {volts temps rows vdd temp {rule auto}} {
     }
     # a grid point returns its own value, not exp(log(value))
     if {($u == 0 || $u == 1) && ($w == 0 || $w == 1)} {
-        return [list [lindex $rows [expr {$j + int($w)}] [expr {$i + int($u)}]] 0]
+        return [lindex $rows [expr {$j + int($w)}] [expr {$i + int($u)}]]
     }
     set positive [expr {$f00 > 0 && $f01 > 0 && $f10 > 0 && $f11 > 0}]
     set negative [expr {$f00 < 0 && $f01 < 0 && $f10 < 0 && $f11 < 0}]
@@ -469,11 +471,9 @@ proc ::pisco::tables::interpolate {volts temps rows vdd temp {rule auto}} {
         set sign [expr {$positive ? 1.0 : -1.0}]
         set g [expr {(1 - $w) * ((1 - $u) * log(abs($f00)) + $u * log(abs($f01))) \
                      + $w * ((1 - $u) * log(abs($f10)) + $u * log(abs($f11)))}]
-        set value [expr {$sign * exp($g)}]
-    } else {
-        set value [expr {(1 - $w) * ((1 - $u) * $f00 + $u * $f01) + $w * ((1 - $u) * $f10 + $u * $f11)}]
+        return [expr {$sign * exp($g)}]
     }
-    return [list $value [expr {$outside_v || $outside_t}]]
+    return [expr {(1 - $w) * ((1 - $u) * $f00 + $u * $f01) + $w * ((1 - $u) * $f10 + $u * $f11)}]
 }
 
 # Currents by terminal of one deck, from memory or from the cache. The table must have

@@ -12,10 +12,10 @@ The contributor decks of one process section run up to ten to an ngspice run, so
 
 | command | does |
 | --- | --- |
-| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib` and `build/contrib`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below |
-| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`), the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`make unseen`), and the check of every written Liberty file against direct IDDQ runs at its own corner (`make written`). Reports go to `build/reports` |
+| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib`, `build/contrib` and `build/datasheet`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below |
+| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`), the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`make unseen`), the check of every written Liberty file against direct IDDQ runs at its own corner (`make written`), and the check of every datasheet against its model with one plotted point against a direct run (`make datasheet`). Reports go to `build/reports` |
 
-The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), and each corner's Liberty is evaluated from the tables of its section.
+The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) on a grid of 0.90 to 1.80 V in 0.05 V steps by -55 to 150 C in 5 C steps, and each corner's Liberty is evaluated from the tables of its section. The grid is the whole range that the query and the datasheet accept, so no value is extended beyond a table.
 
 | corner | section | VDD (V) | temperature (C) |
 | --- | --- | --- | --- |
@@ -65,15 +65,33 @@ Sign-off plants each fault of `tests/faults/` in a copy of the project and its b
 bin/pisco leakage -cell sg13g2_nor4_2 -process tt -vdd 1.2 -temp 25
 ```
 
-It prints a header line and one CSV row per state. The columns are `when,bus,power_pW,VDD_pA,VSS_pA`, then the current into each input in the cell's pin order (`A_pA` and so on), then the current into each three-state output (`Z_pA`), then `extrapolated`. VDD, input and output currents flow into the cell and VSS is the current leaving it, so VDD plus the inputs and outputs equals VSS. A state in which a three-state output is disabled has two rows, with `bus` 0 and 1: the output sits on a bus that another driver holds at that level, and its current is the one from the bus. `bus` is empty in the other rows, whose output current is 0. The power of a row is VDD times the current from every source at 1, the bus included, and Liberty takes the greater of the two bus rows. For sg13g2_ebufn_2 the query prints six rows. `extrapolated` is 1 when the point lies outside the grid (0.95 to 1.75 V, -40 to 125 C), where the tables are extended from their last interval and the error is not bounded by the checks, and 0 inside it.
+It prints a header line and one CSV row per state. The columns are `when,bus,power_pW,VDD_pA,VSS_pA`, then the current into each input in the cell's pin order (`A_pA` and so on), then the current into each three-state output (`Z_pA`), then `extrapolated`. VDD, input and output currents flow into the cell and VSS is the current leaving it, so VDD plus the inputs and outputs equals VSS. A state in which a three-state output is disabled has two rows, with `bus` 0 and 1: the output sits on a bus that another driver holds at that level, and its current is the one from the bus. `bus` is empty in the other rows, whose output current is 0. The power of a row is VDD times the current from every source at 1, the bus included, and Liberty takes the greater of the two bus rows. For sg13g2_ebufn_2 the query prints six rows. `extrapolated` is 1 when the temperature lies outside -40 to 125 C (`extrapolated_outside_C` of `spec/limits`) and 0 inside that range, the ends included. The kit's device models are used there beyond the temperature range of its corners. The value still comes from our own tables, and the unseen points at -52 C and 147.5 C check it like any other.
 
-The command reads the contributor model in `BUILD/contrib` and the cached tables in `BUILD/cache`, runs no simulation and creates no folder. A bad option, an unknown cell, a point outside 0.9 to 1.8 V or -55 to 150 C, a missing or damaged table or model, or a closed output pipe gives an error and a non-zero exit.
+The command reads the contributor model in `BUILD/contrib` and the cached tables in `BUILD/cache`, runs no simulation and creates no folder. A bad option, an unknown cell, a point outside the grid (0.9 to 1.8 V, -55 to 150 C), a missing or damaged table or model, or a closed output pipe gives an error and a non-zero exit.
+
+## Datasheet
+
+`write_datasheet` writes one datasheet per cell from the contributor model, its tables and the measured capacitance, and runs no simulation. `make lib` writes them to `build/datasheet`, and `doc/samples/datasheet/` holds those of sg13g2_nor4_2 and sg13g2_ebufn_2.
+
+| file | holds |
+| --- | --- |
+| `CELL.md` | pins with direction and capacitance at each corner, output functions and three-state condition, the worst and least state of each corner with the ratio of the worst state to the state mean, the plots, the worst unseen-point error of each section read from `reports/unseen_CELL.txt`, and a state table per corner |
+| `CELL.csv` | the state tables of every corner |
+| `CELL_plot.csv` | every plotted point |
+| `CELL_mos_SECTION.svg` | power against temperature at 1.20 V for one process section |
+| `CELL_CORNER.svg` | power against temperature at one corner's VDD |
+
+`CELL.csv` has the header `corner,when,bus,power_pW,VDD_pA,VSS_pA`, then `PIN_pA` for each input in pin order and for each three-state output, then `channel_pct,gate_on_pct,gate_off_pct,junction_pct,worst,least`. Currents and power follow the query. The four shares split the state power by contributor type and add up to 100%. `worst` and `least` are 1 on exactly one row of each corner. They are picked by power over every state and bus level, and a tie goes to the state that comes first in the table order, where the first input pin is the most significant bit and bus level 0 comes before 1.
+
+`CELL_plot.csv` has the header `plot,state,bus,temp_C,power_pW,extrapolated`. A plot follows its worst state, its least state and the state mean (`state` is `mean`) from -55 to 150 C in 5 C steps. A section plot picks its states at 25 C and a corner plot at the corner's own temperature, so a state that becomes the worst at another temperature shows as a crossing. `extrapolated` has the meaning of the query's column, and those points are drawn hollow under a band labelled extrapolated.
+
+`make datasheet` (`flows/datasheet.tcl`) evaluates every model again and compares it with every state row, flag and plotted point, reads every SVG back from its drawn geometry and compares each point with its plotted value and its hollow marker with the temperature. It also runs the kit SPICE netlist of sg13g2_nor4_2 directly at mos_tt, 1.20 V and 150 C, where the worst state of its mos_tt plot must agree within the limit of `spec/limits`.
 
 ## Layout
 
 | path | holds |
 | --- | --- |
-| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, iddq, check (unseen points), written (written Liberty), and the commands in `pisco.tcl` |
+| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, svg (plots), datasheet, iddq, check (unseen points), written (written Liberty), and the commands in `pisco.tcl` |
 | `templates/` | SPICE deck templates of the contributor tables, the IDDQ reference and the capacitance runs |
 | `flows/` | characterisation flows written in the command set |
 | `signoff/` | sign-off configuration and the pending list |

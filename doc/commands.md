@@ -133,6 +133,24 @@ write_liberty -corner NAME -dir PATH
 Simulates: nothing.
 Writes: DIR/pisco_sg13g2_stdcell_CORNER.lib.
 
+## write_datasheet
+
+Writes one datasheet per defined cell: state tables, worst and least states, plots and accuracy.
+
+```
+write_datasheet [-cell NAMES] -dir PATH [-unseen PATH] [-title TEXT]
+```
+
+| argument | value | default | meaning |
+| --- | --- | --- | --- |
+| `-cell` | a list of names, each once | every defined cell | defined cells |
+| `-dir` | a file or folder | required | output folder |
+| `-unseen` | a file or folder | `reports` | folder of the unseen-point reports of make unseen (unseen_CELL.txt) |
+| `-title` | any text | `this flow` | the run that made the datasheet, named in its head |
+
+Simulates: nothing.
+Writes: DIR/CELL.md, DIR/CELL.csv, DIR/CELL_plot.csv and one DIR/CELL_PLOT.svg per section and corner.
+
 ## char_iddq
 
 Runs the direct IDDQ reference of a defined cell at the unseen points or at defined corners.
@@ -201,9 +219,9 @@ leakage -cell NAME -process PROCESS -vdd NUMBER -temp NUMBER [-build PATH]
 | --- | --- | --- | --- |
 | `-cell` | a letter or underscore, then letters, digits and underscores | required | a cell with a contributor model in BUILD/contrib |
 | `-process` | one of tt ss ff sf fs | required | process section |
-| `-vdd` | a decimal number | required | supply in V, 0.9 to 1.8 |
-| `-temp` | a decimal number | required | temperature in C, -55 to 150 |
+| `-vdd` | a decimal number | required | supply in V, inside the grid of the model (0.9 to 1.8 from make lib) |
+| `-temp` | a decimal number | required | temperature in C, inside the grid of the model (-55 to 150 from make lib) |
 | `-build` | a file or folder | `build` | folder that holds contrib and cache |
 
 Simulates: nothing.
-Writes: standard output only.
+Writes: standard output only, one row per state and bus level. Its extrapolated column is 1 where the temperature lies outside extrapolated_outside_C of the limits (-40 to 125 C), because the kit's models are used there beyond the range of its corners. The value still comes from the tables.
