@@ -64,7 +64,7 @@ test datasheet-accuracy-read "the worst line of a section and its line outside -
     set accuracy [::pisco::datasheet::accuracy [file join $cases unseen_sg13g2_inv_1.txt] sg13g2_inv_1 tt]
     list [dict get $accuracy run] [dict get $accuracy verdict] [string range [dict get $accuracy tt worst] 0 24] \
         [string range [dict get $accuracy tt outside] 0 24]
-} -result {{bin/pisco flows/unseen.tcl sg13g2_inv_1 tt, written by hand for the datasheet tests} {UNSEEN PASS sg13g2_inv_1} {state A VSS at tt 1.785 V} {state A VSS at tt 1.785 V}}
+} -result {{bin/pisco flows/unseen.tcl sg13g2_inv_1 tt, a test input of the datasheet suite and not the output of a run} {UNSEEN PASS sg13g2_inv_1} {state A VSS at tt 1.785 V} {state A VSS at tt 1.785 V}}
 
 test datasheet-accuracy-missing "a missing report fails and says how to make it" -body {
     ::pisco::datasheet::accuracy [file join $scratch nothing.txt] sg13g2_inv_1 tt
@@ -320,7 +320,7 @@ test datasheet-markdown-parts "the Markdown holds pins, function, worst and leas
     set text [read_text [file join $scratch written sg13g2_nor4_2.md]]
     list [regexp -all -line {^## (Pins|Function|Worst and least states|Leakage against temperature|Accuracy|State tables)$} $text] \
         [regexp -all -line {^### typ_1p20V_(25|125)C$} $text] [regexp -all {!\[[^]]+\]\(sg13g2_nor4_2_[A-Za-z0-9_]+\.svg\)} $text] \
-        [string match "*written by hand for the datasheet tests*" $text]
+        [string match "*a test input of the datasheet suite and not the output of a run*" $text]
 } -result {6 2 3 1}
 
 cleanupTests
