@@ -139,7 +139,7 @@ test svg-no-external {the SVG holds no script, url(, href, @import or @font-face
         if {[string first $word [string tolower $svg]] < 0} continue
         set word
     }]
-    list $found [regexp {<svg [^>]*width="720" height="440" viewBox="0 0 720 440"[^>]*font-family="sans-serif"} $svg]
+    list $found [regexp {<svg [^>]*width="720" height="480" viewBox="0 0 720 480"[^>]*font-family="sans-serif"} $svg]
 } -result {{} 1}
 
 test svg-fill {a solid point is filled with its curve colour and a hollow one is white with a stroke of it} -body {
@@ -153,7 +153,7 @@ test svg-tick-pixels {each y label sits at its decade's pixel y and each x label
     set svg [::pisco::svg::plot [points_spec {3.2 4700}]]
     list [regexp -all -inline {<text class="ytick" x="[^"]*" y="[^"]*"} $svg] \
         [lrange [regexp -all -inline {<text class="xtick" x="[^"]*"} $svg] 0 1]
-} -result {{{<text class="ytick" x="70.00" y="364.00"} {<text class="ytick" x="70.00" y="284.00"} {<text class="ytick" x="70.00" y="204.00"} {<text class="ytick" x="70.00" y="124.00"} {<text class="ytick" x="70.00" y="44.00"}} {{<text class="xtick" x="89.27"} {<text class="xtick" x="145.61"}}}
+} -result {{{<text class="ytick" x="70.00" y="344.00"} {<text class="ytick" x="70.00" y="269.00"} {<text class="ytick" x="70.00" y="194.00"} {<text class="ytick" x="70.00" y="119.00"} {<text class="ytick" x="70.00" y="44.00"}} {{<text class="xtick" x="92.93"} {<text class="xtick" x="167.56"}}}
 
 # REFUSALS OF PLOT
 
@@ -280,7 +280,7 @@ proc move_ytick {text pixels} {
 test svg-read-uneven-ytick {a y label moved by 0.02 px fails, one moved by 0.01 px reads} -body {
     list [catch {::pisco::svg::read_plot [move_ytick $good 0.02]} message] $message \
         [catch {::pisco::svg::read_plot [move_ytick $good -0.01]}]
-} -result {1 {ytick 1 at y 284.02 is 0.020 px off the spacing of the other labels} 0}
+} -result {1 {ytick 1 at y 269.02 is 0.020 px off the spacing of the other labels} 0}
 
 test svg-read-garbled-ytick {a y label that is not a number fails} -body {
     regsub {(<text class="ytick"[^>]*>)10(</text>)} $good {\11O\2} text

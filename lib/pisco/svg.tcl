@@ -1,8 +1,8 @@
 namespace eval ::pisco::svg {
     variable namespace http://www.w3.org/2000/svg
     variable width 720
-    variable height 440
-    variable frame {78 44 540 364}      ;# left top right bottom of the plot area
+    variable height 480
+    variable frame {78 44 690 344}      ;# left top right bottom of the plot area
     variable palette {#b03a2e #1f618d #404040 #1e8449 #b9770e #6c3483}
     variable decades_most 32
     variable required {title x_label y_label x_range x_ticks bands band_label curves}
@@ -187,10 +187,14 @@ proc ::pisco::svg::plot {spec} {
             lappend lines "<circle class=\"point\" cx=\"[{*}$px $x]\" cy=\"[{*}$py $y]\" r=\"3\" $fill/>"
         }
         lappend lines </g>
-        set y [expr {$top + 12 + 20 * [llength $legend]}]
+
+        # legend rows under the x axis, a second column from the fourth curve on
+        set row [expr {[llength $legend] % 3}]
+        set x [expr {$left + ([llength $legend] / 3) * ($right - $left) / 2.0}]
+        set y [expr {$bottom + 58 + 18 * $row}]
         lappend legend [format {<line x1="%.2f" y1="%.2f" x2="%.2f" y2="%.2f" stroke="%s" stroke-width="1.5"/>} \
-                [expr {$right + 14}] $y [expr {$right + 38}] $y $colour]\n[format \
-            {<text class="legend-label" x="%.2f" y="%.2f" dominant-baseline="middle">%s</text>} [expr {$right + 44}] $y $name]
+                $x $y [expr {$x + 24}] $y $colour]\n[format \
+            {<text class="legend-label" x="%.2f" y="%.2f" dominant-baseline="middle">%s</text>} [expr {$x + 30}] $y $name]
     }
     lappend lines {<g class="legend">} {*}$legend </g>
 
