@@ -47,6 +47,10 @@ test datasheet-pick-garbled "a power that is not a number fails, naming the stat
     ::pisco::datasheet::pick [list [state {0} {} 5.0] [state {1} {} 5.O]]
 } -returnCodes error -result {state A: power '5.O' is not a number}
 
+test datasheet-pick-nan "a power of NaN fails" -body {
+    ::pisco::datasheet::pick [list [state {0} {} NaN] [state {1} {} 5.0]]
+} -returnCodes error -result {state !A: power 'NaN' is not a number}
+
 test datasheet-pick-no-power "a state without a power fails" -body {
     ::pisco::datasheet::pick [list [dict create vector {1} bus {} when A]]
 } -returnCodes error -match glob -result {state A: power '*' is not a number}

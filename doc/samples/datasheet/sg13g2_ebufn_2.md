@@ -1,6 +1,6 @@
 # sg13g2_ebufn_2
 
-Leakage datasheet written by `write_datasheet` in `bin/pisco flows/sg13g2.tcl` (make lib) at commit b9f72b9, from the contributor model, its tables and the measured pin capacitance. No value below is taken from a shipped library. Currents flow into the cell, except VSS, which is the current leaving it. The power of a state is VDD times the current delivered by every source at 1, VDD included.
+Leakage datasheet written by `write_datasheet` in `bin/pisco flows/sg13g2.tcl` (make lib) at commit d6dae3c, from the contributor model, its tables and the measured pin capacitance. No value below is taken from a shipped library. Currents flow into the cell, except VSS, which is the current leaving it. The power of a state is VDD times the current delivered by every source at 1, VDD included.
 
 ## Pins
 
