@@ -98,19 +98,28 @@ proc ::pisco::datasheet::plot {model name title process vdd pick_temp} {
     return [dict create name $name title $title process $process vdd $vdd pick_temp $pick_temp curves $curves]
 }
 
-proc ::pisco::datasheet::plots {model corners} {
+# Every plot of a set of corners: name, section, VDD and the temperature that picks its states
+proc ::pisco::datasheet::plot_list {corners} {
     variable section_vdd
     variable section_temp
-    set cell [dict get $model name]
     set plots {}
     foreach process [sections $corners] {
-        lappend plots [plot $model mos_$process "$cell, mos_$process, [format %.2f $section_vdd] V" \
-            $process $section_vdd $section_temp]
+        dict set plots mos_$process [list $process $section_vdd $section_temp]
     }
     dict for {name corner} $corners {
-        lappend plots [plot $model $name \
-            "$cell, $name (mos_[dict get $corner process], [format %.2f [dict get $corner vdd]] V)" \
-            [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+        dict set plots $name [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+    }
+    return $plots
+}
+
+proc ::pisco::datasheet::plots {model corners} {
+    set cell [dict get $model name]
+    set plots {}
+    dict for {name point} [plot_list $corners] {
+        lassign $point process vdd pick_temp
+        set title [expr {$name eq "mos_$process" ? "$cell, $name, [format %.2f $vdd] V"
+            : "$cell, $name (mos_$process, [format %.2f $vdd] V)"}]
+        lappend plots [plot $model $name $title $process $vdd $pick_temp]
     }
     return $plots
 }
@@ -351,6 +360,20 @@ proc ::pisco::datasheet::read_csv {path} {
     return [list $header $rows]
 }
 
+# Rows of one plot in the plot CSV, split into its worst, least and mean curves
+proc ::pisco::datasheet::curve_rows {rows plot} {
+    set count [llength [plot_temperatures]]
+    set written [lsearch -all -inline -index 0 -exact $rows $plot]
+    if {[llength $written] != 3 * $count} {
+        error "plot $plot has [llength $written] rows in the plot CSV, not [expr {3 * $count}]"
+    }
+    set curves {}
+    foreach role {worst least mean} first [list 0 $count [expr {2 * $count}]] {
+        dict set curves $role [lrange $written $first [expr {$first + $count - 1}]]
+    }
+    return $curves
+}
+
 proc ::pisco::datasheet::close_to {written value tolerance} {
     if {![string is double -strict $written]} { return 0 }
     return [expr {abs($written - $value) <= $tolerance * max(abs($written), abs($value)) + 1e-12}]
@@ -362,26 +385,18 @@ proc ::pisco::datasheet::check {dir model corners} {
     variable types
     variable model_tolerance
     variable plot_tolerance
-    variable section_vdd
-    variable section_temp
+    variable evaluated {}
     set cell [dict get $model name]
     set pins [concat VDD VSS [dict get $model inputs] [dict keys [dict get $model three_state]]]
     lassign [::pisco::check::limit extrapolated_outside_C] low high
     set wrong {}
-    set memo {}
-    set evaluated [list apply {{model process vdd temp memo_name} {
-        upvar 1 $memo_name memo
-        set key [list $process $vdd $temp]
-        if {![dict exists $memo $key]} { dict set memo $key [::pisco::evaluate::cell $model $process $vdd $temp] }
-        return [dict get $memo $key]
-    }} $model]
 
     # state tables
     lassign [read_csv [file join $dir $cell.csv]] header rows
     if {$header ne [csv_header $model]} { error "$cell.csv has the header '[join $header ,]'" }
     set state_rows 0
     dict for {name corner} $corners {
-        set results [ordered [{*}$evaluated [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] memo]]
+        set results [ordered [evaluated $model [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]]
         set written [lsearch -all -inline -index 0 -exact $rows $name]
         if {[llength $written] != [llength $results]} {
             lappend wrong "$cell.csv $name: [llength $written] rows for [llength $results] states"
@@ -422,28 +437,18 @@ proc ::pisco::datasheet::check {dir model corners} {
     # plotted points against the model, and drawn points against the plotted ones
     lassign [read_csv [file join $dir ${cell}_plot.csv]] header rows
     if {$header ne {plot state bus temp_C power_pW extrapolated}} { error "${cell}_plot.csv has the header '[join $header ,]'" }
-    set plots {}
-    foreach process [sections $corners] {
-        lappend plots mos_$process [list $process $section_vdd $section_temp]
-    }
-    dict for {name corner} $corners {
-        lappend plots $name [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
-    }
     set temps [plot_temperatures]
     set plotted 0
     set drawn 0
     set hollow 0
-    foreach {name point} $plots {
+    dict for {name point} [plot_list $corners] {
         lassign $point process vdd pick_temp
-        set written [lsearch -all -inline -index 0 -exact $rows $name]
-        if {[llength $written] != 3 * [llength $temps]} {
-            lappend wrong "${cell}_plot.csv $name: [llength $written] rows, not [expr {3 * [llength $temps]}]"
+        if {[catch {curve_rows $rows $name} curves]} {
+            lappend wrong "${cell}_plot.csv: $curves"
             continue
         }
-        set picked [pick [{*}$evaluated $process $vdd $pick_temp memo]]
-        set count [llength $temps]
-        set curves [list [lrange $written 0 [expr {$count - 1}]] [lrange $written $count [expr {2 * $count - 1}]] \
-            [lrange $written [expr {2 * $count}] end]]
+        set curves [dict values $curves]
+        set picked [pick [evaluated $model $process $vdd $pick_temp]]
         foreach role {worst least mean} curve $curves {
             set state [expr {$role eq "mean" ? {mean {}} : [list [dict get $picked $role when] [dict get $picked $role bus]]}]
             foreach row $curve temp $temps {
@@ -454,7 +459,7 @@ proc ::pisco::datasheet::check {dir model corners} {
                     lappend wrong "$where: row of $when bus $bus at $row_temp C in its place"
                     continue
                 }
-                set results [{*}$evaluated $process $vdd $temp memo]
+                set results [evaluated $model $process $vdd $temp]
                 if {$role eq "mean"} {
                     set value [::pisco::evaluate::mean_power $results]
                 } else {
@@ -496,27 +501,20 @@ proc ::pisco::datasheet::check {dir model corners} {
 # One plotted point of a state curve against the direct IDDQ run of char_iddq -corner at the
 # same process section, VDD and temperature
 proc ::pisco::datasheet::direct_point {dir model plot role corner_name corner} {
-    variable section_vdd
     set cell [dict get $model name]
     set temp [dict get $corner temp]
     set vdd [dict get $corner vdd]
-    if {[regexp {^mos_([a-z]+)$} $plot -> process]} {
-        set plot_vdd $section_vdd
-    } else {
-        lassign [dict values [dict filter [::pisco::corner $plot] key process vdd]] process plot_vdd
-    }
+    set plots [plot_list $::pisco::corners]
+    if {![dict exists $plots $plot]} { error "no plot $plot among the defined corners and sections" }
+    lassign [dict get $plots $plot] process plot_vdd
     if {$process ne [dict get $corner process] || abs($plot_vdd - $vdd) > 1e-9} {
         error [format "plot %s is at mos_%s, %.2f V, not at the mos_%s, %.2f V of corner %s" $plot $process $plot_vdd \
             [dict get $corner process] $vdd $corner_name]
     }
+    if {$role ni {worst least}} { error "no curve $role; worst or least" }
     lassign [read_csv [file join $dir ${cell}_plot.csv]] header rows
-    set curve [lsearch -all -inline -index 0 -exact $rows $plot]
-    set count [llength [plot_temperatures]]
-    set index [lsearch -exact {worst least} $role]
-    if {$index < 0} { error "no curve $role; worst or least" }
-    set curve [lrange $curve [expr {$index * $count}] [expr {($index + 1) * $count - 1}]]
-    set row [lsearch -inline -index 3 -exact -real $curve $temp]
-    if {$row eq ""} { error "${cell}_plot.csv has no $role point of plot $plot at $temp C" }
+    set row [lsearch -inline -index 3 -exact -real [dict get [curve_rows $rows $plot] $role] $temp]
+    if {$row eq ""} { error "${cell}_plot.csv has no $role point of plot $plot at [format %g $temp] C" }
     lassign $row - when bus - plotted
 
     set entry [::pisco::iddq::at_corner $cell $corner_name $corner]

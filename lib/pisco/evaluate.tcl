@@ -29,7 +29,8 @@ proc ::pisco::evaluate::cell {model process vdd temp} {
         set currents [dict create VDD 0.0 VSS 0.0]
         foreach pin [concat $inputs [dict keys [dict get $model three_state]]] { dict set currents $pin 0.0 }
         set sources [sources $model $state]
-        set type_power [dict create {*}[concat {*}[lmap type $types {list $type 0.0}]]]
+        set type_power {}
+        foreach type $types { dict set type_power $type 0.0 }
         foreach contributor [dict get $state contributors] {
             if {![dict exists $contributor decks $process]} {
                 error "cell $name, state [::pisco::contrib::state_name $state]: contributor has no deck at process $process (characterise it first)"
