@@ -94,7 +94,7 @@ test commands-nan-names-option "-vdd NaN is refused with the option named" -body
 } -returnCodes error -match glob -result {define_corner: -vdd needs a decimal number, got 'NaN'*}
 
 test commands-corner-temperature-decimal "-temp 012 defines 12 C, not the octal 10 C" -body {
-    ::pisco::reset
+    test_kit
     define_corner twelve -process tt -vdd 1.2 -temp 012
     dict get [::pisco::corner twelve] temp
 } -result 12.0
@@ -138,7 +138,7 @@ test commands-jobs-accepted "-jobs takes 1 and 1024, and 010 as ten" -body {
 } -result {1 1024 10}
 
 test commands-negative-values "negative numbers are values, not options" -body {
-    ::pisco::reset
+    test_kit
     define_corner cold -process ff -vdd 1.32 -temp -40
     define_corner colder -temp -1e1 -vdd +1.32 -process ff
     list [dict get [::pisco::corner cold] temp] [dict get [::pisco::corner colder] temp] [dict get [::pisco::corner colder] vdd]
@@ -196,7 +196,7 @@ test commands-contributors-before-tables "write_contributors before char_leakage
 } -result {1 {cell sg13g2_inv_1, state !A: contributor of MN0 has no deck (run char_leakage first)} 0}
 
 test commands-corner-redefined "a corner redefined with other values is refused" -body {
-    ::pisco::reset
+    test_kit
     define_corner typical -process tt -vdd 1.2 -temp 25
     define_corner typical -process tt -vdd 1.2 -temp 25
     define_corner typical -process tt -vdd 1.3 -temp 25
@@ -213,9 +213,44 @@ test commands-corner-names "corner names are Liberty identifiers" -body {
 } -result 7
 
 test commands-corner-names-accepted "letters, digits and underscores are accepted" -body {
-    ::pisco::reset
+    test_kit
     lmap name {typ_1p20V_25C _x T1} { define_corner $name -process tt -vdd 1.2 -temp 25 }
 } -result {typ_1p20V_25C _x T1}
+
+# GRID OF A CORNER
+
+test commands-corner-needs-grid "a corner before the grid is refused" -body {
+    ::pisco::reset
+    define_kit ihp-sg13g2 -build $::test_build
+    define_corner typical -process tt -vdd 1.2 -temp 25
+} -returnCodes error -result {define_corner: no grid defined (call define_grid first)}
+
+test commands-corner-grid-edges "a corner on each edge of the grid is accepted, and one just past it is refused by option" -body {
+    test_kit
+    set results {}
+    foreach {vdd temp} {0.9 25 1.8 25 1.2 -55 1.2 150 0.8999 25 1.8001 25 1.2 -55.001 1.2 150.001 0 25 1.2 -300} {
+        if {[catch {define_corner edge -process tt -vdd $vdd -temp $temp} message]} {
+            lappend results $message
+        } else {
+            lappend results [dict get [::pisco::corner edge] vdd] [dict get [::pisco::corner edge] temp]
+        }
+        dict unset ::pisco::corners edge
+    }
+    join $results \n
+} -result {0.9
+25.0
+1.8
+25.0
+1.2
+-55.0
+1.2
+150.0
+define_corner: -vdd 0.8999 V lies outside the grid, 0.9 to 1.8 V
+define_corner: -vdd 1.8001 V lies outside the grid, 0.9 to 1.8 V
+define_corner: -temp -55.001 C lies outside the grid, -55 to 150 C
+define_corner: -temp 150.001 C lies outside the grid, -55 to 150 C
+define_corner: -vdd 0.0 V lies outside the grid, 0.9 to 1.8 V
+define_corner: -temp -300.0 C lies outside the grid, -55 to 150 C}
 
 test commands-cell-name-path "a cell name that is a path is refused before any file is read" -body {
     ::pisco::leakage -cell ../../etc/passwd -process tt -vdd 1.2 -temp 25
@@ -223,17 +258,43 @@ test commands-cell-name-path "a cell name that is a path is refused before any f
 
 # HELP
 
-test commands-help-every-command "every command answers -help with its synopsis" -body {
+# Standard output of a script, caught by a transform on the channel
+proc printed {script} {
+    set ::printed ""
+    chan push stdout printed_transform
+    set code [catch {uplevel 1 $script} result]
+    chan pop stdout
+    if {$code} { error $result }
+    return [list $result $::printed]
+}
+
+proc printed_transform {operation handle args} {
+    switch -- $operation {
+        initialize { return {initialize finalize write} }
+        write {
+            append ::printed [lindex $args 0]
+            return ""
+        }
+    }
+}
+
+test commands-help-every-command "every command prints its synopsis on -help and returns nothing" -body {
     set wrong {}
     foreach name [dict keys $::pisco::commands] {
         set proc [expr {$name eq "leakage" ? "::pisco::leakage" : "::$name"}]
-        set text [$proc -help]
-        if {[lindex [split $text \n] 0] ne [lindex [split [::pisco::synopsis $name] \n] 0] || [lindex $text 0] ne $name} {
+        lassign [printed [list $proc -help]] result text
+        if {$result ne "" || $text ne "[::pisco::synopsis $name]\n" || [lindex $text 0] ne $name} {
             lappend wrong $name
         }
     }
     set wrong
 } -result {}
+
+test commands-help-in-flow "define_corner -help as a flow line prints its synopsis" -body {
+    set flow [file join $::tests_dir cases commands help_flow.tcl]
+    lassign [cli $flow] status output
+    list $status [lindex [split $output \n] 0]
+} -result {0 {define_corner NAME -process PROCESS -vdd NUMBER -temp NUMBER}}
 
 test commands-synopsis-matches-parser "each option of a synopsis is parsed, and a word outside it is refused" -body {
     set wrong {}
@@ -256,6 +317,30 @@ test commands-doc-generated "doc/commands.md is what tools/commands_doc.tcl writ
     exec [info nameofexecutable] [file join $::tests_dir .. tools commands_doc.tcl] $path
     expr {[read_text $path] eq [read_text [file join $::tests_dir .. doc commands.md]]}
 } -result 1
+
+test commands-doc-defaults "each default of doc/commands.md is the one that -help prints" -body {
+    set doc [read_text [file join $::tests_dir .. doc commands.md]]
+    set wrong {}
+    dict for {name command} $::pisco::commands {
+        foreach {argument row} [dict get $command table] {
+            if {![dict exists $row value]} continue
+            set value [dict get $row value]
+            set shown [expr {$value eq "" ? "empty" : $value}]
+            if {![string match "*$argument*(default $shown)*" [::pisco::synopsis $name]]} { lappend wrong "$name $argument help" }
+            set cell [expr {$value eq "" ? "empty" : "`$value`"}]
+            if {[string first "| `$argument` |" $doc] < 0 || ![regexp "\\| `$argument` \\| \[^|\]* \\| [string map {` \\`} $cell] \\|" $doc]} {
+                lappend wrong "$name $argument doc"
+            }
+        }
+    }
+    list [string match "*-title*(default empty)*" [::pisco::synopsis check_iddq]] $wrong
+} -result {1 {}}
+
+test commands-kit-name "define_kit takes ihp-sg13g2 only, and says so by its option" -body {
+    ::pisco::reset
+    catch {define_kit nokit -build $::test_build} message
+    lindex [split $message \n] 0
+} -result {define_kit: name needs ihp-sg13g2, the one kit supported, got 'nokit'}
 
 # COMMAND LINE
 
@@ -377,7 +462,7 @@ test commands-cli-kirchhoff "each CSV row balances: VDD plus the inputs equals V
     set wrong
 } -result {}
 
-test commands-cli-broken-pipe "a closed pipe fails with the write error" -body {
+test commands-cli-broken-pipe "a closed pipe ends quietly with status 0, a full disk fails with the write error" -body {
     characterised
     set script [format {%s %s leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build %s 2>&1 >/dev/full; echo "status $?"} \
         [info nameofexecutable] $::pisco $::test_build]
@@ -386,15 +471,37 @@ test commands-cli-broken-pipe "a closed pipe fails with the write error" -body {
         [info nameofexecutable] $::pisco $::test_build [file join $::test_build pipe.err]]
     set pipe [exec bash -c $script]
     list [lindex [split $full \n] end] [string match "*error writing \"stdout\"*" $full] \
-        $pipe [string trim [read_text [file join $::test_build pipe.err]]]
-} -result {{status 1} 1 {status 1} {pisco: error writing "stdout": broken pipe}}
+        $pipe [read_text [file join $::test_build pipe.err]]
+} -result {{status 1} 1 {status 0} {}}
+
+# The rows and the last newline can leave in two writes, and head may close the pipe between
+# them, so the case is run many times
+test commands-cli-head "thirty queries into head -1 all end with status 0 and print nothing on stderr" -body {
+    characterised
+    set errors [file join $::test_build head.err]
+    set script [format {for run in $(seq 30); do %s %s leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25 -build %s 2>>%s | head -1 >/dev/null; echo "${PIPESTATUS[0]}"; done} \
+        [info nameofexecutable] $::pisco $::test_build $errors]
+    file delete $errors
+    set statuses [exec bash -c $script]
+    list [llength $statuses] [lsort -unique $statuses] [read_text $errors]
+} -result {30 0 {}}
+
+test commands-cli-kit-cell "a kit cell without a model and a name outside the kit get different answers" -body {
+    characterised
+    set answers {}
+    foreach cell {sg13g2_or2_1 sg13g2_nokit_1} {
+        lassign [cli leakage -cell $cell -process tt -vdd 1.2 -temp 25 -build $::test_build] status output
+        lappend answers $status [string map [list $::test_build BUILD [dict get [::pisco::kit] cdl] CDL] $output]
+    }
+    set answers
+} -result {1 {pisco: leakage: cell sg13g2_or2_1 of the kit has not been characterised (no contributor model BUILD/contrib/sg13g2_or2_1.xml)} 1 {pisco: leakage: sg13g2_nokit_1 is not a cell of the kit (none in CDL)}}
 
 test commands-cli-read-only "a leakage query creates no folder, also when it fails" -body {
     set folder [file join $::test_build empty_folder]
     file delete -force $folder
     file mkdir $folder
     lassign [cli_in $folder leakage -cell sg13g2_inv_1 -process tt -vdd 1.2 -temp 25] status output
-    list $status [string match "pisco: leakage: no contributor model*" $output] [glob -nocomplain -directory $folder *]
+    list $status [string match "pisco: leakage: cell sg13g2_inv_1 of the kit has not been characterised*" $output] [glob -nocomplain -directory $folder *]
 } -result {1 1 {}}
 
 test commands-cli-closed-stdout "a closed standard output fails instead of writing to /dev/null" -body {
@@ -443,5 +550,18 @@ test commands-flow-error-nested "an error inside a loop and a branch names its o
     lassign [cli_in $folder $flow] status output
     list $status [lindex [split $output \n] end]
 } -result [list 1 "pisco: [file join $::tests_dir cases commands nested_flow.tcl]:8: corner nosuch is not defined (stack in build/pisco.log)"]
+
+# A folder in place of the log stands for a build folder that cannot be written, which
+# permissions alone cannot make for a root user
+test commands-flow-error-no-log "a failing flow whose log cannot be written prints the stack and says so" -body {
+    set folder [file join $::test_build unwritable_log]
+    file delete -force $folder
+    file mkdir [file join $folder build pisco.log]
+    set flow [file join $::tests_dir cases commands failing_flow.tcl]
+    lassign [cli_in $folder $flow] status output
+    set lines [split $output \n]
+    list $status [string match {*invoked from within*write_liberty*} $output] \
+        [string match "pisco: $flow:5: corner nosuch is not defined (stack above, because build/pisco.log could not be written: *)" [lindex $lines end]]
+} -result {1 1 1}
 
 cleanupTests

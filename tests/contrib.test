@@ -582,6 +582,10 @@ test contrib-model-not-xml "a file that is not XML, an empty file and a missing 
     list [refusal [file join $cases not_a_model.xml]] [refusal $empty] [refusal $missing]
 } -result {{contributor model PATH: no sha256 digest on the cell element} {contributor model PATH: no sha256 digest on the cell element} {contributor model PATH cannot be read}}
 
+test contrib-model-pin-removed "a model resealed without its pin element is refused" -body {
+    refusal [edited_model pin_removed {first_replaced {\n  <pin name="Y" [^\n]*/>} {}} resealed]
+} -result {contributor model PATH: output Y has no pin element}
+
 test contrib-model-missing-attribute "a missing attribute is refused by name" -body {
     lmap {name map} {
         vector {{ vector="0000"} {}}

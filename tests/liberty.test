@@ -243,6 +243,10 @@ test liberty-cell-area {area is the kit LEF's SIZE} -body {
     list [attribute [cell_group $library sg13g2_nor4_2] area] [attribute [cell_group $library sg13g2_buf_8] area]
 } -result {21.7728 23.5872}
 
+test liberty-lef-site-after-macro {a SITE's SIZE after a MACRO leaves the macro's area alone} -body {
+    ::pisco::liberty::lef_areas [file join $::tests_dir cases liberty site_after_macro.lef]
+} -result {cell_a 2.0 cell_b 1.5}
+
 test liberty-one-group-per-state {every input vector is named by exactly one leakage_power when string} -body {
     set cell [cell_group $library sg13g2_nor4_2]
     set whens [lmap group [groups $cell leakage_power] {attribute $group when}]

@@ -525,6 +525,14 @@ test tables-balance-inside-limit {a residual just inside 1e-14 A plus 1e-6 of th
     format %.6g [expr {[lindex [dict get $table top1] 1 1] + [lindex [dict get $table bulk0] 1 1]}]
 } -result 0
 
+test tables-balance-garbled "a value that is not a number names its terminal" -body {
+    set currents [residual_table 0]
+    dict set currents bulk0 [lreplace [dict get $currents bulk0] 1 1 {-7.0e-12 -1.1e-1l -1.3e-11}]
+    write_entry $load_hash [good_entry $load_hash [dict create vdd {1.0 1.2 1.4} temp {0 50 100} currents $currents]]
+    catch {::pisco::tables::load $load_hash $load_grid {bulk0 top1}} message
+    string map [list [::pisco::ngspice::cache_path $load_hash] PATH] $message
+} -result {table PATH: terminal bulk0 holds '-1.1e-1l', not a number}
+
 test tables-balance-past-limit {a residual just past 1e-14 A plus 1e-6 of the largest current fails, naming the point} -body {
     write_entry $load_hash [good_entry $load_hash [dict create vdd {1.0 1.2 1.4} temp {0 50 100} currents [residual_table 1.0012e-14]]]
     catch {::pisco::tables::load $load_hash $load_grid {bulk0 top1}} message

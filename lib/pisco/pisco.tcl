@@ -38,6 +38,7 @@ proc ::pisco::kinds {} {
         names       {NAMES     "a list of names, each once"}
         text        {TEXT      "any text"}
         path        {PATH      "a file or folder"}
+        kit         {NAME      "ihp-sg13g2, the one kit supported"}
     }]
 }
 
@@ -58,7 +59,7 @@ proc ::pisco::synopsis {name} {
         if {[string index $argument 0] ne "-"} { set argument [string toupper $argument] }
         set text "[dict get $row help], [lindex [dict get [kinds] [dict get $row kind]] 1]"
         if {[dict exists $row value]} {
-            append text " (default [dict get $row value])"
+            append text " (default [expr {[dict get $row value] eq "" ? "empty" : [dict get $row value]}])"
         } elseif {[dict exists $row default]} {
             append text " (default [dict get $row default])"
         }
@@ -109,6 +110,10 @@ proc ::pisco::value {kind text} {
             return $values
         }
         text { return $text }
+        kit {
+            if {$text ne "ihp-sg13g2"} { error "ihp-sg13g2, the one kit supported" }
+            return $text
+        }
         path {
             if {$text eq ""} { error "a path that is not empty" }
             return $text
@@ -117,14 +122,15 @@ proc ::pisco::value {kind text} {
     error "no kind $kind"
 }
 
-# Arguments of a command checked against its table. '-help' alone returns the synopsis from
-# the command itself. Every other fault raises an error whose first line names the argument,
+# Arguments of a command checked against its table. '-help' alone prints the synopsis and
+# returns from the command itself with an empty result. Every other fault raises an error whose first line names the argument,
 # followed by the synopsis.
 proc ::pisco::arguments {name arguments} {
     variable commands
     set table [dict get $commands $name table]
     if {$arguments eq "-help"} {
-        return -level 2 [synopsis $name]
+        puts [synopsis $name]
+        return -level 2 ""
     }
     set result {}
     set positional [lmap {argument row} $table {
@@ -227,7 +233,7 @@ proc ::pisco::reset {} {
 # COMMANDS
 
 ::pisco::command define_kit "finds the kit below \$PDK_ROOT" - - {
-    name   {kind text required 1 help "kit name (ihp-sg13g2)"}
+    name   {kind kit required 1 help "kit name"}
     -build {kind path value build help "folder of the cache, run folders and results"}
 }
 proc ::define_kit {args} {
@@ -236,7 +242,6 @@ proc ::define_kit {args} {
     if {[dict size $::pisco::cells]} {
         error "define_kit: cells are defined already ([join [dict keys $::pisco::cells]]); define the kit first"
     }
-    if {$name ne "ihp-sg13g2"} { error "define_kit: kit $name is not supported (only ihp-sg13g2)" }
     if {![info exists ::env(PDK_ROOT)]} { error "define_kit: PDK_ROOT is not set" }
     set root [file join $::env(PDK_ROOT) $name]
     if {![file isdirectory $root]} { error "define_kit: kit $name not found below $::env(PDK_ROOT)" }
@@ -294,6 +299,16 @@ proc ::define_corner {args} {
     set options [::pisco::arguments define_corner $args]
     set name [dict get $options name]
     set corner [dict remove $options name]
+
+    # a corner is evaluated from the tables, so it must lie on the grid
+    if {[catch {::pisco::grid} grid]} { error "define_corner: $grid" }
+    foreach axis {vdd temp} unit {V C} {
+        set values [dict get $grid $axis]
+        set value [dict get $corner $axis]
+        if {$value < [lindex $values 0] || $value > [lindex $values end]} {
+            error "define_corner: -$axis $value $unit lies outside the grid, [lindex $values 0] to [lindex $values end] $unit"
+        }
+    }
     if {[dict exists $::pisco::corners $name] && [dict get $::pisco::corners $name] ne $corner} {
         error "define_corner: corner $name is defined already as [dict get $::pisco::corners $name]"
     }
@@ -516,7 +531,12 @@ proc ::pisco::leakage {args} {
     define_kit ihp-sg13g2 -build [dict get $options build]
     set cell [dict get $options cell]
     set path [file join [dict get $options build] contrib $cell.xml]
-    if {![file exists $path]} { error "leakage: no contributor model for cell $cell ($path)" }
+    if {![file exists $path]} {
+        if {![dict exists [cdl] $cell]} {
+            error "leakage: $cell is not a cell of the kit (none in [dict get [kit] cdl])"
+        }
+        error "leakage: cell $cell of the kit has not been characterised (no contributor model $path)"
+    }
     set model [::pisco::contrib::read_model $path]
     set results [::pisco::evaluate::cell $model [dict get $options process] [dict get $options vdd] [dict get $options temp]]
     set inputs [dict get $model inputs]

@@ -1,0 +1,2 @@
+package require pisco
+define_corner -help

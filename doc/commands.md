@@ -15,7 +15,7 @@ define_kit NAME [-build PATH]
 
 | argument | value | default | meaning |
 | --- | --- | --- | --- |
-| `NAME` | any text | required | kit name (ihp-sg13g2) |
+| `NAME` | ihp-sg13g2, the one kit supported | required | kit name |
 | `-build` | a file or folder | `build` | folder of the cache, run folders and results |
 
 Simulates: nothing.
