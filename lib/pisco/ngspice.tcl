@@ -11,6 +11,10 @@ namespace eval ::pisco::ngspice {
     array set pool {}
     variable templates {}       ;# deck templates by name
     variable entry_format "pisco cache 1"
+    variable lock {}            ;# path and text of the build folder lock this process holds
+    variable lock_poll 250      ;# ms between looks at a lock held by another run
+    variable garbled_most 8     ;# looks at a garbled lock before it is an error
+    variable lock_wake 0
 }
 
 # Folders below the build folder are made when something is written into them, so that a
@@ -268,6 +272,140 @@ proc ::pisco::ngspice::error_stream_fault {text} {
     return ""
 }
 
+# BUILD FOLDER LOCK
+
+# A run holds BUILD/pisco.lock from before it reads the cache until it ends, so that two flows
+# never share the run folders or write one entry at once. The lock holds the pid, the start
+# time of the process in clock ticks since boot and the host name. The start time tells a
+# holder apart from a later process that was given the same pid.
+
+proc ::pisco::ngspice::lock_text {process start} {
+    return "pid $process\nstart $start\nhost [info hostname]\n"
+}
+
+# Start time of a running process (field 22 of /proc/PID/stat), or "" when it has ended. The
+# name in field 2 can hold spaces and parentheses, so the fields are counted after its last
+# closing parenthesis. A zombie has ended.
+proc ::pisco::ngspice::start_time {process} {
+    set path /proc/$process/stat
+    if {[catch {read_file $path} text]} {
+        if {![file exists /proc/$process]} { return "" }
+        error "cannot read $path: $text"
+    }
+    set fields [split [string trim [string range $text [string last ")" $text]+1 end]] " "]
+    lassign $fields state
+    set start [lindex $fields 19]
+    if {![regexp {^[A-Za-z]$} $state] || ![regexp {^[0-9]+$} $start]} {
+        error "cannot read the state and start time in $path: '[string trim $text]'"
+    }
+    if {$state in {Z X x}} { return "" }
+    return $start
+}
+
+proc ::pisco::ngspice::pause {} {
+    variable lock_poll
+    after $lock_poll [list set ::pisco::ngspice::lock_wake 1]
+    vwait ::pisco::ngspice::lock_wake
+}
+
+proc ::pisco::ngspice::take_lock {label} {
+    variable build
+    variable lock
+    variable garbled_most
+    set path [file normalize [file join $build pisco.lock]]
+    set folder [file dirname $path]
+    if {[llength $lock]} {
+        error "$label: this process holds the lock [dict get $lock path] of a run already, and a run cannot start inside another"
+    }
+    set own_start [start_time [pid]]
+    if {$own_start eq ""} { error "$label: cannot read the start time of this process in /proc" }
+    set own [lock_text [pid] $own_start]
+    file mkdir $folder
+    set garbled 0
+    set reported ""
+    while 1 {
+        # create it, or learn who holds it
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel options]} {
+            puts -nonewline $channel $own
+            close $channel
+            set lock [dict create path $path text $own]
+            return
+        }
+        if {[lindex [dict get $options -errorcode] 1] ne "EEXIST"} {
+            error "$label: cannot make the lock $path: $channel"
+        }
+        if {[catch {read_file $path} text]} {
+            if {![file exists $path]} continue
+            error "$label: cannot read the lock $path: $text"
+        }
+
+        # an empty or garbled lock may be one that is being written
+        if {![regexp {\Apid ([0-9]+)\nstart ([0-9]+)\nhost (\S+)\n\Z} $text -> holder start host]} {
+            if {[incr garbled] > $garbled_most} {
+                set shown [string map {\n { }} [string trim [string range $text 0 80]]]
+                error "$label: the lock $path is garbled ('$shown'); remove it when no run uses $folder"
+            }
+            pause
+            continue
+        }
+        set garbled 0
+
+        # a holder on this host is checked in /proc, and one on another host is waited for
+        if {$host eq [info hostname]} {
+            if {$holder == [pid] && $start eq $own_start} {
+                error "$label: the lock $path names this process, which holds no run"
+            }
+            set now [start_time $holder]
+            if {$now eq ""} {
+                take_over $label $path $text "process $holder on $host, which no longer runs"
+                continue
+            }
+            if {$now ne $start} {
+                take_over $label $path $text "process $holder on $host, whose pid now belongs to another process"
+                continue
+            }
+        }
+        if {$text ne $reported} {
+            puts stderr "$label: build folder $folder is locked by process $holder on $host, waiting for it to end"
+            set reported $text
+        }
+        pause
+    }
+}
+
+# A stale lock is moved aside under a name of this process and deleted only when it is still
+# the text that was judged stale. Otherwise another run took it over first and it is put back.
+proc ::pisco::ngspice::take_over {label path text who} {
+    set aside $path.[info hostname].[pid]
+    if {[catch {file rename $path $aside} message]} {
+        if {![file exists $path]} return
+        error "$label: cannot move the stale lock $path aside: $message"
+    }
+    if {[read_file $aside] ne $text} {
+        if {[catch {file rename $aside $path} message]} {
+            error "$label: the lock of another run was moved to $aside and cannot be put back at $path: $message"
+        }
+        return
+    }
+    file delete $aside
+    puts stderr "$label: the lock $path was left by $who, so it is taken over"
+}
+
+proc ::pisco::ngspice::release_lock {label} {
+    variable lock
+    if {![llength $lock]} return
+    set path [dict get $lock path]
+    set own [dict get $lock text]
+    set lock {}
+    if {[catch {read_file $path} text]} {
+        error "$label: the lock $path of this run is gone"
+    }
+    if {$text ne $own} {
+        error "$label: the lock $path of this run now holds another run ([string map {\n { }} [string trim $text]])"
+    }
+    file delete $path
+}
+
 # RUNS
 
 # Runs each deck once, or takes its result from the cache. A job is a dict with the deck
@@ -277,17 +415,31 @@ proc ::pisco::ngspice::error_stream_fault {text} {
 # returns the text of one deck and a command that cuts its output into one output per job.
 # Every job keeps its own cache entry. The label starts every progress line on stderr.
 proc ::pisco::ngspice::run {jobs workers {label ngspice} {batch_most 1}} {
-    variable pool
     foreach {name value} [list "worker count" $workers "batch size" $batch_most] {
         if {![regexp {^[1-9][0-9]*$} $value]} {
             error "$label: the $name must be a positive integer, got '$value'"
         }
     }
+    take_lock $label
+    try {
+        set results [run_locked $jobs $workers $label $batch_most]
+    } on error {message options} {
+        # the run's own error comes first, and trouble with the lock is added to it
+        if {[catch {release_lock $label} problem]} { append message "; $problem" }
+        return -options $options $message
+    }
+    release_lock $label
+    return $results
+}
+
+proc ::pisco::ngspice::run_locked {jobs workers label batch_most} {
+    variable pool
     array unset pool
     set pool(label) $label
     set pool(results) [lrepeat [llength $jobs] {}]
     set pool(queue) {}
     set pool(failures) {}
+    set pool(error) {}
     set pool(active) 0
     set pool(free) {}
     set pool(total) [llength $jobs]
@@ -355,9 +507,15 @@ proc ::pisco::ngspice::run {jobs workers {label ngspice} {batch_most 1}} {
     for {set worker 0} {$worker < min($workers, [llength $pool(queue)])} {incr worker} {
         lappend pool(free) $worker
     }
-    start_next
+    if {[catch start_next problem options]} {
+        stop $problem $options
+    }
     while {$pool(active) > 0} {
         vwait ::pisco::ngspice::pool(active)
+    }
+    if {[llength $pool(error)]} {
+        lassign $pool(error) message stack
+        error "$label: the runner stopped: $message" $stack
     }
     if {[llength $pool(failures)]} {
         set first [lindex $pool(failures) 0]
@@ -394,7 +552,7 @@ proc ::pisco::ngspice::job_count {run} {
 proc ::pisco::ngspice::start_next {} {
     variable pool
     variable build
-    while {[llength $pool(queue)] && [llength $pool(free)]} {
+    while {![llength $pool(error)] && [llength $pool(queue)] && [llength $pool(free)]} {
         set pool(queue) [lassign $pool(queue) run]
         set pool(free) [lassign $pool(free) worker]
         set text [dict get $run text]
@@ -419,16 +577,40 @@ proc ::pisco::ngspice::start_next {} {
     }
 }
 
-# A run's output is checked as a whole, then cut into one output per deck for its parser.
-# Nothing of a run is cached unless every deck of it parses.
+# An error raised while a run's output is read or judged, or while the next run starts, is
+# kept for run to raise, so that the pool count always comes down and the wait ends.
 proc ::pisco::ngspice::collect {channel worker run deck_hash deck errors} {
     variable pool
-    append pool(out,$channel) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
+    set unread [catch {
+        append pool(out,$channel) [read $channel]
+        eof $channel
+    } ended options]
+    if {$unread} {
+        stop $ended $options
+    } elseif {!$ended} {
+        return
+    }
+
+    # a run whose output could not be read to its end is neither judged nor kept
+    catch {fconfigure $channel -blocking 1}
     set status [catch {close $channel} message]
     set output $pool(out,$channel)
     unset pool(out,$channel)
+    if {!$unread && [catch {judge $run $deck_hash $deck $errors $status $message $output} problem options]} {
+        stop $problem $options
+    }
+    incr pool(done) [job_count $run]
+    lappend pool(free) $worker
+    if {[catch {progress; start_next} problem options]} {
+        stop $problem $options
+    }
+    incr pool(active) -1
+}
+
+# A run's output is checked as a whole, then cut into one output per deck for its parser.
+# Nothing of a run is cached unless every deck of it parses.
+proc ::pisco::ngspice::judge {run deck_hash deck errors status message output} {
+    variable pool
     set error_text [expr {[file exists $errors] ? [read_file $errors] : ""}]
     set members [dict get $run members]
     set fault ""
@@ -473,11 +655,15 @@ proc ::pisco::ngspice::collect {channel worker run deck_hash deck errors} {
     } else {
         keep_failure $run $deck_hash $deck $errors $output $fault
     }
-    incr pool(done) [job_count $run]
-    progress
-    lappend pool(free) $worker
-    start_next
-    incr pool(active) -1
+}
+
+# The first error raised in the runner's callbacks is kept with its stack. No run starts after
+# it, and run raises it once the runs already started have ended.
+proc ::pisco::ngspice::stop {message options} {
+    variable pool
+    if {![llength $pool(error)]} {
+        set pool(error) [list $message [dict get $options -errorinfo]]
+    }
 }
 
 # A failed run keeps its deck, standard output and stderr under failed/. A batch is named by
