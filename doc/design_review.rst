@@ -133,10 +133,15 @@ findings are the rows T1 to T12 in the second table.
        trapezoidal integration, and the input capacitance came out 9% high (4.10 fF against
        3.75 fF at a 10 ps step).
      - medium
-     - The capacitance deck ramps over 10 ns, which agreed within 0.6% with 10 ps runs for
-       four cells at three corners.
-     - ``capacitance-reference-1`` in ``tests/capacitance.test``, a second simulation of
-       sg13g2_inv_1 at a 10 ps step.
+     - The deck first ramped over 10 ns, which C1 retired, because a floating node leaks over
+       so slow a ramp. The error came from the step and not from the fast ramp. Runs of the
+       capacitance deck of sg13g2_inv_1 with the 0.5 ns ramp, a 1 ns lead-in and 4 ns settles
+       gave 4.125 fF at a 0.1 ns step and 3.748 fF at 10 ps under the trapezoidal rule, and
+       Gear at 0.1 ns still gave 4.080 fF. The deck now ramps over 1 ns under Gear at a 10 ps
+       maximum step, which gave 3.750 fF against 3.749 fF at a 1 ps trapezoidal step.
+     - ``capacitance-reference-1`` (sg13g2_inv_1 within 2% of a 10 ps trapezoidal run with
+       15 ns settles), ``capacitance-second-simulation`` and ``capacitance-gear-in-effect``
+       in ``tests/capacitance.test``.
    * - S1, a disabled three-state driver is characterised floating
      - sg13g2_ebufn_2 with TE_B=1 and A=0 at mos_tt, 1.20 V, 25 C draws 129 pW with Z
        floating, 185 pW with Z held at 0 and 140 pW with Z held at 1. At 125 C and A=1 the
@@ -286,6 +291,44 @@ findings are the rows T1 to T12 in the second table.
        the last intervals.
      - The ``lock`` check of ``signoff run`` in the project folder, ``check-limits-real``,
        ``check-unseen-in-spec``, and the unseen points at 1.785 V and 147.5 C.
+   * - C1, pin capacitance on a 10 ns ramp and a sample of side states
+     - sg13g2_xnor2_1 B read 4.96 fF against 5.11 fF with a 1 ns ramp, because the floating
+       node between its off PMOS devices leaks over 10 ns. On eight sampled side states
+       sg13g2_a221oi_1 C1 read 3.1% low and sg13g2_mux4_1 S0 2.3% high against the mean over
+       all of them.
+     - medium
+     - The deck ramps over 1 ns under Gear at a 10 ps maximum step. Every pin takes every side
+       state and a three-state output every disabled vector (320 windows a corner for the
+       eight cells). Lead-ins and settles of 1, 2 and 4 ns were run on the three pins above
+       and Z of sg13g2_ebufn_2 at mos_tt, 1.20 V, 25 C. A 1 ns lead-in agreed with 4 ns within
+       0.06%, while after 2 ns settles S0 read 0.12% and Z 0.57% away from 4 ns, so the settles
+       are 4 ns. Z rises by about 0.6% with each doubling of the settle (5.03, 5.06 and
+       5.09 fF at 4, 8 and 16 ns), because the stack node of its off driver charges in weak
+       inversion. No two windows of one pin leave every net at the same level, since each
+       side input is a net of its own, so none is merged. At typ_1p20V_25C the
+       ``char_capacitance`` run timed under V2 gave 5.111 fF for xnor2_1 B, 3.095 fF for
+       a221oi_1 C1, 7.280 fF for mux4_1 S0 and 5.028 fF for ebufn_2 Z, where the independent
+       measurement reported with the finding (a 1 ns ramp at a 2 ps step) gave 5.107, 3.096,
+       7.273 and 5.059 fF.
+     - ``capacitance-second-simulation`` (one pin of each cell against decks of its own at a
+       1 ps trapezoidal step, 40 edges within 0.2%), ``capacitance-states-eight-cells``,
+       ``capacitance-states-6`` and ``capacitance-three-state-every-vector``. The four pins
+       were compared with the independent measurement once, as given here, and no test
+       repeats that comparison.
+   * - V2, capacitance over every side state at a 2 ps step breaks the CI budget
+     - 320 windows a corner cost about 490 s of CPU at a 2 ps trapezoidal step, 37 to 39
+       minutes on 2 cores for nine corners, against a goal of 20 minutes for all of CI.
+     - medium
+     - Gear at a 10 ps maximum step (2.6 s against 9.4 s on four windows of sg13g2_mux4_1,
+       charges within 0.003%, in the run reported with the finding). With the 4 ns settles of
+       C1, four windows of S0 (side states 0, 10, 21 and 31) took 3.1 to 3.9 s against 11 to
+       14 s at a 2 ps trapezoidal step on one core, with charges within 0.02%. No windows could be merged (C1). ``char_capacitance`` of the eight cells
+       at the nine corners of ``flows/setup.tcl`` took 881 s (1733 s of CPU) on 2 pinned
+       cores with an empty build folder, against 100 s (200 s of CPU) at c201b54 with the
+       10 ns ramp and sampled side states.
+     - The CI time on 2 cores in each closing note. ``tests/capacitance.test`` took 56 and
+       64 s in two runs on 2 pinned cores with an empty build folder, against 16 s at c201b54,
+       and 26 s of that is ``capacitance-second-simulation``.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 * model key @KEY@
 .lib cornerMOSlv.lib mos_@PROCESS@
 .include sg13g2_stdcell.spice
-.option gmin=1e-15
+.option gmin=1e-15 method=gear
 
 * every input source sits with its + node on the pin, so -i(v) is the current into the cell
 vvdd vdd_pin 0 @VDD@

@@ -19,7 +19,7 @@ proc meas_output {items} {
             continue
         }
         set items [lassign $items value]
-        lappend lines [format "%-20s=  %s from=  2.00000e-09 to=  1.40000e-08" $name $value]
+        lappend lines [format "%-20s=  %s from=  1.00000e-09 to=  6.00000e-09" $name $value]
     }
     lappend lines "ngspice-45 done"
     return [join $lines \n]
@@ -101,15 +101,15 @@ test capacitance-parse-12 {output without the closing line is an error} -body {
 
 # nand2_1_tt.out is a run of the deck of sg13g2_nand2_1 (windows A with B=0, A with B=1,
 # B with A=0, B with A=1). Its measures give by hand, in fF:
-#   A rise (2.68432 + 4.49457) / 2 / 1.2 = 2.99120, A fall (2.85619 + 4.50642) / 2 / 1.2 = 3.06775
-#   B rise (3.44224 + 4.42499) / 2 / 1.2 = 3.27801, B fall (3.37224 + 4.36419) / 2 / 1.2 = 3.22351
+#   A rise (2.67813 + 4.49764) / 2 / 1.2 = 2.98990, A fall (2.85321 + 4.49923) / 2 / 1.2 = 3.06352
+#   B rise (3.44196 + 4.43244) / 2 / 1.2 = 3.28100, B fall (3.36012 + 4.35545) / 2 / 1.2 = 3.21482
 test capacitance-parse-real {a real output of sg13g2_nand2_1 against a hand calculation} -body {
     set windows [::pisco::capacitance::windows {A B}]
     set charges [::pisco::capacitance::parse [::pisco::capacitance::edges $windows] \
         [read_text [file join $::cases nand2_1_tt.out]]]
     set result [::pisco::capacitance::summary sg13g2_nand2_1 {A B} $windows 1.20 $charges]
     set wrong {}
-    foreach {pin rise fall} {A 2.99120 3.06775 B 3.27801 3.22351} {
+    foreach {pin rise fall} {A 2.98990 3.06352 B 3.28100 3.21482} {
         set values [dict get $result $pin]
         foreach key {rise_capacitance fall_capacitance capacitance} \
             wanted [list $rise $fall [expr {($rise + $fall) / 2.0}]] {
@@ -149,34 +149,16 @@ test capacitance-summary-2 {a pin without a window is an error} -body {
 
 # SIDE STATES
 
-test capacitance-states-1 {a six-input cell takes the same eight distinct side states on every call} -body {
+test capacitance-states-6 {a six-input cell takes all 32 side states of every pin} -body {
     set inputs {A0 A1 A2 A3 S0 S1}
-    set first [::pisco::capacitance::side_states $inputs]
-    set second [::pisco::capacitance::side_states $inputs]
-    set inside 1
-    foreach state $first {
-        if {$state < 0 || $state >= 32} { set inside 0 }
-    }
-    list [expr {$first eq $second}] [llength $first] [llength [lsort -unique $first]] $inside
-} -result {1 8 8 1}
-
-test capacitance-states-2 {the sample leaves the global rand() sequence alone} -body {
-    expr {srand(99)}
-    set expected [expr {rand()}]
-    expr {srand(99)}
-    ::pisco::capacitance::side_states {A0 A1 A2 A3 S0 S1}
-    expr {rand() == $expected}
-} -result 1
-
-test capacitance-states-3 {every pin of a six-input cell is measured at the sample} -body {
-    set inputs {A0 A1 A2 A3 S0 S1}
-    set sample [::pisco::capacitance::side_states $inputs]
     set per_pin {}
     foreach window [::pisco::capacitance::windows $inputs] {
         dict lappend per_pin {*}$window
     }
-    lmap pin $inputs {expr {[dict get $per_pin $pin] eq $sample}}
-} -result {1 1 1 1 1 1}
+    set every {}
+    for {set state 0} {$state < 32} {incr state} { lappend every $state }
+    list [llength [::pisco::capacitance::windows $inputs]] [lmap pin $inputs {expr {[dict get $per_pin $pin] eq $every}}]
+} -result {192 {1 1 1 1 1 1}}
 
 test capacitance-states-4 {a four-input cell uses all eight side states of every pin} -body {
     set per_pin {}
@@ -189,6 +171,35 @@ test capacitance-states-4 {a four-input cell uses all eight side states of every
 test capacitance-states-5 {side levels take the first side input as the most significant bit} -body {
     ::pisco::capacitance::side_text {A B C D} B 6
 } -result {A=1 C=1 D=0}
+
+# Inputs and three-state outputs come from the logic of the flattened kit cell, as define_cell
+# finds them
+test capacitance-states-eight-cells {every pin of the eight cells gets every side state, 320 windows a corner} -body {
+    set counts {}
+    set faults {}
+    set total 0
+    foreach cell {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
+                  sg13g2_inv_1 sg13g2_nand2_1} {
+        set analysis [::pisco::logic::analyse [::pisco::netlist::flatten [::pisco::cdl] $cell] $cell]
+        set inputs [dict get $analysis roles inputs]
+        set three_state [dict get $analysis three_state]
+        set windows [::pisco::capacitance::windows $inputs $three_state]
+        set side_count [expr {1 << ([llength $inputs] - 1)}]
+        foreach pin $inputs {
+            set states [lmap window $windows {expr {[lindex $window 0] eq $pin ? [lindex $window 1] : [continue]}}]
+            if {[llength $states] != $side_count || [lsort -integer -unique $states] ne $states} {
+                lappend faults "$cell $pin: $states"
+            }
+        }
+        dict for {output condition} $three_state {
+            set states [lmap window $windows {expr {[lindex $window 0] eq $output ? [lindex $window 1] : [continue]}}]
+            lappend counts $cell $output [llength $states]
+        }
+        lappend counts $cell [llength $windows]
+        incr total [llength $windows]
+    }
+    list $counts $total $faults
+} -result {{sg13g2_a221oi_1 80 sg13g2_mux4_1 192 sg13g2_xnor2_1 4 sg13g2_nor4_2 32 sg13g2_ebufn_2 Z 2 sg13g2_ebufn_2 6 sg13g2_buf_8 1 sg13g2_inv_1 1 sg13g2_nand2_1 4} 320 {}}
 
 # DECK
 
@@ -207,32 +218,32 @@ test capacitance-deck-1 {deck layout of a four-input cell} -body {
         if {$sources ne [list {@vin_a[pwl]} {@vin_b[pwl]} {@vin_c[pwl]} {@vin_d[pwl]}]} { lappend faults "$index: $sources" }
         set pin [lindex [::pisco::capacitance::windows {A B C D}] $index 0]
         set source vin_[string tolower $pin]
-        set wanted [list {tran 100p 26000p} \
-            "meas tran rise_$index integ i($source) from=2000p to=14000p" \
-            "meas tran fall_$index integ i($source) from=14000p to=26000p" "destroy all"]
+        set wanted [list {tran 10p 11000p 0 10p} \
+            "meas tran rise_$index integ i($source) from=1000p to=6000p" \
+            "meas tran fall_$index integ i($source) from=6000p to=11000p" "destroy all"]
         if {[lrange $block 4 7] ne $wanted} { lappend faults "$index: [lrange $block 4 7]" }
         incr index
     }
-    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] \
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] \
         [expr {[lsearch -exact $lines {x1 out_y in_a in_b in_c in_d vdd_pin vss_pin sg13g2_nor4_2}] > 0}] \
         [expr {[lsearch -exact $lines .control] < $first}] $index $faults \
         [llength [lsearch -all -glob $lines {tran *}]] \
         [expr {[string first $::env(PDK_ROOT) $text] < 0 && [string first / $text] < 0}]
-} -result {{* model key KEY} {.lib cornerMOSlv.lib mos_tt} {.include sg13g2_stdcell.spice} 1 1 32 {} 32 1}
+} -result {{* model key KEY} {.lib cornerMOSlv.lib mos_tt} {.include sg13g2_stdcell.spice} {.option gmin=1e-15 method=gear} 1 1 32 {} 32 1}
 
 test capacitance-deck-levels {each window sets its own side levels and ramps only its pin} -body {
     set ports [::pisco::capacitance::ports sg13g2_nor4_2]
     set text [::pisco::capacitance::deck sg13g2_nor4_2 $ports {A B C D} {{B 6} {D 1}} $typical KEY]
     lsearch -all -inline -glob [split $text \n] {alter *}
 } -result [list \
-    {alter @vin_a[pwl] = [ 0p 1.20 2000p 1.20 12000p 1.20 14000p 1.20 24000p 1.20 26000p 1.20 ]} \
-    {alter @vin_b[pwl] = [ 0p 0 2000p 0 12000p 1.20 14000p 1.20 24000p 0 26000p 0 ]} \
-    {alter @vin_c[pwl] = [ 0p 1.20 2000p 1.20 12000p 1.20 14000p 1.20 24000p 1.20 26000p 1.20 ]} \
-    {alter @vin_d[pwl] = [ 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 ]} \
-    {alter @vin_a[pwl] = [ 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 ]} \
-    {alter @vin_b[pwl] = [ 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 ]} \
-    {alter @vin_c[pwl] = [ 0p 1.20 2000p 1.20 12000p 1.20 14000p 1.20 24000p 1.20 26000p 1.20 ]} \
-    {alter @vin_d[pwl] = [ 0p 0 2000p 0 12000p 1.20 14000p 1.20 24000p 0 26000p 0 ]}]
+    {alter @vin_a[pwl] = [ 0p 1.20 1000p 1.20 2000p 1.20 6000p 1.20 7000p 1.20 11000p 1.20 ]} \
+    {alter @vin_b[pwl] = [ 0p 0 1000p 0 2000p 1.20 6000p 1.20 7000p 0 11000p 0 ]} \
+    {alter @vin_c[pwl] = [ 0p 1.20 1000p 1.20 2000p 1.20 6000p 1.20 7000p 1.20 11000p 1.20 ]} \
+    {alter @vin_d[pwl] = [ 0p 0 1000p 0 2000p 0 6000p 0 7000p 0 11000p 0 ]} \
+    {alter @vin_a[pwl] = [ 0p 0 1000p 0 2000p 0 6000p 0 7000p 0 11000p 0 ]} \
+    {alter @vin_b[pwl] = [ 0p 0 1000p 0 2000p 0 6000p 0 7000p 0 11000p 0 ]} \
+    {alter @vin_c[pwl] = [ 0p 1.20 1000p 1.20 2000p 1.20 6000p 1.20 7000p 1.20 11000p 1.20 ]} \
+    {alter @vin_d[pwl] = [ 0p 0 1000p 0 2000p 1.20 6000p 1.20 7000p 0 11000p 0 ]}]
 
 test capacitance-deck-2 {an input that is not a port is an error} -body {
     ::pisco::capacitance::deck sg13g2_inv_1 {Y A VDD VSS} {B} {{B 0}} $typical KEY
@@ -250,8 +261,9 @@ test capacitance-deck-5 {a side state just past the last is an error} -body {
     ::pisco::capacitance::deck sg13g2_nand2_1 {Y A B VDD VSS} {A B} {{A 1} {B 2}} $typical KEY
 } -returnCodes error -result {cell sg13g2_nand2_1: window B 2 has no side state of 2}
 
-# SHA-256 of the decks with the model key KEY, as written before three-state outputs were
-# measured
+# SHA-256 of the decks with the model key KEY. They were taken again when the ramp went to 1 ns
+# under Gear at a 10 ps maximum step, with a 1 ns lead-in and 4 ns settles, and any other
+# change of the text must show up here.
 test capacitance-deck-unchanged {decks of cells without a three-state output keep their text} -body {
     set hashes {}
     foreach {cell inputs} {sg13g2_nor4_2 {A B C D} sg13g2_buf_8 A} {
@@ -262,7 +274,7 @@ test capacitance-deck-unchanged {decks of cells without a three-state output kee
         lappend hashes $cell [::pisco::ngspice::hash $text]
     }
     set hashes
-} -result {sg13g2_nor4_2 b0d79028e2edc4bab4f49fa72044ec4fee190c86da737022c4fceaec75d5221a sg13g2_buf_8 570a7402313f6bcf023c7dd97840324f4db62c13ed861a5f32a0f124c4c1b2cf}
+} -result {sg13g2_nor4_2 6e998880b5b9dfb2336302374301290a4b8fe649a4d7def3ca70d9dc9ab65284 sg13g2_buf_8 df6179930555d9bb3f41785fe17bd3a3f167954f91fc623299eba1fd7b2eb1f8}
 
 # THREE-STATE OUTPUTS
 
@@ -293,7 +305,7 @@ test capacitance-three-state-windows {sg13g2_ebufn_2 drives Z at both disabled v
         $windows $typical KEY {Z TE_B}]
     list $windows $driven [window_summary $text] \
         [lsearch -all -inline -regexp [split $text \n] {^(vin_z|rlink_z|x1) }]
-} -result {{{A 0} {A 1} {TE_B 0} {TE_B 1} {Z 1} {Z 3}} {{A=0 TE_B=1} {A=1 TE_B=1}} {{vin_a TE_B=0 link=1e15} {vin_a TE_B=1.20 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_z TE_B=1.20 link=1} {vin_z TE_B=1.20 link=1}} {{vin_z in_z 0 pwl( 0p 0 2000p 0 12000p 0 14000p 0 24000p 0 26000p 0 )} {rlink_z in_z out_z 1e15} {x1 out_z in_a in_te_b vdd_pin vss_pin sg13g2_ebufn_2}}}
+} -result {{{A 0} {A 1} {TE_B 0} {TE_B 1} {Z 1} {Z 3}} {{A=0 TE_B=1} {A=1 TE_B=1}} {{vin_a TE_B=0 link=1e15} {vin_a TE_B=1.20 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_z TE_B=1.20 link=1} {vin_z TE_B=1.20 link=1}} {{vin_z in_z 0 pwl( 0p 0 1000p 0 2000p 0 6000p 0 7000p 0 11000p 0 )} {rlink_z in_z out_z 1e15} {x1 out_z in_a in_te_b vdd_pin vss_pin sg13g2_ebufn_2}}}
 
 test capacitance-three-state-enabled {a window that drives Z while its driver is on is an error} -body {
     set messages {}
@@ -340,7 +352,7 @@ cell sg13g2_ebufn_2: three-state output Z never floats (three_state 'TE_B&!TE_B'
 cell sg13g2_ebufn_2: three-state output Z never floats (three_state '')}
 
 # Y floats at states 24 to 31 (A&B), and the second condition adds state 23
-test capacitance-three-state-sample {eight disabled vectors are all taken, and nine are thinned to eight} -body {
+test capacitance-three-state-every-vector {eight and nine disabled vectors are all taken} -body {
     set inputs {A B C D E}
     set results {}
     foreach condition {A&B (A&B)|(A&!B&C&D&E)} {
@@ -352,7 +364,7 @@ test capacitance-three-state-sample {eight disabled vectors are all taken, and n
         lappend results $states [expr {$again eq $states}]
     }
     set results
-} -result {{24 25 26 27 28 29 30 31} 1 {24 25 26 27 28 29 30 31} 1}
+} -result {{24 25 26 27 28 29 30 31} 1 {23 24 25 26 27 28 29 30 31} 1}
 
 # SIMULATION
 
@@ -569,8 +581,8 @@ test capacitance-three-state-z {Z of sg13g2_ebufn_2 at tt 1.20 V 25 C is positiv
 
 # Small-signal capacitance of Z at 25 biases from 0 to 1.20 V, one deck for each level of A.
 # The mean of C(V) over the swing, by the trapezoidal rule, is charge over swing. The
-# frequency 15.9155 MHz is 1/(2 pi 10 ns), the rate of the transient ramp.
-proc z_small_signal {{frequency 15.9155e6}} {
+# frequency 159.155 MHz is 1/(2 pi 1 ns), the rate of the transient ramp.
+proc z_small_signal {{frequency 159.155e6}} {
     if {[::pisco::capacitance::ports sg13g2_ebufn_2] ne {Z A TE_B VDD VSS}} {
         error "the small-signal deck expects ports Z A TE_B VDD VSS"
     }
@@ -604,12 +616,13 @@ proc z_small_signal_parse {biases output} {
 }
 
 # The methods differ only in the stack node between the off driver transistors, which C(V)
-# takes in where its transistor leaves weak inversion (at A=1 from 2.4 fF below 0.25 V to
-# 7.3 fF at 1.20 V). Where that happens depends on the rate, and the ramp has no single
-# frequency. A decade either side of the ramp rate moves the AC figure of each state by up to
-# 7% (capacitance-three-state-ac-rate), so the bound is 8% for each state. That still tells the
-# two states apart (4.5 and 5.4 fF). Found 4.533 against 4.529 fF at A=0 and 5.527 against
-# 5.351 fF at A=1.
+# takes in where its transistor leaves weak inversion (at A=1 from 2.4 fF at 0 V to 7.3 fF at
+# 1.20 V). Where that happens depends on the rate, and the ramp has no single frequency. The
+# bound of 8% for each state came from the spread of the AC figure over a decade either side
+# of the ramp rate (capacitance-three-state-ac-rate), which was 7% with the 10 ns ramp. With
+# the 1 ns ramp that spread is 7.0% at A=0 and 8.1% at A=1, so the rate case fails, and the
+# bound is kept. It still tells the two states apart (4.4 and 5.2 fF). Found 4.534 against
+# 4.390 fF at A=0 and 5.522 against 5.165 fF at A=1.
 test capacitance-three-state-ac {Z of sg13g2_ebufn_2 at each disabled state against small-signal runs within 8%} -body {
     set windows [::pisco::capacitance::windows {A TE_B} {Z TE_B}]
     set job [::pisco::capacitance::job sg13g2_ebufn_2 {A TE_B} $typical $windows {Z TE_B}]
@@ -632,15 +645,147 @@ test capacitance-three-state-ac {Z of sg13g2_ebufn_2 at each disabled state agai
     set faults
 } -result {}
 
-test capacitance-three-state-ac-rate {the small-signal figures of Z move by less than 8% from 1 MHz to 100 MHz} -body {
+test capacitance-three-state-ac-rate {the small-signal figures of Z move by less than 8% from 10 MHz to 1 GHz} -body {
     set faults {}
-    foreach level {0 1} slow [z_small_signal 1e6] fast [z_small_signal 100e6] middle [z_small_signal] {
+    foreach level {0 1} slow [z_small_signal 10e6] fast [z_small_signal 1e9] middle [z_small_signal] {
         if {abs($slow - $fast) > 0.08 * $middle} {
-            lappend faults [format "A=%d 1 MHz %.6f pF, 100 MHz %.6f pF" $level $slow $fast]
+            lappend faults [format "A=%d 10 MHz %.6f pF, 1 GHz %.6f pF" $level $slow $fast]
         }
     }
     set faults
 } -result {}
+
+# SECOND SIMULATION
+
+# Deck of one window from window_1ps.sp. The side levels are worked out here, with the
+# first side input in the most significant bit, and a three-state output takes its state
+# over every input.
+proc second_deck {cell ports inputs pin state} {
+    set others [expr {$pin in $inputs ? [lsearch -all -inline -not -exact $inputs $pin] : $inputs}]
+    set sides {}
+    set bit [llength $others]
+    foreach name $others {
+        incr bit -1
+        lappend sides "vside_[string tolower $name] [string tolower $name] 0 dc [expr {($state >> $bit) & 1 ? 1.2 : 0}]"
+    }
+    set nodes [lmap port $ports {
+        switch -- $port { VDD { set port vdd } VSS { set port 0 } default { string tolower $port } }
+    }]
+    set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
+    return [string map [list @KEY@ $key @PIN@ [string tolower $pin] @SIDES@ [join $sides \n] \
+        @NODES@ [join $nodes] @CELL@ $cell] [read_text [file join $::cases window_1ps.sp]]]
+}
+
+# Charges drawn from the pin's source over each edge (C)
+proc second_parse {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(up|down)\s*=\s*(\S+)} $line -> name value]} {
+            if {[dict exists $found $name] || ![string is double -strict $value]} {
+                error "second simulation measure $name is not one number: $line"
+            }
+            dict set found $name $value
+        }
+    }
+    if {[dict size $found] != 2} { error "second simulation output has [dict size $found] of 2 measures" }
+    ::pisco::ngspice::complete $output
+    return [dict create rise [expr {-[dict get $found up]}] fall [expr {-[dict get $found down]}]]
+}
+
+# Module and second charges of each window, as rows of cell, pin, state, edge, module charge
+# and second charge
+proc second_compare {cases} {
+    set module_jobs {}
+    set second_jobs {}
+    set plan {}
+    foreach {cell ports inputs three_state pin states} $cases {
+        if {[::pisco::capacitance::ports $cell] ne $ports} {
+            error "the second simulation of $cell expects ports $ports"
+        }
+        set windows [lmap state $states {list $pin $state}]
+        lappend module_jobs [::pisco::capacitance::job $cell $inputs $::typical $windows $three_state]
+        foreach state $states {
+            lappend second_jobs [dict create text [second_deck $cell $ports $inputs $pin $state] parser second_parse]
+        }
+        lappend plan $cell $pin $states
+    }
+    set module [::pisco::ngspice::run $module_jobs 2]
+    set second [::pisco::ngspice::run $second_jobs 2]
+    set rows {}
+    set next 0
+    foreach {cell pin states} $plan charges $module {
+        set index 0
+        foreach state $states {
+            set reference [lindex $second $next]
+            foreach edge {rise fall} {
+                lappend rows [list $cell $pin $state $edge [dict get $charges ${edge}_$index] [dict get $reference $edge]]
+            }
+            incr index
+            incr next
+        }
+    }
+    return $rows
+}
+
+test capacitance-second-parse {a second simulation output with a measure missing, garbled or cut off is an error} -body {
+    set good "up                  =  -4.49980e-15 from=  1.00000e-09 to=  6.00000e-09\ndown                =  4.49870e-15 from=  6.00000e-09 to=  1.10000e-08\nngspice-45 done\n"
+    set messages [list [second_parse $good]]
+    foreach output [list [string map {"down " "downx "} $good] \
+        [string map {4.49870e-15 4.49x70e-15} $good] [string map {"ngspice-45 done" ""} $good]] {
+        catch {second_parse $output} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {rise 4.4998e-15 fall -4.4987e-15
+second simulation output has 1 of 2 measures
+second simulation measure down is not one number: down                =  4.49x70e-15 from=  6.00000e-09 to=  1.10000e-08
+output does not end with ngspice's closing line (cut off)}
+
+# sg13g2_a221oi_1 C1 and sg13g2_mux4_1 S0 take their first and last side states only, to keep
+# the 1 ps runs short, and the other pins take every side state. Over every side state of these
+# pins the worst of 128 edges was 0.10% (Z of sg13g2_ebufn_2 at A=1, falling edge) and the rest
+# were within 0.08%, so the bound is 0.2%. Charges keep their signs, so a swapped edge is 200%
+# off, and the two pins of sg13g2_nand2_1 differ by 7%.
+set second_cases {
+    sg13g2_a221oi_1 {Y A1 A2 B1 B2 C1 VDD VSS} {A1 A2 B1 B2 C1} {} C1 {0 15}
+    sg13g2_mux4_1 {X A0 A1 A2 A3 S0 S1 VDD VSS} {A0 A1 A2 A3 S0 S1} {} S0 {0 31}
+    sg13g2_xnor2_1 {Y A B VDD VSS} {A B} {} B {0 1}
+    sg13g2_nor4_2 {Y A B C D VDD VSS} {A B C D} {} B {0 1 2 3 4 5 6 7}
+    sg13g2_ebufn_2 {Z A TE_B VDD VSS} {A TE_B} {Z TE_B} Z {1 3}
+    sg13g2_buf_8 {X A VDD VSS} A {} A 0
+    sg13g2_inv_1 {Y A VDD VSS} A {} A 0
+    sg13g2_nand2_1 {Y A B VDD VSS} {A B} {} B {0 1}
+}
+
+test capacitance-second-simulation {one pin of each cell against decks of its own at a 1 ps step within 0.2%, edge by edge} -body {
+    set rows [second_compare $second_cases]
+    set faults {}
+    foreach row $rows {
+        lassign $row cell pin state edge module second
+        if {abs($module - $second) > 0.002 * abs($second)} {
+            lappend faults [format "%s %s state %d %s: module %.6e C, 1 ps %.6e C" $cell $pin $state $edge $module $second]
+        }
+    }
+    list [llength $rows] $faults
+} -result {40 {}}
+
+# The same deck under ngspice's default trapezoidal rule must give other charges, or the
+# method on the .option line was not read. Pin A read 3.74983 fF under Gear and 3.75073 fF
+# under the trapezoidal rule.
+test capacitance-gear-in-effect {the deck of sg13g2_inv_1 without method=gear gives other charges, within 0.1%} -body {
+    set job [::pisco::capacitance::job sg13g2_inv_1 A $typical {{A 0}}]
+    set trap [dict replace $job text [string map {" method=gear" ""} [dict get $job text]]]
+    lassign [::pisco::ngspice::run [list $job $trap] 2] gear other
+    set apart 0
+    set close 1
+    foreach name {rise_0 fall_0} {
+        set one [dict get $gear $name]
+        set two [dict get $other $name]
+        if {abs($one - $two) > 1e-5 * abs($two)} { set apart 1 }
+        if {abs($one - $two) > 1e-3 * abs($two)} { set close 0 }
+    }
+    list [expr {[dict get $job text] ne [dict get $trap text]}] $apart $close
+} -result {1 1 1}
 
 # STORED RESULTS
 

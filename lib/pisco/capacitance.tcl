@@ -2,19 +2,21 @@ namespace eval ::pisco::capacitance {
     variable netlists {}        ;# SPICE netlist path -> parsed cells
     variable results {}         ;# corner -> cell -> pin -> capacitance, rise and fall (pF)
 
-    # Times in ps. At a 0.1 ns step the unloaded output rings under trapezoidal integration,
-    # and integ applies Simpson's rule on equal steps, which does not cancel the ringing. The
-    # ramp is 10 ns to spread the output edge over many steps. With it, inv_1, buf_8, nand3_1
-    # and nor4_2 at tt 1.2 V 25 C, ff 1.65 V -40 C and ss 1.08 V 125 C came within 0.6% of
-    # runs at a 10 ps step, against 9% for inv_1 with a 0.5 ns ramp. Settles of 1, 2 and 4 ns
-    # gave the same capacitances within 1%.
-    variable step_ps 100
-    variable ramp_ps 10000
-    variable settle_ps 2000
-
-    variable full_inputs 4      ;# wider cells take a sample of side states
-    variable sample_size 8
-    variable seed 12345
+    # Times in ps. Each edge ramps over 1 ns, and the transient integrates with Gear at a
+    # 10 ps maximum step. Over a 10 ns ramp the floating node between the off PMOS devices of
+    # sg13g2_xnor2_1 leaks while the pin moves, and pin B read 2.9% low. The step must stay
+    # fine, because at 0.1 ns a 0.5 ns ramp put sg13g2_inv_1 9% high under Gear and 10% high
+    # under the trapezoidal rule.
+    #
+    # Lead-ins and settles of 1, 2 and 4 ns were run on sg13g2_xnor2_1 B, sg13g2_a221oi_1 C1,
+    # sg13g2_mux4_1 S0 and sg13g2_ebufn_2 Z at tt, 1.20 V, 25 C. A 1 ns lead-in agreed with
+    # 4 ns within 0.06%, but after 2 ns settles S0 read 0.12% high and Z 0.57% low.
+    # Z does not settle at all. The stack node of its off driver charges in weak inversion,
+    # and Z rose by about 0.6% with each doubling of the settle up to 16 ns.
+    variable step_ps 10
+    variable ramp_ps 1000
+    variable lead_ps 1000
+    variable settle_ps 4000
 
     # A three-state output is driven through a link resistor, which is opened so that the
     # output is unloaded while an input is measured. At 1 ohm the link drops about 1 uV at the
@@ -38,36 +40,13 @@ proc ::pisco::capacitance::ports {cell} {
 # States of the other inputs while one pin is measured, as integers with the first side
 # input in the most significant bit
 proc ::pisco::capacitance::side_states {inputs} {
-    variable full_inputs
-    set total [expr {1 << ([llength $inputs] - 1)}]
-    if {[llength $inputs] <= $full_inputs} {
-        set states {}
-        for {set state 0} {$state < $total} {incr state} { lappend states $state }
-        return $states
-    }
-    return [draw $total]
-}
-
-# Fixed sample of distinct integers below total, in increasing order. The generator is our
-# own, which leaves the seed of rand() alone.
-proc ::pisco::capacitance::draw {total} {
-    variable sample_size
-    variable seed
-    if {$total <= $sample_size} { error "a sample of $sample_size needs more than $total states" }
-    set x $seed
     set states {}
-    while {[llength $states] < $sample_size} {
-        set x [expr {(1664525 * $x + 1013904223) % 4294967296}]
-        set state [expr {($x >> 16) % $total}]
-        if {$state ni $states} { lappend states $state }
-    }
-    return [lsort -integer $states]
+    for {set state 0} {$state < (1 << ([llength $inputs] - 1))} {incr state} { lappend states $state }
+    return $states
 }
 
-# Input vectors, as integers over every input, at which a three-state output floats. More
-# than sample_size of them are thinned to a fixed sample.
+# Input vectors, as integers over every input, at which a three-state output floats
 proc ::pisco::capacitance::disabled_states {inputs output condition} {
-    variable sample_size
     set count [llength $inputs]
     set states {}
     for {set state 0} {$state < (1 << $count)} {incr state} {
@@ -80,8 +59,7 @@ proc ::pisco::capacitance::disabled_states {inputs output condition} {
     if {![llength $states]} {
         error "three-state output $output never floats (three_state '$condition')"
     }
-    if {[llength $states] <= $sample_size} { return $states }
-    return [lmap index [draw [llength $states]] {lindex $states $index}]
+    return $states
 }
 
 proc ::pisco::capacitance::side_inputs {inputs pin} {
@@ -180,6 +158,7 @@ proc ::pisco::capacitance::link {output} {
 proc ::pisco::capacitance::deck {cell ports inputs windows corner key {three_state {}}} {
     variable step_ps
     variable ramp_ps
+    variable lead_ps
     variable settle_ps
     variable link_on_ohm
     variable link_off_ohm
@@ -188,8 +167,8 @@ proc ::pisco::capacitance::deck {cell ports inputs windows corner key {three_sta
     set vdd [dict get $corner vdd]
     set outputs [dict keys $three_state]
 
-    # one transient per window: settle, rise, settle, fall, settle
-    set rise $settle_ps
+    # one transient per window: lead-in, rise, settle, fall, settle
+    set rise $lead_ps
     set fall [expr {$rise + $ramp_ps + $settle_ps}]
     set stop [expr {$fall + $ramp_ps + $settle_ps}]
     set times [list 0 $rise [expr {$rise + $ramp_ps}] $fall [expr {$fall + $ramp_ps}] $stop]
@@ -232,7 +211,7 @@ proc ::pisco::capacitance::deck {cell ports inputs windows corner key {three_sta
             }
         }
         set source [::pisco::ngspice::input_source $measured]
-        lappend blocks "tran ${step_ps}p ${stop}p" \
+        lappend blocks "tran ${step_ps}p ${stop}p 0 ${step_ps}p" \
             "meas tran rise_$index integ i($source) from=${rise}p to=${fall}p" \
             "meas tran fall_$index integ i($source) from=${fall}p to=${stop}p" \
             "destroy all"

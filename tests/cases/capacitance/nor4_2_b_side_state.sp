@@ -6,16 +6,16 @@
 
 vvdd vdd 0 1.2
 va a 0 dc @A@
-vb b 0 pwl(0 0 2n 0 12n 1.2 14n 1.2 24n 0 26n 0)
+vb b 0 pwl(0 0 1n 0 2n 1.2 6n 1.2 7n 0 11n 0)
 vc c 0 dc @C@
 vd d 0 dc @D@
 x1 y a b c d vdd 0 sg13g2_nor4_2
 
 .control
 option temp = 25
-tran 10p 26n
-meas tran up integ i(vb) from=2n to=14n
-meas tran down integ i(vb) from=14n to=26n
+tran 10p 11n
+meas tran up integ i(vb) from=1n to=6n
+meas tran down integ i(vb) from=6n to=11n
 quit
 .endc
 .end
