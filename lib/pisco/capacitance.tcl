@@ -8,15 +8,17 @@ namespace eval ::pisco::capacitance {
     # fine, because at 0.1 ns a 0.5 ns ramp put sg13g2_inv_1 9% high under Gear and 10% high
     # under the trapezoidal rule.
     #
-    # Lead-ins and settles of 1, 2 and 4 ns were run on sg13g2_xnor2_1 B, sg13g2_a221oi_1 C1,
-    # sg13g2_mux4_1 S0 and sg13g2_ebufn_2 Z at tt, 1.20 V, 25 C. A 1 ns lead-in agreed with
-    # 4 ns within 0.06%, but after 2 ns settles S0 read 0.12% high and Z 0.57% low.
-    # Z does not settle at all. The stack node of its off driver charges in weak inversion,
-    # and Z rose by about 0.6% with each doubling of the settle up to 16 ns.
+    # Lead-ins of 0.1 and 1 ns and settles of 2, 3, 4 and 8 ns were run on sg13g2_xnor2_1 B,
+    # sg13g2_a221oi_1 C1, sg13g2_mux4_1 S0, sg13g2_ebufn_2 Z and sg13g2_inv_1 A at tt, 1.20 V,
+    # 25 C. The lead-in moved no pin by more than 0.06%. After 3 ns settles the inputs came
+    # within 0.12% of 8 ns (S0 the most), and a 4 ns settle would cost half as much again for
+    # 0.04% more. Z does not settle at all. The stack node of its off driver charges in weak
+    # inversion, and Z rose by about 0.6% with each doubling of the settle up to 16 ns, so it
+    # reads 0.85% below an 8 ns settle.
     variable step_ps 10
     variable ramp_ps 1000
-    variable lead_ps 1000
-    variable settle_ps 4000
+    variable lead_ps 100
+    variable settle_ps 3000
 
     # A three-state output is driven through a link resistor, which is opened so that the
     # output is unloaded while an input is measured. At 1 ohm the link drops about 1 uV at the

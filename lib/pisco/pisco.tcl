@@ -375,7 +375,7 @@ proc ::char_leakage {args} {
 }
 
 ::pisco::command char_capacitance "measures the pin capacitance of every defined cell at each corner" \
-    "one transient of the kit SPICE netlist per cell and corner, a window per pin and side state" \
+    "one ngspice run of the kit SPICE netlist per cell and corner, with a transient of its own for each pin and side state" \
     "cache entries in BUILD/cache" {
     -corner {kind names default "every defined corner" help "defined corners"}
     -jobs   {kind count default "the core count" help "ngspice runs at a time"}

@@ -99,7 +99,7 @@ char_capacitance [-corner NAMES] [-jobs COUNT]
 | `-corner` | a list of names, each once | every defined corner | defined corners |
 | `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
 
-Simulates: one transient of the kit SPICE netlist per cell and corner, a window per pin and side state.
+Simulates: one ngspice run of the kit SPICE netlist per cell and corner, with a transient of its own for each pin and side state.
 Writes: cache entries in BUILD/cache.
 
 ## write_contributors
