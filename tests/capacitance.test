@@ -101,15 +101,15 @@ test capacitance-parse-12 {output without the closing line is an error} -body {
 
 # nand2_1_tt.out is a run of the deck of sg13g2_nand2_1 (windows A with B=0, A with B=1,
 # B with A=0, B with A=1). Its measures give by hand, in fF:
-#   A rise (2.68213 + 4.49761) / 2 / 1.2 = 2.99156, A fall (2.85364 + 4.49921) / 2 / 1.2 = 3.06369
-#   B rise (3.44194 + 4.43242) / 2 / 1.2 = 3.28098, B fall (3.35968 + 4.35196) / 2 / 1.2 = 3.21318
+#   A rise (2.68780 + 4.49759) / 2 / 1.2 = 2.99391, A fall (2.85240 + 4.49592) / 2 / 1.2 = 3.06180
+#   B rise (3.44192 + 4.43240) / 2 / 1.2 = 3.28097, B fall (3.35682 + 4.34512) / 2 / 1.2 = 3.20914
 test capacitance-parse-real {a real output of sg13g2_nand2_1 against a hand calculation} -body {
     set windows [::pisco::capacitance::windows {A B}]
     set charges [::pisco::capacitance::parse [::pisco::capacitance::edges $windows] \
         [read_text [file join $::cases nand2_1_tt.out]]]
     set result [::pisco::capacitance::summary sg13g2_nand2_1 {A B} $windows 1.20 $charges]
     set wrong {}
-    foreach {pin rise fall} {A 2.99156 3.06369 B 3.28098 3.21318} {
+    foreach {pin rise fall} {A 2.99391 3.06180 B 3.28097 3.20914} {
         set values [dict get $result $pin]
         foreach key {rise_capacitance fall_capacitance capacitance} \
             wanted [list $rise $fall [expr {($rise + $fall) / 2.0}]] {
@@ -218,9 +218,9 @@ test capacitance-deck-1 {deck layout of a four-input cell} -body {
         if {$sources ne [list {@vin_a[pwl]} {@vin_b[pwl]} {@vin_c[pwl]} {@vin_d[pwl]}]} { lappend faults "$index: $sources" }
         set pin [lindex [::pisco::capacitance::windows {A B C D}] $index 0]
         set source vin_[string tolower $pin]
-        set wanted [list {tran 10p 8100p 0 10p} \
-            "meas tran rise_$index integ i($source) from=100p to=4100p" \
-            "meas tran fall_$index integ i($source) from=4100p to=8100p" "destroy all"]
+        set wanted [list {tran 10p 6100p 0 10p} \
+            "meas tran rise_$index integ i($source) from=100p to=3100p" \
+            "meas tran fall_$index integ i($source) from=3100p to=6100p" "destroy all"]
         if {[lrange $block 4 7] ne $wanted} { lappend faults "$index: [lrange $block 4 7]" }
         incr index
     }
@@ -236,14 +236,14 @@ test capacitance-deck-levels {each window sets its own side levels and ramps onl
     set text [::pisco::capacitance::deck sg13g2_nor4_2 $ports {A B C D} {{B 6} {D 1}} $typical KEY]
     lsearch -all -inline -glob [split $text \n] {alter *}
 } -result [list \
-    {alter @vin_a[pwl] = [ 0p 1.20 100p 1.20 1100p 1.20 4100p 1.20 5100p 1.20 8100p 1.20 ]} \
-    {alter @vin_b[pwl] = [ 0p 0 100p 0 1100p 1.20 4100p 1.20 5100p 0 8100p 0 ]} \
-    {alter @vin_c[pwl] = [ 0p 1.20 100p 1.20 1100p 1.20 4100p 1.20 5100p 1.20 8100p 1.20 ]} \
-    {alter @vin_d[pwl] = [ 0p 0 100p 0 1100p 0 4100p 0 5100p 0 8100p 0 ]} \
-    {alter @vin_a[pwl] = [ 0p 0 100p 0 1100p 0 4100p 0 5100p 0 8100p 0 ]} \
-    {alter @vin_b[pwl] = [ 0p 0 100p 0 1100p 0 4100p 0 5100p 0 8100p 0 ]} \
-    {alter @vin_c[pwl] = [ 0p 1.20 100p 1.20 1100p 1.20 4100p 1.20 5100p 1.20 8100p 1.20 ]} \
-    {alter @vin_d[pwl] = [ 0p 0 100p 0 1100p 1.20 4100p 1.20 5100p 0 8100p 0 ]}]
+    {alter @vin_a[pwl] = [ 0p 1.20 100p 1.20 1100p 1.20 3100p 1.20 4100p 1.20 6100p 1.20 ]} \
+    {alter @vin_b[pwl] = [ 0p 0 100p 0 1100p 1.20 3100p 1.20 4100p 0 6100p 0 ]} \
+    {alter @vin_c[pwl] = [ 0p 1.20 100p 1.20 1100p 1.20 3100p 1.20 4100p 1.20 6100p 1.20 ]} \
+    {alter @vin_d[pwl] = [ 0p 0 100p 0 1100p 0 3100p 0 4100p 0 6100p 0 ]} \
+    {alter @vin_a[pwl] = [ 0p 0 100p 0 1100p 0 3100p 0 4100p 0 6100p 0 ]} \
+    {alter @vin_b[pwl] = [ 0p 0 100p 0 1100p 0 3100p 0 4100p 0 6100p 0 ]} \
+    {alter @vin_c[pwl] = [ 0p 1.20 100p 1.20 1100p 1.20 3100p 1.20 4100p 1.20 6100p 1.20 ]} \
+    {alter @vin_d[pwl] = [ 0p 0 100p 0 1100p 1.20 3100p 1.20 4100p 0 6100p 0 ]}]
 
 test capacitance-deck-2 {an input that is not a port is an error} -body {
     ::pisco::capacitance::deck sg13g2_inv_1 {Y A VDD VSS} {B} {{B 0}} $typical KEY
@@ -262,7 +262,7 @@ test capacitance-deck-5 {a side state just past the last is an error} -body {
 } -returnCodes error -result {cell sg13g2_nand2_1: window B 2 has no side state of 2}
 
 # SHA-256 of the decks with the model key KEY. They were taken again when the ramp went to 1 ns
-# under Gear at a 10 ps maximum step, with a 0.1 ns lead-in and 3 ns settles, and any other
+# under Gear at a 10 ps maximum step, with a 0.1 ns lead-in and 2 ns settles, and any other
 # change of the text must show up here.
 test capacitance-deck-unchanged {decks of cells without a three-state output keep their text} -body {
     set hashes {}
@@ -274,7 +274,7 @@ test capacitance-deck-unchanged {decks of cells without a three-state output kee
         lappend hashes $cell [::pisco::ngspice::hash $text]
     }
     set hashes
-} -result {sg13g2_nor4_2 4f58df3ea7724bb975335b1bdd16101419cdf48e88ca6e77235ed3f854d42831 sg13g2_buf_8 5f808da5176253624423114ca47d269b2e1a1e51f2bf86e99f83739f40578e5e}
+} -result {sg13g2_nor4_2 18856b75da9784173604a484b2cb29101cea77479d9f6385c27ad27eeb406ee1 sg13g2_buf_8 4e4374bdeec5429c6a34aa9f037736b18d4215617512ff4a28f991bfddfeac40}
 
 # THREE-STATE OUTPUTS
 
@@ -305,7 +305,7 @@ test capacitance-three-state-windows {sg13g2_ebufn_2 drives Z at both disabled v
         $windows $typical KEY {Z TE_B}]
     list $windows $driven [window_summary $text] \
         [lsearch -all -inline -regexp [split $text \n] {^(vin_z|rlink_z|x1) }]
-} -result {{{A 0} {A 1} {TE_B 0} {TE_B 1} {Z 1} {Z 3}} {{A=0 TE_B=1} {A=1 TE_B=1}} {{vin_a TE_B=0 link=1e15} {vin_a TE_B=1.20 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_z TE_B=1.20 link=1} {vin_z TE_B=1.20 link=1}} {{vin_z in_z 0 pwl( 0p 0 100p 0 1100p 0 4100p 0 5100p 0 8100p 0 )} {rlink_z in_z out_z 1e15} {x1 out_z in_a in_te_b vdd_pin vss_pin sg13g2_ebufn_2}}}
+} -result {{{A 0} {A 1} {TE_B 0} {TE_B 1} {Z 1} {Z 3}} {{A=0 TE_B=1} {A=1 TE_B=1}} {{vin_a TE_B=0 link=1e15} {vin_a TE_B=1.20 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_te_b TE_B=0 link=1e15} {vin_z TE_B=1.20 link=1} {vin_z TE_B=1.20 link=1}} {{vin_z in_z 0 pwl( 0p 0 100p 0 1100p 0 3100p 0 4100p 0 6100p 0 )} {rlink_z in_z out_z 1e15} {x1 out_z in_a in_te_b vdd_pin vss_pin sg13g2_ebufn_2}}}
 
 test capacitance-three-state-enabled {a window that drives Z while its driver is on is an error} -body {
     set messages {}
@@ -621,8 +621,8 @@ proc z_small_signal_parse {biases output} {
 # bound of 8% for each state came from the spread of the AC figure over a decade either side
 # of the ramp rate (capacitance-three-state-ac-rate), which was 7% with the 10 ns ramp. With
 # the 1 ns ramp that spread is 7.0% at A=0 and 8.1% at A=1, so the rate case fails, and the
-# bound is kept. It still tells the two states apart (4.4 and 5.2 fF). With 3 ns settles the
-# transient gave 4.519 fF against 4.390 fF at A=0 and 5.512 against 5.165 fF at A=1.
+# bound is kept. It still tells the two states apart (4.4 and 5.2 fF). With 2 ns settles the
+# transient gave 4.497 fF against 4.390 fF at A=0 and 5.498 against 5.165 fF at A=1.
 test capacitance-three-state-ac {Z of sg13g2_ebufn_2 at each disabled state against small-signal runs within 8%} -body {
     set windows [::pisco::capacitance::windows {A TE_B} {Z TE_B}]
     set job [::pisco::capacitance::job sg13g2_ebufn_2 {A TE_B} $typical $windows {Z TE_B}]

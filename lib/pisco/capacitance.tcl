@@ -10,15 +10,15 @@ namespace eval ::pisco::capacitance {
     #
     # Lead-ins of 0.1 and 1 ns and settles of 2, 3, 4 and 8 ns were run on sg13g2_xnor2_1 B,
     # sg13g2_a221oi_1 C1, sg13g2_mux4_1 S0, sg13g2_ebufn_2 Z and sg13g2_inv_1 A at tt, 1.20 V,
-    # 25 C. The lead-in moved no pin by more than 0.06%. After 3 ns settles the inputs came
-    # within 0.12% of 8 ns (S0 the most), and a 4 ns settle would cost half as much again for
-    # 0.04% more. Z does not settle at all. The stack node of its off driver charges in weak
+    # 25 C. The lead-in moved no pin by more than 0.06%. After 2 ns settles the inputs came
+    # within 0.14% of 8 ns (S0 the most), and 3 ns settles gained 0.02% for a quarter more
+    # time. Z does not settle at all. The stack node of its off driver charges in weak
     # inversion, and Z rose by about 0.6% with each doubling of the settle up to 16 ns, so it
-    # reads 0.85% below an 8 ns settle.
+    # reads 1.2% below an 8 ns settle.
     variable step_ps 10
     variable ramp_ps 1000
     variable lead_ps 100
-    variable settle_ps 3000
+    variable settle_ps 2000
 
     # A three-state output is driven through a link resistor, which is opened so that the
     # output is unloaded while an input is measured. At 1 ohm the link drops about 1 uV at the
