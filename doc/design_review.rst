@@ -8,7 +8,9 @@ R11 and R15 came up while the first cells were built and repaired. S1 and R12 to
 from the second reading. E1 and V1 come from the third round, after the plan was revised
 for a grid of -55 to 150 C and the datasheet: E1 from a probe of the landed code against
 direct runs at 150 C, and V1 from one reviewer who had only the requirements and the revised
-plan. R16 to R19 come from a reading of the batched contributor runs by
+plan. C1 comes from a probe of the landed capacitance against a second measurement at a 2 ps
+step over every side state, and V2 from the reviewer of the revised plan, who costed that
+measurement for CI. R16 to R19 come from a reading of the batched contributor runs by
 one reviewer who had only the requirements and a plan of the batching, and who ran probes
 of its own with ngspice 45 and copies of the project. That reading came after the batching
 was built. A row whose covering part is not built yet says so, and the part stands in
@@ -299,17 +301,20 @@ findings are the rows T1 to T12 in the second table.
      - medium
      - The deck ramps over 1 ns under Gear at a 10 ps maximum step. Every pin takes every side
        state and a three-state output every disabled vector (320 windows a corner for the
-       eight cells). Lead-ins and settles of 1, 2 and 4 ns were run on the three pins above
-       and Z of sg13g2_ebufn_2 at mos_tt, 1.20 V, 25 C. A 1 ns lead-in agreed with 4 ns within
-       0.06%, while after 2 ns settles S0 read 0.12% and Z 0.57% away from 4 ns, so the settles
-       are 4 ns. Z rises by about 0.6% with each doubling of the settle (5.03, 5.06 and
-       5.09 fF at 4, 8 and 16 ns), because the stack node of its off driver charges in weak
-       inversion. No two windows of one pin leave every net at the same level, since each
-       side input is a net of its own, so none is merged. At typ_1p20V_25C the
-       ``char_capacitance`` run timed under V2 gave 5.111 fF for xnor2_1 B, 3.095 fF for
-       a221oi_1 C1, 7.280 fF for mux4_1 S0 and 5.028 fF for ebufn_2 Z, where the independent
-       measurement reported with the finding (a 1 ns ramp at a 2 ps step) gave 5.107, 3.096,
-       7.273 and 5.059 fF.
+       eight cells). Lead-ins of 0.1 and 1 ns and settles of 2, 3, 4 and 8 ns after each edge
+       were run on the three pins above, Z of sg13g2_ebufn_2 and A of sg13g2_inv_1 at mos_tt,
+       1.20 V, 25 C. The lead-in moved no pin by more than 0.06%. After 2 ns settles the
+       inputs came within 0.14% of 8 ns settles (S0 the most), 3 ns settles gained 0.02% for a
+       quarter more time, and 4 ns settles half as much again, so the windows take a 0.1 ns
+       lead-in and 2 ns settles. Z does not settle: it rises by about 0.6% with each doubling
+       of the settle (5.03, 5.06 and 5.09 fF at 4, 8 and 16 ns), because the stack node of its
+       off driver charges in weak inversion, and at 2 ns it reads 1.2% below 8 ns. No two
+       windows of one pin leave every net at the same level, since each side input is a net
+       of its own, so none is merged. At typ_1p20V_25C the ``char_capacitance`` run timed
+       under V2 gave 5.111 fF for xnor2_1 B, 3.094 fF for a221oi_1 C1, 7.283 fF for mux4_1 S0
+       and 4.997 fF for ebufn_2 Z, where the independent measurement reported with the
+       finding (a 1 ns ramp at a 2 ps step) gave 5.107, 3.096, 7.273 and 5.059 fF. Before the
+       change the same pins read 4.961, 3.000, 7.287 and 5.030 fF.
      - ``capacitance-second-simulation`` (one pin of each cell against decks of its own at a
        1 ps trapezoidal step, 40 edges within 0.2%), ``capacitance-states-eight-cells``,
        ``capacitance-states-6`` and ``capacitance-three-state-every-vector``. The four pins
@@ -320,15 +325,17 @@ findings are the rows T1 to T12 in the second table.
        minutes on 2 cores for nine corners, against a goal of 20 minutes for all of CI.
      - medium
      - Gear at a 10 ps maximum step (2.6 s against 9.4 s on four windows of sg13g2_mux4_1,
-       charges within 0.003%, in the run reported with the finding). With the 4 ns settles of
-       C1, four windows of S0 (side states 0, 10, 21 and 31) took 3.1 to 3.9 s against 11 to
-       14 s at a 2 ps trapezoidal step on one core, with charges within 0.02%. No windows could be merged (C1). ``char_capacitance`` of the eight cells
-       at the nine corners of ``flows/setup.tcl`` took 881 s (1733 s of CPU) on 2 pinned
-       cores with an empty build folder, against 100 s (200 s of CPU) at c201b54 with the
-       10 ns ramp and sampled side states.
-     - The CI time on 2 cores in each closing note. ``tests/capacitance.test`` took 56 and
-       64 s in two runs on 2 pinned cores with an empty build folder, against 16 s at c201b54,
-       and 26 s of that is ``capacitance-second-simulation``.
+       charges within 0.003%, in the run reported with the finding). The cost of a window
+       grows with its length at the 10 ps step, so the settles were chosen by accuracy and
+       cost together (C1). ``char_capacitance`` of the eight cells at the nine corners of
+       ``flows/setup.tcl`` took 497 s of wall time (976 s of CPU for the whole flow) on 2
+       pinned cores with an empty build folder at a65413c, against 108 s (209 s) at c201b54
+       with the 10 ns ramp and sampled side states, in the same script. With 3 ns settles it
+       took 651 s (1259 s), and with 4 ns settles and a 1 ns lead-in 881 s (1733 s). The
+       whole of ``.ci/run`` took 1173 s on 2 pinned cores with the 3 ns settles (f5b5ca1) and
+       1084 s with the 2 ns settles (a65413c), both in fresh clones.
+     - The CI time on 2 cores in each closing note. ``tests/capacitance.test`` took 35.8 s in
+       ``.ci/run`` at a65413c on 2 pinned cores, against 16 s at c201b54.
 
 .. list-table::
    :header-rows: 1

@@ -4,9 +4,37 @@ PISCO characterises the state-dependent leakage of IHP sg13g2_stdcell cells with
 
 It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of production characterisers. A flow is a Tcl script of those commands, run by `bin/pisco FLOW.tcl`. Every command, with its options, units, defaults, and what it simulates and writes, is listed in [doc/commands.md](doc/commands.md), and `bin/pisco help COMMAND` or `COMMAND -help` inside a flow prints its synopsis. Only the `char_*` commands simulate.
 
-Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/` and `pisco.log`, where a failed flow leaves its Tcl stack.
+Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/`, `pisco.log`, where a failed flow leaves its Tcl stack, and `pisco.lock` while a run lasts. When the log cannot be written (a read-only build folder), the stack is printed on stderr instead and the error line says so.
+
+Each `char_*` command holds a lock on its build folder (`BUILD/pisco.lock`) from before it reads the cache until its runs end, also when they fail. The lock holds the pid, the start time of the process from `/proc` and the host name. A second flow into the same folder prints one line that names the folder and the process that holds the lock and waits until the lock is free, so two `make lib` runs into one folder take turns and the second reads what the first ran. A lock left by a killed run on this host (its pid no longer runs, or runs with another start time) is taken over with a line that says so, and a lock of another host is always waited for. A lock file that stays empty or garbled for 8 looks, 0.25 s apart, stops the command with an error that names the file, which must then be removed by hand. An error inside the runner, such as a failed run whose deck cannot be moved to `failed/`, ends the command with `LABEL: the runner stopped: ...` once the ngspice runs already started have ended, and nothing of the failed run is cached.
 
 The contributor decks of one process section run up to ten to an ngspice run, so that the models load once for ten decks, and each deck keeps its own cache entry under its own hash. The decks of a batch iterate together until the slowest has converged, so an entry can differ from the deck's single run, or from a run in another batch, by up to about one Newton tolerance (0.1% of the current plus 1e-15 A). A cold build splits the decks by their count alone and gives the same entries on any machine, but a deck that ran beside other decks on a warm cache can hold other last digits. A table is closed by Kirchhoff's law when it is loaded: the largest terminal takes the residual that ngspice leaves (at most 1.24e-15 A over the 300 tables of `make lib` at f9a9eef), and a residual beyond 1e-14 A plus 1e-6 of the largest current stops the load.
+
+## Set-up
+
+The flows run on a Debian machine with the tools below on PATH and the IHP kit below `$PDK_ROOT`.
+
+| needs | use |
+| --- | --- |
+| Debian packages `tcl8.6`, `tcllib`, `tcllib-critcl`, `tdom` and `make` | the package, its SHA-256 cache keys (the C accelerator of tcllib-critcl, without which every answer reads slowly), the contributor XML, and the make targets |
+| ngspice 45 (`ngspice`) | every table, capacitance and reference run |
+| OpenSTA (`sta`) and Yosys (`yosys`) | read the written Liberty (through `signoff`) |
+| Icarus Verilog (`iverilog`, `vvp`) | runs the kit Verilog models in the logic tests |
+| `signoff` | sign-off of the written Liberty against fresh ngspice runs |
+| the IHP kit in `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE netlist, LEF, shipped Liberty, models and `.spiceinit` |
+
+The tools of the table must be on PATH as `ngspice`, `sta`, `yosys`, `iverilog`, `vvp` and `signoff`, and `ngspice -v` must name ngspice-45. A new machine is set up and checked with:
+
+```
+sudo apt-get install -y tcl8.6 tcllib tcllib-critcl tdom make
+export PDK_ROOT=/path/to/pdks     # the folder that holds ihp-sg13g2
+make lib                          # characterises the default cells and corners
+make test                         # make lib, then every test and check
+```
+
+On 2 cores, from an empty build folder, `make lib` took 533 s and `make test` 851 s, of which `make lib` is the first part (fresh clones at a65413c, each pinned to its own 2 cores with `taskset`, and `make test` timed inside `.ci/run` while `make lib` ran beside it).
+
+`make test` prints a FAILED line for each case listed as a `miss:` row in `signoff/pending` and still ends with status 0. These are cases of our own that fail today and stay in the suite, each with its measured figure in that row, so that a repair shows up as a case that passes. `tests/all.tcl` fails the run when any other case fails, when a listed miss passes again (its row must then be dropped), or when a suite ends without its summary. `.ci/run` installs the packages itself and stops with a message that names any missing tool.
 
 ## Commands
 
@@ -15,7 +43,7 @@ The contributor decks of one process section run up to ten to an ngspice run, so
 | `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib`, `build/contrib` and `build/datasheet`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below |
 | `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`), the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`make unseen`), the check of every written Liberty file against direct IDDQ runs at its own corner (`make written`), and the check of every datasheet against its model with one plotted point against a direct run (`make datasheet`). Reports go to `build/reports` |
 
-The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) on a grid of 0.90 to 1.80 V in 0.05 V steps by -55 to 150 C in 5 C steps, and each corner's Liberty is evaluated from the tables of its section. The grid is the whole range that the query and the datasheet accept, so no value is extended beyond a table.
+The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) on a grid of 0.90 to 1.80 V in 0.05 V steps by -55 to 150 C in 5 C steps, and each corner's Liberty is evaluated from the tables of its section. The grid is the whole range that the query and the datasheet accept, so no value is extended beyond a table. `define_grid` must come before `define_corner`, which refuses a corner whose VDD or temperature lies outside the grid and names the option.
 
 | corner | section | VDD (V) | temperature (C) |
 | --- | --- | --- | --- |
@@ -48,16 +76,11 @@ Sign-off plants each fault of `tests/faults/` in a copy of the project and its b
 | `pg_pin`: the current of a gate at 1 booked to VDD | sg13g2_nor4_2 | unseen points (pin currents) |
 | `when_literal`: C1 inverted in the `when` of state A1&A2&!B1&!B2&C1 | sg13g2_a221oi_1 | written Liberty |
 
-## Needs
+## Pin capacitance
 
-| tool | use |
-| --- | --- |
-| Tcl 8.6 with tcllib, tcllib-critcl and tDOM | the package, its SHA-256 cache keys and the contributor XML |
-| ngspice 45 | every table, capacitance and reference run |
-| OpenSTA (`sta`) and Yosys | read the written Liberty (through `signoff`) |
-| Icarus Verilog (`iverilog`, `vvp`) | runs the kit Verilog models in the logic tests |
-| `signoff` | sign-off of the written Liberty against fresh ngspice runs |
-| the IHP kit in `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE netlist, LEF, shipped Liberty, models and `.spiceinit` |
+`char_capacitance` measures the capacitance of every input and three-state output at each corner from transient runs of the kit SPICE netlist. The pin is ramped from 0 to VDD and back over 1 ns with the other inputs held at a side state and the output unloaded, and the charge drawn from its source over each edge, divided by VDD, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is their mean. Every side state of every pin runs its own transient from its own operating point (320 a corner for the eight default cells), and the Z pin of sg13g2_ebufn_2 is measured at both disabled vectors. The decks integrate with Gear at a 10 ps maximum step, with a 0.1 ns lead-in and 2 ns after each edge.
+
+`char_capacitance` is the largest part of `make lib`. For the eight cells at the nine corners it took 497 s of wall time on 2 pinned cores (976 s of CPU for the whole flow, at a65413c with an empty build folder), against 108 s at c201b54, when the deck ramped over 10 ns at a 0.1 ns step and the wider cells took a sample of eight side states. That change moved pin B of sg13g2_xnor2_1 from 4.961 to 5.111 fF and pin C1 of sg13g2_a221oi_1 from 3.000 to 3.094 fF at typ_1p20V_25C. Z of sg13g2_ebufn_2 does not settle within a window, because the stack node of its off driver charges in weak inversion, and it reads 1.2% below a window with 8 ns settles.
 
 ## Leakage of one cell at one point
 
@@ -67,7 +90,7 @@ bin/pisco leakage -cell sg13g2_nor4_2 -process tt -vdd 1.2 -temp 25
 
 It prints a header line and one CSV row per state. The columns are `when,bus,power_pW,VDD_pA,VSS_pA`, then the current into each input in the cell's pin order (`A_pA` and so on), then the current into each three-state output (`Z_pA`), then `extrapolated`. VDD, input and output currents flow into the cell and VSS is the current leaving it, so VDD plus the inputs and outputs equals VSS. A state in which a three-state output is disabled has two rows, with `bus` 0 and 1: the output sits on a bus that another driver holds at that level, and its current is the one from the bus. `bus` is empty in the other rows, whose output current is 0. The power of a row is VDD times the current from every source at 1, the bus included, and Liberty takes the greater of the two bus rows. For sg13g2_ebufn_2 the query prints six rows. `extrapolated` is 1 when the temperature lies outside -40 to 125 C (`extrapolated_outside_C` of `spec/limits`) and 0 inside that range, the ends included. The kit's device models are used there beyond the temperature range of its corners. The value still comes from our own tables, and the unseen points at -52 C and 147.5 C check it like any other.
 
-The command reads the contributor model in `BUILD/contrib` and the cached tables in `BUILD/cache`, runs no simulation and creates no folder. A bad option, an unknown cell, a point outside the grid (0.9 to 1.8 V, -55 to 150 C), a missing or damaged table or model, or a closed output pipe gives an error and a non-zero exit.
+The command reads the contributor model in `BUILD/contrib` and the cached tables in `BUILD/cache`, runs no simulation and creates no folder. A bad option, a cell that is not in the kit, a kit cell that no flow has characterised into `BUILD/contrib` (the two get different messages), a point outside the grid (0.9 to 1.8 V, -55 to 150 C), a missing or damaged table or model, or an output that cannot be written (a full disk) gives an error and a non-zero exit. A reader that closes the pipe early (`| head -1`) has what it asked for, so the query then ends quietly with status 0.
 
 ## Datasheet
 
