@@ -13,7 +13,6 @@ namespace eval ::pisco::ngspice {
     variable entry_format "pisco cache 1"
     variable lock {}            ;# path and text of the build folder lock this process holds
     variable lock_poll 250      ;# ms between looks at a lock held by another run
-    variable garbled_most 8     ;# looks at a garbled lock before it is an error
     variable lock_wake 0
 }
 
@@ -311,7 +310,6 @@ proc ::pisco::ngspice::pause {} {
 proc ::pisco::ngspice::take_lock {label} {
     variable build
     variable lock
-    variable garbled_most
     set path [file normalize [file join $build pisco.lock]]
     set folder [file dirname $path]
     if {[llength $lock]} {
@@ -321,34 +319,27 @@ proc ::pisco::ngspice::take_lock {label} {
     if {$own_start eq ""} { error "$label: cannot read the start time of this process in /proc" }
     set own [lock_text [pid] $own_start]
     file mkdir $folder
-    set garbled 0
     set reported ""
     while 1 {
-        # create it, or learn who holds it
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel options]} {
-            puts -nonewline $channel $own
-            close $channel
+        # create it whole, or learn who holds it
+        set created [catch {make_lock $path $own} message options]
+        if {!$created} {
             set lock [dict create path $path text $own]
             return
         }
         if {[lindex [dict get $options -errorcode] 1] ne "EEXIST"} {
-            error "$label: cannot make the lock $path: $channel"
+            error "$label: cannot make the lock $path: $message"
         }
         if {[catch {read_file $path} text]} {
             if {![file exists $path]} continue
             error "$label: cannot read the lock $path: $text"
         }
 
-        # an empty or garbled lock may be one that is being written
+        # a lock is never seen half written, so one that does not parse came from elsewhere
         if {![regexp {\Apid ([0-9]+)\nstart ([0-9]+)\nhost (\S+)\n\Z} $text -> holder start host]} {
-            if {[incr garbled] > $garbled_most} {
-                set shown [string map {\n { }} [string trim [string range $text 0 80]]]
-                error "$label: the lock $path is garbled ('$shown'); remove it when no run uses $folder"
-            }
-            pause
-            continue
+            set shown [string map {\n { }} [string trim [string range $text 0 80]]]
+            error "$label: the lock $path is garbled ('$shown'); remove it when no run uses $folder"
         }
-        set garbled 0
 
         # a holder on this host is checked in /proc, and one on another host is waited for
         if {$host eq [info hostname]} {
@@ -370,6 +361,18 @@ proc ::pisco::ngspice::take_lock {label} {
             set reported $text
         }
         pause
+    }
+}
+
+# The text goes into a file of this process first and is linked to the lock's name, which
+# fails when the name exists. A run killed at any moment leaves no empty lock behind.
+proc ::pisco::ngspice::make_lock {path text} {
+    set whole $path.[info hostname].[pid].new
+    write_atomic $whole $text
+    try {
+        file link -hard $path $whole
+    } finally {
+        file delete $whole
     }
 }
 

@@ -6,7 +6,7 @@ It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of product
 
 Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/`, `pisco.log`, where a failed flow leaves its Tcl stack, and `pisco.lock` while a run lasts. When the log cannot be written (a read-only build folder), the stack is printed on stderr instead and the error line says so.
 
-Each `char_*` command holds a lock on its build folder (`BUILD/pisco.lock`) from before it reads the cache until its runs end, also when they fail. The lock holds the pid, the start time of the process from `/proc` and the host name. A second flow into the same folder prints one line that names the folder and the process that holds the lock and waits until the lock is free, so two `make lib` runs into one folder take turns and the second reads what the first ran. A lock left by a killed run on this host (its pid no longer runs, or runs with another start time) is taken over with a line that says so, and a lock of another host is always waited for. A lock file that stays empty or garbled for 8 looks, 0.25 s apart, stops the command with an error that names the file, which must then be removed by hand. An error inside the runner, such as a failed run whose deck cannot be moved to `failed/`, ends the command with `LABEL: the runner stopped: ...` once the ngspice runs already started have ended, and nothing of the failed run is cached.
+Each `char_*` command holds a lock on its build folder (`BUILD/pisco.lock`) from before it reads the cache until its runs end, also when they fail. The lock holds the pid, the start time of the process from `/proc` and the host name. A second flow into the same folder prints one line that names the folder and the process that holds the lock and waits until the lock is free, so two `make lib` runs into one folder take turns and the second reads what the first ran. A lock left by a killed run on this host (its pid no longer runs, or runs with another start time) is taken over with a line that says so, and a lock of another host is always waited for. The lock is written under a name of the process and linked into place, so a run killed at any moment leaves either no lock or a whole one. A lock file that is empty or garbled, which no run leaves, stops the command at once with an error that names the file, which must then be removed by hand. An error inside the runner, such as a failed run whose deck cannot be moved to `failed/`, ends the command with `LABEL: the runner stopped: ...` once the ngspice runs already started have ended, and nothing of the failed run is cached.
 
 The contributor decks of one process section run up to ten to an ngspice run, so that the models load once for ten decks, and each deck keeps its own cache entry under its own hash. The decks of a batch iterate together until the slowest has converged, so an entry can differ from the deck's single run, or from a run in another batch, by up to about one Newton tolerance (0.1% of the current plus 1e-15 A). A cold build splits the decks by their count alone and gives the same entries on any machine, but a deck that ran beside other decks on a warm cache can hold other last digits. A table is closed by Kirchhoff's law when it is loaded: the largest terminal takes the residual that ngspice leaves (at most 1.24e-15 A over the 300 tables of `make lib` at f9a9eef), and a residual beyond 1e-14 A plus 1e-6 of the largest current stops the load.
 
