@@ -302,4 +302,38 @@ test logic-net-expressions {internal nets as sums of products, floating states t
     set result
 } -result {!A !A&!B&!C !A}
 
+# LIBERTY FUNCTIONS
+
+# Truth table of an expression over its pins, first pin most significant
+proc truth {text pins} {
+    set bits ""
+    for {set index 0} {$index < (1 << [llength $pins])} {incr index} {
+        append bits [::pisco::logic::function_value $text $pins [::pisco::logic::vector $index [llength $pins]]]
+    }
+    return $bits
+}
+
+test logic-function-shipped-forms {the operators of the shipped functions and when strings} -body {
+    list [truth {!((A1*A2)+(B1*B2)+C1)} {A1 A2 C1 B1 B2}] [truth {!(A^B)} {A B}] [truth {!(A+B+C+D)} {A B C D}] \
+        [truth {A1&!A2&!B1&!C1+!A1&A2&!B1&!C1} {A1 A2 B1 C1}] [truth {(A0*(!S0*!S1))+(A1*(S0*!S1))} {S0 S1 A0 A1}]
+} -result {11100000111000001110000000000000 1001 1000000000000000 0000100010000000 0011000001010000}
+
+test logic-function-precedence {| and + loosest, then & and * and side by side, then ^, then ! and '} -body {
+    list [truth {A|B&C} {A B C}] [truth {A^B&C} {A B C}] [truth {A&B^C} {A B C}] [truth {A B+C} {A B C}] \
+        [truth {!A^B} {A B}] [truth {A'B} {A B}] [truth {(A+B)'} {A B}] [truth {A''} {A}] [truth 1 {A}] [truth {A&0} {A}]
+} -result {00011111 00010100 00000110 01010111 1001 0100 1000 01 11 00}
+
+test logic-function-garbled {a name that is no pin, a stray character, an open parenthesis or a missing operand fails} -body {
+    set messages {}
+    foreach text {Q A%B (A A) A& ! "" {A B C}} {
+        if {![catch {::pisco::logic::function_value $text {A B} {0 1}} message]} { lappend messages "$text read" }
+        lappend messages $message
+    }
+    set messages
+} -result {{expression 'Q': 'Q' is not a pin of the cell (A B)} {expression 'A%B' holds '%', which is no pin or operator} {expression '(A' has an unclosed parenthesis} {expression 'A)': ')' follows a whole expression} {expression 'A&': it ends where an operand is expected} {expression '!': it ends where an operand is expected} {expression '' is empty} {expression 'A B C': 'C' is not a pin of the cell (A B)}}
+
+test logic-function-levels {a level that is not 0 or 1, or a missing one, fails} -body {
+    list [catch {::pisco::logic::function_value A {A B} {1 Z}} one] $one [catch {::pisco::logic::function_value A {A B} {1}} two] $two
+} -result {1 {expression 'A': pin B has no level 0 or 1 ('Z')} 1 {expression 'A': 1 levels for the pins A B}}
+
 cleanupTests

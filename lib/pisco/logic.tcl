@@ -394,3 +394,103 @@ proc ::pisco::logic::expression {cubes inputs} {
     }
     return [join $wrapped |]
 }
+
+# LIBERTY FUNCTIONS
+
+# A Liberty boolean expression as the body of a lambda over its pins, in the pins' order.
+# Precedence follows OpenSTA's reader: | and + bind loosest, then & and * (or two operands
+# side by side), then ^, then ! before and ' after an operand.
+proc ::pisco::logic::function_lambda {text pins} {
+    variable lambdas
+    set key [list $text $pins]
+    if {[info exists lambdas($key)]} { return $lambdas($key) }
+    set tokens {}
+    set end 0
+    foreach pair [regexp -all -inline -indices {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'^&*|+()]} $text] {
+        lassign $pair first last
+        if {[string trim [string range $text $end [expr {$first - 1}]]] ne ""} {
+            error "expression '$text' holds '[string trim [string range $text $end [expr {$first - 1}]]]', which is no pin or operator"
+        }
+        lappend tokens [string range $text $first $last]
+        set end [expr {$last + 1}]
+    }
+    if {[string trim [string range $text $end end]] ne ""} {
+        error "expression '$text' holds '[string trim [string range $text $end end]]', which is no pin or operator"
+    }
+    if {![llength $tokens]} { error "expression '$text' is empty" }
+    set index 0
+    set body [function_or $tokens index $text $pins]
+    if {$index < [llength $tokens]} { error "expression '$text': '[lindex $tokens $index]' follows a whole expression" }
+    set arguments [lmap pin $pins { string cat p [lsearch -exact $pins $pin] }]
+    return [set lambdas($key) [list $arguments [list expr $body] ::pisco::logic]]
+}
+
+proc ::pisco::logic::function_or {tokens index_name text pins} {
+    upvar $index_name index
+    set terms [list [function_and $tokens index $text $pins]]
+    while {[lindex $tokens $index] in {| +}} {
+        incr index
+        lappend terms [function_and $tokens index $text $pins]
+    }
+    return [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms { || }])"}]
+}
+
+proc ::pisco::logic::function_and {tokens index_name text pins} {
+    upvar $index_name index
+    set factors [list [function_xor $tokens index $text $pins]]
+    while 1 {
+        set next [lindex $tokens $index]
+        if {$next in {& *}} {
+            incr index
+        } elseif {$next eq "" || $next in {| + ^ ) '}} {
+            break
+        }
+        lappend factors [function_xor $tokens index $text $pins]
+    }
+    return [expr {[llength $factors] == 1 ? [lindex $factors 0] : "([join $factors { && }])"}]
+}
+
+proc ::pisco::logic::function_xor {tokens index_name text pins} {
+    upvar $index_name index
+    set operands [list [function_not $tokens index $text $pins]]
+    while {[lindex $tokens $index] eq "^"} {
+        incr index
+        lappend operands [function_not $tokens index $text $pins]
+    }
+    return [expr {[llength $operands] == 1 ? [lindex $operands 0] : "([join $operands { ^ }])"}]
+}
+
+proc ::pisco::logic::function_not {tokens index_name text pins} {
+    upvar $index_name index
+    set token [lindex $tokens $index]
+    incr index
+    if {$token eq "!"} {
+        set operand "(![function_not $tokens index $text $pins])"
+    } elseif {$token eq "("} {
+        set operand [function_or $tokens index $text $pins]
+        if {[lindex $tokens $index] ne ")"} { error "expression '$text' has an unclosed parenthesis" }
+        incr index
+    } elseif {$token in {0 1}} {
+        set operand $token
+    } elseif {[regexp {^[A-Za-z_]} $token]} {
+        set position [lsearch -exact $pins $token]
+        if {$position < 0} { error "expression '$text': '$token' is not a pin of the cell ($pins)" }
+        set operand "\$p$position"
+    } else {
+        error "expression '$text': [expr {$token eq "" ? "it ends where an operand is expected" : "'$token' stands where an operand is expected"}]"
+    }
+    while {[lindex $tokens $index] eq "'"} {
+        set operand "(!$operand)"
+        incr index
+    }
+    return $operand
+}
+
+# Value of a Liberty expression for levels of its pins (0 or 1), given in the pins' order
+proc ::pisco::logic::function_value {text pins levels} {
+    if {[llength $levels] != [llength $pins]} { error "expression '$text': [llength $levels] levels for the pins $pins" }
+    foreach pin $pins level $levels {
+        if {$level ni {0 1}} { error "expression '$text': pin $pin has no level 0 or 1 ('$level')" }
+    }
+    return [apply [function_lambda $text $pins] {*}$levels]
+}
