@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 UNSEEN_CELLS = sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8 \
                sg13g2_inv_1 sg13g2_nand2_1
 
-.PHONY: lib test unit unseen written datasheet clean
+.PHONY: lib test unit unseen written datasheet shipped power clean
 
 lib:
 	bin/pisco flows/sg13g2.tcl
@@ -19,7 +19,13 @@ written:
 datasheet:
 	bin/pisco flows/datasheet.tcl
 
-test: lib unit unseen written datasheet
+shipped:
+	bin/pisco flows/shipped.tcl
+
+power:
+	bin/pisco flows/power.tcl
+
+test: lib unit unseen written datasheet shipped power
 
 clean:
 	rm -rf build

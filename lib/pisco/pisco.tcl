@@ -12,7 +12,7 @@ namespace eval ::pisco {
     variable jobs_limit 1024
 }
 
-foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written} {
+foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written power} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
@@ -514,6 +514,25 @@ proc ::check_liberty {args} {
     set options [dict merge [dict create cell {} report ""] $options]
     return [::pisco::written::check [dict get $options lib] $name [::pisco::corner $name] [dict get $options cell] \
         [dict get $options report] [dict get $options title]]
+}
+
+::pisco::command check_power "maps a design onto a written Liberty with Yosys and compares OpenSTA's report_power leakage with our own sum over every input vector" - \
+    "DIR/CORNER.v, DIR/duties.txt, DIR/CORNER_nets.txt, DIR/CORNER_sta.txt, and the report when -report is given. Yosys and OpenSTA run, ngspice does not" {
+    -lib    {kind path required 1 help "written Liberty file"}
+    -corner {kind name required 1 help "the defined corner that the file was written for"}
+    -design {kind path required 1 help "Verilog design in which no input reaches one cell by two paths"}
+    -top    {kind name default "the design file's name without .v" help "top module"}
+    -dir    {kind path default "BUILD/power" help "folder of the mapped netlist, the duties and the OpenSTA output"}
+    -report {kind path default "none" help "report file"}
+    -title  {kind text value "" help "first line of the report"}
+}
+proc ::check_power {args} {
+    set options [::pisco::arguments check_power $args]
+    set name [dict get $options corner]
+    set design [dict get $options design]
+    set options [dict merge [dict create top [file rootname [file tail $design]] dir [file join $::pisco::build power] report ""] $options]
+    return [::pisco::power::check [dict get $options lib] $name [::pisco::corner $name] $design [dict get $options top] \
+        [dict get $options dir] [dict get $options report] [dict get $options title]]
 }
 
 ::pisco::command leakage "prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage)" - \

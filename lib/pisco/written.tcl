@@ -230,6 +230,7 @@ proc ::pisco::written::cell_data {group path power_scale current_scale} {
     set body [dict get $group body]
     set inputs {}
     set three_state {}
+    set functions {}
     foreach pin [groups $body pin] {
         if {[llength [dict get $pin arguments]] != 1} { error "$where line [dict get $pin line]: pin group names [llength [dict get $pin arguments]] pins" }
         set name [lindex [dict get $pin arguments] 0]
@@ -239,6 +240,7 @@ proc ::pisco::written::cell_data {group path power_scale current_scale} {
             input { lappend inputs $name }
             output {
                 if {[dict exists $attributes three_state]} { dict set three_state $name [dict get $attributes three_state] }
+                if {[dict exists $attributes function]} { dict set functions $name [dict get $attributes function] }
             }
             default { error "$where pin $name has direction '[dict get $attributes direction]', not input or output" }
         }
@@ -301,7 +303,7 @@ proc ::pisco::written::cell_data {group path power_scale current_scale} {
     dict for {pin text} $three_state {
         check_expression $text $inputs "$where three_state of pin $pin"
     }
-    return [dict create name $cell inputs $inputs three_state $three_state powers $powers currents $currents]
+    return [dict create name $cell inputs $inputs three_state $three_state functions $functions powers $powers currents $currents]
 }
 
 # READ-BACK
