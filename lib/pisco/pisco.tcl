@@ -12,7 +12,7 @@ namespace eval ::pisco {
     variable jobs_limit 1024
 }
 
-foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written power} {
+foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written shipped power} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
@@ -513,6 +513,30 @@ proc ::check_liberty {args} {
     set name [dict get $options corner]
     set options [dict merge [dict create cell {} report ""] $options]
     return [::pisco::written::check [dict get $options lib] $name [::pisco::corner $name] [dict get $options cell] \
+        [dict get $options report] [dict get $options title]]
+}
+
+::pisco::command compare_shipped "compares the leakage_power of every state of a written Liberty with the kit's shipped Liberty of the same corner by their median error" - \
+    "the report, when -report is given" {
+    -lib     {kind path required 1 help "written Liberty file"}
+    -corner  {kind name required 1 help "the defined corner that the file was written for"}
+    -cell    {kind names default "every cell of the written file" help "cells to compare"}
+    -shipped {kind path default "the kit's lib/sg13g2_stdcell_CORNER.lib" help "shipped Liberty file"}
+    -report  {kind path default "none" help "report file"}
+    -title   {kind text value "" help "first line of the report"}
+}
+proc ::compare_shipped {args} {
+    set options [::pisco::arguments compare_shipped $args]
+    set name [dict get $options corner]
+    set corner [::pisco::corner $name]
+    set options [dict merge [dict create cell {} report ""] $options]
+    if {[dict exists $options shipped]} {
+        set shipped [dict get $options shipped]
+    } else {
+        set shipped [::pisco::shipped::kit_path $name]
+        if {![file exists $shipped]} { error "compare_shipped: the kit ships no Liberty of corner $name ($shipped is missing)" }
+    }
+    return [::pisco::shipped::compare [dict get $options lib] $shipped $name $corner [dict get $options cell] \
         [dict get $options report] [dict get $options title]]
 }
 
