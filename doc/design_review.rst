@@ -10,7 +10,8 @@ for a grid of -55 to 150 C and the datasheet: E1 from a probe of the landed code
 direct runs at 150 C, and V1 from one reviewer who had only the requirements and the revised
 plan. C1 comes from a probe of the landed capacitance against a second measurement at a 2 ps
 step over every side state, and V2 from the reviewer of the revised plan, who costed that
-measurement for CI. R16 to R19 come from a reading of the batched contributor runs by
+measurement for CI. P1 comes from a probe of ``report_power`` on a Yosys-mapped design
+against the exact sum over its input vectors. R16 to R19 come from a reading of the batched contributor runs by
 one reviewer who had only the requirements and a plan of the batching, and who ran probes
 of its own with ngspice 45 and copies of the project. That reading came after the batching
 was built. A row whose covering part is not built yet says so, and the part stands in
@@ -74,7 +75,9 @@ findings are the rows T1 to T12 in the second table.
      - high
      - Each corner's check netlist is built from the cells present, and a corner without
        sg13g2_inv_1 or sg13g2_nand2_1 is left out and listed.
-     - Not built yet (``scope:opensta-power``).
+     - ``power-left-out``, which removes each cell that the mapping needs from a copy of the
+       typical sample in turn and expects ``check_power`` to leave the corner out with the
+       cell named, before Yosys runs.
    * - R6, a stray analysis card repeats a temperature
      - A deck with a ``.dc`` card outside ``.control`` printed three blocks for two
        temperatures, and a parser keyed by name gave every temperature the 125 C values.
@@ -175,8 +178,9 @@ findings are the rows T1 to T12 in the second table.
      - medium
      - sg13g2_buf_8 joins sg13g2_inv_1 and sg13g2_nand2_1 as a cell without which a corner's
        power check is left out and listed.
-     - Not built yet. The power check and its test that removes each cell in turn stand in
-       ``scope:opensta-power``.
+     - ``power-left-out`` removes sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_buf_8 in turn, and
+       also sg13g2_mux4_1 and sg13g2_ebufn_2, which ``tests/cases/leakage_mix.v`` and the
+       three-state map place themselves. Each leaves the corner out with the cell named.
    * - R13, the OpenSTA sum cannot catch an inverted literal
      - Inverting C1 in the lowest state of sg13g2_a221oi_1 moved OpenSTA's leakage by -0.81%
        for the instance and -0.12% for a four-cell design, under the 1% bound.
@@ -336,6 +340,22 @@ findings are the rows T1 to T12 in the second table.
        1084 s with the 2 ns settles (a65413c), both in fresh clones.
      - The CI time on 2 cores in each closing note. ``tests/capacitance.test`` took 35.8 s in
        ``.ci/run`` at a65413c on 2 pinned cores, against 16 s at c201b54.
+   * - P1, report_power carries no duty through a leakage-only cell
+     - A 31-cell Yosys-mapped adder, mux and three-state driver at typ_1p20V_25C gave
+       3704.26 pW in ``report_power`` against 3865.22 pW exact, because with no timing arcs
+       every internal net sits at duty 0.5. With unit arcs added to a copy, ``report_power``
+       equalled the sum that takes each cell's pins as independent (3881.55 pW), which the
+       reconvergent carries put 0.42% above the exact sum. On ``tests/cases/leakage_mix.v``
+       mapped onto the typical Liberty at 2edeb65, the duties of the primary inputs alone gave
+       1330.251 pW against 1306.515 pW exact (+1.82%).
+     - high
+     - A design in which no input reaches one cell by two paths, and the duty of every
+       internal net set from our own enumeration of the primary-input vectors until the
+       timing release adds arcs. ``check_power`` refuses a mapped netlist in which two pins
+       of one cell depend on the same input.
+     - ``make power`` (``flows/power.tcl``) at all nine corners, ``power-two-instances-by-hand``
+       and ``power-two-instances-opensta`` (our sum and ``report_power`` of a NAND gate
+       driving an inverter against a hand sum of 28.46 pW), and ``power-reconvergent``.
 
 .. list-table::
    :header-rows: 1

@@ -342,13 +342,18 @@ proc ::pisco::shipped::compare {path shipped_path corner_name corner cells repor
     lappend text "  expected differences:"
     if {[dict size $buses]} {
         dict for {cell whens} $buses {
-            lappend text "    $cell has a three-state output, disabled in [join $whens {, }]. Our file holds the greater of the two bus-level powers there, and the shipped value lies near the bus-1 level, so these states read above the shipped value. This comparison does not read either bus level itself."
+            lappend text "    $cell has a three-state output, disabled in [join $whens {, }]. Our file holds the greater of the two bus-level powers there, so these states read above a shipped value taken at the other bus level or with the output floating. This comparison does not read either bus level itself."
         }
     } else {
         lappend text "    no cell compared has a three-state output"
     }
     if {[llength $merged]} {
-        lappend text "    A merged shipped group gives its one value to every state it covers, while our direct runs of those states differ, so their errors spread around it."
+        set spread 0.0
+        foreach group $merged {
+            set values [lmap state [dict get $group states] {dict get $state ours}]
+            set spread [expr {max($spread, 100.0 * ([tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values] - 1.0))}]
+        }
+        lappend text [format "    A merged shipped group gives its one value to every state it covers, while our values of those states differ by up to %.1f%% of the least, so their errors spread around it." $spread]
     }
     if {$failures} {
         lappend text [format "SHIPPED FAIL %s: median %.6g%% beyond the limit of %g%%" $corner_name $median $limit]

@@ -18,7 +18,7 @@ The flows run on a Debian machine with the tools below on PATH and the IHP kit b
 | --- | --- |
 | Debian packages `tcl8.6`, `tcllib`, `tcllib-critcl`, `tdom` and `make` | the package, its SHA-256 cache keys (the C accelerator of tcllib-critcl, without which every answer reads slowly), the contributor XML, and the make targets |
 | ngspice 45 (`ngspice`) | every table, capacitance and reference run |
-| OpenSTA (`sta`) and Yosys (`yosys`) | read the written Liberty (through `signoff`) |
+| OpenSTA (`sta`) and Yosys (`yosys`) | map a design onto the written Liberty and report its leakage (`make power`), and read the written Liberty in `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | runs the kit Verilog models in the logic tests |
 | `signoff` | sign-off of the written Liberty against fresh ngspice runs |
 | the IHP kit in `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE netlist, LEF, shipped Liberty, models and `.spiceinit` |
@@ -41,7 +41,7 @@ On 2 cores, from an empty build folder, `make lib` took 533 s and `make test` 85
 | command | does |
 | --- | --- |
 | `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib`, `build/contrib` and `build/datasheet`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below |
-| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`), the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`make unseen`), the check of every written Liberty file against direct IDDQ runs at its own corner (`make written`), and the check of every datasheet against its model with one plotted point against a direct run (`make datasheet`). Reports go to `build/reports` |
+| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`), the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`make unseen`), the check of every written Liberty file against direct IDDQ runs at its own corner (`make written`), the check of every datasheet against its model with one plotted point against a direct run (`make datasheet`), the comparison with the kit's shipped Liberty at its six corners (`make shipped`), and OpenSTA's `report_power` on a mapped design against our own sum at all nine corners (`make power`). Reports go to `build/reports` |
 
 The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) on a grid of 0.90 to 1.80 V in 0.05 V steps by -55 to 150 C in 5 C steps, and each corner's Liberty is evaluated from the tables of its section. The grid is the whole range that the query and the datasheet accept, so no value is extended beyond a table. `define_grid` must come before `define_corner`, which refuses a corner whose VDD or temperature lies outside the grid and names the option.
 
@@ -75,6 +75,31 @@ Sign-off plants each fault of `tests/faults/` in a copy of the project and its b
 | `kelvin`: contributor decks run 273.15 C hot | sg13g2_buf_8 | unseen points |
 | `pg_pin`: the current of a gate at 1 booked to VDD | sg13g2_nor4_2 | unseen points (pin currents) |
 | `when_literal`: C1 inverted in the `when` of state A1&A2&!B1&!B2&C1 | sg13g2_a221oi_1 | written Liberty |
+
+## Comparison with the shipped Liberty
+
+`compare_shipped` (run by `make shipped`, `flows/shipped.tcl`) pairs every input vector of every cell in a written Liberty with the kit's shipped Liberty of the same corner, at the six corners that the kit ships. In each file a vector reads the sum of every `leakage_power` group whose `when` holds, with the outputs set from that file's own function, because the shipped `when` strings name the output and some of them merge states (sg13g2_a221oi_1 has 27 groups for its 32 states, and one of them covers six states with one value). The two files must agree on every pin, function and three-state condition, and a vector that no group of a file matches stops the comparison. The per-state error is (ours - shipped) / shipped, and the median of its absolute value over the 128 states of the eight cells must be at most `shipped_median_error_pct` of `spec/limits` (50%), because the netlists are plain and leakage is exponential in threshold.
+
+Each report, `build/reports/shipped_CORNER.txt`, gives the median of the absolute and the signed error and the worst state of each cell, a histogram of the signed errors in 5% bins, and each merged shipped group with the states it covers. `build/reports/shipped.csv` has the header `corner,cell,states,median_abs_pct,median_signed_pct,worst_pct,worst_when`, one row per corner and cell and one per corner with the cell `all`. Two differences are expected and stated in each report. A disabled state of sg13g2_ebufn_2 reads above the shipped value, because we write the greater of the two bus levels. At each of the six corners the shipped value of each disabled state lies within 13% of the lesser of our two bus rows (12.3% for A&TE_B at typ_1p50V_25C, under 5% elsewhere), which is bus 1 except for A&TE_B at the two fast corners (`bin/pisco leakage -cell sg13g2_ebufn_2` at each corner's point, on the tables of `make lib` at de3b0ff). A merged shipped group gives one value to states whose own values differ (by up to 35% at typ_1p20V_25C).
+
+| corner | median over 128 states | cell with the greatest median | worst state |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | 6.26% | sg13g2_ebufn_2 14.49% | sg13g2_ebufn_2 !A&TE_B +33.7% |
+| typ_1p50V_25C | 3.42% | sg13g2_ebufn_2 8.84% | sg13g2_ebufn_2 !A&TE_B +86.8% |
+| slow_1p08V_125C | 0.91% | sg13g2_ebufn_2 17.46% | sg13g2_ebufn_2 A&TE_B +124.7% |
+| slow_1p35V_125C | 0.90% | sg13g2_ebufn_2 18.96% | sg13g2_ebufn_2 A&TE_B +119.9% |
+| fast_1p32V_m40C | 3.67% | sg13g2_ebufn_2 18.32% | sg13g2_ebufn_2 !A&TE_B +112.1% |
+| fast_1p65V_m40C | 1.33% | sg13g2_ebufn_2 13.04% | sg13g2_ebufn_2 !A&TE_B +164.2% |
+
+The figures come from `make shipped` at de3b0ff on the Liberty of `make lib`, and `reports/shipped.csv` holds every row of that run. Without sg13g2_ebufn_2 the greatest median of a cell is that of sg13g2_mux4_1 at typ_1p20V_25C (6.54%).
+
+## OpenSTA power check
+
+`check_power` (run by `make power`, `flows/power.tcl`) maps `tests/cases/leakage_mix.v` onto each corner's written Liberty with Yosys (`synth/map.ys`, with `abc -liberty` and a techmap of Yosys's three-state buffer onto sg13g2_ebufn_2 in `synth/tbuf_map.v`), runs OpenSTA's `report_power` on the mapped netlist (`sta/power.tcl`) and compares its leakage with our own sum. The mapped design holds one instance each of sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_ebufn_2, with 16 primary inputs. ABC builds a 4:1 mux from smaller cells, which costs less area, so the design places sg13g2_mux4_1 itself.
+
+Our sum goes through all 65,536 vectors of the primary inputs, each input at its own duty (0.2, 0.35, 0.65, 0.8 and so on, in `build/power/duties.txt`). It evaluates every net from the cell functions and adds the power of each instance's state as the written Liberty gives it. The leakage-only Liberty has no timing arcs, so OpenSTA carries no duty through a cell. `sta/power.tcl` therefore sets every internal net to the probability of being 1 that our enumeration gives it (`build/power/CORNER_nets.txt`). OpenSTA then takes the pins of each cell as independent, which is exact only when no input reaches one cell by two paths, so `check_power` refuses a mapped netlist in which two pins of one cell depend on the same input. The two figures must agree within `power_sum_error_pct` of `spec/limits` (1%) at every corner. `build/reports/power.csv` has the header `corner,cells,report_power_pW,own_sum_pW,error_pct`, and `build/reports/power_CORNER.txt` gives the share of each instance.
+
+ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the design needs sg13g2_mux4_1 and sg13g2_ebufn_2. A corner whose library lacks one of them, because that cell's model missed at the corner and was left out, is left out of the power check with a `POWER LEFT OUT` line that names the cell, and has no row in `power.csv`.
 
 ## Pin capacitance
 
@@ -114,7 +139,8 @@ The command reads the contributor model in `BUILD/contrib` and the cached tables
 
 | path | holds |
 | --- | --- |
-| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, svg (plots), datasheet, iddq, check (unseen points), written (written Liberty), and the commands in `pisco.tcl` |
+| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, svg (plots), datasheet, iddq, check (unseen points), written (written Liberty), shipped (shipped Liberty), power (OpenSTA power check), and the commands in `pisco.tcl` |
+| `synth/`, `sta/` | the Yosys mapping script and three-state map, and the OpenSTA script of the power check |
 | `templates/` | SPICE deck templates of the contributor tables, the IDDQ reference and the capacitance runs |
 | `flows/` | characterisation flows written in the command set |
 | `signoff/` | sign-off configuration and the pending list |

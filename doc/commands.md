@@ -207,6 +207,47 @@ check_liberty -lib PATH -corner NAME [-cell NAMES] [-report PATH] [-title TEXT]
 Simulates: nothing.
 Writes: the report, when -report is given.
 
+## compare_shipped
+
+Compares the leakage_power of every state of a written Liberty with the kit's shipped Liberty of the same corner by their median error.
+
+```
+compare_shipped -lib PATH -corner NAME [-cell NAMES] [-shipped PATH] [-report PATH] [-title TEXT]
+```
+
+| argument | value | default | meaning |
+| --- | --- | --- | --- |
+| `-lib` | a file or folder | required | written Liberty file |
+| `-corner` | a letter or underscore, then letters, digits and underscores | required | the defined corner that the file was written for |
+| `-cell` | a list of names, each once | every cell of the written file | cells to compare |
+| `-shipped` | a file or folder | the kit's lib/sg13g2_stdcell_CORNER.lib | shipped Liberty file |
+| `-report` | a file or folder | none | report file |
+| `-title` | any text | empty | first line of the report |
+
+Simulates: nothing.
+Writes: the report, when -report is given.
+
+## check_power
+
+Maps a design onto a written Liberty with Yosys and compares OpenSTA's report_power leakage with our own sum over every input vector.
+
+```
+check_power -lib PATH -corner NAME -design PATH [-top NAME] [-dir PATH] [-report PATH] [-title TEXT]
+```
+
+| argument | value | default | meaning |
+| --- | --- | --- | --- |
+| `-lib` | a file or folder | required | written Liberty file |
+| `-corner` | a letter or underscore, then letters, digits and underscores | required | the defined corner that the file was written for |
+| `-design` | a file or folder | required | Verilog design in which no input reaches one cell by two paths |
+| `-top` | a letter or underscore, then letters, digits and underscores | the design file's name without .v | top module |
+| `-dir` | a file or folder | BUILD/power | folder of the mapped netlist, the duties and the OpenSTA output |
+| `-report` | a file or folder | none | report file |
+| `-title` | any text | empty | first line of the report |
+
+Simulates: nothing.
+Writes: DIR/CORNER.v, DIR/duties.txt, DIR/CORNER_nets.txt, DIR/CORNER_sta.txt, and the report when -report is given. Yosys and OpenSTA run, ngspice does not.
+
 ## leakage
 
 Prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage).
