@@ -7,11 +7,19 @@ namespace eval ::pisco::power {
 
 # MAPPING
 
+proc ::pisco::power::verilog_text {path} {
+    set text [::pisco::ngspice::read_file $path]
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {//[^\n]*} $text " " text
+    return $text
+}
+
 # Cells that a design names itself, as instances in its own text or in the three-state map
 proc ::pisco::power::named_cells {paths} {
     set cells {}
     foreach path $paths {
-        foreach {- cell} [regexp -all -inline {\m(sg13g2_\w+)\s+[\w\\]\S*\s*\(} [::pisco::ngspice::read_file $path]] {
+        set text [verilog_text $path]
+        foreach {- cell} [regexp -all -inline {\m(sg13g2_\w+)\s+[\w\\]\S*\s*\(} $text] {
             if {$cell ni $cells} { lappend cells $cell }
         }
     }
@@ -46,9 +54,7 @@ proc ::pisco::power::map {liberty design top netlist script} {
 # instances with named connections, and assignments of one net to another
 proc ::pisco::power::read_netlist {path top} {
     if {![file isfile $path] || ![file readable $path]} { error "netlist $path cannot be read" }
-    set text [::pisco::ngspice::read_file $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text " " text
+    set text [verilog_text $path]
     regsub -all {\mendmodule\M} $text ";endmodule;" text
     set name {[A-Za-z_][A-Za-z0-9_$]*}
     set netlist [dict create name "" inputs {} outputs {} wires {} instances {} assigns {}]
