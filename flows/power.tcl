@@ -6,6 +6,8 @@ if {![llength $corners]} { set corners [dict keys $::pisco::corners] }
 if {[catch {exec git rev-parse --short HEAD} commit]} { set commit "outside git" }
 set title [string trim "bin/pisco flows/power.tcl [join $argv]"]
 
+set csv build/reports/power.csv
+file delete -force $csv
 set rows [list corner,cells,report_power_pW,own_sum_pW,error_pct]
 set failed {}
 set broken {}
@@ -23,10 +25,10 @@ foreach corner $corners {
     lappend rows [join [list $corner [dict get $result cells] [format %.6f [dict get $result report_power_pW]] \
         [format %.6f [dict get $result own_sum_pW]] [format %.6f [dict get $result error_pct]]] ,]
 }
-::pisco::ngspice::write_atomic build/reports/power.csv [join $rows \n]\n
 
-# every corner is checked before the flow stops
+# every corner is checked before the flow stops, and a table that lacks a corner is not written
 if {[llength $broken]} { error "check_power could not run at [join $broken {, }]" }
+::pisco::ngspice::write_atomic $csv [join $rows \n]\n
 if {[llength $failed]} {
     puts "report_power beyond the limit at [join $failed {, }]"
     exit 1

@@ -17,14 +17,7 @@ proc ::pisco::shipped::corner_check {library path corner_name corner} {
     if {[dict get $library name] ne $wanted} {
         error "$path holds library '[dict get $library name]', not $wanted, so it is not the shipped file of corner $corner_name"
     }
-    set attributes [dict get $library attributes]
-    foreach {attribute key unit} {nom_voltage vdd V nom_temperature temp C} {
-        if {![dict exists $attributes $attribute]} { error "$path has no $attribute" }
-        set value [::pisco::written::number [dict get $attributes $attribute] "$path $attribute"]
-        if {abs($value - [dict get $corner $key]) > 1e-6} {
-            error "$path has $attribute $value $unit, corner $corner_name has [dict get $corner $key] $unit"
-        }
-    }
+    ::pisco::written::nominal_check $library $path $corner_name $corner
 }
 
 # Input pins, output functions, three-state conditions and leakage_power groups of one cell,

@@ -193,20 +193,25 @@ proc ::pisco::written::corner_check {library path corner_name corner} {
     if {[dict get $library name] ne $wanted} {
         error "$path holds library '[dict get $library name]', not $wanted, so it was not written for corner $corner_name"
     }
-    set attributes [dict get $library attributes]
-    foreach {attribute key unit} {nom_voltage vdd V nom_temperature temp C} {
-        if {![dict exists $attributes $attribute]} { error "$path has no $attribute" }
-        set value [number [dict get $attributes $attribute] "$path $attribute"]
-        if {abs($value - [dict get $corner $key]) > 1e-6} {
-            error "$path has $attribute $value $unit, corner $corner_name has [dict get $corner $key] $unit"
-        }
-    }
+    nominal_check $library $path $corner_name $corner
     if {[dict exists $library complex voltage_map]} {
         foreach arguments [dict get $library complex voltage_map] {
             if {[lindex $arguments 0] ne "VDD"} continue
             if {abs([number [lindex $arguments 1] "$path voltage_map (VDD)"] - [dict get $corner vdd]) > 1e-6} {
                 error "$path maps VDD to [lindex $arguments 1] V, corner $corner_name has [dict get $corner vdd] V"
             }
+        }
+    }
+}
+
+# Nominal voltage and temperature of a library against a corner
+proc ::pisco::written::nominal_check {library path corner_name corner} {
+    set attributes [dict get $library attributes]
+    foreach {attribute key unit} {nom_voltage vdd V nom_temperature temp C} {
+        if {![dict exists $attributes $attribute]} { error "$path has no $attribute" }
+        set value [number [dict get $attributes $attribute] "$path $attribute"]
+        if {abs($value - [dict get $corner $key]) > 1e-6} {
+            error "$path has $attribute $value $unit, corner $corner_name has [dict get $corner $key] $unit"
         }
     }
 }
