@@ -59,6 +59,19 @@ test power-net-probabilities {the enumeration gives each net its probability of 
     lmap net {a b n y} { format %.6f [dict get $nets $net] }
 } -result {0.200000 0.350000 0.930000 0.070000}
 
+# Pins A1 and A10 of an eleven-input cell, whose names in the function share a prefix. The
+# ports come in the other order, so a1 has the duty 0.15 and a10 0.2, and the output is 1
+# with 0.15 x (1 - 0.2) = 0.12.
+test power-many-inputs {an output of a cell with eleven inputs takes each input by its own pin} -body {
+    set pins {A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10}
+    set cells [dict create wide [dict create name wide inputs $pins functions {Y A1&!A10} three_state {} powers {}]]
+    set netlist [dict create name wide inputs [lreverse [lmap pin $pins {string tolower $pin}]] outputs y wires {} assigns {} \
+        instances [dict create u1 [dict create cell wide pins [concat [join [lmap pin $pins {list $pin [string tolower $pin]}]] Y y]]]]
+    set structure [::pisco::power::structure $netlist $cells wide.v]
+    set duties {0.2 0.35 0.65 0.8 0.1 0.9 0.3 0.7 0.45 0.15 0.55}
+    format %.6f [dict get [::pisco::power::enumerate $structure $cells $duties] nets y]
+} -result 0.120000
+
 test power-duties-count {a duty list that does not match the primary inputs fails} -body {
     set cells [library_cells [file join $::cases two.lib]]
     ::pisco::power::enumerate [netlist_structure two] $cells {0.2}

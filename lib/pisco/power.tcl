@@ -213,9 +213,11 @@ proc ::pisco::power::enumerate {structure cells duties} {
             if {$pin in [dict get $entry bus]} continue
             set lambda [::pisco::logic::function_lambda [dict get $data functions $pin] $pins]
             set text [lindex $lambda 1 1]
-            foreach variable $loads number [lsearch -all -inline -regexp [lindex $lambda 0] .] {
-                set text [string map [list "\$$number" "\$$variable"] $text]
+            set names {}
+            foreach variable $loads argument [lindex $lambda 0] {
+                set names [linsert $names 0 "\$$argument" "\$$variable"]
             }
+            set text [string map $names $text]
             dict set variables $net n[dict size $variables]
             append body "set [dict get $variables $net] \[expr {$text}\]\n"
         }
