@@ -96,6 +96,11 @@ test power-fanout-apart {an input that feeds two cells whose outputs never meet 
     dict get [netlist_structure fanout] order
 } -result {u1 u2}
 
+# 0.8 x 5 + 0.2 x 7 = 5.4 pW for u1 and 0.65 x 5 + 0.35 x 7 = 5.7 pW for u2
+test power-open-output {an instance whose output is left open still counts its state} -body {
+    format %.6f [dict get [own_sum open_output {0.2 0.35}] total]
+} -result 11.100000
+
 test power-three-state-load {a three-state output that drives a cell input fails} -body {
     netlist_structure tristate_load
 } -returnCodes error -match glob -result {*net z at u2 A comes from the three-state output u1 Z, which has no level when disabled}

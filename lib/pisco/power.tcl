@@ -138,7 +138,10 @@ proc ::pisco::power::structure {netlist cells path} {
             if {![dict exists $loads $pin]} { error "$path: input $pin of instance $instance ($cell) is not connected" }
         }
         dict set instances $instance [dict create cell $cell loads $loads \
-            outputs [lmap pin $outputs {list $pin [apply $resolve [dict get $entry pins $pin]]}] bus $bus]
+            outputs [lmap pin $outputs {
+                if {![dict exists $entry pins $pin]} continue
+                list $pin [apply $resolve [dict get $entry pins $pin]]
+            }] bus $bus]
     }
 
     # evaluation order, and the primary inputs behind every net
