@@ -1,5 +1,5 @@
-# report_power on a mapped design with the duty of every net set. check_power names the
-# files in the environment.
+# DESIGN
+# check_power names the files in the environment
 read_liberty $env(PISCO_LIBERTY)
 read_verilog $env(PISCO_NETLIST)
 link_design $env(PISCO_TOP)
