@@ -346,8 +346,9 @@ findings are the rows T1 to T12 in the second table.
        every internal net sits at duty 0.5. With unit arcs added to a copy, ``report_power``
        equalled the sum that takes each cell's pins as independent (3881.55 pW), which the
        reconvergent carries put 0.42% above the exact sum. On ``tests/cases/leakage_mix.v``
-       mapped onto the typical Liberty at 2edeb65, the duties of the primary inputs alone gave
-       1330.251 pW against 1306.515 pW exact (+1.82%).
+       mapped onto the typical Liberty at 2edeb65, ``sta/power.tcl`` with the duties of the
+       primary inputs alone (an empty file of internal nets) gave 1330.251 pW against
+       1306.515 pW exact (+1.82%).
      - high
      - A design in which no input reaches one cell by two paths, and the duty of every
        internal net set from our own enumeration of the primary-input vectors until the
