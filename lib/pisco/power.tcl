@@ -363,8 +363,7 @@ proc ::pisco::power::check {path corner_name corner design top dir report title}
     }
 
     file mkdir $dir
-    set path [file normalize $path]
-    set netlist [map $path [file normalize $design] $top [file normalize [file join $dir $corner_name.v]] \
+    set netlist [map [file normalize $path] [file normalize $design] $top [file normalize [file join $dir $corner_name.v]] \
         [file join $dir $corner_name.ys]]
     set netlist_data [read_netlist $netlist $top]
     set power_scale [::pisco::written::unit [dict get $library attributes] leakage_power_unit W $path]
