@@ -32,7 +32,7 @@ make lib                          # characterises the default cells and corners
 make test                         # make lib, then every test and check
 ```
 
-On 2 cores, from an empty build folder, `make lib` took 533 s and `make test` 851 s, of which `make lib` is the first part (fresh clones at a65413c, each pinned to its own 2 cores with `taskset`, and `make test` timed inside `.ci/run` while `make lib` ran beside it).
+On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at a65413c pinned to 2 cores with `taskset`), and `make test`, of which `make lib` is the first part, took 595 s inside `.ci/run` (a fresh clone at f752a49 pinned to 2 cores, with the whole of `.ci/run` in 767 s).
 
 `make test` prints a FAILED line for each case listed as a `miss:` row in `signoff/pending` and still ends with status 0. These are cases of our own that fail today and stay in the suite, each with its measured figure in that row, so that a repair shows up as a case that passes. `tests/all.tcl` fails the run when any other case fails, when a listed miss passes again (its row must then be dropped), or when a suite ends without its summary. `.ci/run` installs the packages itself and stops with a message that names any missing tool.
 
@@ -99,6 +99,20 @@ The figures come from `make shipped` at de3b0ff on the Liberty of `make lib`, an
 
 Our sum goes through all 65,536 vectors of the primary inputs, each input at its own duty (0.2, 0.35, 0.65, 0.8 and so on, in `build/power/duties.txt`). It evaluates every net from the cell functions and adds the power of each instance's state as the written Liberty gives it. The leakage-only Liberty has no timing arcs, so OpenSTA carries no duty through a cell. `sta/power.tcl` therefore sets every internal net to the probability of being 1 that our enumeration gives it (`build/power/CORNER_nets.txt`). OpenSTA then takes the pins of each cell as independent, which is exact only when no input reaches one cell by two paths, so `check_power` refuses a mapped netlist in which two pins of one cell depend on the same input. The two figures must agree within `power_sum_error_pct` of `spec/limits` (1%) at every corner. `build/reports/power.csv` has the header `corner,cells,report_power_pW,own_sum_pW,error_pct`, and `build/reports/power_CORNER.txt` gives the share of each instance.
 
+| corner | report_power (pW) | our sum (pW) | ratio |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | 1306.514 | 1306.515 | 0.9999996 |
+| typ_1p50V_25C | 4049.209 | 4049.209 | 0.9999999 |
+| slow_1p08V_125C | 6680.557 | 6680.557 | 1.0000000 |
+| slow_1p35V_125C | 10598.360 | 10598.359 | 1.0000001 |
+| fast_1p32V_m40C | 3176.408 | 3176.408 | 1.0000000 |
+| fast_1p65V_m40C | 13541.990 | 13541.995 | 0.9999997 |
+| typ_1p20V_125C | 44807.630 | 44807.635 | 0.9999999 |
+| sf_1p20V_25C | 2331.754 | 2331.754 | 0.9999998 |
+| fs_1p20V_25C | 1451.259 | 1451.259 | 1.0000001 |
+
+The figures come from `make power` inside `.ci/run` in a fresh clone at f752a49, and `flows/power.tcl` gave the same at 1bfc0e3 on that build, which made `reports/power.csv` and `reports/power_CORNER.txt`. OpenSTA prints seven significant digits with `report_power -digits 6`, which bounds the agreement. With the duties of the primary inputs alone, `report_power` gave 1330.251 pW at typ_1p20V_25C (+1.82%, design review P1).
+
 ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the design needs sg13g2_mux4_1 and sg13g2_ebufn_2. A corner whose library lacks one of them, because that cell's model missed at the corner and was left out, is left out of the power check with a `POWER LEFT OUT` line that names the cell, and has no row in `power.csv`.
 
 ## Pin capacitance
@@ -148,4 +162,4 @@ The command reads the contributor model in `BUILD/contrib` and the cached tables
 | `tests/` | tcltest suites, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs, each with a `[[fault]]` entry in `signoff/pisco.toml`) |
 | `tools/` | the command reference generator and the leakage benchmark |
 | `doc/` | command reference, design review table and committed samples |
-| `reports/` | short reports, each naming the command and commit that made it |
+| `reports/` | short reports, each naming the command and commit that made it, and the tables `shipped.csv` and `power.csv` of the same runs as the `shipped_*` and `power_*` reports |
