@@ -279,7 +279,7 @@ test shipped-nand2-hand {the median of sg13g2_nand2_1 from the sample and the ki
     set row [row $result sg13g2_nand2_1]
     list $wrong [close_enough [dict get $result median_abs_pct] 4.0119655 1e-6] \
         [close_enough [dict get $row median_signed_pct] -4.0119655 1e-6] [dict get $row worst_when] [dict get $result failures]
-} -result {{} 1 1 A&!B 0} -output {*sg13g2_stdcell_typ_1p20V_25C.lib at typ_1p20V_25C*SHIPPED PASS typ_1p20V_25C*} -match glob
+} -result {{} 1 1 A&!B 0} -output {*with $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib at typ_1p20V_25C*SHIPPED PASS typ_1p20V_25C*} -match glob
 
 # COMMAND AND REPORT
 

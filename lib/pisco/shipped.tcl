@@ -312,8 +312,12 @@ proc ::pisco::shipped::compare {path shipped_path corner_name corner cells repor
     set failures [expr {$median > $limit}]
 
     # report
+    set shown $shipped_path
+    if {[info exists ::env(PDK_ROOT)] && [string first $::env(PDK_ROOT)/ $shipped_path] == 0} {
+        set shown "\$PDK_ROOT/[string range $shipped_path [string length $::env(PDK_ROOT)/] end]"
+    }
     set text [list [format "shipped comparison of %s with %s at %s (%s, %g V, %g C): %d cells, %d states" \
-            $path $shipped_path $corner_name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] \
+            $path $shown $corner_name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] \
             [llength $cells] [llength $all]] \
         "  A state reads the sum of the leakage_power groups whose when holds, with the outputs set by each file's own function. Error = (ours - shipped) / shipped." \
         [format "  median absolute error %.2f%% over %d states, limit %g%%; median signed error %+.2f%%" \
