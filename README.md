@@ -91,7 +91,7 @@ Each report, `build/reports/shipped_CORNER.txt`, gives the median of the absolut
 | fast_1p32V_m40C | 3.67% | sg13g2_ebufn_2 18.32% | sg13g2_ebufn_2 !A&TE_B +112.1% |
 | fast_1p65V_m40C | 1.33% | sg13g2_ebufn_2 13.04% | sg13g2_ebufn_2 !A&TE_B +164.2% |
 
-The figures come from `make shipped` at de3b0ff on the Liberty of `make lib`, and `reports/shipped.csv` holds every row of that run. Without sg13g2_ebufn_2 the greatest median of a cell is that of sg13g2_mux4_1 at typ_1p20V_25C (6.54%).
+The figures come from `make shipped` at de3b0ff on the Liberty of `make lib`, and `make shipped` inside `.ci/run` in fresh clones at f752a49 and d671842 gave the same table. `reports/shipped.csv` and `reports/shipped_CORNER.txt` come from `flows/shipped.tcl` at 0648cda on the build of the d671842 run. Without sg13g2_ebufn_2 the greatest median of a cell is that of sg13g2_mux4_1 at typ_1p20V_25C (6.54%).
 
 ## OpenSTA power check
 
