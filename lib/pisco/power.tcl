@@ -95,7 +95,7 @@ proc ::pisco::power::read_netlist {path top} {
     return $netlist
 }
 
-# Nets in evaluation order with their drivers, checked so that every cell's inputs are
+# Instances in evaluation order, checked so that every cell's inputs are
 # independent. Cells maps each cell type to its data from the written Liberty.
 proc ::pisco::power::structure {netlist cells path} {
     set inputs [dict get $netlist inputs]
@@ -185,7 +185,7 @@ proc ::pisco::power::structure {netlist cells path} {
         if {[llength $next] == [llength $waiting]} { error "$path: instances [join $next {, }] wait on each other in a loop" }
         set waiting $next
     }
-    return [dict create inputs $inputs instances $instances order $order drivers $drivers]
+    return [dict create inputs $inputs instances $instances order $order]
 }
 
 # ENUMERATION

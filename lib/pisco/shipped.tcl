@@ -28,42 +28,16 @@ proc ::pisco::shipped::cell_data {library path cell power_scale} {
     set where "$path cell $cell"
     set body [dict get $group body]
 
-    # pins
-    set inputs {}
-    set functions {}
-    set three_state {}
-    foreach pin [::pisco::written::groups $body pin] {
-        if {[llength [dict get $pin arguments]] != 1} {
-            error "$where line [dict get $pin line]: pin group names [llength [dict get $pin arguments]] pins"
-        }
-        set name [lindex [dict get $pin arguments] 0]
-        set attributes [::pisco::written::simple [dict get $pin body] "$where pin $name"]
-        if {![dict exists $attributes direction]} { error "$where pin $name has no direction" }
-        switch -- [dict get $attributes direction] {
-            input { lappend inputs $name }
-            output {
-                if {![dict exists $attributes function]} { error "$where output $name has no function" }
-                dict set functions $name [dict get $attributes function]
-                if {[dict exists $attributes three_state]} { dict set three_state $name [dict get $attributes three_state] }
-            }
-            default { error "$where pin $name has direction '[dict get $attributes direction]', not input or output" }
-        }
+    set pins [::pisco::written::pins $body $where]
+    set inputs [dict get $pins inputs]
+    set functions [dict get $pins functions]
+    set three_state [dict get $pins three_state]
+    foreach name [dict get $pins outputs] {
+        if {![dict exists $functions $name]} { error "$where output $name has no function" }
     }
     if {![llength $inputs]} { error "$where has no input pin" }
     if {![dict size $functions]} { error "$where has no output pin" }
-
-    # leakage groups
-    set powers {}
-    foreach leakage [::pisco::written::groups $body leakage_power] {
-        set at "$where leakage_power at line [dict get $leakage line]"
-        ::pisco::written::known [dict get $leakage body] {{simple when} {simple value} {simple related_pg_pin}} $at
-        set attributes [::pisco::written::simple [dict get $leakage body] $at]
-        foreach name {when value} {
-            if {![dict exists $attributes $name]} { error "$at has no $name" }
-        }
-        lappend powers [dict create line [dict get $leakage line] when [dict get $attributes when] \
-            value [expr {[::pisco::written::number [dict get $attributes value] "$at value"] * $power_scale}]]
-    }
+    set powers [::pisco::written::power_groups $body $where $power_scale]
     if {![llength $powers]} { error "$where has no leakage_power group" }
     return [dict create name $cell path $path inputs $inputs functions $functions three_state $three_state powers $powers]
 }

@@ -227,31 +227,29 @@ proc ::pisco::written::check_expression {text inputs where} {
     }
 }
 
-# Pins, three-state output and leakage groups of one cell, values in pW and pA. A
-# leakage_current group keeps VSS as the current leaving the cell, as the reference does.
-proc ::pisco::written::cell_data {group path power_scale current_scale} {
-    set cell [lindex [dict get $group arguments] 0]
-    set where "$path cell $cell"
-    set body [dict get $group body]
-    set inputs {}
-    set three_state {}
-    set functions {}
+# Input pins in file order, and the function and three-state condition of each output
+proc ::pisco::written::pins {body where} {
+    set pins [dict create inputs {} outputs {} functions {} three_state {}]
     foreach pin [groups $body pin] {
         if {[llength [dict get $pin arguments]] != 1} { error "$where line [dict get $pin line]: pin group names [llength [dict get $pin arguments]] pins" }
         set name [lindex [dict get $pin arguments] 0]
         set attributes [simple [dict get $pin body] "$where pin $name"]
         if {![dict exists $attributes direction]} { error "$where pin $name has no direction" }
         switch -- [dict get $attributes direction] {
-            input { lappend inputs $name }
+            input { dict lappend pins inputs $name }
             output {
-                if {[dict exists $attributes three_state]} { dict set three_state $name [dict get $attributes three_state] }
-                if {[dict exists $attributes function]} { dict set functions $name [dict get $attributes function] }
+                dict lappend pins outputs $name
+                if {[dict exists $attributes three_state]} { dict set pins three_state $name [dict get $attributes three_state] }
+                if {[dict exists $attributes function]} { dict set pins functions $name [dict get $attributes function] }
             }
             default { error "$where pin $name has direction '[dict get $attributes direction]', not input or output" }
         }
     }
-    if {[dict size $three_state] > 1} { error "$where has more than one three-state output ([dict keys $three_state])" }
+    return $pins
+}
 
+# The leakage_power groups of a cell body, values scaled to pW
+proc ::pisco::written::power_groups {body where power_scale} {
     set powers {}
     foreach leakage [groups $body leakage_power] {
         set at "$where leakage_power at line [dict get $leakage line]"
@@ -263,6 +261,21 @@ proc ::pisco::written::cell_data {group path power_scale current_scale} {
         lappend powers [dict create line [dict get $leakage line] when [dict get $attributes when] \
             value [expr {[number [dict get $attributes value] "$at value"] * $power_scale}]]
     }
+    return $powers
+}
+
+# Pins, three-state output and leakage groups of one cell, values in pW and pA. A
+# leakage_current group keeps VSS as the current leaving the cell, as the reference does.
+proc ::pisco::written::cell_data {group path power_scale current_scale} {
+    set cell [lindex [dict get $group arguments] 0]
+    set where "$path cell $cell"
+    set body [dict get $group body]
+    set pins [pins $body $where]
+    set inputs [dict get $pins inputs]
+    set three_state [dict get $pins three_state]
+    set functions [dict get $pins functions]
+    if {[dict size $three_state] > 1} { error "$where has more than one three-state output ([dict keys $three_state])" }
+    set powers [power_groups $body $where $power_scale]
 
     set currents {}
     foreach leakage [groups $body leakage_current] {
