@@ -496,6 +496,108 @@ test commands-cli-kit-cell "a kit cell without a model and a name outside the ki
     set answers
 } -result {1 {pisco: leakage: cell sg13g2_or2_1 of the kit has not been characterised (no contributor model BUILD/contrib/sg13g2_or2_1.xml)} 1 {pisco: leakage: sg13g2_nokit_1 is not a cell of the kit (none in CDL)}}
 
+# BOOKING LIST
+
+# A folder of its own with the model of sg13g2_inv_1 and a copy of the cache, so that its
+# entries can be damaged without touching the suite's own
+proc booking_folder {} {
+    characterised
+    set folder [file join $::test_build booking]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::test_build contrib] [file join $folder contrib]
+    file copy [file join $::test_build cache] [file join $folder cache]
+    return $folder
+}
+
+proc booking_path {folder} {
+    set digest [::pisco::contrib::digest [::pisco::ngspice::read_file [file join $folder contrib sg13g2_inv_1.xml]]]
+    return [file join $folder cache $digest.booking]
+}
+
+proc answer {folder} {
+    lassign [cli leakage -cell sg13g2_inv_1 -process tt -vdd 1.37 -temp 52 -build $folder] status output
+    return [list $status [string map [list $folder FOLDER] [lindex [split $output \n] 0]] $output]
+}
+
+test commands-booking-written "write_contributors keeps, under the model's digest, the booking list that the model compiles to" -body {
+    set folder [booking_folder]
+    set path [booking_path $folder]
+    set model [::pisco::contrib::read_model [file join $folder contrib sg13g2_inv_1.xml]]
+    set source [lindex [split [read_text $path] \n] 2]
+    list [expr {[::pisco::ngspice::read_derived $path booking sg13g2_inv_1 [lindex $source 1]] eq [::pisco::evaluate::booking $model]}] \
+        [expr {$source eq "source [file rootname [file tail $path]]"}]
+} -result {1 1}
+
+test commands-booking-no-dom-no-table "an answer reads neither the model's elements nor a table entry's body" -body {
+    set folder [booking_folder]
+    set before [lindex [answer $folder] 2]
+    # every table entry keeps its header and loses its body
+    foreach path [glob -directory [file join $folder cache] *.meas] {
+        set lines [split [read_text $path] \n]
+        ::pisco::ngspice::write_atomic $path "[join [lrange $lines 0 2] \n]\nnot a table\n"
+    }
+    set script [string map [list @LIB@ [list [file join $::tests_dir .. lib]] @FOLDER@ [list $folder]] {
+        lappend auto_path @LIB@
+        package require pisco
+        ::pisco::leakage -cell sg13g2_inv_1 -process tt -vdd 1.37 -temp 52 -build @FOLDER@
+        puts [list tdom [expr {[package provide tdom] ne ""}]]
+    }]
+    lassign [answer $folder] status - after
+    list $status [expr {$after eq $before}] [exec [info nameofexecutable] << $script]
+} -result {0 1 {tdom 0}}
+
+test commands-booking-damaged "a damaged booking list is refused by the answer, and write_contributors compiles it again" -body {
+    set folder [booking_folder]
+    set before [lindex [answer $folder] 2]
+    set path [booking_path $folder]
+    ::pisco::ngspice::write_atomic $path [string range [read_text $path] 0 end-10]
+    set refused [lrange [answer $folder] 0 1]
+
+    # a characterisation run on the same folder, whose tables come from its cache
+    ::pisco::reset
+    define_kit ihp-sg13g2 -build $folder
+    define_grid -vdd {0.9 1.8 0.05} -temp {-55 150 5}
+    define_cell sg13g2_inv_1
+    char_leakage -process tt -jobs 2
+    write_contributors -dir [file join $folder contrib]
+    lassign [answer $folder] status - after
+    set kept [lsort [lmap file [glob -nocomplain -directory [file join $folder failed] *] {file extension $file}]]
+    list {*}$refused $kept $status [expr {$after eq $before}]
+} -match glob -result {1 {pisco: booking list FOLDER/cache/*.booking: body does not match its SHA-256 (cut off or edited) (write_contributors compiles it again)} {.booking .note} 0 1}
+
+set other_model [::pisco::ngspice::hash "another model"]
+
+test commands-booking-stale "a booking list made from another model is refused as stale" -body {
+    set folder [booking_folder]
+    set path [booking_path $folder]
+    set text [read_text $path]
+    set booking [::pisco::ngspice::read_derived $path booking sg13g2_inv_1 [file rootname [file tail $path]]]
+    ::pisco::ngspice::write_atomic $path [::pisco::ngspice::derived_entry booking sg13g2_inv_1 $::other_model $booking]
+    lrange [answer $folder] 0 1
+} -match glob -result "1 {pisco: booking list FOLDER/cache/*.booking: entry was made from $other_model, and its source is now * (stale) (write_contributors compiles it again)}"
+
+test commands-booking-other-cell "the booking list of another cell under the model's digest is refused" -body {
+    set folder [booking_folder]
+    set path [booking_path $folder]
+    set booking [::pisco::ngspice::read_derived $path booking sg13g2_inv_1 [file rootname [file tail $path]]]
+    ::pisco::ngspice::write_atomic $path [::pisco::ngspice::derived_entry booking sg13g2_buf_8 [file rootname [file tail $path]] $booking]
+    lrange [answer $folder] 0 1
+} -match glob -result {1 {pisco: booking list FOLDER/cache/*.booking: entry holds the booking sg13g2_buf_8, not the booking sg13g2_inv_1 (write_contributors compiles it again)}}
+
+test commands-booking-missing "a model written again without its booking list is refused" -body {
+    set folder [booking_folder]
+    file delete [booking_path $folder]
+    lrange [answer $folder] 0 1
+} -match glob -result {1 {pisco: no booking list of contributor model FOLDER/contrib/sg13g2_inv_1.xml: FOLDER/cache/*.booking is missing (write_contributors compiles it with the model)}}
+
+test commands-booking-model-edited "a model edited after it was written is refused before its booking list is read" -body {
+    set folder [booking_folder]
+    set path [file join $folder contrib sg13g2_inv_1.xml]
+    ::pisco::ngspice::write_atomic $path [string map {<count>1</count> <count>2</count>} [read_text $path]]
+    lrange [answer $folder] 0 1
+} -result {1 {pisco: contributor model FOLDER/contrib/sg13g2_inv_1.xml: text does not match its sha256 digest (edited or cut off)}}
+
 test commands-cli-read-only "a leakage query creates no folder, also when it fails" -body {
     set folder [file join $::test_build empty_folder]
     file delete -force $folder

@@ -18,9 +18,10 @@ set unbalanced [dict create gate1 $gate bottom1 $bottom top1 {{10.001e-12 16.0e-
 
 proc hand_model {currents} {
     set deck_hash [::pisco::ngspice::hash $currents]
+    set result [dict create vdd {1.0 1.2} temp {0 100} currents $currents]
+    ::pisco::ngspice::write_atomic [::pisco::ngspice::cache_path $deck_hash] [::pisco::ngspice::entry $deck_hash $result]
+    ::pisco::tables::settle $deck_hash $result hand
     ::pisco::tables::forget
-    ::pisco::ngspice::write_atomic [::pisco::ngspice::cache_path $deck_hash] \
-        [::pisco::ngspice::entry $deck_hash [dict create vdd {1.0 1.2} temp {0 100} currents $currents]]
     return [dict create name hand inputs {A} three_state {} grid $::hand_grid states [list [dict create \
         vector {1} bus {} when A contributors [list [dict create count 1 lk_type channel \
             terminals {top1 {VDD 1} gate1 {A 1} bottom1 {VSS 0}} decks [dict create tt $deck_hash]]]]]]
@@ -177,6 +178,87 @@ test evaluate-extremes-every-state "every state and bus level of the eight cells
     }
     list $count $wrong
 } -result {1040 {}}
+
+# The evaluation as it stood before the booking list: every contributor instance of every
+# state walked in turn, each terminal interpolated by itself, and the largest terminal of each
+# instance taking the excess of the log values over the linear ones
+proc instance_walk {model process vdd temp} {
+    set grid [dict get $model grid]
+    set results {}
+    foreach state [dict get $model states] {
+        set currents [dict create VDD 0.0 VSS 0.0]
+        foreach pin [concat [dict get $model inputs] [dict keys [dict get $model three_state]]] { dict set currents $pin 0.0 }
+        set sources [::pisco::evaluate::sources $model $state]
+        set type_power {channel 0.0 gate_on 0.0 gate_off 0.0 junction 0.0}
+        foreach contributor [dict get $state contributors] {
+            set terminals [::pisco::tables::terminal_names $contributor]
+            set table [::pisco::tables::load [dict get $contributor decks $process] $grid $terminals]
+            set amps {}
+            set excess 0.0
+            set largest ""
+            foreach terminal $terminals {
+                set rows [dict get $table $terminal]
+                set value [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] $rows $vdd $temp]
+                set linear [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] $rows $vdd $temp linear]
+                dict set amps $terminal $value
+                set excess [expr {$excess + $value - $linear}]
+                if {$largest eq "" || abs($value) > abs([dict get $amps $largest])} { set largest $terminal }
+            }
+            dict set amps $largest [expr {[dict get $amps $largest] - $excess}]
+            set delivered 0.0
+            dict for {terminal value} $amps {
+                set pin [lindex [dict get $contributor terminals $terminal] 0]
+                set picoamps [expr {[dict get $contributor count] * $value * 1e12}]
+                dict set currents $pin [expr {[dict get $currents $pin] + $picoamps}]
+                if {$pin eq "VDD" || ([dict exists $sources $pin] && [dict get $sources $pin] eq "1")} {
+                    set delivered [expr {$delivered + $picoamps}]
+                }
+            }
+            set type [dict get $contributor lk_type]
+            dict set type_power $type [expr {[dict get $type_power $type] + $vdd * $delivered}]
+        }
+        dict set currents VSS [expr {-[dict get $currents VSS]}]
+        lappend results [dict create currents $currents power [::pisco::evaluate::power $vdd $sources $currents] type_power $type_power]
+    }
+    return $results
+}
+
+test evaluate-compiled-equals-walk "the booking list gives the 1556 currents, powers and type powers of the 130 states of the eight cells exactly as the instance walk, at 1.37 V and 52 C" -body {
+    set wrong {}
+    set count 0
+    foreach cell $eight_cells {
+        set model [::pisco::cell_model $cell]
+        foreach compiled [::pisco::evaluate::cell $model tt 1.37 52] walked [instance_walk $model tt 1.37 52] {
+            set name "$cell [::pisco::contrib::state_name $compiled]"
+            foreach key {currents type_power} {
+                if {[dict keys [dict get $compiled $key]] ne [dict keys [dict get $walked $key]]} { lappend wrong "$name: $key keys" }
+                dict for {label value} [dict get $walked $key] {
+                    incr count
+                    if {[dict get $compiled $key $label] != $value} { lappend wrong "$name $label: [dict get $compiled $key $label], walk $value" }
+                }
+            }
+            incr count
+            if {[dict get $compiled power] != [dict get $walked power]} { lappend wrong "$name power" }
+        }
+    }
+    list $count $wrong
+} -result {1556 {}}
+
+test evaluate-booking-distinct "sg13g2_mux4_1 interpolates each distinct deck terminal once: 18 decks for its 1064 contributor instances" -body {
+    set model [::pisco::cell_model sg13g2_mux4_1]
+    set instances 0
+    set hashes {}
+    foreach state [dict get $model states] {
+        foreach contributor [dict get $state contributors] {
+            incr instances
+            dict set hashes [dict get $contributor decks tt] [llength [::pisco::tables::terminal_names $contributor]]
+        }
+    }
+    set section [dict get [::pisco::evaluate::booking $model] sections tt]
+    set slots [::tcl::mathop::+ {*}[lmap {hash terminals} [dict get $section decks] {llength $terminals}]]
+    list $instances [dict size $hashes] [expr {[llength [dict get $section decks]] / 2}] \
+        [expr {$slots == [::tcl::mathop::+ {*}[dict values $hashes]]}]
+} -result {1064 18 18 1}
 
 test evaluate-kirchhoff-bus "VDD, input and Z currents of sg13g2_ebufn_2 add up to VSS in every state, and not without Z" -body {
     set wrong {}

@@ -428,16 +428,25 @@ proc ::pisco::contrib::seal {text} {
 
 # The text of a sealed file's bytes, or an error when the digest is missing or differs
 proc ::pisco::contrib::unseal {bytes} {
+    digest $bytes
+    return [encoding convertfrom utf-8 $bytes]
+}
+
+# Digest that a sealed file's bytes carry, once they are found to match it. The cell element
+# opens the file, so it is sought in the first kilobyte before the whole file, which a search
+# would otherwise turn from bytes into characters (30 ms for sg13g2_mux4_1).
+proc ::pisco::contrib::digest {bytes} {
     package require sha256
-    set at [string first <cell $bytes]
-    if {$at < 0 || ![regexp {^<cell( sha256="([0-9a-f]{64})")} [string range $bytes $at end] -> attribute digest]} {
+    set at [string first <cell [string range $bytes 0 1023]]
+    if {$at < 0} { set at [string first <cell $bytes] }
+    if {$at < 0 || ![regexp {^<cell( sha256="([0-9a-f]{64})")} [string range $bytes $at [expr {$at + 99}]] -> attribute digest]} {
         error "no sha256 digest on the cell element"
     }
     set body "[string range $bytes 0 $at+4][string range $bytes [expr {$at + 5 + [string length $attribute]}] end]"
     if {[::sha2::sha256 -hex $body] ne $digest} {
         error "text does not match its sha256 digest (edited or cut off)"
     }
-    return [encoding convertfrom utf-8 $bytes]
+    return $digest
 }
 
 # READ BACK

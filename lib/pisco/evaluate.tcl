@@ -1,5 +1,7 @@
 namespace eval ::pisco::evaluate {
     variable types {channel gate_on gate_off junction}
+    variable compiled           ;# booking list and the model it came from, by cell name
+    array set compiled {}
 }
 
 # Per-state currents of every pin and the state power of one cell at one PVT point inside
@@ -7,57 +9,210 @@ namespace eval ::pisco::evaluate {
 # of the cell. Power is in pW, and type_power splits it by contributor type. A three-state
 # output carries the current from its bus, which is zero while it drives.
 proc ::pisco::evaluate::cell {model process vdd temp} {
+    return [at_point [booking_of $model] $process $vdd $temp]
+}
+
+# The booking list of a model, compiled once for as long as the model stays the same
+proc ::pisco::evaluate::booking_of {model} {
+    variable compiled
+    set name [dict get $model name]
+    if {[info exists compiled($name)] && [lindex $compiled($name) 0] eq $model} {
+        return [lindex $compiled($name) 1]
+    }
+    set booking [booking $model]
+    set compiled($name) [list $model $booking]
+    return $booking
+}
+
+proc ::pisco::evaluate::forget {} {
+    variable compiled
+    array unset compiled
+}
+
+# BOOKING LIST
+
+# A cell compiled for evaluation. Its pins are VDD, VSS, the inputs, then a three-state
+# output. Each process section lists the distinct decks with their terminals, which number
+# the slots of the interpolated currents, and the distinct terms {slot count}, each one
+# terminal current times a contributor count. A state sums, for each pin, the terms booked
+# to it, and for each contributor adds VDD times its delivered current (its terms fed by VDD
+# or by a pin at 1) to the power of its type. Every sum keeps the order of the model's
+# contributors and terminals, so a state adds its currents as a walk over the model would.
+proc ::pisco::evaluate::booking {model} {
     variable types
     set name [dict get $model name]
+    set inputs [dict get $model inputs]
+    set buses [dict keys [dict get $model three_state]]
+    set pins [concat VDD VSS $inputs $buses]
+    set states [dict get $model states]
+    if {![llength $states]} { error "cell $name: the model has no state" }
+
+    set processes {}
+    foreach state $states {
+        foreach contributor [dict get $state contributors] {
+            foreach process [dict keys [dict get $contributor decks]] {
+                if {$process ni $processes} { lappend processes $process }
+            }
+        }
+    }
+
+    set sections {}
+    set lacking {}
+    foreach process $processes {
+        set decks {}
+        set base {}
+        set slot_count 0
+        set terms {}
+        set deliveries {}
+        set compiled_states {}
+        foreach state $states {
+            set label [::pisco::contrib::state_name $state]
+            set sources [sources $model $state]
+            set sums [lrepeat [llength $pins] {}]
+            set shares {}
+            foreach contributor [dict get $state contributors] {
+                if {![dict exists $contributor decks $process]} {
+                    dict set lacking $process $label
+                    break
+                }
+                set deck_hash [dict get $contributor decks $process]
+                set terminals [::pisco::tables::terminal_names $contributor]
+                if {![dict exists $base $deck_hash]} {
+                    dict set base $deck_hash $slot_count
+                    lappend decks $deck_hash $terminals
+                    incr slot_count [llength $terminals]
+                } elseif {[dict get $decks $deck_hash] ne $terminals} {
+                    error "cell $name, state $label: deck $deck_hash has the terminals {$terminals} here and {[dict get $decks $deck_hash]} elsewhere"
+                }
+                set type [lsearch -exact $types [dict get $contributor lk_type]]
+                if {$type < 0} { error "cell $name: contributor type '[dict get $contributor lk_type]' is not one of $types" }
+                set count [dict get $contributor count]
+                set slot [dict get $base $deck_hash]
+                set delivering {}
+                foreach terminal $terminals {
+                    set pin [lindex [dict get $contributor terminals $terminal] 0]
+                    set index [lsearch -exact $pins $pin]
+                    if {$index < 0} { error "cell $name, state $label: terminal $terminal names $pin, which is no pin of the cell" }
+                    set term [list $slot $count]
+                    if {![dict exists $terms $term]} { dict set terms $term [dict size $terms] }
+                    set term [dict get $terms $term]
+                    lset sums $index [concat [lindex $sums $index] $term]
+                    if {$pin eq "VDD" || ([dict exists $sources $pin] && [dict get $sources $pin] eq "1")} {
+                        lappend delivering $term
+                    }
+                    incr slot
+                }
+                if {![dict exists $deliveries $delivering]} { dict set deliveries $delivering [dict size $deliveries] }
+                lappend shares $type [dict get $deliveries $delivering]
+            }
+            if {[dict exists $lacking $process]} break
+            lappend compiled_states [list [dict get $state vector] [dict get $state bus] [dict get $state when] $sources $sums $shares]
+        }
+        if {![dict exists $lacking $process]} {
+            dict set sections $process [dict create decks $decks terms [concat {*}[dict keys $terms]] \
+                deliveries [dict keys $deliveries] states $compiled_states]
+        }
+    }
+    return [dict create name $name inputs $inputs buses $buses pins $pins grid [dict get $model grid] \
+        first [::pisco::contrib::state_name [lindex $states 0]] lacking $lacking sections $sections]
+}
+
+# Booking list of a contributor model file from the cache, where write_contributors keeps it
+# under the model's digest. Reading the model's bytes for the digest checks its seal, and no
+# element of it is read.
+proc ::pisco::evaluate::stored {path} {
+    if {![file readable $path]} { error "contributor model $path cannot be read" }
+    if {[catch {::pisco::contrib::digest [::pisco::ngspice::read_file $path]} digest]} {
+        error "contributor model $path: $digest"
+    }
+    set cell [file rootname [file tail $path]]
+    set entry [::pisco::ngspice::derived_path booking $digest]
+    if {![file exists $entry]} {
+        error "no booking list of contributor model $path: $entry is missing (write_contributors compiles it with the model)"
+    }
+    if {[catch {::pisco::ngspice::read_derived $entry booking $cell $digest} booking]} {
+        error "booking list $entry: $booking (write_contributors compiles it again)"
+    }
+    foreach key {name inputs buses pins grid first lacking sections} {
+        if {![dict exists $booking $key]} { error "booking list $entry holds no $key" }
+    }
+    return $booking
+}
+
+# Compiles the booking list of a model file just written and keeps it in the cache. An intact
+# entry stays, and a damaged one is moved to failed/ and compiled again.
+proc ::pisco::evaluate::keep {path label} {
+    set digest [::pisco::contrib::digest [::pisco::ngspice::read_file $path]]
+    set cell [file rootname [file tail $path]]
+    set entry [::pisco::ngspice::derived_path booking $digest]
+    if {[file exists $entry]} {
+        if {![catch {::pisco::ngspice::read_derived $entry booking $cell $digest} problem]} return
+        ::pisco::ngspice::discard $entry $digest $problem $label "compiled again"
+    }
+    set model [::pisco::contrib::read_model $path]
+    if {[dict get $model name] ne $cell} { error "contributor model $path holds [dict get $model name], not $cell" }
+    ::pisco::ngspice::write_atomic $entry [::pisco::ngspice::derived_entry booking $cell $digest [booking $model]]
+}
+
+# EVALUATION
+
+# Every state of a booking list at one point. Each slot is interpolated once and each term
+# worked out once, and each state adds up the terms that it names.
+proc ::pisco::evaluate::at_point {booking process vdd temp} {
+    variable types
+    set name [dict get $booking name]
     foreach value [list $vdd $temp] {
         if {![string is double -strict $value]} { error "cell $name: '$value' is not a number" }
     }
-    set grid [dict get $model grid]
+    set grid [dict get $booking grid]
     foreach value [list $vdd $temp] axis {vdd temp} unit {V C} label {VDD temperature} {
         set values [dict get $grid $axis]
         if {$value < [lindex $values 0] || $value > [lindex $values end]} {
             error "cell $name: $label $value $unit is outside the grid, [lindex $values 0] to [lindex $values end] $unit"
         }
     }
+    if {![dict exists $booking sections $process]} {
+        set label [expr {[dict exists $booking lacking $process] ? [dict get $booking lacking $process] : [dict get $booking first]}]
+        error "cell $name, state $label: contributor has no deck at process $process (characterise it first)"
+    }
+    set section [dict get $booking sections $process]
     set extrapolated [extrapolated $temp]
-    set inputs [dict get $model inputs]
 
-    # each distinct deck is interpolated once, whatever the number of its instances
-    set amps_by_deck {}
+    lassign [::pisco::tables::locate [dict get $grid vdd] $vdd] i u
+    lassign [::pisco::tables::locate [dict get $grid temp] $temp] j w
+    set amps {}
+    foreach {deck_hash terminals} [dict get $section decks] {
+        lappend amps {*}[terminal_currents [::pisco::tables::load $deck_hash $grid $terminals] $terminals $i $u $j $w]
+    }
+
+    set picoamps [lmap {slot count} [dict get $section terms] {expr {$count * [lindex $amps $slot] * 1e12}}]
+    set delivered [lmap terms [dict get $section deliveries] {
+        set sum 0.0
+        foreach term $terms { set sum [expr {$sum + [lindex $picoamps $term]}] }
+        set sum
+    }]
+
+    set pins [dict get $booking pins]
     set results {}
-    foreach state [dict get $model states] {
-        set currents [dict create VDD 0.0 VSS 0.0]
-        foreach pin [concat $inputs [dict keys [dict get $model three_state]]] { dict set currents $pin 0.0 }
-        set sources [sources $model $state]
-        set type_power {}
-        foreach type $types { dict set type_power $type 0.0 }
-        foreach contributor [dict get $state contributors] {
-            if {![dict exists $contributor decks $process]} {
-                error "cell $name, state [::pisco::contrib::state_name $state]: contributor has no deck at process $process (characterise it first)"
-            }
-            set deck_hash [dict get $contributor decks $process]
-            if {![dict exists $amps_by_deck $deck_hash]} {
-                dict set amps_by_deck $deck_hash [terminal_currents $contributor $process $grid $vdd $temp]
-            }
-            set count [dict get $contributor count]
-            set delivered 0.0
-            dict for {terminal value} [dict get $amps_by_deck $deck_hash] {
-                set pin [lindex [dict get $contributor terminals $terminal] 0]
-                set picoamps [expr {$count * $value * 1e12}]
-                dict set currents $pin [expr {[dict get $currents $pin] + $picoamps}]
-                if {$pin eq "VDD" || ([dict exists $sources $pin] && [dict get $sources $pin] eq "1")} {
-                    set delivered [expr {$delivered + $picoamps}]
-                }
-            }
-            set type [dict get $contributor lk_type]
-            if {![dict exists $type_power $type]} { error "cell $name: contributor type '$type' is not one of $types" }
-            dict set type_power $type [expr {[dict get $type_power $type] + $vdd * $delivered}]
+    foreach state [dict get $section states] {
+        lassign $state vector bus when sources sums shares
+        set currents [lmap terms $sums {
+            set sum 0.0
+            foreach term $terms { set sum [expr {$sum + [lindex $picoamps $term]}] }
+            set sum
+        }]
+        set parts {0.0 0.0 0.0 0.0}
+        foreach {type delivery} $shares {
+            lset parts $type [expr {[lindex $parts $type] + $vdd * [lindex $delivered $delivery]}]
         }
         # VSS is reported as the current leaving the cell
-        dict set currents VSS [expr {-[dict get $currents VSS]}]
-        lappend results [dict create vector [dict get $state vector] bus [dict get $state bus] \
-            when [dict get $state when] sources $sources currents $currents \
-            power [power $vdd $sources $currents] type_power $type_power extrapolated $extrapolated]
+        lset currents 1 [expr {-[lindex $currents 1]}]
+        set by_pin {}
+        foreach pin $pins value $currents { dict set by_pin $pin $value }
+        set type_power {}
+        foreach type $types part $parts { dict set type_power $type $part }
+        lappend results [dict create vector $vector bus $bus when $when sources $sources currents $by_pin \
+            power [power $vdd $sources $by_pin] type_power $type_power extrapolated $extrapolated]
     }
     return $results
 }
@@ -69,25 +224,23 @@ proc ::pisco::evaluate::extrapolated {temp} {
     return [expr {$temp < $low || $temp > $high}]
 }
 
-# Current into each terminal of one contributor. Log interpolation of each terminal alone
-# does not keep their sum between grid points (up to 1% of the largest terminal at mos_tt),
-# so the largest terminal takes the part of the sum that linear interpolation would not give,
-# and each state balances as well as its tables do.
-proc ::pisco::evaluate::terminal_currents {contributor process grid vdd temp} {
-    set deck_hash [dict get $contributor decks $process]
-    set table [::pisco::tables::load $deck_hash $grid [::pisco::tables::terminal_names $contributor]]
+# Current into each terminal of one deck in the located interval. Log interpolation of each
+# terminal alone does not keep their sum between grid points (up to 1% of the largest
+# terminal at mos_tt), so the largest terminal takes the part of the sum that linear
+# interpolation would not give, and each state balances as well as its tables do.
+proc ::pisco::evaluate::terminal_currents {table terminals i u j w} {
     set amps {}
     set excess 0.0
-    set largest ""
-    foreach terminal [::pisco::tables::terminal_names $contributor] {
-        set rows [dict get $table $terminal]
-        set value [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] $rows $vdd $temp]
-        set linear [::pisco::tables::interpolate [dict get $grid vdd] [dict get $grid temp] $rows $vdd $temp linear]
-        dict set amps $terminal $value
+    set largest -1
+    set index 0
+    foreach terminal $terminals {
+        lassign [::pisco::tables::interpolate_at [dict get $table $terminal] $i $u $j $w] value linear
+        lappend amps $value
         set excess [expr {$excess + $value - $linear}]
-        if {$largest eq "" || abs($value) > abs([dict get $amps $largest])} { set largest $terminal }
+        if {$largest < 0 || abs($value) > abs([lindex $amps $largest])} { set largest $index }
+        incr index
     }
-    dict set amps $largest [expr {[dict get $amps $largest] - $excess}]
+    lset amps $largest [expr {[lindex $amps $largest] - $excess}]
     return $amps
 }
 

@@ -1,3 +1,6 @@
+# tcllib's sha256 asks for sha256c before tcllibc, and that miss searches every package index
+# on auto_path (about 35 ms of each answer), so tcllibc is taken first
+catch {package require tcllibc}
 package require sha256
 
 namespace eval ::pisco::ngspice {
@@ -11,6 +14,7 @@ namespace eval ::pisco::ngspice {
     array set pool {}
     variable templates {}       ;# deck templates by name
     variable entry_format "pisco cache 1"
+    variable derived_format "pisco derived 1"
     variable lock {}            ;# path and text of the build folder lock this process holds
     variable lock_poll 250      ;# ms between looks at a lock held by another run
     variable lock_wake 0
@@ -231,13 +235,69 @@ proc ::pisco::ngspice::kept_name {deck_hash} {
 }
 
 # A bad entry is kept under failed/ beside a note that says what was wrong with it
-proc ::pisco::ngspice::discard {path deck_hash problem} {
-    variable pool
-    set kept [kept_name $deck_hash]
+proc ::pisco::ngspice::discard {path name problem label {then "run again"}} {
+    set kept [kept_name $name]
+    set extension [file extension $path]
     file mkdir [file dirname $kept]
-    file rename -force $path $kept.meas
+    file rename -force $path $kept$extension
     write_atomic $kept.note "cache entry $path: $problem\n"
-    puts stderr "$pool(label): cache entry $path was bad ($problem), moved to $kept.meas and run again"
+    puts stderr "$label: cache entry $path was bad ($problem), moved to $kept$extension and $then"
+}
+
+# DERIVED ENTRIES
+
+# An entry made from another file: a balanced table from a table entry, a booking list from a
+# contributor model. A format line, the kind and name, the SHA-256 of the source, the SHA-256
+# of the body, then the body (a dict) and a newline.
+proc ::pisco::ngspice::derived_path {kind name} {
+    variable build
+    return [file join $build cache $name.$kind]
+}
+
+proc ::pisco::ngspice::derived_entry {kind name source result} {
+    variable derived_format
+    set body $result\n
+    return "$derived_format\n$kind $name\nsource $source\nsha256 [hash $body]\n$body"
+}
+
+# Body of a derived entry made from the given source, or an error that says what is wrong.
+# The header is read line by line and the body as bytes, so that no search runs over the body.
+proc ::pisco::ngspice::read_derived {path kind name source} {
+    variable derived_format
+    if {![file exists $path]} { error "entry is missing" }
+    set channel [open $path rb]
+    set header {}
+    while {[llength $header] < 4 && [gets $channel line] >= 0} { lappend header $line }
+    set body [read $channel]
+    close $channel
+    if {![llength $header]} { error "entry is empty" }
+    lassign $header format named made digest
+    if {[llength $header] < 4 || ![regexp {^(\S+) (.*)$} $named -> held_kind held_name]
+            || ![regexp {^source (.*)$} $made -> held_source] || ![regexp {^sha256 (.*)$} $digest -> digest]} {
+        error "entry has no header of format, name, source and sha256 lines"
+    }
+    if {$format ne $derived_format} { error "entry starts with '$format', not '$derived_format'" }
+    if {$held_kind ne $kind || $held_name ne $name} { error "entry holds the $held_kind $held_name, not the $kind $name" }
+    if {[hash $body] ne $digest} { error "body does not match its SHA-256 (cut off or edited)" }
+    if {$held_source ne $source} { error "entry was made from $held_source, and its source is now $source (stale)" }
+    set result [string range $body 0 end-1]
+    check_dict $result
+    return $result
+}
+
+# SHA-256 that a table entry holds of its body, read from its header lines alone
+proc ::pisco::ngspice::entry_digest {path deck_hash} {
+    variable entry_format
+    if {![file exists $path]} { error "table entry $path is missing" }
+    set channel [open $path rb]
+    set lines {}
+    while {[llength $lines] < 3 && [gets $channel line] >= 0} { lappend lines $line }
+    close $channel
+    lassign $lines format deck digest
+    if {$format ne $entry_format || $deck ne "deck $deck_hash" || ![regexp {^sha256 ([0-9a-f]{64})$} $digest -> digest]} {
+        error "table entry $path has no header of format, deck and sha256 lines for deck $deck_hash"
+    }
+    return $digest
 }
 
 # FAULTS
@@ -460,7 +520,7 @@ proc ::pisco::ngspice::run_locked {jobs workers label batch_most} {
         set queued 1
         if {[file exists $path]} {
             if {[catch {read_entry $path $deck_hash} result]} {
-                discard $path $deck_hash $result
+                discard $path $deck_hash $result $label
             } else {
                 lset pool(results) $index $result
                 incr pool(cached)

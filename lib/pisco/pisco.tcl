@@ -228,6 +228,7 @@ proc ::pisco::reset {} {
     set ::pisco::iddq::results {}
     set ::pisco::capacitance::results {}
     ::pisco::tables::forget
+    ::pisco::evaluate::forget
 }
 
 # COMMANDS
@@ -329,7 +330,8 @@ proc ::define_cell {args} {
 }
 
 ::pisco::command char_leakage "builds every contributor table that the defined cells need" \
-    "one dc sweep over the grid per distinct contributor deck and process section" "cache entries in BUILD/cache" {
+    "one dc sweep over the grid per distinct contributor deck and process section" \
+    "each table as a cache entry in BUILD/cache, with the table closed by Kirchhoff's law beside it" {
     -process {kind processes default "the sections of the defined corners" help "process sections"}
     -jobs    {kind count default "the core count" help "ngspice runs at a time"}
 }
@@ -368,7 +370,7 @@ proc ::char_leakage {args} {
     }
     set results [::pisco::ngspice::run [dict values $decks] $jobs char_leakage $::pisco::tables::batch_most]
     foreach deck_hash [dict keys $decks] result $results {
-        ::pisco::tables::remember $deck_hash $result
+        ::pisco::tables::settle $deck_hash $result char_leakage
     }
     set ::pisco::cells $cells
     return [dict size $decks]
@@ -386,7 +388,8 @@ proc ::char_capacitance {args} {
     return [::pisco::capacitance::characterise $corners [dict values $::pisco::cells] [::pisco::jobs $options]]
 }
 
-::pisco::command write_contributors "writes one contributor model per defined cell" - "DIR/CELL.xml" {
+::pisco::command write_contributors "writes one contributor model per defined cell, and its booking list for bin/pisco leakage" - \
+    "DIR/CELL.xml, and the booking list compiled from it in BUILD/cache" {
     -dir {kind path required 1 help "output folder"}
 }
 proc ::write_contributors {args} {
@@ -399,7 +402,9 @@ proc ::write_contributors {args} {
     }
     file mkdir $dir
     dict for {name text} $texts {
-        ::pisco::ngspice::write_atomic [file join $dir $name.xml] $text
+        set path [file join $dir $name.xml]
+        ::pisco::ngspice::write_atomic $path $text
+        ::pisco::evaluate::keep $path write_contributors
     }
     return [dict keys $texts]
 }
@@ -568,7 +573,8 @@ proc ::check_power {args} {
     -build   {kind path value build help "folder that holds contrib and cache"}
 }
 
-# Rows of the CSV, reading the contributor model and the cached tables only
+# Rows of the CSV, reading the model's bytes for their digest, its booking list and the
+# balanced tables, and neither the model's elements nor the tables as simulated
 proc ::pisco::leakage {args} {
     set options [arguments leakage $args]
     define_kit ihp-sg13g2 -build [dict get $options build]
@@ -580,11 +586,9 @@ proc ::pisco::leakage {args} {
         }
         error "leakage: cell $cell of the kit has not been characterised (no contributor model $path)"
     }
-    set model [::pisco::contrib::read_model $path]
-    set results [::pisco::evaluate::cell $model [dict get $options process] [dict get $options vdd] [dict get $options temp]]
-    set inputs [dict get $model inputs]
-    set buses [dict keys [dict get $model three_state]]
-    set pins [concat VDD VSS $inputs $buses]
+    set booking [::pisco::evaluate::stored $path]
+    set results [::pisco::evaluate::at_point $booking [dict get $options process] [dict get $options vdd] [dict get $options temp]]
+    set pins [dict get $booking pins]
     set rows [list [join [concat when bus power_pW [lmap pin $pins {string cat $pin _pA}] extrapolated] ,]]
     foreach result $results {
         set row [list [dict get $result when] [dict get $result bus] [format %.6g [dict get $result power]]]

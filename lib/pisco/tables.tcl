@@ -1,6 +1,8 @@
 namespace eval ::pisco::tables {
-    variable loaded             ;# parsed tables by deck hash
+    variable loaded             ;# tables as parsed, by deck hash
     array set loaded {}
+    variable balanced           ;# tables closed by Kirchhoff's law, by deck hash
+    array set balanced {}
     variable checked            ;# currents that passed the checks, by deck hash, axes and terminals
     array set checked {}
     variable most_points 401    ;# of one axis, so that every sweep is bounded
@@ -454,6 +456,14 @@ proc ::pisco::tables::locate {axis x} {
 proc ::pisco::tables::interpolate {volts temps rows vdd temp {rule auto}} {
     lassign [locate $volts $vdd] i u
     lassign [locate $temps $temp] j w
+    lassign [interpolate_at $rows $i $u $j $w] value linear
+    if {$rule eq "linear"} { return $linear }
+    return $value
+}
+
+# The value by the rule above and the linear one inside the located interval, so that a point
+# is located once for many tables and the four corners are read once for both
+proc ::pisco::tables::interpolate_at {rows i u j w} {
     set f00 [lindex $rows $j $i]
     set f01 [lindex $rows $j [expr {$i + 1}]]
     set f10 [lindex $rows [expr {$j + 1}] $i]
@@ -463,37 +473,107 @@ proc ::pisco::tables::interpolate {volts temps rows vdd temp {rule auto}} {
     }
     # a grid point returns its own value, not exp(log(value))
     if {($u == 0 || $u == 1) && ($w == 0 || $w == 1)} {
-        return [lindex $rows [expr {$j + int($w)}] [expr {$i + int($u)}]]
+        set value [lindex $rows [expr {$j + int($w)}] [expr {$i + int($u)}]]
+        return [list $value $value]
     }
+    set linear [expr {(1 - $w) * ((1 - $u) * $f00 + $u * $f01) + $w * ((1 - $u) * $f10 + $u * $f11)}]
     set positive [expr {$f00 > 0 && $f01 > 0 && $f10 > 0 && $f11 > 0}]
     set negative [expr {$f00 < 0 && $f01 < 0 && $f10 < 0 && $f11 < 0}]
-    if {($positive || $negative) && $rule ne "linear"} {
+    if {$positive || $negative} {
         set sign [expr {$positive ? 1.0 : -1.0}]
         set g [expr {(1 - $w) * ((1 - $u) * log(abs($f00)) + $u * log(abs($f01))) \
                      + $w * ((1 - $u) * log(abs($f10)) + $u * log(abs($f11)))}]
-        return [expr {$sign * exp($g)}]
+        return [list [expr {$sign * exp($g)}] $linear]
     }
-    return [expr {(1 - $w) * ((1 - $u) * $f00 + $u * $f01) + $w * ((1 - $u) * $f10 + $u * $f11)}]
+    return [list $linear $linear]
 }
 
-# Currents by terminal of one deck, from memory or from the cache. The table must have
-# been built on the grid of the model asking for it, for the same terminals.
+# BALANCED TABLES
+
+# Currents by terminal of one deck, balanced, from memory or from the balanced entry in the
+# cache. The table must have been built on the grid of the model asking for it, for the same
+# terminals. A read-only load never opens the table entry beyond its header, and a balanced
+# entry that is missing, damaged or made from another table entry is an error.
 proc ::pisco::tables::load {deck_hash grid terminals} {
     variable loaded
+    variable balanced
     variable checked
     set key [list $deck_hash [dict get $grid vdd] [dict get $grid temp] $terminals]
     if {[info exists checked($key)]} { return $checked($key) }
-    set path [::pisco::ngspice::cache_path $deck_hash]
-    if {![info exists loaded($deck_hash)]} {
-        if {![file exists $path]} { error "no table for deck $deck_hash: $path is missing (run char_leakage)" }
-        if {[catch {::pisco::ngspice::read_entry $path $deck_hash} result]} { error "table $path: $result" }
-        set loaded($deck_hash) $result
+    if {[info exists balanced($deck_hash)]} {
+        set path [balanced_path $deck_hash]
+    } elseif {[info exists loaded($deck_hash)]} {
+        set path [::pisco::ngspice::cache_path $deck_hash]
+        if {[catch {closed $loaded($deck_hash)} result]} { error "table $path: $result" }
+        set balanced($deck_hash) $result
+    } else {
+        set path [balanced_path $deck_hash]
+        if {![file exists $path]} { error "no balanced table for deck $deck_hash: $path is missing (run char_leakage)" }
+        if {[catch {stored $deck_hash} result]} { error "balanced table $path: $result (run char_leakage)" }
+        set balanced($deck_hash) $result
     }
-    if {[catch {currents $loaded($deck_hash) $grid $terminals} table]} { error "table $path: $table" }
+    if {[catch {currents $balanced($deck_hash) $grid $terminals} table]} { error "table $path: $table" }
     set checked($key) $table
     return $table
 }
 
+proc ::pisco::tables::balanced_path {deck_hash} {
+    return [::pisco::ngspice::derived_path balanced $deck_hash]
+}
+
+# The balanced entry of a deck, checked against the digest that its table entry holds now
+proc ::pisco::tables::stored {deck_hash} {
+    set source [::pisco::ngspice::entry_digest [::pisco::ngspice::cache_path $deck_hash] $deck_hash]
+    return [::pisco::ngspice::read_derived [balanced_path $deck_hash] balanced $deck_hash $source]
+}
+
+# Balanced table of one deck from its table entry, kept in the cache beside it. An intact
+# entry made from the present table entry stays, and a damaged or stale one is moved to
+# failed/ and made again, as a characterisation run does with a table entry.
+proc ::pisco::tables::settle {deck_hash result label} {
+    variable balanced
+    variable checked
+    array unset checked [list $deck_hash *]
+    set path [balanced_path $deck_hash]
+    if {[file exists $path]} {
+        if {![catch {stored $deck_hash} table]} {
+            set balanced($deck_hash) $table
+            return
+        }
+        ::pisco::ngspice::discard $path $deck_hash $table $label "made again"
+    }
+    set raw_path [::pisco::ngspice::cache_path $deck_hash]
+    if {[catch {closed $result} table]} { error "table $raw_path: $table" }
+    set source [::pisco::ngspice::entry_digest $raw_path $deck_hash]
+    ::pisco::ngspice::write_atomic $path [::pisco::ngspice::derived_entry balanced $deck_hash $source $table]
+    set balanced($deck_hash) $table
+}
+
+# A table result with every row of its own axes, closed by Kirchhoff's law
+proc ::pisco::tables::closed {result} {
+    foreach key {vdd temp currents} {
+        if {![dict exists $result $key]} { error "it holds no $key" }
+    }
+    set table [dict get $result currents]
+    if {[catch {dict keys $table}]} { error "its currents are not a dict" }
+    set rows [shape $table [llength [dict get $result temp]] [llength [dict get $result vdd]]]
+    return [dict replace $result currents [balance $table {*}$rows]]
+}
+
+proc ::pisco::tables::shape {table row_count column_count} {
+    dict for {terminal rows} $table {
+        if {[llength $rows] != $row_count} { error "terminal $terminal has [llength $rows] rows, not $row_count" }
+        foreach row $rows {
+            if {[llength $row] != $column_count} {
+                error "terminal $terminal has a row of [llength $row] values, not $column_count"
+            }
+        }
+    }
+    return [list $row_count $column_count]
+}
+
+# A balanced table checked against the model's grid and the contributor's terminals. Its rows
+# were counted when it was made, and its digest holds them since.
 proc ::pisco::tables::currents {result grid terminals} {
     foreach key {vdd temp currents} {
         if {![dict exists $result $key]} { error "it holds no $key" }
@@ -510,17 +590,7 @@ proc ::pisco::tables::currents {result grid terminals} {
     if {[lsort $held] ne [lsort $terminals]} {
         error "it holds the terminals {$held}, the contributor has {$terminals}"
     }
-    set row_count [llength [dict get $grid temp]]
-    set column_count [llength [dict get $grid vdd]]
-    dict for {terminal rows} $table {
-        if {[llength $rows] != $row_count} { error "terminal $terminal has [llength $rows] rows, not $row_count" }
-        foreach row $rows {
-            if {[llength $row] != $column_count} {
-                error "terminal $terminal has a row of [llength $row] values, not $column_count"
-            }
-        }
-    }
-    return [balance $table $row_count $column_count]
+    return $table
 }
 
 # The terminal currents of a contributor sum to zero by Kirchhoff's law, but ngspice resolves
@@ -580,14 +650,18 @@ proc ::pisco::tables::same_axis {held wanted} {
 
 proc ::pisco::tables::remember {deck_hash table} {
     variable loaded
+    variable balanced
     variable checked
     set loaded($deck_hash) $table
+    unset -nocomplain balanced($deck_hash)
     array unset checked [list $deck_hash *]
 }
 
 proc ::pisco::tables::forget {} {
     variable loaded
+    variable balanced
     variable checked
     array unset loaded
+    array unset balanced
     array unset checked
 }

@@ -84,7 +84,7 @@ char_leakage [-process PROCESSES] [-jobs COUNT]
 | `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
 
 Simulates: one dc sweep over the grid per distinct contributor deck and process section.
-Writes: cache entries in BUILD/cache.
+Writes: each table as a cache entry in BUILD/cache, with the table closed by Kirchhoff's law beside it.
 
 ## char_capacitance
 
@@ -104,7 +104,7 @@ Writes: cache entries in BUILD/cache.
 
 ## write_contributors
 
-Writes one contributor model per defined cell.
+Writes one contributor model per defined cell, and its booking list for bin/pisco leakage.
 
 ```
 write_contributors -dir PATH
@@ -115,7 +115,7 @@ write_contributors -dir PATH
 | `-dir` | a file or folder | required | output folder |
 
 Simulates: nothing.
-Writes: DIR/CELL.xml.
+Writes: DIR/CELL.xml, and the booking list compiled from it in BUILD/cache.
 
 ## write_liberty
 
