@@ -4,11 +4,11 @@ PISCO characterises the state-dependent leakage of IHP sg13g2_stdcell cells with
 
 It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of production characterisers. A flow is a Tcl script of those commands, run by `bin/pisco FLOW.tcl`. Every command, with its options, units, defaults, and what it simulates and writes, is listed in [doc/commands.md](doc/commands.md), and `bin/pisco help COMMAND` or `COMMAND -help` inside a flow prints its synopsis. Only the `char_*` commands simulate.
 
-Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/`, `pisco.log`, where a failed flow leaves its Tcl stack, and `pisco.lock` while a run lasts. When the log cannot be written (a read-only build folder), the stack is printed on stderr instead and the error line says so.
+Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck, beside it the deck's table closed by Kirchhoff's law, and the booking list of each contributor model, named by the model's SHA-256), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/`, `pisco.log`, where a failed flow leaves its Tcl stack, and `pisco.lock` while a run lasts. When the log cannot be written (a read-only build folder), the stack is printed on stderr instead and the error line says so.
 
 Each `char_*` command holds a lock on its build folder (`BUILD/pisco.lock`) from before it reads the cache until its runs end, also when they fail. The lock holds the pid, the start time of the process from `/proc` and the host name. A second flow into the same folder prints one line that names the folder and the process that holds the lock and waits until the lock is free, so two `make lib` runs into one folder take turns and the second reads what the first ran. A lock left by a killed run on this host (its pid no longer runs, or runs with another start time) is taken over with a line that says so, and a lock of another host is always waited for. The lock is written under a name of the process and linked into place, so a run killed at any moment leaves either no lock or a whole one. A lock file that is empty or garbled, which no run leaves, stops the command at once with an error that names the file, which must then be removed by hand. An error inside the runner, such as a failed run whose deck cannot be moved to `failed/`, ends the command with `LABEL: the runner stopped: ...` once the ngspice runs already started have ended, and nothing of the failed run is cached.
 
-The contributor decks of one process section run up to ten to an ngspice run, so that the models load once for ten decks, and each deck keeps its own cache entry under its own hash. The decks of a batch iterate together until the slowest has converged, so an entry can differ from the deck's single run, or from a run in another batch, by up to about one Newton tolerance (0.1% of the current plus 1e-15 A). A cold build splits the decks by their count alone and gives the same entries on any machine, but a deck that ran beside other decks on a warm cache can hold other last digits. A table is closed by Kirchhoff's law when it is loaded: the largest terminal takes the residual that ngspice leaves (at most 1.24e-15 A over the 300 tables of `make lib` at f9a9eef), and a residual beyond 1e-14 A plus 1e-6 of the largest current stops the load.
+The contributor decks of one process section run up to ten to an ngspice run, so that the models load once for ten decks, and each deck keeps its own cache entry under its own hash. The decks of a batch iterate together until the slowest has converged, so an entry can differ from the deck's single run, or from a run in another batch, by up to about one Newton tolerance (0.1% of the current plus 1e-15 A). A cold build splits the decks by their count alone and gives the same entries on any machine, but a deck that ran beside other decks on a warm cache can hold other last digits. `char_leakage` closes each table by Kirchhoff's law and keeps the result as a balanced entry beside the table's own: the largest terminal takes the residual that ngspice leaves (at most 1.24e-15 A over the 300 tables of `make lib` at f9a9eef), and a residual beyond 1e-14 A plus 1e-6 of the largest current stops the command. The balanced entry holds the SHA-256 of the table entry it was made from and of its own body. Every evaluation reads the balanced entries, and one that is missing, damaged or made from an older table entry is an error there, while `char_leakage` moves it to `failed/` and makes it again.
 
 ## Set-up
 
@@ -129,7 +129,7 @@ bin/pisco leakage -cell sg13g2_nor4_2 -process tt -vdd 1.2 -temp 25
 
 It prints a header line and one CSV row per state. The columns are `when,bus,power_pW,VDD_pA,VSS_pA`, then the current into each input in the cell's pin order (`A_pA` and so on), then the current into each three-state output (`Z_pA`), then `extrapolated`. VDD, input and output currents flow into the cell and VSS is the current leaving it, so VDD plus the inputs and outputs equals VSS. A state in which a three-state output is disabled has two rows, with `bus` 0 and 1: the output sits on a bus that another driver holds at that level, and its current is the one from the bus. `bus` is empty in the other rows, whose output current is 0. The power of a row is VDD times the current from every source at 1, the bus included, and Liberty takes the greater of the two bus rows. For sg13g2_ebufn_2 the query prints six rows. `extrapolated` is 1 when the temperature lies outside -40 to 125 C (`extrapolated_outside_C` of `spec/limits`) and 0 inside that range, the ends included. The kit's device models are used there beyond the temperature range of its corners. The value still comes from our own tables, and the unseen points at -52 C and 147.5 C check it like any other.
 
-The command reads the contributor model in `BUILD/contrib` and the cached tables in `BUILD/cache`, runs no simulation and creates no folder. A bad option, a cell that is not in the kit, a kit cell that no flow has characterised into `BUILD/contrib` (the two get different messages), a point outside the grid (0.9 to 1.8 V, -55 to 150 C), a missing or damaged table or model, or an output that cannot be written (a full disk) gives an error and a non-zero exit. A reader that closes the pipe early (`| head -1`) has what it asked for, so the query then ends quietly with status 0.
+`write_contributors` compiles each model it writes into a booking list: for every process section the distinct deck terminals of the cell, and for every state and bus level the terms that add up to each pin current and to the power of each contributor type. It keeps the list in `BUILD/cache` under the model's SHA-256, with the SHA-256 of its own body. An evaluation interpolates each distinct deck terminal once and forms every state from those values, so its cost grows with the number of distinct tables, not with the number of states (sg13g2_mux4_1 has 1,064 contributor instances over its 64 states but 18 distinct decks). The query reads the bytes of the contributor model in `BUILD/contrib` to check its seal and digest, then the booking list and the balanced tables in `BUILD/cache`. It reads neither the model's elements nor the tables as simulated, runs no simulation and creates no folder. A booking list that is missing, damaged or made from another model is an error, and `write_contributors` compiles it again. A bad option, a cell that is not in the kit, a kit cell that no flow has characterised into `BUILD/contrib` (the two get different messages), a point outside the grid (0.9 to 1.8 V, -55 to 150 C), a missing or damaged table, booking list or model, or an output that cannot be written (a full disk) gives an error and a non-zero exit. A reader that closes the pipe early (`| head -1`) has what it asked for, so the query then ends quietly with status 0.
 
 ## Datasheet
 
