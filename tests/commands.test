@@ -598,6 +598,12 @@ test commands-booking-model-edited "a model edited after it was written is refus
     lrange [answer $folder] 0 1
 } -result {1 {pisco: contributor model FOLDER/contrib/sg13g2_inv_1.xml: text does not match its sha256 digest (edited or cut off)}}
 
+test commands-cli-no-index-search "bin/pisco reads the package indexes of pisco, tcllibc and sha256 alone, and no other of tcllib's" -body {
+    set flow [file join $::test_build packages.tcl]
+    ::pisco::ngspice::write_atomic $flow {puts [list [expr {"struct::list" in [package names]}] $::sha2::accel(critcl)]}
+    cli $flow
+} -result {0 {0 1}}
+
 test commands-cli-read-only "a leakage query creates no folder, also when it fails" -body {
     set folder [file join $::test_build empty_folder]
     file delete -force $folder
