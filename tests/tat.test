@@ -265,6 +265,14 @@ test tat-option-writes-nothing {the script refuses a bad value before it writes 
     list $status [lindex [split $message \n] 0] [file exists $folder]
 } -result {1 {tat: -repeats needs a positive integer up to 1024, got 'none'} 0}
 
+test tat-option-unknown-cell {a cell that the kit lacks is refused before anything is written} -body {
+    set folder [file join $::test_build tat-nokit]
+    file delete -force $folder
+    set status [catch {exec [info nameofexecutable] [file join $::tests_dir .. tools tat.tcl] -cell sg13g2_nokit_1 \
+        -dir [file join $folder dir] -report [file join $folder report]} message]
+    list $status [lindex [split $message \n] end] [file exists $folder]
+} -result {1 {tat: sg13g2_nokit_1 is not a cell of the kit} 0}
+
 test tat-side-fails {a side that fails stops the benchmark with its own message} -body {
     set folder [file join $::test_build tat-no-states]
     file delete -force $folder

@@ -459,7 +459,7 @@ proc ::tat::added_side {options} {
 proc ::tat::child {side options keys} {
     set arguments [list $side]
     dict for {key value} $options { lappend arguments -$key $value }
-    puts stderr "tat: $side side [dict get $options cell]"
+    puts stderr "tat: $side side, [join [dict get $options cell]]"
     if {[catch {exec [info nameofexecutable] [file join $::tat::home tools tat.tcl] {*}$arguments 2>@ stderr} output]} {
         set problem [lsearch -all -inline -glob [split $output \n] "tat: *"]
         error "the $side side failed: [expr {[llength $problem] ? [join $problem \n] : $output}]"
