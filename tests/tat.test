@@ -300,7 +300,7 @@ proc plain_median {values} {
 proc report_faults {text csv} {
     set faults {}
     set lines [split $text \n]
-    if {![regexp {^.+, commit \S+$} [lindex $lines 0]]} { lappend faults "first line '[lindex $lines 0]'" }
+    if {![regexp {^.+, commit (\S+|outside git)$} [lindex $lines 0]]} { lappend faults "first line '[lindex $lines 0]'" }
 
     # end to end
     foreach {label name} {
@@ -353,12 +353,12 @@ proc report_faults {text csv} {
         if {![agrees $direct $mean]} { lappend faults "$cell direct $direct, worked $mean" }
         if {![agrees $evaluation $eval_ms]} { lappend faults "$cell evaluation $evaluation, worked $eval_ms" }
         if {![agrees $answer [expr {1000 * $median}]]} { lappend faults "$cell answer $answer, worked $median" }
-        if {$eval_ms > 0 && ![agrees $flow [expr {$mean / ($eval_ms / 1000)}]]} { lappend faults "$cell flow ratio $flow" }
+        if {$eval_ms > 0 && ![agrees $flow [expr {$mean / ($eval_ms / 1000.0)}]]} { lappend faults "$cell flow ratio $flow" }
         if {![agrees $answer_ratio [expr {$mean / $median}]]} { lappend faults "$cell answer ratio $answer_ratio" }
 
         # verdicts
         if {$target ne "-"} {
-            set verdict [expr {$eval_ms > 0 && $mean / ($eval_ms / 1000) >= $target ? "met" : "missed"}]
+            set verdict [expr {$eval_ms > 0 && $mean / ($eval_ms / 1000.0) >= $target ? "met" : "missed"}]
             if {![regexp -line "^  $verdict: [string map {. \\.} $cell] flow ratio" $text]} { lappend faults "$cell flow not $verdict" }
         }
         set verdict [expr {$mean / $median >= 3 ? "met" : "missed"}]
@@ -383,7 +383,7 @@ proc report_faults {text csv} {
         incr state_sum $states
         if {$states != $text_states || $flow ne $text_flow || $answer_ratio ne $text_answer_ratio} { lappend faults "CSV row $cell" }
         if {![agrees $text_direct $direct] || ![agrees $text_evaluation $evaluation]} { lappend faults "CSV times of $cell" }
-        if {$evaluation > 0 && ![agrees $flow [expr {$direct / ($evaluation / 1000)}]]} { lappend faults "CSV flow ratio of $cell" }
+        if {$evaluation > 0 && ![agrees $flow [expr {$direct / ($evaluation / 1000.0)}]]} { lappend faults "CSV flow ratio of $cell" }
     }
     if {[llength $csv_lines] - 2 != [dict size $rows]} { lappend faults "CSV has [expr {[llength $csv_lines] - 2}] cells" }
     lassign [split [lindex $csv_lines end] ,] cell states direct evaluation flow answer_ratio
@@ -391,6 +391,56 @@ proc report_faults {text csv} {
     if {![agrees $direct $brute] || ![agrees $evaluation [expr {1000 * $contributor}]]} { lappend faults "CSV times of all" }
     if {![agrees $flow [expr {$brute / $contributor}]]} { lappend faults "CSV ratio of all" }
     return $faults
+}
+
+# The report of the case files' CPU times, as the parent writes it
+proc case_report {} {
+    set contributor [cpu_case contributor contributor.out {tables points evaluation,cell_a evaluation,cell_b}]
+    set cases [dict create cell_a {16 added_a.out answers_a.txt} cell_b {64 added_b.out answers_b.txt}]
+    set runs {}
+    set by_cell {}
+    set cell_states {}
+    dict for {cell case} $cases {
+        lassign $case states added answers
+        set direct [dict values [cpu_case added $added {run1 run2 run3 run4 run5}]]
+        set evaluation [dict get $contributor evaluation,$cell]
+        dict set runs $cell [dict create direct $direct evaluation $evaluation answer [answer_case $answers]]
+        dict set by_cell $cell [::tat::cell_figures $states $direct $evaluation 500 [answer_case $answers]]
+        dict set cell_states $cell states [lrepeat $states {{0 0 0 0} {}}]
+    }
+    set errors [::tat::errors {{tt 1.20 25}} [dict create x [list [list [one_state 104.0]]]] $::error_reference 5 2]
+    set grid [dict create vdd [::pisco::tables::axis 0.9 1.8 0.05] temp [::pisco::tables::axis -55 150 5] vdd_step 0.05 temp_step 5]
+    set help_runs {0.070 0.072 0.071 0.069 0.075}
+    set context [dict create command "tclsh tools/tat.tcl" commit 0123abc cells {cell_a cell_b} default_cells {cell_a cell_b} \
+        options [::tat::options {}] ticks 100 points [::tat::points] tables [dict get $contributor tables] \
+        points_cpu [dict get $contributor points] brute_cpu [dict get [cpu_case direct direct.out brute] brute] \
+        by_cell $by_cell runs $runs help_runs $help_runs help [::tat::median $help_runs] errors $errors grid $grid \
+        cell_states $cell_states]
+    return [::tat::report $context]
+}
+
+test tat-report-made-up {the report of the case files passes the check of the committed report} -body {
+    report_faults {*}[case_report]
+} -result {}
+
+test tat-report-made-up-lines {the report of the case files prints the hand-worked figures and verdicts} -body {
+    set text [lindex [case_report] 0]
+    lmap pattern {
+        {^  break-even: 17 points}
+        {^  ratio brute force / contributor +7\.41$}
+        {^  cell_a +16 +0\.600 +1\.500 +400\.0 +67 +150\.0 +4\.00$}
+        {^  missed: cell_b flow ratio 225\.0 < 305 .* at most 2\.951 ms$}
+        {^  missed: cell_b answer ratio 2\.25 < 3: .* is 71\.0 ms, and 300\.0 ms is needed$}
+        {^  The shortest time read from /proc, 0\.50 s \(evaluation of the 125 points\), is 50 ticks, so one tick is 2% of it\.$}
+    } { regexp -line -- $pattern $text }
+} -result {1 1 1 1 1 1}
+
+test tat-report-made-up-csv {the CSV of the case files} -body {
+    lindex [case_report] 1
+} -result {cell,states,direct_cpu_s,evaluation_ms,flow_ratio,answer_ratio
+cell_a,16,0.6,1.5,400.0,4.00
+cell_b,64,0.9,4,225.0,2.25
+all,80,300.00,40500,7.41,
 }
 
 test tat-report-figures {every ratio and the break-even of the committed reports against the CPU times they print} -body {

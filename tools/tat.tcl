@@ -563,6 +563,24 @@ because bin/pisco leakage answers one cell at one point."
     lappend lines "  help is bin/pisco help leakage, which starts tclsh and loads the package but evaluates nothing." \
         "  The first direct run of a cell also hashes the kit's model files for the cache key, which its later runs take from memory."
 
+    # tick resolution of the shortest time read from /proc
+    set shortest [list $points_cpu "evaluation of the $count points"]
+    foreach cell $cells {
+        set times [list [dict get $runs $cell evaluation] "evaluation of $cell"]
+        foreach run [dict get $runs $cell direct] { lappend times $run "a direct run of $cell" }
+        foreach {seconds label} $times {
+            if {$seconds < [lindex $shortest 0]} { set shortest [list $seconds $label] }
+        }
+    }
+    lassign $shortest seconds label
+    set tick_count [expr {round($seconds * $ticks)}]
+    if {$tick_count} {
+        lappend lines [format "  The shortest time read from /proc, %.2f s (%s), is %d ticks, so one tick is %.0f%% of it." \
+            $seconds $label $tick_count [expr {100.0 / $tick_count}]]
+    } else {
+        lappend lines "  The shortest time read from /proc ($label) is under one tick."
+    }
+
     # TARGETS
     set met {}
     set missed {}
@@ -598,8 +616,9 @@ because bin/pisco leakage answers one cell at one point."
     lappend lines "" "WORST ERROR of the contributor side against the brute-force runs at the $count points"
     lappend lines "  [dict get $errors compared] values (every state, pin and state power), limit $percent% or $floor pA, $floor pA x VDD for power"
     lappend lines "  worst: [::pisco::check::worst_text [dict get $errors worst]]"
+    lappend lines "  worst of each cell:"
     dict for {cell item} [dict get $errors by_cell] {
-        lappend lines "  [::pisco::check::worst_text $item]"
+        lappend lines "    [::pisco::check::worst_text $item]"
     }
     lappend lines "  values beyond the limit: [dict get $errors beyond] of [dict get $errors compared]"
     set on_volts [lmap vdd $volts { if {![::pisco::check::on_grid $vdd [dict get $grid vdd]]} continue; set vdd }]
