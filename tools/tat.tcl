@@ -441,6 +441,9 @@ proc ::tat::added_side {options} {
     lassign $added process vdd temp
     set line [list tat-cpu added]
     clock_ticks
+
+    # the cache key hashes the kit's model files once a process, which no direct run needs
+    ::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}
     for {set run 1} {$run <= [dict get $options repeats]} {incr run} {
         file delete -force [file join $build cache]
         set start [cpu]
@@ -561,7 +564,7 @@ because bin/pisco leakage answers one cell at one point."
     }
     lappend lines [format "  help       %-16s %4d runs  %s" - $repeats $help_runs]
     lappend lines "  help is bin/pisco help leakage, which starts tclsh and loads the package but evaluates nothing." \
-        "  The first direct run of a cell also hashes the kit's model files for the cache key, which its later runs take from memory."
+        "  The cache key of the direct runs hashes the kit's model files before the first run, and no run counts it."
 
     # tick resolution of the shortest time read from /proc
     set shortest [list $points_cpu "evaluation of the $count points"]
