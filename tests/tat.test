@@ -247,7 +247,8 @@ foreach {name words message} {
     no-value  {-repeats}           {-repeats needs a value}
     twice     {-jobs 2 -jobs 3}    {-jobs is given twice}
     zero      {-jobs 0}            {-jobs needs a positive integer up to 1024, got '0'}
-    decimal   {-evaluations 2.5}   {-evaluations needs a positive integer up to 1024, got '2.5'}
+    decimal   {-evaluations 2.5}   {-evaluations needs a positive integer up to 100000, got '2.5'}
+    too-many  {-evaluations 100001} {-evaluations needs a positive integer up to 100000, got '100001'}
     cell      {-cell ../sg13g2}    {-cell needs a letter or underscore, then letters, digits and underscores, got '../sg13g2'}
     same-cell {-cell {sg13g2_inv_1 sg13g2_inv_1}} {-cell needs each value once, got 'sg13g2_inv_1 sg13g2_inv_1'}
     empty-dir {-dir {}}            {-dir needs a path that is not empty, got ''}
@@ -256,6 +257,10 @@ foreach {name words message} {
         ::tat::options $words
     } -returnCodes error -result "$message\n$::tat::usage"
 }
+
+test tat-option-most-evaluations {100000 evaluations, past the job limit, are taken} -body {
+    dict get [::tat::options {-evaluations 100000}] evaluations
+} -result 100000
 
 test tat-option-writes-nothing {the script refuses a bad value before it writes anything} -body {
     set folder [file join $::test_build tat-bad-option]

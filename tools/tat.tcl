@@ -17,7 +17,8 @@ namespace eval ::tat {
 
     variable usage "usage: tclsh tools/tat.tcl \[-cell NAMES\] \[-jobs N\] \[-repeats N\] \[-evaluations N\] \[-dir DIR\] \[-report DIR\]"
     variable defaults {cell {} jobs 2 repeats 5 evaluations 500 dir build/tat report reports}
-    variable kinds {cell names jobs count repeats count evaluations count dir path report path}
+    variable kinds {cell names jobs count repeats count evaluations repeat dir path report path}
+    variable most_evaluations 100000
 }
 
 # OPTIONS
@@ -36,12 +37,22 @@ proc ::tat::options {arguments} {
         if {![llength $arguments]} { error "$word needs a value\n$usage" }
         if {[dict exists $given $key]} { error "$word is given twice\n$usage" }
         set arguments [lassign $arguments text]
-        if {[catch {::pisco::value [dict get $kinds $key] $text} value]} {
+        if {[catch {value [dict get $kinds $key] $text} value]} {
             error "$word needs $value, got '$text'\n$usage"
         }
         dict set given $key $value
     }
     return [dict merge $defaults $given]
+}
+
+# An evaluation takes well under a tick of CPU time, so its count goes beyond the job limit
+proc ::tat::value {kind text} {
+    variable most_evaluations
+    if {$kind ne "repeat"} { return [::pisco::value $kind $text] }
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1 || $value < 1 || $value > $most_evaluations} {
+        error "a positive integer up to $most_evaluations"
+    }
+    return $value
 }
 
 # The command line as typed, with the cores it was pinned to
