@@ -199,8 +199,10 @@ proc ::pisco::ngspice::entry {deck_hash result} {
     return "$entry_format\ndeck $deck_hash\nsha256 [hash $body]\n$body"
 }
 
+# A list of an even length without a repeated key. The length is taken first, so that the
+# dict is made from the parsed list and the text is parsed once.
 proc ::pisco::ngspice::check_dict {value} {
-    if {![string is list $value] || [llength $value] % 2 || 2 * [dict size $value] != [llength $value]} {
+    if {[catch {llength $value} length] || $length % 2 || 2 * [dict size $value] != $length} {
         error "body is not a well-formed dict"
     }
 }
