@@ -152,6 +152,34 @@ test evaluate-power-bus-level "power counts a disabled output at 1 and refuses a
         [catch {::pisco::evaluate::power 1.2 {A 0 TE_B 1 Z {}} $currents} message] $message
 } -result {21.599999999999998 15.6 1 {pin Z has level '', not 0 or 1}}
 
+# BOOKING LIST
+
+test evaluate-sums-refused "a booking list whose sums name a value out of range, a word that is no index, or a type outside the four is refused" -body {
+    set booking [::pisco::evaluate::booking [hand_model $balanced]]
+    set state [lindex [dict get $booking sections tt states] 0]
+    set answers {}
+    foreach {field edit} {4 {lset state 4 0 {0 3}} 4 {lset state 4 0 {{[exec touch /tmp/pisco-evaluate-injected]}}} 4 {lset state 4 0 {-1}} 5 {lset state 5 {4 0}}} {
+        set edited $state
+        eval [string map {state edited} $edit]
+        set copy $booking
+        dict set copy sections tt states [list $edited]
+        lappend answers [expr {[catch {::pisco::evaluate::sums $copy} message] ? $message : "taken"}]
+    }
+    lappend answers [file exists /tmp/pisco-evaluate-injected]
+} -result {{a sum names the value '3' of 3} {a sum names the value '[exec touch /tmp/pisco-evaluate-injected]' of 3} {a sum names the value '-1' of 3} {section tt holds the contributor type '4'} 0}
+
+test evaluate-sums-state-fields "a booking list with a state of five fields or one pin sum short is refused" -body {
+    set booking [::pisco::evaluate::booking [hand_model $balanced]]
+    set state [lindex [dict get $booking sections tt states] 0]
+    set answers {}
+    foreach edited [list [lrange $state 0 4] [lreplace $state 4 4 [lrange [lindex $state 4] 0 end-1]]] {
+        set copy $booking
+        dict set copy sections tt states [list $edited]
+        lappend answers [expr {[catch {::pisco::evaluate::sums $copy} message] ? $message : "taken"}]
+    }
+    set answers
+} -result {{section tt holds a state of 5 fields, not 6} {section tt holds a state with 2 pin sums for 3 pins}}
+
 set eight_cells {sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8
     sg13g2_inv_1 sg13g2_nand2_1}
 

@@ -19,7 +19,7 @@ proc ::pisco::evaluate::booking_of {model} {
     if {[info exists compiled($name)] && [lindex $compiled($name) 0] eq $model} {
         return [lindex $compiled($name) 1]
     }
-    set booking [booking $model]
+    set booking [sums [booking $model]]
     set compiled($name) [list $model $booking]
     return $booking
 }
@@ -117,6 +117,50 @@ proc ::pisco::evaluate::booking {model} {
         first [::pisco::contrib::state_name [lindex $states 0]] lacking $lacking sections $sections]
 }
 
+# Each sum of a state as an expression over the list of term values (picoamps) or of
+# deliveries times VDD (weighted), which Tcl compiles once and keeps with the expression (a loop over the terms took
+# twice as long). The additions keep the order of the booking list. Every index must be a
+# whole number in range, because the list may come from a file.
+proc ::pisco::evaluate::sums {booking} {
+    variable types
+    dict for {process section} [dict get $booking sections] {
+        foreach key {terms deliveries states} {
+            if {![dict exists $section $key]} { error "section $process holds no $key" }
+        }
+        set term_count [expr {[llength [dict get $section terms]] / 2}]
+        set delivery_count [llength [dict get $section deliveries]]
+        foreach terms [dict get $section deliveries] { addition picoamps $terms $term_count }
+        set codes {}
+        foreach state [dict get $section states] {
+            if {[llength $state] != 6} { error "section $process holds a state of [llength $state] fields, not 6" }
+            lassign $state - - - - sums shares
+            if {[llength $sums] != [llength [dict get $booking pins]]} {
+                error "section $process holds a state with [llength $sums] pin sums for [llength [dict get $booking pins]] pins"
+            }
+            set pin_codes [lmap terms $sums { addition picoamps $terms $term_count }]
+            set by_type [lrepeat [llength $types] {}]
+            foreach {type delivery} $shares {
+                if {$type ni {0 1 2 3}} { error "section $process holds the contributor type '$type'" }
+                lset by_type $type [concat [lindex $by_type $type] [list $delivery]]
+            }
+            lappend codes [list $pin_codes [lmap deliveries $by_type { addition weighted $deliveries $delivery_count }]]
+        }
+        dict set booking sections $process codes $codes
+    }
+    return $booking
+}
+
+proc ::pisco::evaluate::addition {name indices count} {
+    set code 0.0
+    foreach index $indices {
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
+            error "a sum names the value '$index' of $count"
+        }
+        append code " + \[lindex \$$name $index\]"
+    }
+    return $code
+}
+
 # Booking list of a contributor model file from the cache, where write_contributors keeps it
 # under the model's digest. Reading the model's bytes for the digest checks its seal, and no
 # element of it is read.
@@ -136,6 +180,7 @@ proc ::pisco::evaluate::stored {path} {
     foreach key {name inputs buses pins grid first lacking sections} {
         if {![dict exists $booking $key]} { error "booking list $entry holds no $key" }
     }
+    if {[catch {sums $booking} booking]} { error "booking list $entry: $booking" }
     return $booking
 }
 
@@ -191,20 +236,15 @@ proc ::pisco::evaluate::at_point {booking process vdd temp} {
         foreach term $terms { set sum [expr {$sum + [lindex $picoamps $term]}] }
         set sum
     }]
+    set weighted [lmap value $delivered {expr {$vdd * $value}}]
 
     set pins [dict get $booking pins]
     set results {}
-    foreach state [dict get $section states] {
-        lassign $state vector bus when sources sums shares
-        set currents [lmap terms $sums {
-            set sum 0.0
-            foreach term $terms { set sum [expr {$sum + [lindex $picoamps $term]}] }
-            set sum
-        }]
-        set parts {0.0 0.0 0.0 0.0}
-        foreach {type delivery} $shares {
-            lset parts $type [expr {[lindex $parts $type] + $vdd * [lindex $delivered $delivery]}]
-        }
+    foreach state [dict get $section states] code [dict get $section codes] {
+        lassign $state vector bus when sources
+        lassign $code pin_codes type_codes
+        set currents [lmap sum $pin_codes {expr $sum}]
+        set parts [lmap sum $type_codes {expr $sum}]
         # VSS is reported as the current leaving the cell
         lset currents 1 [expr {-[lindex $currents 1]}]
         set by_pin {}
