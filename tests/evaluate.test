@@ -163,10 +163,22 @@ test evaluate-sums-refused "a booking list whose sums name a value out of range,
         eval [string map {state edited} $edit]
         set copy $booking
         dict set copy sections tt states [list $edited]
-        lappend answers [expr {[catch {::pisco::evaluate::sums $copy} message] ? $message : "taken"}]
+        lappend answers [expr {[catch {::pisco::evaluate::check_sums $copy tt} message] ? $message : "taken"}]
     }
     lappend answers [file exists /tmp/pisco-evaluate-injected]
 } -result {{a sum names the value '3' of 3} {a sum names the value '[exec touch /tmp/pisco-evaluate-injected]' of 3} {a sum names the value '-1' of 3} {section tt holds the contributor type '4'} 0}
+
+test evaluate-terms-refused "a booking list whose terms name the slot end, a slot past the last, or a count that is no positive integer is refused" -body {
+    set booking [::pisco::evaluate::booking [hand_model $balanced]]
+    set terms [dict get $booking sections tt terms]
+    set answers {}
+    foreach edited [list [lreplace $terms 0 0 end] [lreplace $terms 0 0 3] [lreplace $terms 1 1 x] [lreplace $terms 1 1 0]] {
+        set copy $booking
+        dict set copy sections tt terms $edited
+        lappend answers [expr {[catch {::pisco::evaluate::check_sums $copy tt} message] ? $message : "taken"}]
+    }
+    lappend answers [expr {[catch {::pisco::evaluate::check_sums $booking tt} message] ? $message : "taken"}]
+} -result {{a sum names the value 'end' of 3} {a sum names the value '3' of 3} {a term has the count 'x'} {a term has the count '0'} taken}
 
 test evaluate-sums-state-fields "a booking list with a state of five fields or one pin sum short is refused" -body {
     set booking [::pisco::evaluate::booking [hand_model $balanced]]
@@ -175,7 +187,7 @@ test evaluate-sums-state-fields "a booking list with a state of five fields or o
     foreach edited [list [lrange $state 0 4] [lreplace $state 4 4 [lrange [lindex $state 4] 0 end-1]]] {
         set copy $booking
         dict set copy sections tt states [list $edited]
-        lappend answers [expr {[catch {::pisco::evaluate::sums $copy} message] ? $message : "taken"}]
+        lappend answers [expr {[catch {::pisco::evaluate::check_sums $copy tt} message] ? $message : "taken"}]
     }
     set answers
 } -result {{section tt holds a state of 5 fields, not 6} {section tt holds a state with 2 pin sums for 3 pins}}
@@ -251,22 +263,26 @@ proc instance_walk {model process vdd temp} {
     return $results
 }
 
-test evaluate-compiled-equals-walk "the booking list gives the 1556 currents, powers and type powers of the 130 states of the eight cells exactly as the instance walk, at 1.37 V and 52 C" -body {
+test evaluate-compiled-equals-walk "the booking list gives the 1556 currents, powers and type powers of the 130 states of the eight cells exactly as the instance walk, at 1.37 V and 52 C, by its expressions and by its loop" -body {
     set wrong {}
     set count 0
     foreach cell $eight_cells {
         set model [::pisco::cell_model $cell]
-        foreach compiled [::pisco::evaluate::cell $model tt 1.37 52] walked [instance_walk $model tt 1.37 52] {
+        # the flow's expressions, and the loop of an answer on a booking list without them
+        set looped [::pisco::evaluate::at_point [::pisco::evaluate::booking $model] tt 1.37 52]
+        foreach compiled [::pisco::evaluate::cell $model tt 1.37 52] loop $looped walked [instance_walk $model tt 1.37 52] {
             set name "$cell [::pisco::contrib::state_name $compiled]"
             foreach key {currents type_power} {
                 if {[dict keys [dict get $compiled $key]] ne [dict keys [dict get $walked $key]]} { lappend wrong "$name: $key keys" }
                 dict for {label value} [dict get $walked $key] {
                     incr count
                     if {[dict get $compiled $key $label] != $value} { lappend wrong "$name $label: [dict get $compiled $key $label], walk $value" }
+                    if {[dict get $loop $key $label] != $value} { lappend wrong "$name $label: loop [dict get $loop $key $label], walk $value" }
                 }
             }
             incr count
             if {[dict get $compiled power] != [dict get $walked power]} { lappend wrong "$name power" }
+            if {[dict get $loop power] != [dict get $walked power]} { lappend wrong "$name power of the loop" }
         }
     }
     list $count $wrong

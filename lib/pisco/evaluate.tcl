@@ -9,18 +9,23 @@ namespace eval ::pisco::evaluate {
 # of the cell. Power is in pW, and type_power splits it by contributor type. A three-state
 # output carries the current from its bus, which is zero while it drives.
 proc ::pisco::evaluate::cell {model process vdd temp} {
-    return [at_point [booking_of $model] $process $vdd $temp]
+    return [at_point [booking_of $model $process] $process $vdd $temp]
 }
 
-# The booking list of a model, compiled once for as long as the model stays the same
-proc ::pisco::evaluate::booking_of {model} {
+# The booking list of a model, compiled once for as long as the model stays the same. A flow
+# evaluates a cell at many points, so each section that it asks for gets its sums as
+# expressions the first time.
+proc ::pisco::evaluate::booking_of {model process} {
     variable compiled
     set name [dict get $model name]
-    if {[info exists compiled($name)] && [lindex $compiled($name) 0] eq $model} {
-        return [lindex $compiled($name) 1]
+    if {![info exists compiled($name)] || [lindex $compiled($name) 0] ne $model} {
+        set compiled($name) [list $model [booking $model]]
     }
-    set booking [sums [booking $model]]
-    set compiled($name) [list $model $booking]
+    set booking [lindex $compiled($name) 1]
+    if {[dict exists $booking sections $process] && ![dict exists $booking sections $process codes]} {
+        dict set booking sections $process codes [expressions [dict get $booking sections $process]]
+        set compiled($name) [list $model $booking]
+    }
     return $booking
 }
 
@@ -117,54 +122,77 @@ proc ::pisco::evaluate::booking {model} {
         first [::pisco::contrib::state_name [lindex $states 0]] lacking $lacking sections $sections]
 }
 
-# Each sum of a state as an expression over the list of term values (picoamps) or of
-# deliveries times VDD (weighted), which Tcl compiles once and keeps with the expression (a loop over the terms took
-# twice as long). The additions keep the order of the booking list. Every index must be a
-# whole number in range, because the list may come from a file.
-proc ::pisco::evaluate::sums {booking} {
-    variable types
-    dict for {process section} [dict get $booking sections] {
-        foreach key {terms deliveries states} {
+# Every index of a section must be a whole number in range, because a booking list may come
+# from a file
+proc ::pisco::evaluate::check_sums {booking process} {
+    set pin_count [llength [dict get $booking pins]]
+    if {[dict exists $booking sections $process]} {
+        set section [dict get $booking sections $process]
+        foreach key {decks terms deliveries states} {
             if {![dict exists $section $key]} { error "section $process holds no $key" }
+        }
+        set slot_count 0
+        foreach {deck_hash terminals} [dict get $section decks] { incr slot_count [llength $terminals] }
+        foreach {slot count} [dict get $section terms] {
+            check_indices [list $slot] $slot_count
+            if {![string is integer -strict $count] || $count < 1} { error "a term has the count '$count'" }
         }
         set term_count [expr {[llength [dict get $section terms]] / 2}]
         set delivery_count [llength [dict get $section deliveries]]
-        foreach terms [dict get $section deliveries] { addition picoamps $terms $term_count }
-        set codes {}
+        foreach terms [dict get $section deliveries] { check_indices $terms $term_count }
         foreach state [dict get $section states] {
             if {[llength $state] != 6} { error "section $process holds a state of [llength $state] fields, not 6" }
             lassign $state - - - - sums shares
-            if {[llength $sums] != [llength [dict get $booking pins]]} {
-                error "section $process holds a state with [llength $sums] pin sums for [llength [dict get $booking pins]] pins"
+            if {[llength $sums] != $pin_count} {
+                error "section $process holds a state with [llength $sums] pin sums for $pin_count pins"
             }
-            set pin_codes [lmap terms $sums { addition picoamps $terms $term_count }]
-            set by_type [lrepeat [llength $types] {}]
+            foreach terms $sums { check_indices $terms $term_count }
             foreach {type delivery} $shares {
                 if {$type ni {0 1 2 3}} { error "section $process holds the contributor type '$type'" }
-                lset by_type $type [concat [lindex $by_type $type] [list $delivery]]
+                check_indices [list $delivery] $delivery_count
             }
-            lappend codes [list $pin_codes [lmap deliveries $by_type { addition weighted $deliveries $delivery_count }]]
         }
-        dict set booking sections $process codes $codes
     }
     return $booking
 }
 
-proc ::pisco::evaluate::addition {name indices count} {
-    set code 0.0
+proc ::pisco::evaluate::check_indices {indices count} {
     foreach index $indices {
         if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
             error "a sum names the value '$index' of $count"
         }
-        append code " + \[lindex \$$name $index\]"
+    }
+}
+
+# Each sum of each state of a section as an expression over the term values (picoamps) or
+# the deliveries times VDD (weighted), which Tcl compiles once and keeps with the expression.
+# It then adds the terms in half the time of a loop, and in the same order.
+proc ::pisco::evaluate::expressions {section} {
+    variable types
+    set codes {}
+    foreach state [dict get $section states] {
+        lassign $state - - - - sums shares
+        set by_type [lrepeat [llength $types] {}]
+        foreach {type delivery} $shares {
+            lset by_type $type [concat [lindex $by_type $type] [list $delivery]]
+        }
+        lappend codes [list [lmap terms $sums { addition picoamps $terms }] [lmap deliveries $by_type { addition weighted $deliveries }]]
+    }
+    return $codes
+}
+
+proc ::pisco::evaluate::addition {name indices} {
+    set code 0.0
+    foreach index $indices {
+        append code " + \[lindex \$$name [expr {int($index)}]\]"
     }
     return $code
 }
 
 # Booking list of a contributor model file from the cache, where write_contributors keeps it
-# under the model's digest. Reading the model's bytes for the digest checks its seal, and no
-# element of it is read.
-proc ::pisco::evaluate::stored {path} {
+# under the model's digest, with the sums of one process section checked. Reading the model's
+# bytes for the digest checks its seal, and no element of it is read.
+proc ::pisco::evaluate::stored {path process} {
     if {![file readable $path]} { error "contributor model $path cannot be read" }
     if {[catch {::pisco::contrib::digest [::pisco::ngspice::read_file $path]} digest]} {
         error "contributor model $path: $digest"
@@ -180,7 +208,7 @@ proc ::pisco::evaluate::stored {path} {
     foreach key {name inputs buses pins grid first lacking sections} {
         if {![dict exists $booking $key]} { error "booking list $entry holds no $key" }
     }
-    if {[catch {sums $booking} booking]} { error "booking list $entry: $booking" }
+    if {[catch {check_sums $booking $process} problem]} { error "booking list $entry: $problem" }
     return $booking
 }
 
@@ -202,7 +230,8 @@ proc ::pisco::evaluate::keep {path label} {
 # EVALUATION
 
 # Every state of a booking list at one point. Each slot is interpolated once and each term
-# worked out once, and each state adds up the terms that it names.
+# worked out once, and each state adds up the terms that it names, by its expressions where
+# the section has them and in a loop otherwise.
 proc ::pisco::evaluate::at_point {booking process vdd temp} {
     variable types
     set name [dict get $booking name]
@@ -239,12 +268,26 @@ proc ::pisco::evaluate::at_point {booking process vdd temp} {
     set weighted [lmap value $delivered {expr {$vdd * $value}}]
 
     set pins [dict get $booking pins]
+    set states [dict get $section states]
+    set codes [expr {[dict exists $section codes] ? [dict get $section codes] : [lrepeat [llength $states] {}]}]
     set results {}
-    foreach state [dict get $section states] code [dict get $section codes] {
-        lassign $state vector bus when sources
-        lassign $code pin_codes type_codes
-        set currents [lmap sum $pin_codes {expr $sum}]
-        set parts [lmap sum $type_codes {expr $sum}]
+    foreach state $states code $codes {
+        lassign $state vector bus when sources sums shares
+        if {[llength $code]} {
+            lassign $code pin_codes type_codes
+            set currents [lmap sum $pin_codes {expr $sum}]
+            set parts [lmap sum $type_codes {expr $sum}]
+        } else {
+            set currents [lmap terms $sums {
+                set sum 0.0
+                foreach term $terms { set sum [expr {$sum + [lindex $picoamps $term]}] }
+                set sum
+            }]
+            set parts {0.0 0.0 0.0 0.0}
+            foreach {type delivery} $shares {
+                lset parts $type [expr {[lindex $parts $type] + [lindex $weighted $delivery]}]
+            }
+        }
         # VSS is reported as the current leaving the cell
         lset currents 1 [expr {-[lindex $currents 1]}]
         set by_pin {}

@@ -586,7 +586,7 @@ proc ::pisco::leakage {args} {
         }
         error "leakage: cell $cell of the kit has not been characterised (no contributor model $path)"
     }
-    set booking [::pisco::evaluate::stored $path]
+    set booking [::pisco::evaluate::stored $path [dict get $options process]]
     set results [::pisco::evaluate::at_point $booking [dict get $options process] [dict get $options vdd] [dict get $options temp]]
     set pins [dict get $booking pins]
     set rows [list [join [concat when bus power_pW [lmap pin $pins {string cat $pin _pA}] extrapolated] ,]]
