@@ -11,7 +11,8 @@ direct runs at 150 C, and V1 from one reviewer who had only the requirements and
 plan. C1 comes from a probe of the landed capacitance against a second measurement at a 2 ps
 step over every side state, and V2 from the reviewer of the revised plan, who costed that
 measurement for CI. P1 comes from a probe of ``report_power`` on a Yosys-mapped design
-against the exact sum over its input vectors. R16 to R19 come from a reading of the batched contributor runs by
+against the exact sum over its input vectors, and E2 from a measurement of one evaluation and
+one answer against direct runs at 62ce80e. R16 to R19 come from a reading of the batched contributor runs by
 one reviewer who had only the requirements and a plan of the batching, and who ran probes
 of its own with ngspice 45 and copies of the project. That reading came after the batching
 was built. A row whose covering part is not built yet says so, and the part stands in
@@ -107,8 +108,10 @@ findings are the rows T1 to T12 in the second table.
      - The batching is built (``runner-batch-*`` and ``tables-batch-*``, and
        ``runner-batch-agrees`` against single runs). With an empty cache on 2 pinned cores
        ``char_leakage`` of the eight cells at five sections took 48 to 62 s unbatched (at
-       9e451d7) and 23 to 25 s batched. The benchmark itself is not built yet
-       (``scope:tat-benchmark``).
+       9e451d7) and 23 to 25 s batched. The benchmark is ``tools/tat.tcl``, and
+       ``reports/tat.txt`` (at 3cc8c11) gives 40.84 s of CPU for the contributor side against
+       89.17 s for brute force at the 125 points, a break-even at 57 points. ``tat-report-figures``
+       works its figures again from the CPU times that it prints.
    * - R9, IDDQ and capacitance runs cost far more than planned
      - A ``.dc`` sweep that hits 1.13, 1.37 and 1.735 V needs 5 mV steps (34 s for
        sg13g2_mux4_1), and a 1 ps capacitance transient of that cell took 5.7 s.
@@ -357,6 +360,25 @@ findings are the rows T1 to T12 in the second table.
      - ``make power`` (``flows/power.tcl``) at all nine corners, ``power-two-instances-by-hand``
        and ``power-two-instances-opensta`` (our sum and ``report_power`` of a NAND gate
        driving an inverter against a hand sum of 28.46 pW), and ``power-reconvergent``.
+   * - E2, the cost of a point grows with the states
+     - At 62ce80e one evaluation of sg13g2_mux4_1 at mos_tt, 1.27 V, 88.3 C walked its 1,064
+       contributor instances and ran 8,896 interpolations, although they use 18 distinct
+       decks. It was 5 times faster than a direct IDDQ run of the cell in a loaded flow, and a
+       ``bin/pisco leakage`` answer 1.3 times faster. Of a 780 ms answer, 272 ms went into
+       reading the XML into a dictionary and 93 ms into closing its tables again.
+     - medium
+     - Each cell is compiled once into a booking list of its distinct deck terminals and the
+       terms of every state and bus level, so a point interpolates each deck terminal once.
+       ``char_leakage`` keeps each table closed by Kirchhoff's law as a balanced entry, and
+       ``write_contributors`` keeps the booking list under the model's digest, each with the
+       SHA-256 of its source and of its body. An answer reads neither the XML elements nor the
+       simulated tables. ``bin/pisco`` reads the package indexes of pisco, tcllibc and sha256
+       alone, where a search of every index cost 35 ms of each answer.
+     - ``evaluate-compiled-equals-walk`` (the 1,556 currents and powers of the eight cells
+       exactly as the instance walk), ``evaluate-booking-distinct``, the
+       ``commands-booking-*`` and ``tables-load-balanced-*`` cases, ``commands-cli-no-index-search``,
+       and ``reports/tat.txt`` at 3cc8c11: sg13g2_mux4_1 512 times faster in a loaded flow and
+       8.9 times for an answer.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +395,8 @@ findings are the rows T1 to T12 in the second table.
      - medium
      - ``.ci/run`` refuses a machine without the accelerator, and ``define_kit`` says so on
        stderr when it is missing.
-     - ``commands-slow-hash``, the check in ``.ci/run``, and ``reports/bench_leakage.txt``.
+     - ``commands-slow-hash``, the check in ``.ci/run``, and the answers of ``reports/tat.txt``
+       (26 to 77 ms of CPU at 3cc8c11, against 0.20 to 0.68 s for a direct IDDQ run).
    * - T2, a repeated option keeps its last value
      - ``bin/pisco leakage ... -vdd 1.2 ... -vdd 1.5`` would answer at 1.5 V with exit 0.
      - medium

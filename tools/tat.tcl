@@ -337,6 +337,14 @@ proc ::tat::read_states {dir cells} {
 
 # SIDES
 
+# A side's own build folder, emptied, as the kit's build folder
+proc ::tat::empty_build {dir name} {
+    set build [file join $dir $name]
+    file delete -force $build
+    define_kit ihp-sg13g2 -build $build
+    return $build
+}
+
 # Tables from an empty build folder and every cell at every point, each timed apart. The
 # added point is timed afterwards on the loaded tables.
 proc ::tat::contributor_side {options} {
@@ -344,10 +352,8 @@ proc ::tat::contributor_side {options} {
     variable added
     variable warm
     set dir [dict get $options dir]
-    set build [file join $dir contributor]
-    file delete -force $build
     uplevel #0 [list source [file join $::tat::home flows setup.tcl]]
-    define_kit ihp-sg13g2 -build $build
+    set build [empty_build $dir contributor]
     set cells [dict get $options cell]
     clock_ticks
 
@@ -402,9 +408,7 @@ proc ::tat::contributor_side {options} {
 proc ::tat::direct_side {options} {
     variable processes
     set dir [dict get $options dir]
-    set build [file join $dir direct]
-    file delete -force $build
-    define_kit ihp-sg13g2 -build $build
+    empty_build $dir direct
     set cells [dict get $options cell]
     set lists [read_states $dir $cells]
     set points [points]
@@ -442,9 +446,7 @@ proc ::tat::direct_side {options} {
 proc ::tat::added_side {options} {
     variable added
     set dir [dict get $options dir]
-    set build [file join $dir added]
-    file delete -force $build
-    define_kit ihp-sg13g2 -build $build
+    set build [empty_build $dir added]
     set cell [dict get $options cell]
     if {[llength $cell] != 1} { error "the added side runs one cell, not [llength $cell]" }
     set entry [dict get [read_states $dir $cell] $cell]

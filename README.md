@@ -131,6 +131,29 @@ It prints a header line and one CSV row per state. The columns are `when,bus,pow
 
 `write_contributors` compiles each model it writes into a booking list: for every process section the distinct deck terminals of the cell, and for every state and bus level the terms that add up to each pin current and to the power of each contributor type. It keeps the list in `BUILD/cache` under the model's SHA-256, with the SHA-256 of its own body. An evaluation interpolates each distinct deck terminal once and forms every state from those values, so its cost grows with the number of distinct tables, not with the number of states (sg13g2_mux4_1 has 1,064 contributor instances over its 64 states but 18 distinct decks). The query reads the bytes of the contributor model in `BUILD/contrib` to check its seal and digest, then the booking list and the balanced tables in `BUILD/cache`. It reads neither the model's elements nor the tables as simulated, runs no simulation and creates no folder. A booking list that is missing, damaged or made from another model is an error, and `write_contributors` compiles it again. A bad option, a cell that is not in the kit, a kit cell that no flow has characterised into `BUILD/contrib` (the two get different messages), a point outside the grid (0.9 to 1.8 V, -55 to 150 C), a missing or damaged table, booking list or model, or an output that cannot be written (a full disk) gives an error and a non-zero exit. A reader that closes the pipe early (`| head -1`) has what it asked for, so the query then ends quietly with status 0.
 
+## Turnaround
+
+`tools/tat.tcl` is the TAT benchmark. It characterises the eight default cells both ways on the 125-point set of the reference presentation (section "6. Experimental Results"): mos_tt, mos_ss, mos_ff, mos_sf and mos_fs by 1.08, 1.20, 1.32, 1.50 and 1.65 V by -40, 0, 25, 85 and 125 C. The brute-force side runs every state of every cell at every point with the IDDQ reference template. The contributor side builds the tables from an empty cache and evaluates every point in one process. Each cell is then timed at one added point (mos_tt, 1.27 V, 88.3 C) three ways: a direct IDDQ run of its states, one evaluation in the loaded process, and one `bin/pisco leakage` answer as a whole process. Every figure is CPU time, read by each side from `/proc/self/stat` and by bash's `time` for an answer. The benchmark is not part of `make test` or CI. It writes `reports/tat.txt` and `reports/tat.csv`, and `tests/tat.test` works every ratio and the break-even of the committed report again from the CPU times printed in it.
+
+```
+taskset -c 2,3 tclsh tools/tat.tcl -evaluations 5000 -repeats 9
+```
+
+The committed report comes from that command at 3cc8c11. The contributor side took 40.84 s (39.62 s of tables and 1.22 s for the 1,000 evaluations) against 89.17 s for the brute-force side, a ratio of 2.18, so the method wins from 57 PVT points on. The tables are shared by every point, so the gain grows with the number of points and of cells that share contributors. The worst error of the contributor side over the 129,250 currents and powers of the 125 points is -0.40% (sg13g2_nor4_2, state A&!B&!C&D, VSS, mos_sf, 1.08 V, 25 C), and no value lies beyond 5% or 2 pA.
+
+| cell | states | direct run | evaluation | flow ratio | reference | answer | answer ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_a221oi_1 | 32 | 0.290 s | 1.302 ms | 223 | 145 | 62 ms | 4.7 |
+| sg13g2_mux4_1 | 64 | 0.684 s | 1.336 ms | 512 | 305 | 77 ms | 8.9 |
+| sg13g2_xnor2_1 | 4 | 0.216 s | 0.488 ms | 442 | 4 | 42 ms | 5.1 |
+| sg13g2_nor4_2 | 16 | 0.253 s | 1.186 ms | 214 | 67 | 67 ms | 3.8 |
+| sg13g2_ebufn_2 | 4 | 0.453 s | 0.562 ms | 807 | 4 | 47 ms | 9.7 |
+| sg13g2_buf_8 | 2 | 0.211 s | 0.208 ms | 1015 | 4 | 39 ms | 5.4 |
+| sg13g2_inv_1 | 2 | 0.202 s | 0.120 ms | 1685 | 4 | 26 ms | 7.8 |
+| sg13g2_nand2_1 | 4 | 0.216 s | 0.328 ms | 657 | 4 | 36 ms | 6.0 |
+
+The flow ratio is the direct run over one evaluation in a loaded flow, and the reference column is the lowest ratio that the reference presentation gives for the same number of states. The answer ratio is the direct run over one `bin/pisco leakage` answer, whose target is at least 3. Every target was met in that run. An answer starts tclsh and the package (20 ms, the median of `bin/pisco help leakage` in the same run), reads the model's bytes for its digest, the booking list and every balanced table of the section, so its cost grows with the number of distinct decks (18 for sg13g2_nor4_2 and sg13g2_mux4_1). The figures move between runs on a shared machine, because every CPU time includes the machine's own speed at that moment. A second run of the same command at 3cc8c11, whose report was not kept, met every target again with an end-to-end ratio of 2.78 and a break-even at 45 points, and its lowest ratios were 3.50 for the answer of sg13g2_nor4_2 and 396 for the flow of sg13g2_mux4_1.
+
 ## Datasheet
 
 `write_datasheet` writes one datasheet per cell from the contributor model, its tables and the measured capacitance, and runs no simulation. `make lib` writes them to `build/datasheet`, and `doc/samples/datasheet/` holds those of sg13g2_nor4_2 and sg13g2_ebufn_2.
@@ -160,6 +183,6 @@ It prints a header line and one CSV row per state. The columns are `when,bus,pow
 | `signoff/` | sign-off configuration and the pending list |
 | `spec/` | locked limits and unseen points |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs, each with a `[[fault]]` entry in `signoff/pisco.toml`) |
-| `tools/` | the command reference generator and the leakage benchmark |
+| `tools/` | the command reference generator and the TAT benchmark |
 | `doc/` | command reference, design review table and committed samples |
 | `reports/` | short reports, each naming the command and commit that made it, and the tables `shipped.csv` and `power.csv` of the same runs as the `shipped_*` and `power_*` reports |
