@@ -434,7 +434,7 @@ proc ::pisco::contrib::unseal {bytes} {
 
 # Digest that a sealed file's bytes carry, once they are found to match it. The cell element
 # opens the file, so it is sought in the first kilobyte before the whole file, which a search
-# would otherwise turn from bytes into characters (30 ms for sg13g2_mux4_1).
+# would otherwise turn from bytes into characters.
 proc ::pisco::contrib::digest {bytes} {
     package require sha256
     set at [string first <cell [string range $bytes 0 1023]]

@@ -166,7 +166,7 @@ proc ::pisco::evaluate::check_indices {indices count} {
 
 # Each sum of each state of a section as an expression over the term values (picoamps) or
 # the deliveries times VDD (weighted), which Tcl compiles once and keeps with the expression.
-# It then adds the terms in half the time of a loop, and in the same order.
+# It then adds the terms faster than a loop, and in the same order.
 proc ::pisco::evaluate::expressions {section} {
     variable types
     set codes {}

@@ -1,5 +1,5 @@
 # tcllib's sha256 asks for sha256c before tcllibc, and that miss searches every package index
-# on auto_path (about 35 ms of each answer), so tcllibc is taken first
+# on auto_path, which costs an answer more than its own work, so tcllibc is taken first
 catch {package require tcllibc}
 package require sha256
 

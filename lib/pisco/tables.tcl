@@ -529,8 +529,7 @@ proc ::pisco::tables::stored {deck_hash} {
 
 # A balanced table as its entry holds it: the axes, then each row of currents of each
 # terminal under the key {terminal row}. A load then parses the file once, and a row only
-# when it is read, where rows nested in terminals would be copied at each level (18 ms of
-# the 80 ms answer for sg13g2_nor4_2).
+# when it is read, where rows nested in terminals would be copied again at each level.
 proc ::pisco::tables::rows_body {table} {
     set body [dict create vdd [dict get $table vdd] temp [dict get $table temp]]
     dict for {terminal rows} [dict get $table currents] {
