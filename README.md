@@ -32,7 +32,7 @@ make lib                          # characterises the default cells and corners
 make test                         # make lib, then every test and check
 ```
 
-On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at a65413c pinned to 2 cores with `taskset`), and `make test`, of which `make lib` is the first part, took 595 s inside `.ci/run` (a fresh clone at f752a49 pinned to 2 cores, with the whole of `.ci/run` in 767 s).
+On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at a65413c pinned to 2 cores with `taskset`), and `make test`, of which `make lib` is the first part, took 466 s inside `.ci/run` (a fresh clone at a2043d9 pinned to 2 cores, where the sign-off run took another 131 s).
 
 `make test` prints a FAILED line for each case listed as a `miss:` row in `signoff/pending` and still ends with status 0. These are cases of our own that fail today and stay in the suite, each with its measured figure in that row, so that a repair shows up as a case that passes. `tests/all.tcl` fails the run when any other case fails, when a listed miss passes again (its row must then be dropped), or when a suite ends without its summary. `.ci/run` installs the packages itself and stops with a message that names any missing tool.
 
