@@ -78,6 +78,10 @@ test shipped-output-level {a shipped when that names the output with the wrong l
 
 # Errors of 10, 49.99, 50.03 and 90%: the mean of the two middle ones is 50.01%, past the
 # limit, although the lower one alone would pass
+test shipped-median-even-odd {an even count takes the mean of the middle two, an odd one its middle value} -body {
+    list [::pisco::shipped::median {0.3 0.1 0.4 0.2}] [::pisco::shipped::median {0.2 0.1 0.3}]
+} -result {0.25 0.2}
+
 test shipped-median-past {a median of 50.01% is past the 50% limit} -body {
     set result [compare [edited ours.lib {"value : 240;" "value : 299.98;" "value : 280;" "value : 600.12;" "value : 600;" "value : 950;"}] \
         "" sg13g2_nand2_1]

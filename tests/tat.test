@@ -59,10 +59,6 @@ test tat-cell-missed-by-hand {64 states: 0.900 s against 4.000 ms gives 225.0 < 
         [format %.2f [dict get $cell answer_ratio]] [dict get $cell answer_met]
 } -result {225.0 305 0 2.951 400.0 2.25 0}
 
-test tat-median-even {an even count of answers takes the mean of the middle two} -body {
-    list [::tat::median {0.3 0.1 0.4 0.2}] [::tat::median {0.2 0.1 0.3}]
-} -result {0.25 0.2}
-
 # TARGETS
 
 test tat-target-by-count {the lowest reference ratio of each count, none for a count the reference lacks} -body {
@@ -237,25 +233,25 @@ test tat-answer-extra-row {an answer with a state that the model lacks fails} -b
 
 # OPTIONS
 
-test tat-options-default {the defaults} -body {
+test tat-options-default {the defaults, with the cells left to the default list} -body {
     ::tat::options {}
-} -result {cell {} jobs 2 repeats 5 evaluations 500 dir build/tat report reports}
+} -result {jobs 2 repeats 5 evaluations 500 dir build/tat report reports}
 
 foreach {name words message} {
-    unknown   {-core 2}            {unknown option '-core'}
-    no-dash   {sg13g2_inv_1}       {unknown option 'sg13g2_inv_1'}
-    no-value  {-repeats}           {-repeats needs a value}
-    twice     {-jobs 2 -jobs 3}    {-jobs is given twice}
-    zero      {-jobs 0}            {-jobs needs a positive integer up to 1024, got '0'}
-    decimal   {-evaluations 2.5}   {-evaluations needs a positive integer up to 100000, got '2.5'}
-    too-many  {-evaluations 100001} {-evaluations needs a positive integer up to 100000, got '100001'}
-    cell      {-cell ../sg13g2}    {-cell needs a letter or underscore, then letters, digits and underscores, got '../sg13g2'}
-    same-cell {-cell {sg13g2_inv_1 sg13g2_inv_1}} {-cell needs each value once, got 'sg13g2_inv_1 sg13g2_inv_1'}
-    empty-dir {-dir {}}            {-dir needs a path that is not empty, got ''}
+    unknown   {-core 2}            {tat: unknown option -core}
+    no-dash   {sg13g2_inv_1}       {tat: unexpected argument 'sg13g2_inv_1'}
+    no-value  {-repeats}           {tat: -repeats needs a value}
+    twice     {-jobs 2 -jobs 3}    {tat: -jobs is given twice}
+    zero      {-jobs 0}            {tat: -jobs needs a positive integer up to 1024, got '0'}
+    decimal   {-evaluations 2.5}   {tat: -evaluations needs a positive integer up to 100000, got '2.5'}
+    too-many  {-evaluations 100001} {tat: -evaluations needs a positive integer up to 100000, got '100001'}
+    cell      {-cell ../sg13g2}    {tat: -cell needs a letter or underscore, then letters, digits and underscores, got '../sg13g2'}
+    same-cell {-cell {sg13g2_inv_1 sg13g2_inv_1}} {tat: -cell needs each value once, got 'sg13g2_inv_1 sg13g2_inv_1'}
+    empty-dir {-dir {}}            {tat: -dir needs a path that is not empty, got ''}
 } {
-    test tat-option-$name "a bad option fails with its usage line: $words" -body {
+    test tat-option-$name "a bad option fails with the synopsis: $words" -body {
         ::tat::options $words
-    } -returnCodes error -result "$message\n$::tat::usage"
+    } -returnCodes error -result "$message\n[::pisco::synopsis tat]"
 }
 
 test tat-option-most-evaluations {100000 evaluations, past the job limit, are taken} -body {
@@ -269,6 +265,11 @@ test tat-option-writes-nothing {the script refuses a bad value before it writes 
         -dir [file join $folder dir] -report [file join $folder report]} message]
     list $status [lindex [split $message \n] 0] [file exists $folder]
 } -result {1 {tat: -repeats needs a positive integer up to 1024, got 'none'} 0}
+
+test tat-option-help {-help prints the synopsis of the option table and runs nothing} -body {
+    set output [exec [info nameofexecutable] [file join $::tests_dir .. tools tat.tcl] -help]
+    list [lindex [split $output \n] 0] [expr {$output eq [::pisco::synopsis tat]}]
+} -result {{tat [-cell NAMES] [-jobs COUNT] [-repeats COUNT] [-evaluations COUNT] [-dir PATH] [-report PATH]} 1}
 
 test tat-option-unknown-cell {a cell that the kit lacks is refused before anything is written} -body {
     set folder [file join $::test_build tat-nokit]
@@ -419,7 +420,7 @@ proc case_report {} {
     set context [dict create command "tclsh tools/tat.tcl" commit 0123abc cells {cell_a cell_b} default_cells {cell_a cell_b} \
         options [::tat::options {}] ticks 100 points [::tat::points] tables [dict get $contributor tables] \
         points_cpu [dict get $contributor points] brute_cpu [dict get [cpu_case direct direct.out brute] brute] \
-        by_cell $by_cell runs $runs help_runs $help_runs help [::tat::median $help_runs] errors $errors grid $grid \
+        by_cell $by_cell runs $runs help_runs $help_runs help [::pisco::shipped::median $help_runs] errors $errors grid $grid \
         cell_states $cell_states]
     return [::tat::report $context]
 }

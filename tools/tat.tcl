@@ -14,45 +14,23 @@ namespace eval ::tat {
 
     # per-point ratio of the reference presentation by state count; the lowest is the target
     variable reference_ratios {2 {4} 4 {4 5 14} 8 {20} 16 {67 69} 32 {145} 64 {305} 128 {640} 256 {1338}}
+}
 
-    variable usage "usage: tclsh tools/tat.tcl \[-cell NAMES\] \[-jobs N\] \[-repeats N\] \[-evaluations N\] \[-dir DIR\] \[-report DIR\]"
-    variable defaults {cell {} jobs 2 repeats 5 evaluations 500 dir build/tat report reports}
-    variable kinds {cell names jobs count repeats count evaluations repeat dir path report path}
-    variable most_evaluations 100000
+::pisco::command tat "characterises the default cells by their contributor tables and by direct IDDQ runs at the reference's 125 points, and reports the CPU time of each" \
+    "every contributor table from an empty cache, every state of every cell at every point, and each cell at one added point" \
+    "REPORT/tat.txt and REPORT/tat.csv" {
+    -cell        {kind names default "the default cells of flows/setup.tcl" help "cells"}
+    -jobs        {kind count value 2 help "ngspice runs at a time"}
+    -repeats     {kind count value 5 help "direct runs and answers of each cell at the added point"}
+    -evaluations {kind repeats value 500 help "evaluations of each cell at the added point in one loaded process"}
+    -dir         {kind path value build/tat help "build folder of the sides"}
+    -report      {kind path value reports help "folder of tat.txt and tat.csv"}
 }
 
 # OPTIONS
 
 proc ::tat::options {arguments} {
-    variable usage
-    variable defaults
-    variable kinds
-    set given {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        set key [string range $word 1 end]
-        if {[string index $word 0] ne "-" || ![dict exists $kinds $key]} {
-            error "unknown option '$word'\n$usage"
-        }
-        if {![llength $arguments]} { error "$word needs a value\n$usage" }
-        if {[dict exists $given $key]} { error "$word is given twice\n$usage" }
-        set arguments [lassign $arguments text]
-        if {[catch {value [dict get $kinds $key] $text} value]} {
-            error "$word needs $value, got '$text'\n$usage"
-        }
-        dict set given $key $value
-    }
-    return [dict merge $defaults $given]
-}
-
-# An evaluation takes well under a tick of CPU time, so its count goes beyond the job limit
-proc ::tat::value {kind text} {
-    variable most_evaluations
-    if {$kind ne "repeat"} { return [::pisco::value $kind $text] }
-    if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1 || $value < 1 || $value > $most_evaluations} {
-        error "a positive integer up to $most_evaluations"
-    }
-    return $value
+    return [::pisco::arguments tat $arguments]
 }
 
 # The command line as typed, with the cores it was pinned to
@@ -171,13 +149,6 @@ proc ::tat::ms {seconds} {
     return [expr {round($seconds * 1000)}]
 }
 
-proc ::tat::median {values} {
-    if {![llength $values]} { error "no value to take the median of" }
-    set sorted [lsort -real $values]
-    set middle [expr {[llength $sorted] / 2}]
-    if {[llength $sorted] % 2} { return [lindex $sorted $middle] }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
 
 # Points from which the contributor side costs no more: T + n E <= n B
 proc ::tat::break_even {tables points_cpu brute_cpu count} {
@@ -221,7 +192,7 @@ proc ::tat::cell_figures {states direct_runs evaluation_cpu evaluations answer_r
     set runs [llength $direct_runs]
     set direct_ms [tcl::mathop::+ {*}[lmap run $direct_runs {ms $run}]]
     set evaluation_ms [ms $evaluation_cpu]
-    set answer_ms [expr {[median [lmap run $answer_runs {ms $run}]] * 2}]   ;# twice, so that it stays whole
+    set answer_ms [expr {[::pisco::shipped::median [lmap run $answer_runs {ms $run}]] * 2}]   ;# twice, so that it stays whole
     set target [target $states]
     set flow [ratio [expr {$direct_ms * $evaluations}] [expr {$runs * $evaluation_ms}]]
     set answer [ratio [expr {$direct_ms * 2}] [expr {$runs * $answer_ms}]]
@@ -316,7 +287,7 @@ proc ::tat::write_dict {path value} {
 proc ::tat::read_dict {path keys} {
     if {![file readable $path]} { error "$path cannot be read" }
     set value [::pisco::ngspice::read_file $path]
-    if {[catch {dict size $value}]} { error "$path is not a dict" }
+    if {[catch {::pisco::ngspice::check_dict $value}]} { error "$path is not a dict" }
     foreach key $keys {
         if {![dict exists $value $key]} { error "$path holds no $key" }
     }
@@ -663,12 +634,16 @@ proc ::tat::main {script arguments} {
     if {[lindex $arguments 0] in $sides} {
         return [side [lindex $arguments 0] [options [lrange $arguments 1 end]]]
     }
+    if {$arguments eq "-help"} {
+        puts [::pisco::synopsis tat]
+        return
+    }
     set options [options $arguments]
 
     # cells of the kit, the default eight unless named
     uplevel #0 [list source [file join $::tat::home flows setup.tcl]]
     set default_cells $::default_cells
-    if {![llength [dict get $options cell]]} { dict set options cell $default_cells }
+    if {![dict exists $options cell]} { dict set options cell $default_cells }
     set cells [dict get $options cell]
     foreach cell $cells {
         if {![dict exists [::pisco::cdl] $cell]} { error "$cell is not a cell of the kit" }
@@ -736,7 +711,7 @@ proc ::tat::main {script arguments} {
     set context [dict create command $command commit $commit cells $cells default_cells $default_cells \
         options $options ticks $ticks points $points tables [dict get $figures tables] \
         points_cpu [dict get $figures points] brute_cpu [dict get $brute brute] by_cell $by_cell runs $runs \
-        help_runs $help_runs help [median $help_runs] errors $errors grid $grid cell_states $cell_states]
+        help_runs $help_runs help [::pisco::shipped::median $help_runs] errors $errors grid $grid cell_states $cell_states]
     lassign [report $context] text csv
     set folder [dict get $options report]
     ::pisco::ngspice::write_atomic [file join $folder tat.txt] $text
@@ -746,8 +721,9 @@ proc ::tat::main {script arguments} {
 
 # A side's error goes to its standard output, which the parent reads
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {::tat::main $argv0 $argv} message]} {
-        puts [expr {[lindex $argv 0] in $::tat::sides ? "stdout" : "stderr"}] "tat: $message"
+    if {[catch {::tat::main $argv0 $argv} message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {PISCO USAGE}} { set message "tat: $message" }
+        puts [expr {[lindex $argv 0] in $::tat::sides ? "stdout" : "stderr"}] $message
         exit 1
     }
 }

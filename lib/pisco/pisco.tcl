@@ -10,6 +10,7 @@ namespace eval ::pisco {
     variable processes {tt ss ff sf fs}
     variable commands {}        ;# name -> summary, simulates, writes, table
     variable jobs_limit 1024
+    variable repeats_limit 100000
 }
 
 foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written shipped power} {
@@ -28,10 +29,12 @@ proc ::pisco::command {name summary simulates writes table} {
 
 proc ::pisco::kinds {} {
     variable jobs_limit
+    variable repeats_limit
     return [subst -nocommands {
         number      {NUMBER    "a decimal number"}
         range       {{START STOP STEP} "three decimal numbers"}
         count       {COUNT     "a positive integer up to $jobs_limit"}
+        repeats     {COUNT     "a positive integer up to $repeats_limit"}
         name        {NAME      "a letter or underscore, then letters, digits and underscores"}
         process     {PROCESS   "one of tt ss ff sf fs"}
         processes   {PROCESSES "a list of tt ss ff sf fs, each once"}
@@ -73,6 +76,7 @@ proc ::pisco::synopsis {name} {
 proc ::pisco::value {kind text} {
     variable processes
     variable jobs_limit
+    variable repeats_limit
     set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     switch -- $kind {
         number {
@@ -86,9 +90,10 @@ proc ::pisco::value {kind text} {
             if {[catch {llength $text} count] || $count != 3} { error "three decimal numbers" }
             return [lmap item $text { value number $item }]
         }
-        count {
-            if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1 || $value < 1 || $value > $jobs_limit} {
-                error "a positive integer up to $jobs_limit"
+        count - repeats {
+            set most [expr {$kind eq "count" ? $jobs_limit : $repeats_limit}]
+            if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1 || $value < 1 || $value > $most} {
+                error "a positive integer up to $most"
             }
             return $value
         }
