@@ -193,12 +193,7 @@ proc ::pisco::evaluate::addition {name indices} {
 # under the model's digest, with the sums of one process section checked. Reading the model's
 # bytes for the digest checks its seal, and no element of it is read.
 proc ::pisco::evaluate::stored {path process} {
-    if {![file readable $path]} { error "contributor model $path cannot be read" }
-    if {[catch {::pisco::contrib::digest [::pisco::ngspice::read_file $path]} digest]} {
-        error "contributor model $path: $digest"
-    }
-    set cell [file rootname [file tail $path]]
-    set entry [::pisco::ngspice::derived_path booking $digest]
+    lassign [booking_entry $path] cell digest entry
     if {![file exists $entry]} {
         error "no booking list of contributor model $path: $entry is missing (write_contributors compiles it with the model)"
     }
@@ -212,12 +207,19 @@ proc ::pisco::evaluate::stored {path process} {
     return $booking
 }
 
+# Cell, digest and booking entry of a contributor model file, whose seal is checked
+proc ::pisco::evaluate::booking_entry {path} {
+    if {![file readable $path]} { error "contributor model $path cannot be read" }
+    if {[catch {::pisco::contrib::digest [::pisco::ngspice::read_file $path]} digest]} {
+        error "contributor model $path: $digest"
+    }
+    return [list [file rootname [file tail $path]] $digest [::pisco::ngspice::derived_path booking $digest]]
+}
+
 # Compiles the booking list of a model file just written and keeps it in the cache. An intact
 # entry stays, and a damaged one is moved to failed/ and compiled again.
 proc ::pisco::evaluate::keep {path label} {
-    set digest [::pisco::contrib::digest [::pisco::ngspice::read_file $path]]
-    set cell [file rootname [file tail $path]]
-    set entry [::pisco::ngspice::derived_path booking $digest]
+    lassign [booking_entry $path] cell digest entry
     if {[file exists $entry]} {
         if {![catch {::pisco::ngspice::read_derived $entry booking $cell $digest} problem]} return
         ::pisco::ngspice::discard $entry $digest $problem $label "compiled again"

@@ -1,6 +1,4 @@
 namespace eval ::pisco::tables {
-    variable loaded             ;# tables as parsed, by deck hash
-    array set loaded {}
     variable balanced           ;# tables closed by Kirchhoff's law, by deck hash
     array set balanced {}
     variable checked            ;# currents that passed the checks, by deck hash, axes and terminals
@@ -495,19 +493,12 @@ proc ::pisco::tables::interpolate_at {rows i u j w} {
 # terminals. A read-only load never opens the table entry beyond its header, and a balanced
 # entry that is missing, damaged or made from another table entry is an error.
 proc ::pisco::tables::load {deck_hash grid terminals} {
-    variable loaded
     variable balanced
     variable checked
     set key [list $deck_hash [dict get $grid vdd] [dict get $grid temp] $terminals]
     if {[info exists checked($key)]} { return $checked($key) }
-    if {[info exists balanced($deck_hash)]} {
-        set path [balanced_path $deck_hash]
-    } elseif {[info exists loaded($deck_hash)]} {
-        set path [::pisco::ngspice::cache_path $deck_hash]
-        if {[catch {closed $loaded($deck_hash)} result]} { error "table $path: $result" }
-        set balanced($deck_hash) $result
-    } else {
-        set path [balanced_path $deck_hash]
+    set path [balanced_path $deck_hash]
+    if {![info exists balanced($deck_hash)]} {
         if {![file exists $path]} { error "no balanced table for deck $deck_hash: $path is missing (run char_leakage)" }
         if {[catch {stored $deck_hash} result]} { error "balanced table $path: $result (run char_leakage)" }
         set balanced($deck_hash) $result
@@ -606,12 +597,9 @@ proc ::pisco::tables::shape {table row_count column_count} {
     return [list $row_count $column_count]
 }
 
-# A balanced table checked against the model's grid and the contributor's terminals. Its rows
-# were counted when it was made, and its digest holds them since.
+# A balanced table checked against the model's grid and the contributor's terminals. Its
+# keys and rows were checked when it was made or read.
 proc ::pisco::tables::currents {result grid terminals} {
-    foreach key {vdd temp currents} {
-        if {![dict exists $result $key]} { error "it holds no $key" }
-    }
     foreach axis {vdd temp} name {voltage temperature} {
         set held [dict get $result $axis]
         set wanted [dict get $grid $axis]
@@ -620,7 +608,7 @@ proc ::pisco::tables::currents {result grid terminals} {
         }
     }
     set table [dict get $result currents]
-    if {[catch {dict keys $table} held]} { error "its currents are not a dict" }
+    set held [dict keys $table]
     if {[lsort $held] ne [lsort $terminals]} {
         error "it holds the terminals {$held}, the contributor has {$terminals}"
     }
@@ -682,20 +670,9 @@ proc ::pisco::tables::same_axis {held wanted} {
     return 1
 }
 
-proc ::pisco::tables::remember {deck_hash table} {
-    variable loaded
-    variable balanced
-    variable checked
-    set loaded($deck_hash) $table
-    unset -nocomplain balanced($deck_hash)
-    array unset checked [list $deck_hash *]
-}
-
 proc ::pisco::tables::forget {} {
-    variable loaded
     variable balanced
     variable checked
-    array unset loaded
     array unset balanced
     array unset checked
 }
