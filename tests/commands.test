@@ -672,4 +672,86 @@ test commands-flow-error-no-log "a failing flow whose log cannot be written prin
         [string match "pisco: $flow:5: corner nosuch is not defined (stack above, because build/pisco.log could not be written: *)" [lindex $lines end]]
 } -result {1 1 1}
 
+# VERDICTS
+
+set kit_typical [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+
+# The kit's typical file with its leakage_power_unit read as nW, which compare_shipped honours,
+# so every shipped value reads a thousand times greater
+proc nanowatt_shipped {folder} {
+    set text [read_text $::kit_typical]
+    set edited [string map {{leakage_power_unit : "1pW";} {leakage_power_unit : "1nW";}} $text]
+    if {$edited eq $text} { error "the kit's typical file holds no leakage_power_unit of 1pW" }
+    set path [file join $folder nanowatt.lib]
+    ::pisco::ngspice::write_atomic $path $edited
+    return $path
+}
+
+proc flow_folder {name} {
+    set folder [file join $::test_build $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+test commands-verdict-kept "a failing or left-out verdict is kept with its check and place, and a pass is not" -body {
+    ::pisco::reset
+    ::pisco::verdict compare_shipped typ_1p20V_25C {corner typ_1p20V_25C failures 0}
+    ::pisco::verdict check_liberty slow_1p08V_125C {corner slow_1p08V_125C failures 3}
+    ::pisco::verdict check_power fast_1p32V_m40C {corner fast_1p32V_m40C left_out {the library lacks sg13g2_inv_1}}
+    ::pisco::verdict check_iddq "sg13g2_inv_1 at tt ss" {cell sg13g2_inv_1 failures 1}
+    set kept $::pisco::failed_checks
+    ::pisco::reset
+    list $kept $::pisco::failed_checks
+} -result {{{check_liberty slow_1p08V_125C} {check_power fast_1p32V_m40C (left out)} {check_iddq sg13g2_inv_1 at tt ss}} {}}
+
+test commands-verdict-garbled "a result with neither failures nor left_out is refused" -body {
+    ::pisco::verdict compare_shipped typ_1p20V_25C {corner typ_1p20V_25C}
+} -returnCodes error -result {key "failures" not known in dictionary}
+
+test commands-flow-check-fails "a flow whose compare_shipped fails ends with status 1 and a line naming the check" -body {
+    set folder [flow_folder verdict_fails]
+    lassign [cli_in $folder [file join $::tests_dir cases commands verdict_flow.tcl] [nanowatt_shipped $folder]] status output
+    set lines [split $output \n]
+    list $status [lsearch -inline -glob $lines "SHIPPED FAIL*"] [lindex $lines end-1] [lindex $lines end]
+} -result {1 {SHIPPED FAIL typ_1p20V_25C: median 99.904% beyond the limit of 50%} {failures 1} {pisco: failed checks: compare_shipped typ_1p20V_25C}}
+
+test commands-flow-check-passes "the same flow on the kit's own file ends with status 0" -body {
+    set folder [flow_folder verdict_passes]
+    lassign [cli_in $folder [file join $::tests_dir cases commands verdict_flow.tcl] $::kit_typical] status output
+    set lines [split $output \n]
+    list $status [lsearch -inline -glob $lines "SHIPPED*"] [lindex $lines end] [lsearch -glob $lines "pisco:*"]
+} -result {0 {SHIPPED PASS typ_1p20V_25C} {failures 0} -1}
+
+test commands-flow-check-exit "a flow that calls exit 0 after a failed check ends with status 1" -body {
+    set folder [flow_folder verdict_exit]
+    lassign [cli_in $folder [file join $::tests_dir cases commands verdict_flow.tcl] [nanowatt_shipped $folder] exit] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {pisco: failed checks: compare_shipped typ_1p20V_25C}}
+
+test commands-flow-left-out "a flow whose check_power leaves the corner out ends with status 1" -body {
+    set folder [flow_folder verdict_left_out]
+    lassign [cli_in $folder [file join $::tests_dir cases commands left_out_flow.tcl]] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {pisco: failed checks: check_power typ_1p20V_25C (left out)}}
+
+# A pipe holds 64 KiB, and the flow prints more than that before it writes its file, so the
+# reader has gone before the output ends
+test commands-flow-reader-gone "a flow into a pipe whose reader has gone ends with status 0, an empty stderr and every file written" -body {
+    set folder [flow_folder reader_gone]
+    set errors [file join $folder errors.txt]
+    set status [exec bash -c {cd "$1" && "$2" "$3" "$4" 2>"$5" | true; echo "status ${PIPESTATUS[0]}"} - \
+        $folder [info nameofexecutable] $::pisco [file join $::tests_dir cases commands chatty_flow.tcl] $errors]
+    list $status [read_text $errors] [string trim [read_text [file join $folder build after_output.txt]]]
+} -result {{status 0} {} {written after the output}}
+
+test commands-flow-reader-gone-check-fails "a failing check still ends the flow with status 1 when the reader has gone" -body {
+    set folder [flow_folder reader_gone_fails]
+    set errors [file join $folder errors.txt]
+    set status [exec bash -c {cd "$1" && "$2" "$3" "$4" "$5" 2>"$6" | true; echo "status ${PIPESTATUS[0]}"} - \
+        $folder [info nameofexecutable] $::pisco [file join $::tests_dir cases commands verdict_flow.tcl] [nanowatt_shipped $folder] $errors]
+    list $status [read_text $errors]
+} -result {{status 1} {pisco: failed checks: compare_shipped typ_1p20V_25C
+}}
+
 cleanupTests

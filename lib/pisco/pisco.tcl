@@ -11,6 +11,7 @@ namespace eval ::pisco {
     variable commands {}        ;# name -> summary, simulates, writes, table
     variable jobs_limit 1024
     variable repeats_limit 100000
+    variable failed_checks {}   ;# one line per failing or left-out verdict, named by bin/pisco
 }
 
 foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written shipped power} {
@@ -221,6 +222,18 @@ proc ::pisco::jobs {options} {
     return [::pisco::ngspice::core_count]
 }
 
+# A checking command's result, kept in failed_checks when it fails or leaves a cell out, so
+# that bin/pisco ends the flow with status 1 even where the flow reads no verdict
+proc ::pisco::verdict {command where result} {
+    variable failed_checks
+    if {[dict exists $result left_out]} {
+        lappend failed_checks "$command $where (left out)"
+    } elseif {[dict get $result failures]} {
+        lappend failed_checks "$command $where"
+    }
+    return $result
+}
+
 # Forgets every definition, as a new tclsh would start
 proc ::pisco::reset {} {
     variable kit {}
@@ -228,6 +241,7 @@ proc ::pisco::reset {} {
     variable corners {}
     variable cells {}
     variable build build
+    variable failed_checks {}
     variable cdl_cells
     unset -nocomplain cdl_cells
     set ::pisco::iddq::results {}
@@ -506,8 +520,9 @@ proc ::check_iddq {args} {
     set options [::pisco::arguments check_iddq $args]
     set cell [dict get $options cell]
     set options [dict merge [dict create report "" model [file join $::pisco::build contrib $cell.xml]] $options]
-    return [::pisco::check::unseen $cell [::pisco::unseen_processes $options] [dict get $options report] \
-        [dict get $options model] [dict get $options title]]
+    set processes [::pisco::unseen_processes $options]
+    return [::pisco::verdict check_iddq "$cell at $processes" [::pisco::check::unseen $cell $processes \
+        [dict get $options report] [dict get $options model] [dict get $options title]]]
 }
 
 ::pisco::command check_liberty "reads a written Liberty back by OpenSTA's rule and compares every state with the IDDQ reference of char_iddq -corner" - \
@@ -522,8 +537,8 @@ proc ::check_liberty {args} {
     set options [::pisco::arguments check_liberty $args]
     set name [dict get $options corner]
     set options [dict merge [dict create cell {} report ""] $options]
-    return [::pisco::written::check [dict get $options lib] $name [::pisco::corner $name] [dict get $options cell] \
-        [dict get $options report] [dict get $options title]]
+    return [::pisco::verdict check_liberty $name [::pisco::written::check [dict get $options lib] $name [::pisco::corner $name] \
+        [dict get $options cell] [dict get $options report] [dict get $options title]]]
 }
 
 ::pisco::command compare_shipped "compares the leakage_power of every state of a written Liberty with the kit's shipped Liberty of the same corner by their median error" - \
@@ -546,8 +561,8 @@ proc ::compare_shipped {args} {
         set shipped [::pisco::shipped::kit_path $name]
         if {![file exists $shipped]} { error "compare_shipped: the kit ships no Liberty of corner $name ($shipped is missing)" }
     }
-    return [::pisco::shipped::compare [dict get $options lib] $shipped $name $corner [dict get $options cell] \
-        [dict get $options report] [dict get $options title]]
+    return [::pisco::verdict compare_shipped $name [::pisco::shipped::compare [dict get $options lib] $shipped $name $corner \
+        [dict get $options cell] [dict get $options report] [dict get $options title]]]
 }
 
 ::pisco::command check_power "maps a design onto a written Liberty with Yosys and compares OpenSTA's report_power leakage with our own sum over every input vector" - \
@@ -565,8 +580,8 @@ proc ::check_power {args} {
     set name [dict get $options corner]
     set design [dict get $options design]
     set options [dict merge [dict create top [file rootname [file tail $design]] dir [file join $::pisco::build power] report ""] $options]
-    return [::pisco::power::check [dict get $options lib] $name [::pisco::corner $name] $design [dict get $options top] \
-        [dict get $options dir] [dict get $options report] [dict get $options title]]
+    return [::pisco::verdict check_power $name [::pisco::power::check [dict get $options lib] $name [::pisco::corner $name] \
+        $design [dict get $options top] [dict get $options dir] [dict get $options report] [dict get $options title]]]
 }
 
 ::pisco::command leakage "prints the evaluated states of one cell at one PVT point as CSV (bin/pisco leakage)" - \
