@@ -157,6 +157,10 @@ test shipped-bus-other-condition {a shipped three_state that differs from ours f
     compare "" [edited shipped.lib {"three_state : \"TE_B\";" "three_state : \"!TE_B\";"}] sg13g2_ebufn_2
 } -returnCodes error -match glob -result {cell sg13g2_ebufn_2: Z is enabled in */ours.lib and disabled in *shipped.lib for the state !A&!TE_B}
 
+test shipped-three-state-unread {a three_state that names no pin of the cell is refused with the file, cell, pin and expression} -body {
+    compare "" [edited shipped.lib {"three_state : \"TE_B\";" "three_state : \"EN\";"}] sg13g2_ebufn_2
+} -returnCodes error -match glob -result {*shipped.lib cell sg13g2_ebufn_2 pin Z three_state: expression 'EN': 'EN' is not a pin of the cell (A TE_B)}
+
 # LOGIC OF THE TWO FILES
 
 test shipped-other-function {a shipped function that differs from ours fails} -body {
