@@ -238,4 +238,24 @@ test check-unseen-each-section {each process section gets its own worst value, i
     dict unset ::pisco::cells sg13g2_inv_1
 } -result {320 {tt 160 1 1 1 1 1 ss 160 1 1 1 1 1} {UNSEEN PASS sg13g2_inv_1}}
 
+# The model of the case above against its own reference with every current doubled
+test check-command-keeps-failure {check_iddq keeps a failing verdict with its cell and sections for bin/pisco, and a passing one not} -body {
+    set ::pisco::failed_checks {}
+    set folder [file join $::test_build check_sections]
+    set model [file join $folder sg13g2_inv_1.xml]
+    check_iddq -cell sg13g2_inv_1 -process tt -model $model
+    set passed $::pisco::failed_checks
+    set saved $::pisco::iddq::results
+    set currents [dict get $saved sg13g2_inv_1 tt unseen currents]
+    dict for {key values} $currents {
+        dict set currents $key [dict map {pin value} $values { expr {2.0 * $value} }]
+    }
+    dict set ::pisco::iddq::results sg13g2_inv_1 tt unseen currents $currents
+    check_iddq -cell sg13g2_inv_1 -process tt -model $model
+    set ::pisco::iddq::results $saved
+    set failed $::pisco::failed_checks
+    set ::pisco::failed_checks {}
+    list $passed $failed
+} -result {{} {{check_iddq sg13g2_inv_1 at tt}}} -output {*UNSEEN PASS sg13g2_inv_1*UNSEEN FAIL sg13g2_inv_1*} -match glob
+
 cleanupTests

@@ -345,6 +345,16 @@ test written-report-file {check_liberty writes its title and report, ending in t
         [lindex $lines end] [dict get $result compared]
 } -result {{title line} 1 {WRITTEN PASS typ_1p20V_25C} 20} -output {*WRITTEN PASS*} -match glob
 
+test written-command-keeps-failure {check_liberty keeps a failing verdict with its corner for bin/pisco, and a passing one not} -body {
+    set ::pisco::failed_checks {}
+    check_liberty -lib [file join $cases nand2.lib] -corner typ_1p20V_25C
+    set passed $::pisco::failed_checks
+    check_liberty -lib [edited nand2.lib {"value : 0.0003;" "value : 0.00031503;"}] -corner typ_1p20V_25C
+    set failed $::pisco::failed_checks
+    set ::pisco::failed_checks {}
+    list $passed $failed
+} -result {{} {{check_liberty typ_1p20V_25C}}} -output {*WRITTEN PASS*WRITTEN FAIL*} -match glob
+
 test written-lib-required {check_liberty without -lib is refused} -body {
     check_liberty -corner typ_1p20V_25C
 } -returnCodes error -match glob -result {check_liberty: -lib is required*}
