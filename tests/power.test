@@ -211,6 +211,65 @@ test power-left-out {a library without a cell that ABC or the design needs leave
     set reasons
 } -match glob -result {{the library lacks sg13g2_nand2_1, which the mapping of *leakage_mix.v needs} {the library lacks sg13g2_inv_1, *} {the library lacks sg13g2_buf_8, *} {the library lacks sg13g2_mux4_1, *} {the library lacks sg13g2_ebufn_2, *}}
 
+# Check of a design on the committed sample, with its report
+proc design_check {design folder} {
+    set report [file join $folder report.txt]
+    set result [check_power -lib $::sample -corner typ_1p20V_25C -design $design -dir $folder -report $report]
+    return [list $result [string trim [read_text $report]]]
+}
+
+test power-kit-cell-left-out {a kit cell that the library lacks gives the reason and the report line without a word on the CDL} -setup {
+    test_kit
+    define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+    set folder [file join $::test_build power_kit_cell]
+    file mkdir $folder
+    set path [file join $folder pisco_sg13g2_stdcell_typ_1p20V_25C.lib]
+    ::pisco::ngspice::write_atomic $path [without_cell [read_text $sample] sg13g2_mux4_1]
+} -body {
+    set design [file join $::tests_dir cases leakage_mix.v]
+    set report [file join $folder report.txt]
+    set result [check_power -lib $path -corner typ_1p20V_25C -design $design -dir $folder -report $report]
+    set reason "the library lacks sg13g2_mux4_1, which the mapping of $design needs"
+    list [string equal [dict get $result left_out] $reason] \
+        [string equal [string trim [read_text $report]] "POWER LEFT OUT typ_1p20V_25C: $reason"]
+} -result {1 1}
+
+test power-unknown-cell {a cell that the kit's CDL does not hold leaves the corner out before Yosys runs, naming the CDL} -setup {
+    test_kit
+    define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+    set folder [file join $::test_build power_unknown_cell]
+    file delete -force $folder
+} -body {
+    lassign [design_check [file join $cases unknown_cell.v] $folder] result report
+    set reason "the library lacks sg13g2_nosuch_1, which the mapping of [file join $cases unknown_cell.v] needs,\
+        and the kit's CDL [dict get [::pisco::kit] cdl] does not hold sg13g2_nosuch_1"
+    list [string equal [dict get $result left_out] $reason] [string equal $report "POWER LEFT OUT typ_1p20V_25C: $reason"] \
+        [glob -nocomplain -tails -directory $folder *]
+} -result {1 1 report.txt}
+
+test power-unknown-and-kit-cell {of two cells that the library lacks, only the one outside the kit is named as outside the CDL, in either order} -setup {
+    test_kit
+    define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+    set folder [file join $::test_build power_unknown_mix]
+    file mkdir $folder
+    set path [file join $folder pisco_sg13g2_stdcell_typ_1p20V_25C.lib]
+} -body {
+    set design [file join $cases unknown_cell.v]
+    lmap cell {sg13g2_inv_1 sg13g2_xnor2_1} {
+        ::pisco::ngspice::write_atomic $path [without_cell [read_text $sample] $cell]
+        set reason [dict get [check_power -lib $path -corner typ_1p20V_25C -design $design -dir $folder] left_out]
+        string map [list $design DESIGN [dict get [::pisco::kit] cdl] CDL] $reason
+    }
+} -result {{the library lacks sg13g2_inv_1, sg13g2_nosuch_1, which the mapping of DESIGN needs, and the kit's CDL CDL does not hold sg13g2_nosuch_1} {the library lacks sg13g2_nosuch_1, sg13g2_xnor2_1, which the mapping of DESIGN needs, and the kit's CDL CDL does not hold sg13g2_nosuch_1}}
+
+test power-unknown-cell-no-kit {without a kit the CDL cannot be read, so a cell that the library lacks fails} -setup {
+    ::pisco::reset
+    define_grid -vdd {0.9 1.8 0.05} -temp {-55 150 5}
+    define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+} -body {
+    design_check [file join $cases unknown_cell.v] [file join $::test_build power_no_kit]
+} -returnCodes error -result {no kit defined (call define_kit first)}
+
 test power-sample-corner {the committed typical sample passes with the design mapped, every cell placed once} -setup {
     test_kit
     define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25

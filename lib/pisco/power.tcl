@@ -358,6 +358,9 @@ proc ::pisco::power::check {path corner_name corner design top dir report title}
     set missing [lmap cell $needed { expr {[dict exists $library cells $cell] ? [continue] : $cell} }]
     if {[llength $missing]} {
         set reason "the library lacks [join $missing {, }], which the mapping of $design needs"
+        set cdl [::pisco::cdl]
+        set foreign [lmap cell $missing { expr {[dict exists $cdl $cell] ? [continue] : $cell} }]
+        if {[llength $foreign]} { append reason ", and the kit's CDL [dict get [::pisco::kit] cdl] does not hold [join $foreign {, }]" }
         ::pisco::check::publish [list "POWER LEFT OUT $corner_name: $reason"] $report $title
         return [dict create corner $corner_name left_out $reason]
     }
