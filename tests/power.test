@@ -131,9 +131,13 @@ test power-missing-cell {a netlist cell that the library lacks fails} -body {
 
 # NETLIST READER
 
-test power-netlist-garbled {a bus port is refused, naming the statement} -body {
+test power-netlist-garbled {a bus port is refused, naming the statement and what check_power takes} -body {
     ::pisco::power::read_netlist [file join $cases garbled.v] garbled
-} -returnCodes error -match glob -result {*garbled.v: cannot read 'input \[1:0\] a'}
+} -returnCodes error -match glob -result {*garbled.v: 'input \[1:0\] a' is a bus, and check_power takes a combinational design with scalar ports and at most 20 primary inputs}
+
+test power-netlist-unreadable {a statement that the reader does not know fails, naming it} -body {
+    ::pisco::power::read_netlist [file join $cases unreadable.v] unreadable
+} -returnCodes error -match glob -result {*unreadable.v: cannot read 'input a b'}
 
 test power-netlist-no-end {a module without endmodule fails} -body {
     ::pisco::power::read_netlist [file join $cases no_end.v] no_end
@@ -146,6 +150,15 @@ test power-netlist-top {a module other than the named top fails} -body {
 test power-netlist-missing {a missing netlist fails} -body {
     ::pisco::power::read_netlist [file join $cases nosuch.v] nosuch
 } -returnCodes error -match glob -result {netlist * cannot be read}
+
+# PRIMARY INPUTS
+
+test power-inputs-limit {twenty primary inputs take the whole duty list, and a twenty-first fails with the rule} -body {
+    set twenty {}
+    for {set index 0} {$index < 20} {incr index} { lappend twenty in$index }
+    set duties [::pisco::power::port_duties $twenty wide.v]
+    list [llength $duties] [lindex $duties end] [catch {::pisco::power::port_duties [concat $twenty extra] wide.v} message] $message
+} -result {20 0.88 1 {wide.v has 21 primary inputs, and check_power takes a combinational design with scalar ports and at most 20 primary inputs}}
 
 # REPORT AND VERDICT
 
@@ -269,6 +282,23 @@ test power-unknown-cell-no-kit {without a kit the CDL cannot be read, so a cell 
 } -body {
     design_check [file join $cases unknown_cell.v] [file join $::test_build power_no_kit]
 } -returnCodes error -result {no kit defined (call define_kit first)}
+
+foreach {name design statement} {
+    power-flip-flop flip_flop {'reg q' is a register}
+    power-constant-output constant {'assign z = 1'h0' ties z to a constant}
+    power-bus-port bus {'input [1:0] a' is a bus}
+} {
+    test $name "the mapped $design design is refused, naming the statement and what check_power takes" -setup {
+        test_kit
+        define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+        set folder [file join $::test_build $name]
+        file delete -force $folder
+    } -body {
+        list [catch {design_check [file join $::cases $design.v] $folder} message] [string map [list $folder FOLDER] $message] \
+            [lsort [glob -nocomplain -tails -directory $folder *]]
+    } -result [list 1 "FOLDER/typ_1p20V_25C.v: $statement, and check_power takes a combinational design with scalar ports and at most 20 primary inputs" \
+        {typ_1p20V_25C.v typ_1p20V_25C.yosys.txt typ_1p20V_25C.ys}]
+}
 
 test power-sample-corner {the committed typical sample passes with the design mapped, every cell placed once} -setup {
     test_kit

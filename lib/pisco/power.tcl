@@ -3,6 +3,7 @@ namespace eval ::pisco::power {
     variable duties {0.2 0.35 0.65 0.8 0.1 0.9 0.3 0.7 0.45 0.55 0.15 0.85 0.25 0.75 0.4 0.6 0.05 0.95 0.12 0.88}
     variable abc_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_8}
     variable enumerations {}
+    variable rule "check_power takes a combinational design with scalar ports and at most [llength $duties] primary inputs"
 }
 
 # MAPPING
@@ -53,6 +54,7 @@ proc ::pisco::power::map {liberty design top netlist script} {
 # The one module of a netlist as Yosys writes it after mapping: scalar ports and wires,
 # instances with named connections, and assignments of one net to another
 proc ::pisco::power::read_netlist {path top} {
+    variable rule
     if {![file isfile $path] || ![file readable $path]} { error "netlist $path cannot be read" }
     set text [verilog_text $path]
     regsub -all {\mendmodule\M} $text ";endmodule;" text
@@ -86,6 +88,12 @@ proc ::pisco::power::read_netlist {path top} {
             dict set netlist instances $instance [dict create cell $cell pins $pins]
         } elseif {$statement eq "endmodule"} {
             set ended 1
+        } elseif {[regexp {^(reg|always)\M} $statement]} {
+            error "$path: '$statement' is a register, and $rule"
+        } elseif {[regexp {^(input|output|inout|wire) ?\[} $statement]} {
+            error "$path: '$statement' is a bus, and $rule"
+        } elseif {[regexp "^assign (${name}) ?= ?\[0-9\]*'" $statement -> target]} {
+            error "$path: '$statement' ties $target to a constant, and $rule"
         } else {
             error "$path: cannot read '$statement'"
         }
@@ -189,6 +197,14 @@ proc ::pisco::power::structure {netlist cells path} {
 }
 
 # ENUMERATION
+
+# Duties of the primary inputs in their order, one each from the fixed list
+proc ::pisco::power::port_duties {inputs path} {
+    variable duties
+    variable rule
+    if {[llength $inputs] > [llength $duties]} { error "$path has [llength $inputs] primary inputs, and $rule" }
+    return [lrange $duties 0 [llength $inputs]-1]
+}
 
 # Probability of each state of every instance and of each net being 1, over every vector of
 # the primary inputs, each input at its own duty. The loop is generated as one lambda, so
@@ -345,9 +361,9 @@ proc ::pisco::power::write_pairs {path pairs} {
 # report_power leakage of a design mapped onto a written Liberty against our own sum. Returns
 # the figures, or the reason why the corner is left out.
 proc ::pisco::power::check {path corner_name corner design top dir report title} {
-    variable duties
     variable abc_cells
     variable enumerations
+
     set library [::pisco::written::read_library $path]
     ::pisco::written::corner_check $library $path $corner_name $corner
     if {![file isfile $design]} { error "design $design cannot be read" }
@@ -379,10 +395,7 @@ proc ::pisco::power::check {path corner_name corner design top dir report title}
     }
     set structure [structure $netlist_data $cells $netlist]
     set inputs [dict get $structure inputs]
-    if {[llength $inputs] > [llength $duties]} {
-        error "$netlist has [llength $inputs] primary inputs, more than the [llength $duties] that the enumeration takes"
-    }
-    set port_duties [lrange $duties 0 [llength $inputs]-1]
+    set port_duties [port_duties $inputs $netlist]
 
     # the enumeration depends on the netlist and functions only, so corners that map alike share it
     set key [list $netlist_data [dict map {cell data} $cells { dict get $data functions }]]
