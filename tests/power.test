@@ -300,6 +300,21 @@ foreach {name design statement} {
         {typ_1p20V_25C.v typ_1p20V_25C.yosys.txt typ_1p20V_25C.ys}]
 }
 
+test power-earlier-run-cleared {a corner left out or refused leaves neither the report nor any file of that corner from an earlier run} -setup {
+    test_kit
+    define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+    set folder [file join $::test_build power_earlier]
+    file delete -force $folder
+} -body {
+    set files {}
+    foreach design {unknown_cell flip_flop} {
+        design_check [file join $::tests_dir cases leakage_mix.v] $folder
+        catch {design_check [file join $cases $design.v] $folder}
+        lappend files [lsort [glob -nocomplain -tails -directory $folder *]]
+    }
+    set files
+} -result {{duties.txt report.txt} {duties.txt typ_1p20V_25C.v typ_1p20V_25C.yosys.txt typ_1p20V_25C.ys}}
+
 test power-sample-corner {the committed typical sample passes with the design mapped, every cell placed once} -setup {
     test_kit
     define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25

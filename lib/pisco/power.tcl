@@ -364,6 +364,11 @@ proc ::pisco::power::check {path corner_name corner design top dir report title}
     variable abc_cells
     variable enumerations
 
+    # the report and files of an earlier run of this corner go first, so that none of them is taken for this run's
+    set earlier [lmap name {.v .ys .yosys.txt _nets.txt _sta.txt} { file join $dir $corner_name$name }]
+    if {$report ne ""} { lappend earlier $report }
+    file delete -force {*}$earlier
+
     set library [::pisco::written::read_library $path]
     ::pisco::written::corner_check $library $path $corner_name $corner
     if {![file isfile $design]} { error "design $design cannot be read" }
