@@ -731,7 +731,10 @@ test commands-flow-check-exit "a flow that calls exit 0 after a failed check end
 
 test commands-flow-left-out "a flow whose check_power leaves the corner out ends with status 1" -body {
     set folder [flow_folder verdict_left_out]
-    lassign [cli_in $folder [file join $::tests_dir cases commands left_out_flow.tcl]] status output
+    set sample [read_text [file join $::tests_dir .. doc samples pisco_sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set path [file join $folder pisco_sg13g2_stdcell_typ_1p20V_25C.lib]
+    ::pisco::ngspice::write_atomic $path [without_cell $sample sg13g2_mux4_1]
+    lassign [cli_in $folder [file join $::tests_dir cases commands left_out_flow.tcl] $path] status output
     list $status [lindex [split $output \n] end]
 } -result {1 {pisco: failed checks: check_power typ_1p20V_25C (left out)}}
 

@@ -26,6 +26,15 @@ proc read_text {path} {
     return $text
 }
 
+# A Liberty text without one cell group
+proc without_cell {text cell} {
+    set start [string first "  cell ($cell) \{" $text]
+    if {$start < 0} { error "no cell $cell" }
+    set end [string first "\n  cell (" $text [expr {$start + 1}]]
+    if {$end < 0} { set end [string last "\n\}" $text] }
+    return [string replace $text $start $end]
+}
+
 proc close_enough {a b relative} {
     return [expr {abs($a - $b) <= $relative * max(abs($a), abs($b))}]
 }

@@ -24,15 +24,6 @@ proc own_sum {name duties} {
     return [::pisco::power::own_sum $structure $cells [::pisco::power::enumerate $structure $cells $duties]]
 }
 
-# A Liberty text without one cell group
-proc without_cell {text cell} {
-    set start [string first "  cell ($cell) \{" $text]
-    if {$start < 0} { error "no cell $cell" }
-    set end [string first "\n  cell (" $text [expr {$start + 1}]]
-    if {$end < 0} { set end [string last "\n\}" $text] }
-    return [string replace $text $start $end]
-}
-
 # OWN SUM
 
 # a at 0.2 and b at 0.35. The NAND gate sees !A&!B 0.52, !A&B 0.28, A&!B 0.13 and A&B 0.07,
@@ -247,20 +238,19 @@ test power-kit-cell-left-out {a kit cell that the library lacks gives the reason
         [string equal [string trim [read_text $report]] "POWER LEFT OUT typ_1p20V_25C: $reason"]
 } -result {1 1}
 
-test power-unknown-cell {a cell that the kit's CDL does not hold leaves the corner out before Yosys runs, naming the CDL} -setup {
+test power-unknown-cell {a cell that the kit's CDL does not hold is an error before Yosys runs, naming the cell and the CDL} -setup {
     test_kit
     define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
     set folder [file join $::test_build power_unknown_cell]
     file delete -force $folder
 } -body {
-    lassign [design_check [file join $cases unknown_cell.v] $folder] result report
-    set reason "the library lacks sg13g2_nosuch_1, which the mapping of [file join $cases unknown_cell.v] needs,\
-        and the kit's CDL [dict get [::pisco::kit] cdl] does not hold sg13g2_nosuch_1"
-    list [string equal [dict get $result left_out] $reason] [string equal $report "POWER LEFT OUT typ_1p20V_25C: $reason"] \
+    set design [file join $cases unknown_cell.v]
+    list [catch {design_check $design $folder} message] \
+        [string equal $message "$design instantiates sg13g2_nosuch_1, which the kit's CDL [dict get [::pisco::kit] cdl] does not hold"] \
         [glob -nocomplain -tails -directory $folder *]
-} -result {1 1 report.txt}
+} -result {1 1 {}}
 
-test power-unknown-and-kit-cell {of two cells that the library lacks, only the one outside the kit is named as outside the CDL, in either order} -setup {
+test power-unknown-and-kit-cell {a cell outside the kit is the error also where the library lacks a kit cell, whichever comes first} -setup {
     test_kit
     define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
     set folder [file join $::test_build power_unknown_mix]
@@ -270,10 +260,10 @@ test power-unknown-and-kit-cell {of two cells that the library lacks, only the o
     set design [file join $cases unknown_cell.v]
     lmap cell {sg13g2_inv_1 sg13g2_xnor2_1} {
         ::pisco::ngspice::write_atomic $path [without_cell [read_text $sample] $cell]
-        set reason [dict get [check_power -lib $path -corner typ_1p20V_25C -design $design -dir $folder] left_out]
-        string map [list $design DESIGN [dict get [::pisco::kit] cdl] CDL] $reason
+        catch {check_power -lib $path -corner typ_1p20V_25C -design $design -dir $folder} message
+        string map [list $design DESIGN [dict get [::pisco::kit] cdl] CDL] $message
     }
-} -result {{the library lacks sg13g2_inv_1, sg13g2_nosuch_1, which the mapping of DESIGN needs, and the kit's CDL CDL does not hold sg13g2_nosuch_1} {the library lacks sg13g2_nosuch_1, sg13g2_xnor2_1, which the mapping of DESIGN needs, and the kit's CDL CDL does not hold sg13g2_nosuch_1}}
+} -result {{DESIGN instantiates sg13g2_nosuch_1, which the kit's CDL CDL does not hold} {DESIGN instantiates sg13g2_nosuch_1, which the kit's CDL CDL does not hold}}
 
 test power-unknown-cell-no-kit {without a kit the CDL cannot be read, so a cell that the library lacks fails} -setup {
     ::pisco::reset
@@ -300,7 +290,7 @@ foreach {name design statement} {
         {typ_1p20V_25C.v typ_1p20V_25C.yosys.txt typ_1p20V_25C.ys}]
 }
 
-test power-earlier-run-cleared {a corner left out or refused leaves neither the report nor any file of that corner from an earlier run} -setup {
+test power-earlier-run-cleared {a refused design leaves neither the report nor any file of that corner from an earlier run} -setup {
     test_kit
     define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
     set folder [file join $::test_build power_earlier]
@@ -313,7 +303,7 @@ test power-earlier-run-cleared {a corner left out or refused leaves neither the 
         lappend files [lsort [glob -nocomplain -tails -directory $folder *]]
     }
     set files
-} -result {{duties.txt report.txt} {duties.txt typ_1p20V_25C.v typ_1p20V_25C.yosys.txt typ_1p20V_25C.ys}}
+} -result {duties.txt {duties.txt typ_1p20V_25C.v typ_1p20V_25C.yosys.txt typ_1p20V_25C.ys}}
 
 test power-sample-corner {the committed typical sample passes with the design mapped, every cell placed once} -setup {
     test_kit

@@ -566,15 +566,15 @@ proc ::compare_shipped {args} {
 }
 
 ::pisco::command check_power "maps a design onto a written Liberty with Yosys and compares OpenSTA's report_power leakage with our own sum over every input vector" - \
-    "DIR/CORNER.v, DIR/duties.txt, DIR/CORNER_nets.txt, DIR/CORNER_sta.txt, and the report when -report is given. Yosys and OpenSTA run, ngspice does not" {
+    "DIR/CORNER.ys, DIR/CORNER.yosys.txt, DIR/CORNER.v, DIR/duties.txt, DIR/CORNER_nets.txt, DIR/CORNER_sta.txt, and the report when -report is given. Yosys and OpenSTA run, ngspice does not" [subst -nocommands {
     -lib    {kind path required 1 help "written Liberty file"}
     -corner {kind name required 1 help "the defined corner that the file was written for"}
-    -design {kind path required 1 help "Verilog design in which no input reaches one cell by two paths"}
+    -design {kind path required 1 help "Verilog design of kit cells in which no input reaches one cell by two paths ($::pisco::power::rule)"}
     -top    {kind name default "the design file's name without .v" help "top module"}
     -dir    {kind path default "BUILD/power" help "folder of the mapped netlist, the duties and the OpenSTA output"}
     -report {kind path default "none" help "report file"}
     -title  {kind text value "" help "first line of the report"}
-}
+}]
 proc ::check_power {args} {
     set options [::pisco::arguments check_power $args]
     set name [dict get $options corner]

@@ -378,10 +378,13 @@ proc ::pisco::power::check {path corner_name corner design top dir report title}
     }
     set missing [lmap cell $needed { expr {[dict exists $library cells $cell] ? [continue] : $cell} }]
     if {[llength $missing]} {
-        set reason "the library lacks [join $missing {, }], which the mapping of $design needs"
+        # a left-out corner is one whose library lost a kit cell, so a name outside the kit is the design's fault
         set cdl [::pisco::cdl]
         set foreign [lmap cell $missing { expr {[dict exists $cdl $cell] ? [continue] : $cell} }]
-        if {[llength $foreign]} { append reason ", and the kit's CDL [dict get [::pisco::kit] cdl] does not hold [join $foreign {, }]" }
+        if {[llength $foreign]} {
+            error "$design instantiates [join $foreign {, }], which the kit's CDL [dict get [::pisco::kit] cdl] does not hold"
+        }
+        set reason "the library lacks [join $missing {, }], which the mapping of $design needs"
         ::pisco::check::publish [list "POWER LEFT OUT $corner_name: $reason"] $report $title
         return [dict create corner $corner_name left_out $reason]
     }
