@@ -4,7 +4,7 @@ PISCO characterises the state-dependent leakage of IHP sg13g2_stdcell cells with
 
 It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of production characterisers. A flow is a Tcl script of those commands, run by `bin/pisco FLOW.tcl`. Every command, with its options, units, defaults, and what it simulates and writes, is listed in [doc/commands.md](doc/commands.md), and `bin/pisco help COMMAND` or `COMMAND -help` inside a flow prints its synopsis. Only the `char_*` commands simulate.
 
-Everything a flow makes goes below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. It holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck, beside it the deck's table closed by Kirchhoff's law, and the booking list of each contributor model, named by the model's SHA-256), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/`, `pisco.log`, where a failed flow leaves its Tcl stack, and `pisco.lock` while a run lasts. When the log cannot be written (a read-only build folder), the stack is printed on stderr instead and the error line says so.
+The cache, the run folders and the logs of a flow go below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. The `write_*` commands write into the folder that their `-dir` names, which the flows of `make lib` put below `build`. The build folder holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck, beside it the deck's table closed by Kirchhoff's law, and the booking list of each contributor model, named by the model's SHA-256), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/`, `pisco.log`, where a failed flow leaves its Tcl stack, and `pisco.lock` while a run lasts. When the log cannot be written (a read-only build folder), the stack is printed on stderr instead and the error line says so.
 
 Each `char_*` command holds a lock on its build folder (`BUILD/pisco.lock`) from before it reads the cache until its runs end, also when they fail. The lock holds the pid, the start time of the process from `/proc` and the host name. A second flow into the same folder prints one line that names the folder and the process that holds the lock and waits until the lock is free, so two `make lib` runs into one folder take turns and the second reads what the first ran. A lock left by a killed run on this host (its pid no longer runs, or runs with another start time) is taken over with a line that says so, and a lock of another host is always waited for. The lock is written under a name of the process and linked into place, so a run killed at any moment leaves either no lock or a whole one. A lock file that is empty or garbled, which no run leaves, stops the command at once with an error that names the file, which must then be removed by hand. An error inside the runner, such as a failed run whose deck cannot be moved to `failed/`, ends the command with `LABEL: the runner stopped: ...` once the ngspice runs already started have ended, and nothing of the failed run is cached.
 
@@ -23,14 +23,17 @@ The flows run on a Debian machine with the tools below on PATH and the IHP kit b
 | `signoff` | sign-off of the written Liberty against fresh ngspice runs |
 | the IHP kit in `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE netlist, LEF, shipped Liberty, models and `.spiceinit` |
 
-The tools of the table must be on PATH as `ngspice`, `sta`, `yosys`, `iverilog`, `vvp` and `signoff`, and `ngspice -v` must name ngspice-45. A new machine is set up and checked with:
+The tools of the table must be on PATH as `ngspice`, `sta`, `yosys`, `iverilog`, `vvp` and `signoff`. A new machine is set up and checked with:
 
 ```
+sudo apt-get update
 sudo apt-get install -y tcl8.6 tcllib tcllib-critcl tdom make
 export PDK_ROOT=/path/to/pdks     # the folder that holds ihp-sg13g2
 make lib                          # characterises the default cells and corners
 make test                         # make lib, then every test and check
 ```
+
+The project needs ngspice 45 and nothing else. Debian's own package `ngspice` is version 44.2, so it must not be installed in its place. Where the distribution does not serve version 45, it is built from the release source of the ngspice project (ngspice-45 at https://ngspice.sourceforge.io), which loads the kit's OSDI device models, and installed on PATH. The runner reads `ngspice -v` before its first run or cache read and refuses a simulator whose text does not name ngspice-45, with an error that gives the version found and the one needed. That text is also part of every deck's model key, so a cache filled by another build of ngspice is a miss and is run again.
 
 On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at a65413c pinned to 2 cores with `taskset`), and `make test`, of which `make lib` is the first part, took 466 s inside `.ci/run` (a fresh clone at a2043d9 pinned to 2 cores, where the sign-off run took another 131 s).
 
@@ -41,7 +44,15 @@ On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at 
 | command | does |
 | --- | --- |
 | `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib`, `build/contrib` and `build/datasheet`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below |
-| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`), the check of every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`make unseen`), the check of every written Liberty file against direct IDDQ runs at its own corner (`make written`), the check of every datasheet against its model with one plotted point against a direct run (`make datasheet`), the comparison with the kit's shipped Liberty at its six corners (`make shipped`), and OpenSTA's `report_power` on a mapped design against our own sum at all nine corners (`make power`). Reports go to `build/reports` |
+| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`) and the five checks below, in that order. Reports go to `build/reports` |
+| `make unseen` | checks every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`flows/unseen.tcl`, one run per cell, with its own tables and models in `build/unseen`) |
+| `make written` | checks every written Liberty file of `make lib` against direct IDDQ runs at its own corner (`flows/written.tcl`) |
+| `make datasheet` | checks every datasheet of `make lib` against its model, with one plotted point against a direct run (`flows/datasheet.tcl`) |
+| `make shipped` | compares the Liberty of `make lib` with the kit's shipped Liberty at its six corners (`flows/shipped.tcl`) |
+| `make power` | compares OpenSTA's `report_power` on a mapped design with our own sum at all nine corners, on the Liberty of `make lib` (`flows/power.tcl`) |
+| `make clean` | removes `build`, the cache included, so the next `make lib` simulates every table again |
+
+After `make lib`, a first look at the results starts with `build/datasheet/sg13g2_nor4_2.md`, which gives the cell's pins, its worst and least states at each corner, its plots against temperature and its state tables, and with `build/lib/pisco_sg13g2_stdcell_typ_1p20V_25C.lib`, the Liberty of the typical corner. `bin/pisco leakage` (below) answers for one cell at any point of the grid.
 
 The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) on a grid of 0.90 to 1.80 V in 0.05 V steps by -55 to 150 C in 5 C steps, and each corner's Liberty is evaluated from the tables of its section. The grid is the whole range that the query and the datasheet accept, so no value is extended beyond a table. `define_grid` must come before `define_corner`, which refuses a corner whose VDD or temperature lies outside the grid and names the option.
 
@@ -58,6 +69,21 @@ The contributor tables are built at the five sections of `cornerMOSlv.lib` (mos_
 | fs_1p20V_25C | mos_fs | 1.20 | 25 |
 
 The written-Liberty check (`check_liberty`, run by `flows/written.tcl`) reads each file back as OpenSTA reads leakage. For every input vector it adds the value of every `leakage_power` group whose `when` holds, so a state written twice reads twice and a vector without a group reads zero, and it reads the `leakage_current` groups the same way. Every state's power and pin currents are then compared with a direct IDDQ run of the kit SPICE netlist at the corner's own section, voltage and temperature. The limit is that of `spec/limits` (5% or 2 pA, and 2 pA times VDD for power). Each report gives the worst value and a histogram of signed errors per cell.
+
+## Checks and exit status
+
+Each checking command prints its report, which ends in a verdict line, and returns its figures to the flow.
+
+| command | run by | verdict lines |
+| --- | --- | --- |
+| `check_iddq` | `make unseen` | `UNSEEN PASS CELL`, `UNSEEN FAIL CELL` |
+| `check_liberty` | `make written` | `WRITTEN PASS CORNER`, `WRITTEN FAIL CORNER` |
+| `compare_shipped` | `make shipped` | `SHIPPED PASS CORNER`, `SHIPPED FAIL CORNER` |
+| `check_power` | `make power` | `POWER PASS CORNER`, `POWER FAIL CORNER`, `POWER LEFT OUT CORNER` |
+
+A failing or left-out verdict is also kept, and `bin/pisco` ends such a flow with status 1 and one line on stderr that names each failed check with its corner (`pisco: failed checks: compare_shipped typ_1p20V_25C`). This holds whether the flow reads the verdict or not, and also when the flow ends with `exit 0`. The flows under `flows/` still write their own reports and summary lines. An error ends a flow with status 1 and a line that names the flow file and line. A flow whose reader closes the pipe early (`| head -1`) goes on to its end with the rest of its output dropped, so that every file is written and the status is the flow's own.
+
+## Sign-off
 
 A release is signed off by the sign-off command, which this project needs on PATH:
 
@@ -113,7 +139,7 @@ Our sum goes through all 65,536 vectors of the primary inputs, each input at its
 
 The figures come from `make power` inside `.ci/run` in a fresh clone at f752a49, and `flows/power.tcl` gave the same at 1bfc0e3 on that build, which made `reports/power.csv` and `reports/power_CORNER.txt`. OpenSTA prints seven significant digits with `report_power -digits 6`, which bounds the agreement. With the duties of the primary inputs alone, `report_power` gave 1330.251 pW at typ_1p20V_25C (+1.82%, design review P1).
 
-ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the design needs sg13g2_mux4_1 and sg13g2_ebufn_2. A corner whose library lacks one of them, because that cell's model missed at the corner and was left out, is left out of the power check with a `POWER LEFT OUT` line that names the cell, and has no row in `power.csv`.
+ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the design needs sg13g2_mux4_1 and sg13g2_ebufn_2. A corner whose library lacks one of them, because that cell's model missed at the corner and was left out, is left out of the power check with a `POWER LEFT OUT` line that names the cell, and has no row in `power.csv`. A design that names a cell outside the kit's CDL is an error that names the cell and the CDL file. `check_power` takes a combinational design with scalar ports and at most 20 primary inputs (one duty each, so 2^20 vectors at most), and refuses a register, a bus port or an output tied to a constant with that rule and the statement that breaks it. Before it runs, it removes the report and the files of that corner from an earlier run in its folder.
 
 ## Pin capacitance
 
@@ -124,6 +150,7 @@ ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the desi
 ## Leakage of one cell at one point
 
 ```
+export PDK_ROOT=/path/to/pdks     # the folder that holds ihp-sg13g2
 bin/pisco leakage -cell sg13g2_nor4_2 -process tt -vdd 1.2 -temp 25
 ```
 
