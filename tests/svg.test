@@ -155,6 +155,18 @@ test svg-tick-pixels {each y label sits at its decade's pixel y and each x label
         [lrange [regexp -all -inline {<text class="xtick" x="[^"]*"} $svg] 0 1]
 } -result {{{<text class="ytick" x="70.00" y="344.00"} {<text class="ytick" x="70.00" y="269.00"} {<text class="ytick" x="70.00" y="194.00"} {<text class="ytick" x="70.00" y="119.00"} {<text class="ytick" x="70.00" y="44.00"}} {{<text class="xtick" x="92.93"} {<text class="xtick" x="167.56"}}}
 
+test svg-title-centre {the title sits at half the canvas width, 360 of 720 px and 500 of 1000 px} -body {
+    set found {}
+    foreach width {720 1000} {
+        set ::pisco::svg::width $width
+        regexp {<text class="title" x="([^"]*)"} [::pisco::svg::plot [sample_spec]] -> x
+        lappend found $x
+    }
+    set found
+} -cleanup {
+    set ::pisco::svg::width 720
+} -result {360.00 500.00}
+
 # REFUSALS OF PLOT
 
 test svg-refuse-y-zero {a y of 0 cannot be drawn on a log axis} -body {
