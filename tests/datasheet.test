@@ -109,6 +109,29 @@ test datasheet-csv-empty "an empty file fails" -body {
     ::pisco::datasheet::read_csv $path
 } -returnCodes error -match glob -result {*empty.csv is empty}
 
+# CLOSENESS
+
+# 2^40 against 2^39 at a tolerance of 0.5, where the allowance 2^39 + 1e-12 rounds to 2^39, and
+# 1e-12 against 0 at no tolerance, where the allowance is the floor alone
+test datasheet-close-to-bound "a difference exactly equal to the allowance is close, and one just beyond is not, in both signs" -body {
+    set exact {}
+    set close {}
+    foreach {written value tolerance} {
+        1099511627776 549755813888 0.5  549755813888 1099511627776 0.5  -1099511627776 -549755813888 0.5
+        1e-12 0 0  0 1e-12 0  -1e-12 0 0
+        1099511627776 549755813887 0.5  549755813887 1099511627776 0.5  -1099511627776 -549755813887 0.5
+        1.000001e-12 0 0  0 1.000001e-12 0  -1.000001e-12 0 0
+    } {
+        lappend exact [expr {abs($written - $value) == $tolerance * max(abs($written), abs($value)) + 1e-12}]
+        lappend close [::pisco::datasheet::close_to $written $value $tolerance]
+    }
+    list $exact $close
+} -result {{1 1 1 1 1 1 0 0 0 0 0 0} {1 1 1 1 1 1 0 0 0 0 0 0}}
+
+test datasheet-close-to-garbled "a written value that is not a number is never close" -body {
+    list [::pisco::datasheet::close_to 5.O 5.0 0.5] [::pisco::datasheet::close_to "" 0 1]
+} -result {0 0}
+
 # WRITTEN DATASHEET
 
 proc datasheet_kit {} {
