@@ -109,6 +109,58 @@ test datasheet-csv-empty "an empty file fails" -body {
     ::pisco::datasheet::read_csv $path
 } -returnCodes error -match glob -result {*empty.csv is empty}
 
+# PLOT GRID
+
+test datasheet-nearest-held "1.20 V is taken where the grid holds it, though the grid writes it 1.2" -body {
+    ::pisco::datasheet::nearest [::pisco::tables::axis 0.9 1.8 0.05] 1.20
+} -result 1.2
+
+test datasheet-nearest-outside "a grid above 1.20 V gives its least VDD, one below gives its greatest" -body {
+    list [::pisco::datasheet::nearest [::pisco::tables::axis 1.3 1.8 0.05] 1.20] \
+        [::pisco::datasheet::nearest [::pisco::tables::axis 0.6 1.0 0.1] 1.20]
+} -result {1.3 1}
+
+test datasheet-nearest-unequal "the nearer value wins in either order, the lower and the greater" -body {
+    list [::pisco::datasheet::nearest {1.19 1.22} 1.20] [::pisco::datasheet::nearest {1.22 1.19} 1.20] \
+        [::pisco::datasheet::nearest {1.18 1.21} 1.20] [::pisco::datasheet::nearest {1.21 1.18} 1.20]
+} -result {1.19 1.19 1.21 1.21}
+
+test datasheet-nearest-tie "a tie goes to the lower value in either order" -body {
+    list [::pisco::datasheet::nearest {1.1 1.3} 1.20] [::pisco::datasheet::nearest {1.3 1.1} 1.20] \
+        [::pisco::datasheet::nearest {1.15 1.25} 1.20] [::pisco::datasheet::nearest {1.25 1.15} 1.20]
+} -result {1.1 1.1 1.15 1.15}
+
+test datasheet-nearest-tie-limit "a lower value farther by 0.5e-9 still ties, one farther by 2e-9 loses" -body {
+    list [::pisco::datasheet::nearest {1.0999999995 1.3} 1.20] [::pisco::datasheet::nearest {1.3 1.0999999995} 1.20] \
+        [::pisco::datasheet::nearest {1.099999998 1.3} 1.20] [::pisco::datasheet::nearest {1.3 1.099999998} 1.20]
+} -result {1.0999999995 1.0999999995 1.3 1.3}
+
+test datasheet-nearest-garbled "an empty list or a value that is not a number fails" -body {
+    list [catch {::pisco::datasheet::nearest {} 1.20} one] $one [catch {::pisco::datasheet::nearest {1.1 1,3} 1.20} two] $two
+} -result {1 {no value to pick the one nearest to 1.20 from} 1 {'1,3' is not a number}}
+
+test datasheet-ticks-default "-55 to 150 C takes ticks every 25 C, since 20 C would give ten" -body {
+    ::pisco::datasheet::temperature_ticks -55 150
+} -result {-50 -25 0 25 50 75 100 125 150}
+
+test datasheet-ticks-limit "0 to 160 C takes its nine ticks every 20 C, 0 to 180 C would take ten and goes to 25 C" -body {
+    list [::pisco::datasheet::temperature_ticks 0 160] [::pisco::datasheet::temperature_ticks 0 180]
+} -result {{0 20 40 60 80 100 120 140 160} {0 25 50 75 100 125 150 175}}
+
+test datasheet-ticks-small "0 to 100 C ticks every 20 C and 20 to 30 C every 2 C" -body {
+    list [::pisco::datasheet::temperature_ticks 0 100] [::pisco::datasheet::temperature_ticks 20 30]
+} -result {{0 20 40 60 80 100} {20 22 24 26 28 30}}
+
+test datasheet-ticks-garbled "a range that does not increase or is not a number fails" -body {
+    list [catch {::pisco::datasheet::temperature_ticks 100 0} one] $one [catch {::pisco::datasheet::temperature_ticks 0 1O0} two] $two
+} -result {1 {temperature range 100 to 0 does not increase} 1 {temperature '1O0' is not a number}}
+
+test datasheet-bands "a band lies outside -40 to 125 C only where the range reaches there" -body {
+    lmap range {{-55 150} {-40 125} {0 100} {-41 100} {0 126} {-55 -45} {130 150}} {
+        ::pisco::datasheet::extrapolated_bands {*}$range
+    }
+} -result {{{-55 -40} {125 150}} {} {} {{-41 -40}} {{125 126}} {{-55 -45}} {{130 150}}}
+
 # CLOSENESS
 
 # 2^40 against 2^39 at a tolerance of 0.5, where the allowance 2^39 + 1e-12 rounds to 2^39, and
@@ -349,5 +401,85 @@ test datasheet-markdown-parts "the Markdown holds pins, function, worst and leas
         [regexp -all -line {^### typ_1p20V_(25|125)C$} $text] [regexp -all {!\[[^]]+\]\(sg13g2_nor4_2_[A-Za-z0-9_]+\.svg\)} $text] \
         [string match "*a test input of the datasheet suite and not the output of a run*" $text]
 } -result {6 2 3 1}
+
+test datasheet-markdown-grid-text "on the grid of -55 to 150 C the plot text names the range, 1.20 V, 25 C and the hollow points" -body {
+    set text [read_text [file join $scratch written sg13g2_nor4_2.md]]
+    string match "*the state mean from -55 to 150 C in 5 C steps. The section plots are at 1.20 V and pick their states at 25 C, and the corner plots are at the corner's own VDD and temperature. Points outside -40 to 125 C are drawn hollow *" $text
+} -result 1
+
+# ANOTHER GRID
+
+test datasheet-section-point "section plots take 1.20 V and 25 C where the grid holds them, else the nearest, the lower on a tie" -body {
+    set points {}
+    foreach {vdd temp} {{0.9 1.8 0.05} {-55 150 5} {1.3 1.8 0.05} {0 100 5} {1.1 1.3 0.2} {20 30 10} {0.6 1.0 0.1} {30 100 10}} {
+        ::pisco::reset
+        define_grid -vdd $vdd -temp $temp
+        lappend points [::pisco::datasheet::section_point]
+    }
+    set points
+} -result {{1.2 25} {1.3 25} {1.1 20} {1 30}}
+
+proc other_grid_kit {} {
+    ::pisco::reset
+    define_kit ihp-sg13g2 -build $::test_build
+    define_grid -vdd {1.3 1.8 0.05} -temp {0 100 5}
+    define_corner typ_1p50V_25C -process tt -vdd 1.50 -temp 25
+    define_cell sg13g2_inv_1
+    char_leakage -process tt -jobs 2
+    char_capacitance -jobs 2
+}
+
+test datasheet-other-grid-files "on a grid of 0 to 100 C and 1.3 to 1.8 V, sg13g2_inv_1 gets its datasheet after char_leakage and char_capacitance" -body {
+    other_grid_kit
+    set dir [file join $scratch other_grid]
+    file delete -force $dir
+    write_datasheet -dir $dir -unseen $cases -title "tests/datasheet.test on a grid of 0 to 100 C"
+} -result {sg13g2_inv_1.csv sg13g2_inv_1.md sg13g2_inv_1_mos_tt.svg sg13g2_inv_1_plot.csv sg13g2_inv_1_typ_1p50V_25C.svg}
+
+test datasheet-other-grid-check "the datasheet on that grid equals its model, with 21 points a curve and none hollow" -body {
+    dict remove [::pisco::datasheet::check [file join $scratch other_grid] [::pisco::cell_model sg13g2_inv_1] $::pisco::corners] cell
+} -result {wrong {} state_rows 2 plotted 126 drawn 126 hollow 0}
+
+test datasheet-other-grid-axis "both plots span 0 to 100 C with ticks every 20 C, no band and no note, and the section plot names 1.30 V" -body {
+    set found {}
+    foreach name {mos_tt typ_1p50V_25C} {
+        set text [read_text [file join $scratch other_grid sg13g2_inv_1_$name.svg]]
+        set read [::pisco::svg::read_plot $text]
+        set xs [lsort -real -unique [lmap point [concat {*}[lmap curve [dict get $read curves] { dict get $curve points }]] {
+            format %.2f [lindex $point 0]
+        }]]
+        lappend found [dict get $read title] [dict get $read x_ticks] [llength $xs] [lindex $xs 0] [lindex $xs end] \
+            [dict get $read bands] [regexp {class="note"} $text]
+    }
+    set found
+} -result {{sg13g2_inv_1, mos_tt, 1.30 V} {0 20 40 60 80 100} 21 0.00 100.00 {} 0 {sg13g2_inv_1, typ_1p50V_25C (mos_tt, 1.50 V)} {0 20 40 60 80 100} 21 0.00 100.00 {} 0}
+
+test datasheet-other-grid-pixels "0, 50 and 100 C are drawn at 78, 384 and 690 px, that is 78 + T x 612 / 100" -body {
+    set text [read_text [file join $scratch other_grid sg13g2_inv_1_mos_tt.svg]]
+    set cx [lmap {- x} [regexp -all -inline {<circle class="point" cx="([^"]*)"} $text] { set x }]
+    list [llength $cx] [lindex $cx 0] [lindex $cx 10] [lindex $cx 20]
+} -result {63 78.00 384.00 690.00}
+
+test datasheet-other-grid-section-power "the worst and least points of the section plot at 25 C are 1.30 V times the currents of their sources at 1" -body {
+    lassign [::pisco::datasheet::read_csv [file join $scratch other_grid sg13g2_inv_1_plot.csv]] header rows
+    set results [::pisco::evaluate::cell [::pisco::cell_model sg13g2_inv_1] tt 1.30 25]
+    set found {}
+    foreach row [lrange [lsearch -all -inline -regexp $rows {^mos_tt \S+ \{\} 25 }] 0 1] {
+        lassign $row - when - - plotted
+        set result [lindex $results [lsearch -exact [lmap result $results { dict get $result when }] $when]]
+        set current [dict get $result currents VDD]
+        if {[dict get $result vector] eq "1"} { set current [expr {$current + [dict get $result currents A]}] }
+        set hand [expr {1.30 * $current}]
+        puts [format "section plot at 25 C, state %s: plotted %s pW, 1.30 V x %.6g pA = %.6g pW" $when $plotted $current $hand]
+        lappend found $when [::pisco::datasheet::close_to $plotted $hand 1e-5]
+    }
+    lsort -stride 2 $found
+} -result {!A 1 A 1}
+
+test datasheet-other-grid-text "the datasheet names 0 to 100 C in 5 C steps and 1.30 V as the grid's VDD nearest to 1.20 V, with no hollow points" -body {
+    set text [read_text [file join $scratch other_grid sg13g2_inv_1.md]]
+    list [string match "*the state mean from 0 to 100 C in 5 C steps. The section plots are at 1.30 V, the grid's VDD nearest to 1.20 V, and pick their states at 25 C, and the corner plots are at the corner's own VDD and temperature.\n*" $text] \
+        [string match *hollow* $text]
+} -result {1 0}
 
 cleanupTests

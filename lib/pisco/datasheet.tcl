@@ -1,8 +1,7 @@
 namespace eval ::pisco::datasheet {
-    variable plot_range {-55 150 5}     ;# C
-    variable plot_ticks {-50 -25 0 25 50 75 100 125 150}
-    variable section_vdd 1.20
-    variable section_temp 25            ;# where a section plot picks its worst and least states
+    variable section_vdd 1.20           ;# V, or the grid's VDD nearest to it
+    variable section_temp 25            ;# C, where a section plot picks its worst and least states
+    variable ticks_most 9               ;# temperature ticks of a plot
     variable types {channel gate_on gate_off junction}
     variable plot_tolerance 1e-3        ;# drawn point against the plotted value
     variable model_tolerance 1e-5       ;# written value (six digits) against the model
@@ -56,9 +55,68 @@ proc ::pisco::datasheet::evaluated {model process vdd temp} {
     return [dict get $evaluated $key]
 }
 
+# PLOT GRID
+
 proc ::pisco::datasheet::plot_temperatures {} {
-    variable plot_range
-    return [::pisco::tables::axis {*}$plot_range]
+    return [dict get [::pisco::grid] temp]
+}
+
+# The value nearest to a wanted one. A tie goes to the lower value, and distances within 1e-9
+# count as a tie, so that the rounding of the grid values cannot decide it.
+proc ::pisco::datasheet::nearest {values wanted} {
+    if {![llength $values]} { error "no value to pick the one nearest to $wanted from" }
+    foreach value [concat $values [list $wanted]] {
+        if {![string is double -strict $value]} { error "'$value' is not a number" }
+    }
+    set best ""
+    foreach value [lsort -real $values] {
+        set distance [expr {abs($value - $wanted)}]
+        if {$best eq "" || $distance < $best_distance - 1e-9} {
+            set best $value
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# VDD of the section plots and the temperature that picks their states, each the wanted value
+# where the grid holds it and else the grid's nearest
+proc ::pisco::datasheet::section_point {} {
+    variable section_vdd
+    variable section_temp
+    set grid [::pisco::grid]
+    return [list [nearest [dict get $grid vdd] $section_vdd] [nearest [dict get $grid temp] $section_temp]]
+}
+
+# Ticks at the whole multiples of the least step of 1, 2, 2.5 or 5 times a power of ten that
+# gives no more than ticks_most of them between FIRST and LAST
+proc ::pisco::datasheet::temperature_ticks {first last} {
+    variable ticks_most
+    foreach value [list $first $last] {
+        if {![string is double -strict $value]} { error "temperature '$value' is not a number" }
+    }
+    if {$last <= $first} { error "temperature range $first to $last does not increase" }
+    set unit [expr {10.0 ** (floor(log10($last - $first)) - 1)}]
+    foreach factor {1 2 2.5 5 10 20 25 50} {
+        set step [expr {$factor * $unit}]
+        set low [expr {int(ceil($first / $step - 1e-9))}]
+        set high [expr {int(floor($last / $step + 1e-9))}]
+        if {$high - $low + 1 <= $ticks_most} break
+    }
+    set ticks {}
+    for {set index $low} {$index <= $high} {incr index} {
+        lappend ticks [format %.10g [expr {$index * $step}]]
+    }
+    return $ticks
+}
+
+# Parts of the temperature range outside the range of the kit's corners
+proc ::pisco::datasheet::extrapolated_bands {first last} {
+    lassign [::pisco::check::limit extrapolated_outside_C] low high
+    set bands {}
+    if {$first < $low} { lappend bands [list $first [expr {min($low, $last)}]] }
+    if {$last > $high} { lappend bands [list [expr {max($high, $first)}] $last] }
+    return $bands
 }
 
 proc ::pisco::datasheet::sections {corners} {
@@ -100,8 +158,7 @@ proc ::pisco::datasheet::plot {model name title process vdd pick_temp} {
 
 # Every plot of a set of corners: name, section, VDD and the temperature that picks its states
 proc ::pisco::datasheet::plot_list {corners} {
-    variable section_vdd
-    variable section_temp
+    lassign [section_point] section_vdd section_temp
     set plots {}
     foreach process [sections $corners] {
         dict set plots mos_$process [list $process $section_vdd $section_temp]
@@ -125,20 +182,18 @@ proc ::pisco::datasheet::plots {model corners} {
 }
 
 proc ::pisco::datasheet::plot_svg {plot} {
-    variable plot_range
-    variable plot_ticks
     lassign [::pisco::check::limit extrapolated_outside_C] low high
-    lassign $plot_range first last
-    set bands {}
-    if {$first < $low} { lappend bands [list $first $low] }
-    if {$last > $high} { lappend bands [list $high $last] }
+    set temps [plot_temperatures]
+    set first [lindex $temps 0]
+    set last [lindex $temps end]
+    set bands [extrapolated_bands $first $last]
+    set note [expr {[llength $bands] ? "Hollow points lie outside $low to $high C, beyond the temperature range of the kit's corners." : ""}]
     set curves [lmap curve [dict get $plot curves] {
         dict create name [dict get $curve name] points [dict get $curve points]
     }]
     return [::pisco::svg::plot [dict create title [dict get $plot title] x_label "temperature (C)" \
-        y_label "leakage power (pW)" x_range [list $first $last] x_ticks $plot_ticks bands $bands \
-        band_label extrapolated curves $curves \
-        note "Hollow points lie outside $low to $high C, beyond the temperature range of the kit's corners."]]
+        y_label "leakage power (pW)" x_range [list $first $last] x_ticks [temperature_ticks $first $last] \
+        bands $bands band_label extrapolated curves $curves note $note]]
 }
 
 # UNSEEN-POINT REPORTS
@@ -272,8 +327,19 @@ proc ::pisco::datasheet::markdown {model corners capacitances tables plots accur
     lappend lines "The state mean takes every input vector as equally likely, at its greater bus level, as `cell_leakage_power` does. A tie goes to the state that comes first in the table order." ""
 
     # plots
-    lappend lines "## Leakage against temperature" ""
-    lappend lines "Each plot follows the worst and the least state, picked at its own temperature, and the state mean from -55 to 150 C in 5 C steps. The section plots are at [format %.2f $section_vdd] V and pick their states at $section_temp C, and the corner plots are at the corner's own VDD and temperature. Points outside $low to $high C are drawn hollow under a band labelled extrapolated, because the kit's models are used there beyond the temperature range of its corners. They still come from our own tables, and the unseen-point check covers them." ""
+    set grid [::pisco::grid]
+    set temps [dict get $grid temp]
+    lassign [section_point] vdd temp
+    set text "Each plot follows the worst and the least state, picked at its own temperature, and the state mean from [format %g [lindex $temps 0]] to [format %g [lindex $temps end]] C in [dict get $grid temp_step] C steps."
+    append text " The section plots are at [format %.2f $vdd] V"
+    if {abs($vdd - $section_vdd) > 1e-9} { append text ", the grid's VDD nearest to [format %.2f $section_vdd] V," }
+    append text " and pick their states at [format %g $temp] C"
+    if {abs($temp - $section_temp) > 1e-9} { append text ", the grid's temperature nearest to [format %g $section_temp] C" }
+    append text ", and the corner plots are at the corner's own VDD and temperature."
+    if {[llength [extrapolated_bands [lindex $temps 0] [lindex $temps end]]]} {
+        append text " Points outside $low to $high C are drawn hollow under a band labelled extrapolated, because the kit's models are used there beyond the temperature range of its corners. They still come from our own tables, and the unseen-point check covers them."
+    }
+    lappend lines "## Leakage against temperature" "" $text ""
     foreach plot $plots {
         lappend lines "!\[[dict get $plot title]\](${cell}_[dict get $plot name].svg)" ""
     }
