@@ -407,6 +407,51 @@ test datasheet-markdown-grid-text "on the grid of -55 to 150 C the plot text nam
     string match "*the state mean from -55 to 150 C in 5 C steps. The section plots are at 1.20 V and pick their states at 25 C, and the corner plots are at the corner's own VDD and temperature. Points outside -40 to 125 C are drawn hollow *" $text
 } -result 1
 
+# TITLE
+
+set odd_title {run | one * two _three_ `four` [five](six) #seven <eight> back\slash ~nine~ &amp; $ten$}
+
+test datasheet-markdown-text "Markdown's own characters are escaped, and a plain title is left alone" -body {
+    list [::pisco::datasheet::markdown_text $odd_title] [::pisco::datasheet::markdown_text {make lib at commit a31901a (tt, 1.20 V)}]
+} -result {{run \| one \* two \_three\_ \`four\` \[five\](six) \#seven &lt;eight> back\\slash &#126;nine&#126; &amp;amp; &#36;ten&#36;} {make lib at commit a31901a (tt, 1.20 V)}}
+
+test datasheet-title-literal "a title with Markdown's own characters gives a one-line head that converts back to the title" -body {
+    package require Markdown
+    set dir [file join $scratch odd_title]
+    file delete -force $dir
+    write_datasheet -cell sg13g2_inv_1 -dir $dir -unseen $cases -title $odd_title
+    set lines [split [read_text [file join $dir sg13g2_inv_1.md]] \n]
+    regexp {^<p>(.*)</p>$} [string trim [Markdown::convert [lindex $lines 2]]] -> html
+    set text [string map {<code> "" </code> "" &lt; < &gt; > &quot; \" &#126; ~ &#36; $ &amp; &} $html]
+    list [lindex $lines 1] [lindex $lines 3] [string first "Leakage datasheet written by write_datasheet in $odd_title, from the contributor model," $text]
+} -result {{} {} 0}
+
+test datasheet-title-tables "with that title every other line equals the datasheet of a plain title, and every table row has its header's columns" -body {
+    set odd [split [read_text [file join $scratch odd_title sg13g2_inv_1.md]] \n]
+    set plain [split [read_text [file join $scratch written sg13g2_inv_1.md]] \n]
+    set differ [lmap line $odd other $plain { if {$line eq $other} continue; list $line $other }]
+    set columns {}
+    set rows 0
+    foreach line $odd {
+        if {![string match "|*" $line]} { set columns {}; continue }
+        set count [llength [regexp -all -inline {(?:^|[^\\])\|} $line]]
+        if {$columns eq ""} { set columns $count } elseif {$count != $columns} { lappend differ "$count columns: $line" }
+        incr rows
+    }
+    list [llength $odd] [llength $plain] [llength $differ] $rows
+} -result {69 69 1 22}
+
+test datasheet-title-line-break "a title with a line break or a carriage return is refused before any file is written" -body {
+    set found {}
+    foreach {title code} [list "first\nsecond" 000A "first\rsecond" 000D] {
+        set dir [file join $scratch title_break]
+        file delete -force $dir
+        lappend found [catch {write_datasheet -cell sg13g2_inv_1 -dir $dir -unseen $cases -title $title} message] \
+            [expr {$message eq "write_datasheet: -title holds the control character U+$code, and a title must be one line of text"}] [file exists $dir]
+    }
+    set found
+} -result {1 1 0 1 1 0}
+
 # ANOTHER GRID
 
 test datasheet-section-point "section plots take 1.20 V and 25 C where the grid holds them, else the nearest, the lower on a tie" -body {

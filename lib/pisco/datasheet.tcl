@@ -272,6 +272,16 @@ proc ::pisco::datasheet::markdown_table {header rows} {
     return $lines
 }
 
+# Text shown literally in a Markdown paragraph. A line break would end the paragraph, so a
+# control character is refused. The characters that older Markdown converters do not take a
+# backslash before are written as character references instead.
+proc ::pisco::datasheet::markdown_text {text} {
+    if {[regexp {[[:cntrl:]]} $text character]} {
+        error [format "title holds the control character U+%04X, and a title must be one line of text" [scan $character %c]]
+    }
+    return [string map {\\ \\\\ ` \\` * \\* _ \\_ [ \\[ ] \\] # \\# | \\| & &amp; < &lt; ~ &#126; $ &#36;} $text]
+}
+
 proc ::pisco::datasheet::markdown {model corners capacitances tables plots accuracy title} {
     variable types
     variable section_vdd
@@ -282,7 +292,7 @@ proc ::pisco::datasheet::markdown {model corners capacitances tables plots accur
     lassign [::pisco::check::limit extrapolated_outside_C] low high
 
     set lines [list "# $cell" ""]
-    lappend lines "Leakage datasheet written by `write_datasheet` in $title, from the contributor model, its tables and the measured pin capacitance. No value below is taken from a shipped library. Currents flow into the cell, except VSS, which is the current leaving it. The power of a state is VDD times the current delivered by every source at 1, VDD included." ""
+    lappend lines "Leakage datasheet written by `write_datasheet` in [markdown_text $title], from the contributor model, its tables and the measured pin capacitance. No value below is taken from a shipped library. Currents flow into the cell, except VSS, which is the current leaving it. The power of a state is VDD times the current delivered by every source at 1, VDD included." ""
 
     # pins
     lappend lines "## Pins" ""
