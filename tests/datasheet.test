@@ -421,7 +421,8 @@ test datasheet-title-literal "a title with Markdown's own characters gives a one
     file delete -force $dir
     write_datasheet -cell sg13g2_inv_1 -dir $dir -unseen $cases -title $odd_title
     set lines [split [read_text [file join $dir sg13g2_inv_1.md]] \n]
-    regexp {^<p>(.*)</p>$} [string trim [Markdown::convert [lindex $lines 2]]] -> html
+    set html [string trim [Markdown::convert [lindex $lines 2]]]
+    regexp {^<p>(.*)</p>$} $html -> html
     set text [string map {<code> "" </code> "" &lt; < &gt; > &quot; \" &#126; ~ &#36; $ &amp; &} $html]
     list [lindex $lines 1] [lindex $lines 3] [string first "Leakage datasheet written by write_datasheet in $odd_title, from the contributor model," $text]
 } -result {{} {} 0}
