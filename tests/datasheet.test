@@ -528,4 +528,28 @@ test datasheet-other-grid-text "the datasheet names 0 to 100 C in 5 C steps and 
         [string match *hollow* $text]
 } -result {1 0}
 
+test datasheet-warm-grid "on a grid of 30 to 130 C the states are picked at 30 C, only 130 C is hollow, and 1.20 V is held" -body {
+    ::pisco::reset
+    define_kit ihp-sg13g2 -build $::test_build
+    define_grid -vdd {1.0 1.4 0.1} -temp {30 130 10}
+    define_corner typ_1p20V_50C -process tt -vdd 1.20 -temp 50
+    define_cell sg13g2_inv_1
+    char_leakage -process tt -jobs 2
+    char_capacitance -jobs 2
+    set dir [file join $scratch warm_grid]
+    file delete -force $dir
+    write_datasheet -dir $dir -unseen $cases -title "tests/datasheet.test on a grid of 30 to 130 C"
+    set result [::pisco::datasheet::check $dir [::pisco::cell_model sg13g2_inv_1] $::pisco::corners]
+    set read [::pisco::svg::read_plot [read_text [file join $dir sg13g2_inv_1_mos_tt.svg]]]
+    set hollow [lsort -unique [lmap point [concat {*}[lmap curve [dict get $read curves] { dict get $curve points }]] {
+        if {![lindex $point 2]} continue
+        format %.0f [lindex $point 0]
+    }]]
+    set text [read_text [file join $dir sg13g2_inv_1.md]]
+    list [dict get $result wrong] [dict get $result plotted] [dict get $result hollow] $hollow [dict get $read title] \
+        [dict get $read x_ticks] [lmap band [dict get $read bands] { lmap x $band { format %.2f $x } }] \
+        [string match "worst at 30 C: *" [dict get [lindex [dict get $read curves] 0] name]] \
+        [string match "*from 30 to 130 C in 10 C steps. The section plots are at 1.20 V and pick their states at 30 C, the grid's temperature nearest to 25 C, and the corner plots *" $text]
+} -result {{} 66 6 130 {sg13g2_inv_1, mos_tt, 1.20 V} {40 60 80 100 120} {{125.00 130.00}} 1 1}
+
 cleanupTests
