@@ -12,4 +12,4 @@ foreach corner [dict keys $::pisco::corners] {
 }
 
 if {[catch {exec git rev-parse --short HEAD} commit]} { set commit "outside git" }
-write_datasheet -dir build/datasheet -unseen reports -title "`bin/pisco flows/sg13g2.tcl` (make lib) at commit $commit"
+write_datasheet -dir build/datasheet -unseen reports -title "bin/pisco flows/sg13g2.tcl (make lib) at commit $commit"

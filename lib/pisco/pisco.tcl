@@ -450,7 +450,7 @@ proc ::write_liberty {args} {
     -cell   {kind names default "every defined cell" help "defined cells"}
     -dir    {kind path required 1 help "output folder"}
     -unseen {kind path value reports help "folder of the unseen-point reports of make unseen (unseen_CELL.txt)"}
-    -title  {kind text value "this flow" help "the run that made the datasheet, named in its head"}
+    -title  {kind text value "this flow" help "the run that made the datasheet, shown literally on one line of its head"}
 }
 proc ::write_datasheet {args} {
     set options [::pisco::arguments write_datasheet $args]

@@ -190,12 +190,12 @@ The flow ratio is the direct run over one evaluation in a loaded flow, and the r
 | `CELL.md` | pins with direction and capacitance at each corner, output functions and three-state condition, the worst and least state of each corner with the ratio of the worst state to the state mean, the plots, the worst unseen-point error of each section read from `reports/unseen_CELL.txt`, and a state table per corner |
 | `CELL.csv` | the state tables of every corner |
 | `CELL_plot.csv` | every plotted point |
-| `CELL_mos_SECTION.svg` | power against temperature at 1.20 V for one process section |
+| `CELL_mos_SECTION.svg` | power against temperature at 1.20 V for one process section, or at the grid's VDD nearest to 1.20 V where the grid does not hold it |
 | `CELL_CORNER.svg` | power against temperature at one corner's VDD |
 
 `CELL.csv` has the header `corner,when,bus,power_pW,VDD_pA,VSS_pA`, then `PIN_pA` for each input in pin order and for each three-state output, then `channel_pct,gate_on_pct,gate_off_pct,junction_pct,worst,least`. Currents and power follow the query. The four shares split the state power by contributor type and add up to 100%. `worst` and `least` are 1 on exactly one row of each corner. They are picked by power over every state and bus level, and a tie goes to the state that comes first in the table order, where the first input pin is the most significant bit and bus level 0 comes before 1.
 
-`CELL_plot.csv` has the header `plot,state,bus,temp_C,power_pW,extrapolated`. A plot follows its worst state, its least state and the state mean (`state` is `mean`) from -55 to 150 C in 5 C steps. A section plot picks its states at 25 C and a corner plot at the corner's own temperature, so a state that becomes the worst at another temperature shows as a crossing. `extrapolated` has the meaning of the query's column, and those points are drawn hollow under a band labelled extrapolated.
+`CELL_plot.csv` has the header `plot,state,bus,temp_C,power_pW,extrapolated`. A plot follows its worst state, its least state and the state mean (`state` is `mean`) over every temperature of the grid, -55 to 150 C in 5 C steps for `make lib`. A section plot picks its states at 25 C and a corner plot at the corner's own temperature, so a state that becomes the worst at another temperature shows as a crossing. Where the grid does not hold 1.20 V or 25 C, the section plots take the grid's nearest value (the lower one on a tie), and the datasheet names it. `extrapolated` has the meaning of the query's column, and those points are drawn hollow under a band labelled extrapolated, which a grid inside -40 to 125 C does not have. The `-title` is shown literally in the head of `CELL.md`, and a title of more than one line is refused before anything is written.
 
 `make datasheet` (`flows/datasheet.tcl`) evaluates every model again and compares it with every state row, flag and plotted point, reads every SVG back from its drawn geometry and compares each point with its plotted value and its hollow marker with the temperature. It also runs the kit SPICE netlist of sg13g2_nor4_2 directly at mos_tt, 1.20 V and 150 C, where the worst state of its mos_tt plot must agree within the limit of `spec/limits`.
 
