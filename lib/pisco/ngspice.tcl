@@ -9,7 +9,8 @@ namespace eval ::pisco::ngspice {
     variable build build
     variable keys               ;# model key per list of included files
     array set keys {}
-    variable version {}
+    variable version {}         ;# text of ngspice -v, once accepted
+    variable version_needed ngspice-45
     variable pool
     array set pool {}
     variable templates {}       ;# deck templates by name
@@ -26,6 +27,7 @@ proc ::pisco::ngspice::setup {kit_spiceinit kit_sourcepath build_dir} {
     variable spiceinit $kit_spiceinit
     variable sourcepath $kit_sourcepath
     variable build $build_dir
+    variable version {}
     variable keys
     array unset keys
 }
@@ -142,15 +144,37 @@ proc ::pisco::ngspice::osdi_files {} {
     return $files
 }
 
+# Text of ngspice -v, after check_version has accepted it
 proc ::pisco::ngspice::version {} {
     variable version
     if {$version eq ""} {
         if {[catch {exec ngspice -v} text]} {
             error "ngspice not runnable: $text"
         }
+        check_version $text
         set version $text
     }
     return $version
+}
+
+# Only the release that .ci/run checks for is run. A revision of it (ngspice-45.2) is taken,
+# and ngspice-450, ngspice-4 or a development build (ngspice-45+) are not.
+proc ::pisco::ngspice::check_version {text} {
+    variable version_needed
+    set found ""
+    foreach line [split $text \n] {
+        if {[string match -nocase *ngspice* $line]} {
+            set found [string trim $line " *\t\r"]
+            break
+        }
+    }
+    if {$found eq ""} {
+        set shown [string map {\n { }} [string trim [string range $text 0 80]]]
+        error "ngspice -v names no version ('$shown'), and the runner needs $version_needed"
+    }
+    if {![regexp {(?:^|\s)(ngspice-[0-9]+)(?:\.[0-9]+)?(?:\s|$)} $found -> release] || $release ne $version_needed} {
+        error "ngspice -v gives '$found', and the runner needs $version_needed"
+    }
 }
 
 # One SHA-256 over the run folder's .spiceinit, the OSDI files, the model files and the
@@ -485,6 +509,7 @@ proc ::pisco::ngspice::run {jobs workers {label ngspice} {batch_most 1}} {
             error "$label: the $name must be a positive integer, got '$value'"
         }
     }
+    if {[catch version problem]} { error "$label: $problem" }
     take_lock $label
     try {
         set results [run_locked $jobs $workers $label $batch_most]

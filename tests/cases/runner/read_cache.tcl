@@ -1,11 +1,13 @@
 # Runs one contributor job through ::pisco::ngspice::run with PATH emptied, so that the
-# runner cannot start env or ngspice: the result can only come from the cache.
+# runner cannot start env or ngspice: the result can only come from the cache. The version
+# of ngspice is read and accepted before that, as a flow does when it makes its decks.
 # Arguments: lib folder, kit .spiceinit, source path, build folder, deck file,
 # temperatures, voltages, terminals. Prints the table, or "failed: MESSAGE" and exits 1.
 lassign $argv lib spiceinit sourcepath build deck temps volts terminals
 lappend auto_path $lib
 package require pisco
 ::pisco::ngspice::setup $spiceinit $sourcepath $build
+::pisco::ngspice::version
 set channel [open $deck r]
 set text [read $channel]
 close $channel
