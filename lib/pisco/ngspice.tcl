@@ -18,15 +18,17 @@ namespace eval ::pisco::ngspice {
     variable derived_format "pisco derived 1"
     variable lock {}            ;# path and text of the build folder lock this process holds
     variable lock_poll 250      ;# ms between looks at a lock held by another run
+    variable lock_looks {}      ;# looks at one holder's lock before the run gives up
     variable lock_wake 0
 }
 
 # Folders below the build folder are made when something is written into them, so that a
 # read-only command leaves no trace
-proc ::pisco::ngspice::setup {kit_spiceinit kit_sourcepath build_dir} {
+proc ::pisco::ngspice::setup {kit_spiceinit kit_sourcepath build_dir looks} {
     variable spiceinit $kit_spiceinit
     variable sourcepath $kit_sourcepath
     variable build $build_dir
+    variable lock_looks $looks
     variable version {}
     variable keys
     array unset keys
@@ -396,6 +398,8 @@ proc ::pisco::ngspice::pause {} {
 proc ::pisco::ngspice::take_lock {label} {
     variable build
     variable lock
+    variable lock_poll
+    variable lock_looks
     set path [file normalize [file join $build pisco.lock]]
     set folder [file dirname $path]
     if {[llength $lock]} {
@@ -405,7 +409,8 @@ proc ::pisco::ngspice::take_lock {label} {
     if {$own_start eq ""} { error "$label: cannot read the start time of this process in /proc" }
     set own [lock_text [pid] $own_start]
     file mkdir $folder
-    set reported ""
+    set seen ""
+    set looks 0
     while 1 {
         # create it whole, or learn who holds it
         set created [catch {make_lock $path $own} message options]
@@ -442,9 +447,16 @@ proc ::pisco::ngspice::take_lock {label} {
                 continue
             }
         }
-        if {$text ne $reported} {
-            puts stderr "$label: build folder $folder is locked by process $holder on $host, waiting for it to end"
-            set reported $text
+        # the count starts again when another run takes the lock, so a queue of live runs is
+        # never cut short, while one lock that is never freed is
+        if {$text ne $seen} {
+            puts stderr "$label: build folder $folder is locked by process $holder on $host, waiting for the lock to be released"
+            set seen $text
+            set looks 0
+        }
+        incr looks
+        if {$looks >= $lock_looks} {
+            error "$label: the lock $path is still held by process $holder on $host after $looks looks $lock_poll ms apart; remove that file once no run on $host uses $folder, or wait longer with define_kit -lockwait"
         }
         pause
     }

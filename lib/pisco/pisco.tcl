@@ -253,8 +253,9 @@ proc ::pisco::reset {} {
 # COMMANDS
 
 ::pisco::command define_kit "finds the kit below \$PDK_ROOT" - - {
-    name   {kind kit required 1 help "kit name"}
-    -build {kind path value build help "folder of the cache, run folders and results"}
+    name        {kind kit required 1 help "kit name"}
+    -build      {kind path value build help "folder of the cache, run folders and results"}
+    -lockwait   {kind repeats value 57600 help "looks at the build folder lock of another run, 250 ms apart, before a run gives up"}
 }
 proc ::define_kit {args} {
     set options [::pisco::arguments define_kit $args]
@@ -285,7 +286,8 @@ proc ::define_kit {args} {
     }
     set ::pisco::kit $kit
     set ::pisco::build [dict get $options build]
-    ::pisco::ngspice::setup [dict get $kit spiceinit] [list $models [file join $cells spice]] $::pisco::build
+    ::pisco::ngspice::setup [dict get $kit spiceinit] [list $models [file join $cells spice]] $::pisco::build \
+        [dict get $options lockwait]
     return $name
 }
 

@@ -6,7 +6,7 @@
 lassign $argv lib spiceinit sourcepath build deck temps volts terminals
 lappend auto_path $lib
 package require pisco
-::pisco::ngspice::setup $spiceinit $sourcepath $build
+::pisco::ngspice::setup $spiceinit $sourcepath $build 1
 ::pisco::ngspice::version
 set channel [open $deck r]
 set text [read $channel]
