@@ -12,7 +12,8 @@ plan. C1 comes from a probe of the landed capacitance against a second measureme
 step over every side state, and V2 from the reviewer of the revised plan, who costed that
 measurement for CI. P1 comes from a probe of ``report_power`` on a Yosys-mapped design
 against the exact sum over its input vectors, and E2 from a measurement of one evaluation and
-one answer against direct runs at 62ce80e. R16 to R19 come from a reading of the batched contributor runs by
+one answer against direct runs at 62ce80e. F1 to F3 come from trying the landed commands at
+43681c2 as a new user would, with about ninety bad or odd inputs. R16 to R19 come from a reading of the batched contributor runs by
 one reviewer who had only the requirements and a plan of the batching, and who ran probes
 of its own with ngspice 45 and copies of the project. That reading came after the batching
 was built. A row whose covering part is not built yet says so, and the part stands in
@@ -379,6 +380,43 @@ findings are the rows T1 to T12 in the second table.
        ``commands-booking-*`` and ``tables-load-balanced-*`` cases, ``commands-cli-no-index-search``,
        and ``reports/tat.txt`` at 3cc8c11: sg13g2_mux4_1 512 times faster in a loaded flow and
        8.9 times for an answer.
+   * - F1, a failed check leaves a flow's exit status at 0
+     - A flow of the user's own ran ``compare_shipped`` against a shipped Liberty whose
+       ``leakage_power_unit`` read ``1nW``. The command printed ``SHIPPED FAIL`` at 99.9% and
+       returned its verdict, and ``bin/pisco`` ended with status 0. ``check_power`` did the same
+       with ``POWER LEFT OUT``.
+     - high
+     - ``check_iddq``, ``check_liberty``, ``compare_shipped`` and ``check_power`` keep every
+       failing or left-out verdict, and ``bin/pisco`` ends the flow with status 1 and one line
+       that names each failed check with its corner, also when the flow calls ``exit 0``.
+     - ``commands-flow-check-fails`` (the unit changed to ``1nW``, status 1),
+       ``commands-flow-check-passes`` (the kit's own file, status 0), ``commands-flow-check-exit``,
+       ``commands-flow-left-out``, ``commands-verdict-kept``, ``check-command-keeps-failure`` and
+       ``written-command-keeps-failure``.
+   * - F2, the cache key leaves out the simulator
+     - Only ``.ci/run`` checked the ngspice version, so a user with Debian's ngspice 44.2 built
+       without a word, and a build folder filled by one version could be read by another.
+     - medium
+     - The runner reads ``ngspice -v`` before any run or cache read and refuses any release but
+       ngspice-45 (a revision such as 45.2 is taken, ngspice-450 and ngspice-45+ are not), with
+       the version found and the one needed. The whole ``-v`` text was already hashed into the
+       model key of every leakage, capacitance and IDDQ deck, and is now covered by a test.
+     - ``runner-version-refused`` (a stand-in ``ngspice`` on PATH that prints ngspice-44.2),
+       ``runner-version-rule``, ``runner-version-missing`` and ``runner-version-revision-misses``
+       (an entry cached by the real ngspice is a miss under a stand-in that prints another
+       ngspice-45 text).
+   * - F3, a lock of another host is waited for without end
+     - A ``pisco.lock`` naming another host stopped every ``char_*`` command into that folder
+       for good, because the process cannot be checked from here.
+     - medium
+     - Every wait for the lock is bounded by a count of looks 250 ms apart, ``define_kit
+       -lockwait`` (57600 by default), and ends with an error that names the file, the host and
+       the process and says how to remove it. The count starts again when another run takes
+       the lock.
+     - ``runner-lock-other-host-bounded`` (another host's lock with a count of 2),
+       ``runner-lock-other-host-released`` (a lock released after the first look is taken),
+       ``runner-lock-live-bounded``, ``runner-lock-new-holder``, ``runner-lock-one-look`` and
+       ``runner-lockwait-option``.
 
 .. list-table::
    :header-rows: 1

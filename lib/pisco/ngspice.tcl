@@ -159,8 +159,8 @@ proc ::pisco::ngspice::version {} {
     return $version
 }
 
-# Only the release that .ci/run checks for is run. A revision of it (ngspice-45.2) is taken,
-# and ngspice-450, ngspice-4 or a development build (ngspice-45+) are not.
+# Only ngspice 45 is run. A revision of it (ngspice-45.2) is taken, and ngspice-450,
+# ngspice-4 or a development build (ngspice-45+) are not.
 proc ::pisco::ngspice::check_version {text} {
     variable version_needed
     set found ""

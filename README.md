@@ -6,7 +6,7 @@ It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of product
 
 The cache, the run folders and the logs of a flow go below the build folder, which is `build` in the folder where `bin/pisco` runs. `define_kit ihp-sg13g2 -build DIR` puts it elsewhere, and `bin/pisco leakage -build DIR` reads from there. The `write_*` commands write into the folder that their `-dir` names, which the flows of `make lib` put below `build`. The build folder holds `cache/` (one checked entry per deck, named by the SHA-256 of the deck, beside it the deck's table closed by Kirchhoff's law, and the booking list of each contributor model, named by the model's SHA-256), `run/` (one folder per ngspice worker), `failed/` (decks, logs and damaged cache entries of failed runs), `contrib/`, `lib/`, `pisco.log`, where a failed flow leaves its Tcl stack, and `pisco.lock` while a run lasts. When the log cannot be written (a read-only build folder), the stack is printed on stderr instead and the error line says so.
 
-Each `char_*` command holds a lock on its build folder (`BUILD/pisco.lock`) from before it reads the cache until its runs end, also when they fail. The lock holds the pid, the start time of the process from `/proc` and the host name. A second flow into the same folder prints one line that names the folder and the process that holds the lock and waits until the lock is free, so two `make lib` runs into one folder take turns and the second reads what the first ran. A lock left by a killed run on this host (its pid no longer runs, or runs with another start time) is taken over with a line that says so, and a lock of another host is always waited for. The lock is written under a name of the process and linked into place, so a run killed at any moment leaves either no lock or a whole one. A lock file that is empty or garbled, which no run leaves, stops the command at once with an error that names the file, which must then be removed by hand. An error inside the runner, such as a failed run whose deck cannot be moved to `failed/`, ends the command with `LABEL: the runner stopped: ...` once the ngspice runs already started have ended, and nothing of the failed run is cached.
+Each `char_*` command holds a lock on its build folder (`BUILD/pisco.lock`) from before it reads the cache until its runs end, also when they fail. The lock holds the pid, the start time of the process from `/proc` and the host name. A second flow into the same folder prints one line that names the folder and the process that holds the lock and waits for the lock to be released, so two `make lib` runs into one folder take turns and the second reads what the first ran. A lock left by a killed run on this host (its pid no longer runs, or runs with another start time) is taken over with a line that says so. A lock of another host cannot be checked from here, so it is waited for. Every wait looks at the lock every 250 ms and gives up after the count of looks of `define_kit -lockwait` (57600, which is 4 hours), with an error that names the lock file, the host and the process and says to remove the file once no run on that host uses the folder. The count starts again whenever another run takes the lock, so a queue of live runs is not cut short. The lock is written under a name of the process and linked into place, so a run killed at any moment leaves either no lock or a whole one. A lock file that is empty or garbled, which no run leaves, stops the command at once with an error that names the file, which must then be removed by hand. An error inside the runner, such as a failed run whose deck cannot be moved to `failed/`, ends the command with `LABEL: the runner stopped: ...` once the ngspice runs already started have ended, and nothing of the failed run is cached.
 
 The contributor decks of one process section run up to ten to an ngspice run, so that the models load once for ten decks, and each deck keeps its own cache entry under its own hash. The decks of a batch iterate together until the slowest has converged, so an entry can differ from the deck's single run, or from a run in another batch, by up to about one Newton tolerance (0.1% of the current plus 1e-15 A). A cold build splits the decks by their count alone and gives the same entries on any machine, but a deck that ran beside other decks on a warm cache can hold other last digits. `char_leakage` closes each table by Kirchhoff's law and keeps the result as a balanced entry beside the table's own: the largest terminal takes the residual that ngspice leaves (at most 1.24e-15 A over the 300 tables of `make lib` at f9a9eef), and a residual beyond 1e-14 A plus 1e-6 of the largest current stops the command. The balanced entry holds the SHA-256 of the table entry it was made from and of its own body. Every evaluation reads the balanced entries, and one that is missing, damaged or made from an older table entry is an error there, while `char_leakage` moves it to `failed/` and makes it again.
 

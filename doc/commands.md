@@ -10,13 +10,14 @@ Simulation happens only in the `char_*` commands. The `write_*` commands only wr
 Finds the kit below $PDK_ROOT.
 
 ```
-define_kit NAME [-build PATH]
+define_kit NAME [-build PATH] [-lockwait COUNT]
 ```
 
 | argument | value | default | meaning |
 | --- | --- | --- | --- |
 | `NAME` | ihp-sg13g2, the one kit supported | required | kit name |
 | `-build` | a file or folder | `build` | folder of the cache, run folders and results |
+| `-lockwait` | a positive integer up to 100000 | `57600` | looks at the build folder lock of another run, 250 ms apart, before a run gives up |
 
 Simulates: nothing.
 Writes: nothing.
@@ -146,7 +147,7 @@ write_datasheet [-cell NAMES] -dir PATH [-unseen PATH] [-title TEXT]
 | `-cell` | a list of names, each once | every defined cell | defined cells |
 | `-dir` | a file or folder | required | output folder |
 | `-unseen` | a file or folder | `reports` | folder of the unseen-point reports of make unseen (unseen_CELL.txt) |
-| `-title` | any text | `this flow` | the run that made the datasheet, named in its head |
+| `-title` | any text | `this flow` | the run that made the datasheet, shown literally on one line of its head |
 
 Simulates: nothing.
 Writes: DIR/CELL.md, DIR/CELL.csv, DIR/CELL_plot.csv and one DIR/CELL_PLOT.svg per section and corner.
@@ -239,14 +240,14 @@ check_power -lib PATH -corner NAME -design PATH [-top NAME] [-dir PATH] [-report
 | --- | --- | --- | --- |
 | `-lib` | a file or folder | required | written Liberty file |
 | `-corner` | a letter or underscore, then letters, digits and underscores | required | the defined corner that the file was written for |
-| `-design` | a file or folder | required | Verilog design in which no input reaches one cell by two paths |
+| `-design` | a file or folder | required | Verilog design of kit cells in which no input reaches one cell by two paths (check_power takes a combinational design with scalar ports and at most 20 primary inputs) |
 | `-top` | a letter or underscore, then letters, digits and underscores | the design file's name without .v | top module |
 | `-dir` | a file or folder | BUILD/power | folder of the mapped netlist, the duties and the OpenSTA output |
 | `-report` | a file or folder | none | report file |
 | `-title` | any text | empty | first line of the report |
 
 Simulates: nothing.
-Writes: DIR/CORNER.v, DIR/duties.txt, DIR/CORNER_nets.txt, DIR/CORNER_sta.txt, and the report when -report is given. Yosys and OpenSTA run, ngspice does not.
+Writes: DIR/CORNER.ys, DIR/CORNER.yosys.txt, DIR/CORNER.v, DIR/duties.txt, DIR/CORNER_nets.txt, DIR/CORNER_sta.txt, and the report when -report is given. Yosys and OpenSTA run, ngspice does not.
 
 ## leakage
 
