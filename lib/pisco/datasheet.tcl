@@ -277,7 +277,7 @@ proc ::pisco::datasheet::markdown_table {header rows} {
 # backslash before are written as character references instead.
 proc ::pisco::datasheet::markdown_text {text} {
     if {[regexp {[[:cntrl:]]} $text character]} {
-        error [format "title holds the control character U+%04X, and a title must be one line of text" [scan $character %c]]
+        error [format "holds the control character U+%04X, and a title must be one line of text" [scan $character %c]]
     }
     return [string map {\\ \\\\ ` \\` * \\* _ \\_ [ \\[ ] \\] # \\# | \\| & &amp; < &lt; ~ &#126; $ &#36;} $text]
 }

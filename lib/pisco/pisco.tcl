@@ -456,7 +456,7 @@ proc ::write_liberty {args} {
 }
 proc ::write_datasheet {args} {
     set options [::pisco::arguments write_datasheet $args]
-    if {[catch {::pisco::datasheet::markdown_text [dict get $options title]} message]} { error "write_datasheet: -$message" }
+    if {[catch {::pisco::datasheet::markdown_text [dict get $options title]} message]} { error "write_datasheet: -title $message" }
     set cells [dict get [dict merge [dict create cell [dict keys $::pisco::cells]] $options] cell]
     if {![llength $cells]} { error "write_datasheet: no cell defined" }
     set corners $::pisco::corners
