@@ -14,7 +14,7 @@ namespace eval ::pisco {
     variable failed_checks {}   ;# one line per failing or left-out verdict, named by bin/pisco
 }
 
-foreach module {ngspice netlist logic contrib tables evaluate capacitance liberty svg datasheet iddq check written shipped power} {
+foreach module {ngspice netlist logic contrib tables evaluate capacitance timing liberty svg datasheet iddq check written shipped power} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
@@ -246,6 +246,7 @@ proc ::pisco::reset {} {
     unset -nocomplain cdl_cells
     set ::pisco::iddq::results {}
     set ::pisco::capacitance::results {}
+    set ::pisco::timing::results {}
     ::pisco::tables::forget
     ::pisco::evaluate::forget
 }
@@ -407,6 +408,23 @@ proc ::char_capacitance {args} {
     set options [::pisco::arguments char_capacitance $args]
     set corners [dict get [dict merge [dict create corner [dict keys $::pisco::corners]] $options] corner]
     return [::pisco::capacitance::characterise $corners [dict values $::pisco::cells] [::pisco::jobs $options]]
+}
+
+::pisco::command char_timing "measures the delay and transition tables of every arc of the named cells at each corner" \
+    "one ngspice run of the kit SPICE netlist per side state of each arc and corner, a transient of both edges at every point of the kit's axes and their midpoints, and one run per cell and corner at a four times finer step" \
+    "cache entries in BUILD/cache" {
+    -cell   {kind names default "every defined cell" help "defined cells whose arcs are unate with one sensitising side state each"}
+    -corner {kind names default "every defined corner" help "defined corners"}
+    -jobs   {kind count default "the core count" help "ngspice runs at a time"}
+}
+proc ::char_timing {args} {
+    set options [::pisco::arguments char_timing $args]
+    set options [dict merge [dict create cell [dict keys $::pisco::cells] corner [dict keys $::pisco::corners]] $options]
+    set lines [::pisco::timing::characterise [dict get $options cell] [dict get $options corner] [::pisco::jobs $options]]
+    foreach line $lines {
+        puts $line
+    }
+    return [llength $lines]
 }
 
 ::pisco::command write_contributors "writes one contributor model per defined cell, and its booking list for bin/pisco leakage" - \
