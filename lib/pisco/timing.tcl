@@ -22,7 +22,8 @@ namespace eval ::pisco::timing {
 # ARCS
 
 # Every input and output of a cell with the side states that sensitise the arc, each with its
-# sense. A side state is a dict of the other inputs and their levels, in input order.
+# sense. A side state is a dict of the other inputs and their levels, in input order. An
+# enable arc of a three-state output has the sense in which its pin turns the driver on.
 proc ::pisco::timing::arcs {model} {
     set inputs [dict get $model inputs]
     set count [llength $inputs]
@@ -30,6 +31,7 @@ proc ::pisco::timing::arcs {model} {
     foreach output [dict get $model outputs] {
         set function [dict get $model functions $output]
         set three_state [dict exists $model three_state $output]
+        set condition [expr {$three_state ? [dict get $model three_state $output] : 0}]
         foreach pin $inputs {
             set position [lsearch -exact $inputs $pin]
             set sides {}
@@ -37,6 +39,9 @@ proc ::pisco::timing::arcs {model} {
                 set vector [::pisco::logic::vector $state $count]
                 if {[lindex $vector $position]} continue
                 set high [lreplace $vector $position $position 1]
+
+                # a side state in which the output floats at either level drives nothing
+                if {[::pisco::logic::holds $condition $inputs $vector] || [::pisco::logic::holds $condition $inputs $high]} continue
                 set low_value [::pisco::logic::holds $function $inputs $vector]
                 set high_value [::pisco::logic::holds $function $inputs $high]
                 if {$low_value == $high_value} continue
@@ -46,8 +51,32 @@ proc ::pisco::timing::arcs {model} {
                 }
                 lappend sides [dict create levels $levels sense [expr {$high_value ? "positive_unate" : "negative_unate"}]]
             }
-            if {![llength $sides]} continue
-            lappend arcs [dict create output $output pin $pin three_state $three_state sides $sides]
+            if {[llength $sides]} {
+                lappend arcs [dict create output $output pin $pin three_state $three_state enable 0 sides $sides]
+            }
+        }
+
+        # enable arcs: side states in which the pin turns the driver on or off
+        if {!$three_state} continue
+        foreach pin $inputs {
+            set position [lsearch -exact $inputs $pin]
+            set sides {}
+            for {set state 0} {$state < (1 << $count)} {incr state} {
+                set vector [::pisco::logic::vector $state $count]
+                if {[lindex $vector $position]} continue
+                set high [lreplace $vector $position $position 1]
+                set low_off [::pisco::logic::holds $condition $inputs $vector]
+                set high_off [::pisco::logic::holds $condition $inputs $high]
+                if {$low_off == $high_off} continue
+                set levels {}
+                foreach name $inputs bit $vector {
+                    if {$name ne $pin} { dict set levels $name $bit }
+                }
+                lappend sides [dict create levels $levels sense [expr {$high_off ? "negative_unate" : "positive_unate"}]]
+            }
+            if {[llength $sides]} {
+                lappend arcs [dict create output $output pin $pin three_state 1 enable 1 sides $sides]
+            }
         }
     }
     return $arcs
