@@ -402,4 +402,502 @@ test liberty-bus-pin {Z carries its function, three_state and a driver-off capac
     error "no pin Z"
 } -result {output A TE_B 1 1 1}
 
+test liberty-timing-three-state-refused {a timing group that ends on a three-state output is refused} -setup {
+    set dir [file join $::test_build lib_bus_timing]
+    file delete -force $dir
+} -body {
+    set group [dict create output Z pin A sense positive_unate levels {TE_B 0} tables {}]
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        dict set group tables $name {{0.1 0.2} {0.3 0.4}}
+    }
+    set ::pisco::timing::results [dict create typ_1p20V_25C [dict create sg13g2_ebufn_2 \
+        [dict create index_1 {0.02 1.5} index_2 {0.004 0.25} groups [list $group]]]]
+    list [catch {write_liberty -corner typ_1p20V_25C -dir $dir} message] $message \
+        [file exists [file join $dir pisco_sg13g2_stdcell_typ_1p20V_25C.lib]]
+} -cleanup {
+    set ::pisco::timing::results {}
+} -result {1 {write_liberty: timing of cell sg13g2_ebufn_2 at corner typ_1p20V_25C: group 1 (A to Z) ends on a three-state output, which has no combinational arc} 0}
+
+# TIMING
+
+test_kit
+define_corner typ_1p20V_25C -process tt -vdd 1.20 -temp 25
+define_cell sg13g2_inv_1
+define_cell sg13g2_nand2_1
+define_cell sg13g2_buf_8
+char_leakage -jobs 2
+char_capacitance -jobs 2
+
+# Made-up timing on a 3 x 2 grid. Entry (row, column) of table kind (1 cell_rise,
+# 2 rise_transition, 3 cell_fall, 4 fall_transition) of the nth group from first on is
+# first + n - 1 + kind/10 + row/100 + column/1000, so every entry differs and names itself.
+proc made_up_timing {first arcs} {
+    set timing [dict create index_1 {0.02 0.3 1.5} index_2 {0.004 0.25} groups {}]
+    set number $first
+    foreach {output pin sense} $arcs {
+        set tables {}
+        foreach name {cell_rise rise_transition cell_fall fall_transition} kind {1 2 3 4} {
+            set rows {}
+            foreach row {1 2 3} {
+                lappend rows [lmap column {1 2} { format %.3f [expr {$number + $kind / 10.0 + $row / 100.0 + $column / 1000.0}] }]
+            }
+            dict set tables $name $rows
+        }
+        dict lappend timing groups [dict create output $output pin $pin sense $sense levels {} tables $tables]
+        incr number
+    }
+    return $timing
+}
+
+proc made_up_results {} {
+    return [dict create typ_1p20V_25C [dict create \
+        sg13g2_nand2_1 [made_up_timing 1 {Y A negative_unate Y B negative_unate}] \
+        sg13g2_buf_8 [made_up_timing 5 {X A positive_unate}]]]
+}
+
+# Library body as the package's own Liberty reader sees it
+proc library_body {path} {
+    set top [::pisco::written::parse [read_text $path] $path]
+    if {[llength $top] != 1} { error "$path holds [llength $top] top-level statements" }
+    return [dict get [lindex $top 0] body]
+}
+
+proc named {body kind name} {
+    set found {}
+    foreach group [::pisco::written::groups $body $kind] {
+        if {[dict get $group arguments] eq [list $name]} { lappend found [dict get $group body] }
+    }
+    if {[llength $found] != 1} { error "[llength $found] $kind ($name) groups" }
+    return [lindex $found 0]
+}
+
+proc complex_value {body name} {
+    set found {}
+    foreach statement $body {
+        if {[dict get $statement kind] eq "complex" && [dict get $statement name] eq $name} {
+            lappend found [dict get $statement arguments]
+        }
+    }
+    if {[llength $found] != 1} { error "[llength $found] $name attributes" }
+    return [lindex $found 0]
+}
+
+proc statement_names {body} {
+    return [lmap statement $body { dict get $statement name }]
+}
+
+# A table group as its template, indices and rows of values
+proc table_text {timing name} {
+    set table [lindex [::pisco::written::groups $timing $name] 0]
+    set body [dict get $table body]
+    return [list $name [dict get $table arguments] [complex_value $body index_1] [complex_value $body index_2] \
+        [complex_value $body values]]
+}
+
+set ::pisco::timing::results [made_up_results]
+set made_up_body [library_body [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_made_up]]]
+
+test liberty-timing-templates {one template per timed cell after default_operating_conditions, on that cell's axes} -body {
+    set result {}
+    foreach group [::pisco::written::groups $made_up_body lu_table_template] {
+        set attributes [::pisco::written::simple [dict get $group body] template]
+        lappend result [dict get $group arguments] [dict get $attributes variable_1] [dict get $attributes variable_2] \
+            [complex_value [dict get $group body] index_1] [complex_value [dict get $group body] index_2]
+    }
+    set names [statement_names $made_up_body]
+    lappend result [expr {[lsearch $names default_operating_conditions] + 1 == [lsearch $names lu_table_template]}] \
+        [expr {[lsearch $names lu_table_template] + 2 == [lsearch $names cell]}]
+} -result {delay_sg13g2_nand2_1 input_net_transition total_output_net_capacitance {{0.02, 0.3, 1.5}} {{0.004, 0.25}} delay_sg13g2_buf_8 input_net_transition total_output_net_capacitance {{0.02, 0.3, 1.5}} {{0.004, 0.25}} 1 1}
+
+test liberty-timing-output-pins {an output carries max_capacitance and its groups in stored order after its function} -body {
+    set result {}
+    foreach {cell pin} {sg13g2_nand2_1 Y sg13g2_buf_8 X sg13g2_inv_1 Y} {
+        set body [named [named $made_up_body cell $cell] pin $pin]
+        set attributes [::pisco::written::simple $body "$cell $pin"]
+        lappend result $cell [lrange [statement_names $body] 3 end] \
+            [expr {[dict exists $attributes max_capacitance] ? [dict get $attributes max_capacitance] : "none"}]
+        foreach timing [::pisco::written::groups $body timing] {
+            set attributes [::pisco::written::simple [dict get $timing body] "$cell timing"]
+            set tables {}
+            foreach statement [dict get $timing body] {
+                if {[dict get $statement kind] eq "group"} { lappend tables [dict get $statement name] }
+            }
+            lappend result [dict get $attributes related_pin] [dict get $attributes timing_sense] [dict get $attributes timing_type] $tables
+        }
+    }
+    set result
+} -result {sg13g2_nand2_1 {function max_capacitance timing timing} 0.25 A negative_unate combinational {cell_rise rise_transition cell_fall fall_transition} B negative_unate combinational {cell_rise rise_transition cell_fall fall_transition} sg13g2_buf_8 {function max_capacitance timing} 0.25 A positive_unate combinational {cell_rise rise_transition cell_fall fall_transition} sg13g2_inv_1 function none}
+
+# Row k of values is row k of the stored table, so a transposed table, swapped edges or a
+# swapped group shows
+test liberty-timing-tables {each table names its template and holds the stored rows in order} -body {
+    set result {}
+    foreach {cell pin number} {sg13g2_nand2_1 Y 1 sg13g2_buf_8 X 0} {
+        set timing [lindex [::pisco::written::groups [named [named $made_up_body cell $cell] pin $pin] timing] $number]
+        foreach name {cell_rise rise_transition cell_fall fall_transition} {
+            lappend result [table_text [dict get $timing body] $name]
+        }
+    }
+    join $result \n
+} -result {cell_rise delay_sg13g2_nand2_1 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{2.111, 2.112} {2.121, 2.122} {2.131, 2.132}}
+rise_transition delay_sg13g2_nand2_1 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{2.211, 2.212} {2.221, 2.222} {2.231, 2.232}}
+cell_fall delay_sg13g2_nand2_1 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{2.311, 2.312} {2.321, 2.322} {2.331, 2.332}}
+fall_transition delay_sg13g2_nand2_1 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{2.411, 2.412} {2.421, 2.422} {2.431, 2.432}}
+cell_rise delay_sg13g2_buf_8 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{5.111, 5.112} {5.121, 5.122} {5.131, 5.132}}
+rise_transition delay_sg13g2_buf_8 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{5.211, 5.212} {5.221, 5.222} {5.231, 5.232}}
+cell_fall delay_sg13g2_buf_8 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{5.311, 5.312} {5.321, 5.322} {5.331, 5.332}}
+fall_transition delay_sg13g2_buf_8 {{0.02, 0.3, 1.5}} {{0.004, 0.25}} {{5.411, 5.412} {5.421, 5.422} {5.431, 5.432}}}
+
+test liberty-timing-layout {a table is written line by line as the kit writes it} -body {
+    set text [read_text [file join $::test_build lib_made_up pisco_sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set start [string first "        cell_fall (delay_sg13g2_buf_8) \{" $text]
+    set written [string range $text $start [expr {[string first "        \}" $text $start] + 8}]]
+    set wanted [join [list "        cell_fall (delay_sg13g2_buf_8) \{" \
+        "          index_1 (\"0.02, 0.3, 1.5\");" \
+        "          index_2 (\"0.004, 0.25\");" \
+        "          values ( \\" \
+        "            \"5.311, 5.312\", \\" \
+        "            \"5.321, 5.322\", \\" \
+        "            \"5.331, 5.332\" \\" \
+        "          );" \
+        "        \}"] \n]
+    expr {$written eq $wanted ? "as the kit" : $written}
+} -result {as the kit}
+
+test liberty-timing-max-transition {a related input carries the last transition of the axis, any other input none} -body {
+    set ::pisco::timing::results [dict create typ_1p20V_25C [dict create \
+        sg13g2_nand2_1 [made_up_timing 1 {Y B negative_unate}]]]
+    set only_b [library_body [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_only_b]]]
+    set result {}
+    foreach body [list $made_up_body $only_b] {
+        foreach {cell pin} {sg13g2_nand2_1 A sg13g2_nand2_1 B sg13g2_buf_8 A sg13g2_inv_1 A} {
+            set attributes [::pisco::written::simple [named [named $body cell $cell] pin $pin] "$cell $pin"]
+            lappend result [expr {[dict exists $attributes max_transition] ? [dict get $attributes max_transition] : "none"}]
+        }
+    }
+    set result
+} -cleanup {
+    set ::pisco::timing::results {}
+} -result {1.5 1.5 1.5 none none 1.5 none none}
+
+test liberty-timing-comment {the comment names the delay and transition tables only in a file with timing} -body {
+    set ::pisco::timing::results {}
+    set untimed [library_body [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_comment]]]
+    list [dict get [::pisco::written::simple $made_up_body library] comment] [dict get [::pisco::written::simple $untimed library] comment]
+} -result {{state-dependent leakage from PISCO contributor tables, pin capacitance, delay and transition tables from ngspice transients} {state-dependent leakage from PISCO contributor tables, pin capacitance from ngspice transients}}
+
+# A written text with the template, timing and limit lines taken out and the comment as it
+# was before timing
+proc without_timing {text} {
+    set kept {}
+    set closing ""
+    foreach line [split $text \n] {
+        if {$closing ne ""} {
+            if {$line eq $closing} { set closing "" }
+            continue
+        }
+        if {[regexp {^(\s*)(lu_table_template \(|timing \(\) \{)} $line -> indent]} {
+            set closing "$indent\}"
+            continue
+        }
+        if {[regexp {^\s*max_(capacitance|transition) :} $line]} continue
+        lappend kept $line
+    }
+    return [string map {"pin capacitance, delay and transition tables from" "pin capacitance from"} [join $kept \n]]
+}
+
+test liberty-timing-untimed-corner-unchanged {a corner without timing writes the same bytes as before any timing was stored} -body {
+    set ::pisco::timing::results {}
+    set before [read_text [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_untimed_before]]]
+    set ::pisco::timing::results [dict create typ_1p50V_25C [dict get [made_up_results] typ_1p20V_25C]]
+    set other [read_text [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_untimed_other]]]
+    set ::pisco::timing::results [made_up_results]
+    set timed [read_text [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_untimed_timed]]]
+    list [expr {$other eq $before}] [expr {$timed ne $before}] [expr {[without_timing $timed] eq $before}] \
+        [regexp {lu_table_template|timing|max_capacitance|max_transition|transition tables} $before]
+} -cleanup {
+    set ::pisco::timing::results {}
+} -result {1 1 1 0}
+
+# UNITS
+
+test liberty-time-unit-scale {ns to 1ns, 1ps, 10ps, 100ps and 1us} -body {
+    lmap unit {1ns 1ps 10ps 100ps 1us} { ::pisco::liberty::scale [list time_unit $unit] time_unit }
+} -result {1.0 1000.0 100.0 10.0 0.001}
+
+test liberty-time-unit-garbled {a time_unit that is not understood fails} -body {
+    lmap unit {1000ps 5ns {1 ns} 1ks ns {}} {
+        list [catch {::pisco::liberty::scale [list time_unit $unit] time_unit} message] $message
+    }
+} -result {{1 {time_unit 1000ps is not understood}} {1 {time_unit 5ns is not understood}} {1 {time_unit 1 ns is not understood}} {1 {time_unit 1ks is not understood}} {1 {time_unit ns is not understood}} {1 {time_unit  is not understood}}}
+
+test liberty-time-unit-refused-in-file {timing under a shipped time_unit that is not understood writes nothing} -body {
+    set ::pisco::timing::results [made_up_results]
+    list [catch {::pisco::liberty::library typ_1p20V_25C [::pisco::corner typ_1p20V_25C] [dict values $::pisco::cells] \
+        [file join $::tests_dir cases liberty bad_time_unit.lib]} message] $message
+} -cleanup {
+    set ::pisco::timing::results {}
+} -result {1 {time_unit 5ns is not understood}}
+
+# Every number of the timing in a file against the same file in ns and pF, as the ratio of
+# each kind of number
+proc timing_numbers {body} {
+    set numbers {}
+    foreach template [::pisco::written::groups $body lu_table_template] {
+        foreach axis {index_1 index_2} {
+            dict lappend numbers template_$axis {*}[split [join [complex_value [dict get $template body] $axis]] ,]
+        }
+    }
+    foreach cell [::pisco::written::groups $body cell] {
+        foreach pin [::pisco::written::groups [dict get $cell body] pin] {
+            set attributes [::pisco::written::simple [dict get $pin body] pin]
+            foreach name {max_capacitance max_transition capacitance} {
+                if {[dict exists $attributes $name]} { dict lappend numbers $name [dict get $attributes $name] }
+            }
+            foreach timing [::pisco::written::groups [dict get $pin body] timing] {
+                foreach table [dict get $timing body] {
+                    if {[dict get $table kind] ne "group"} continue
+                    foreach name {index_1 index_2 values} {
+                        dict lappend numbers $name {*}[split [join [complex_value [dict get $table body] $name] ,] ,]
+                    }
+                }
+            }
+        }
+    }
+    return $numbers
+}
+
+test liberty-timing-units-ps-ff {1ps and (1,ff) scale every time and load by 1000} -body {
+    set ::pisco::timing::results [made_up_results]
+    set ns [library_body [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_units_ns]]]
+    # ps_ff_header.lib is a copy of the kit's typical header with time_unit 1ps and
+    # capacitive_load_unit (1,ff), closed by a placeholder cell
+    set path [file join $::test_build lib_units_ps.lib]
+    ::pisco::ngspice::write_atomic $path [::pisco::liberty::library typ_1p20V_25C [::pisco::corner typ_1p20V_25C] \
+        [dict values $::pisco::cells] [file join $::tests_dir cases liberty ps_ff_header.lib]]
+    set ps [library_body $path]
+    set attributes [::pisco::written::simple $ps library]
+    set result [list [dict get $attributes time_unit] [complex_value $ps capacitive_load_unit]]
+    set wanted [timing_numbers $ns]
+    dict for {name values} [timing_numbers $ps] {
+        set ratios [lsort -unique [lmap value $values reference [dict get $wanted $name] {
+            format %.6g [expr {[string trim $value] / [string trim $reference]}]
+        }]]
+        lappend result $name [llength $values] $ratios
+    }
+    set buf [lindex [::pisco::written::groups [named [named $ps cell sg13g2_buf_8] pin X] timing] 0]
+    lappend result [complex_value [dict get [lindex [::pisco::written::groups [dict get $buf body] fall_transition] 0] body] values]
+} -cleanup {
+    set ::pisco::timing::results {}
+} -result {1ps {1 ff} template_index_1 6 1000 template_index_2 4 1000 capacitance 4 1000 max_transition 3 1000 max_capacitance 2 1000 index_1 36 1000 index_2 24 1000 values 72 1000 {{5411, 5412} {5421, 5422} {5431, 5432}}}
+
+# MALFORMED TIMING
+
+# write_liberty on one cell's stored timing: the message, and whether a file was written
+proc refused_timing {name timing} {
+    set dir [file join $::test_build lib_refused_$name]
+    file delete -force $dir
+    set ::pisco::timing::results [dict create typ_1p20V_25C [dict create sg13g2_nand2_1 $timing]]
+    set code [catch {write_liberty -corner typ_1p20V_25C -dir $dir} message]
+    set ::pisco::timing::results {}
+    return [list $code $message [file exists [file join $dir pisco_sg13g2_stdcell_typ_1p20V_25C.lib]]]
+}
+
+proc nand2_timing {} {
+    return [made_up_timing 1 {Y A negative_unate Y B negative_unate}]
+}
+
+proc change_group {timing number path value} {
+    set groups [dict get $timing groups]
+    set group [lindex $groups $number]
+    dict set group {*}$path $value
+    lset groups $number $group
+    dict set timing groups $groups
+    return $timing
+}
+
+test liberty-timing-refused-rows {a table with a row too few is refused} -body {
+    set timing [nand2_timing]
+    set table [lrange [dict get [lindex [dict get $timing groups] 0] tables cell_fall] 0 end-1]
+    refused_timing rows [change_group $timing 0 {tables cell_fall} $table]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: cell_fall of A to Y has 2 rows, not one for each of the 3 index_1 values} 0}
+
+test liberty-timing-refused-transposed {a transposed table is refused} -body {
+    set timing [nand2_timing]
+    set table [dict get [lindex [dict get $timing groups] 1] tables rise_transition]
+    set transposed [lmap column {0 1} { lmap row $table { lindex $row $column } }]
+    refused_timing transposed [change_group $timing 1 {tables rise_transition} $transposed]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: rise_transition of B to Y has 2 rows, not one for each of the 3 index_1 values} 0}
+
+test liberty-timing-refused-columns {a row with a value too many is refused} -body {
+    set timing [nand2_timing]
+    set table [dict get [lindex [dict get $timing groups] 1] tables fall_transition]
+    lset table 2 [concat [lindex $table 2] 9.9]
+    refused_timing columns [change_group $timing 1 {tables fall_transition} $table]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: fall_transition of B to Y has a row of 3 values, not one for each of the 2 index_2 values} 0}
+
+test liberty-timing-refused-no-group {an empty group list is refused} -body {
+    set timing [nand2_timing]
+    dict set timing groups {}
+    refused_timing no_group $timing
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C has no timing group} 0}
+
+test liberty-timing-refused-sense {a sense that is neither unate is refused} -body {
+    refused_timing sense [change_group [nand2_timing] 1 sense non_unate]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: group 2 (B to Y) has sense 'non_unate', not positive_unate or negative_unate} 0}
+
+test liberty-timing-refused-missing-table {a group without one of its four tables is refused} -body {
+    set timing [nand2_timing]
+    set groups [dict get $timing groups]
+    set group [lindex $groups 0]
+    dict unset group tables cell_rise
+    lset groups 0 $group
+    dict set timing groups $groups
+    refused_timing missing_table $timing
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: group 1 (A to Y) has no cell_rise} 0}
+
+test liberty-timing-refused-missing-sense {a group without a sense is refused} -body {
+    set timing [nand2_timing]
+    set groups [dict get $timing groups]
+    lset groups 0 [dict remove [lindex $groups 0] sense]
+    dict set timing groups $groups
+    refused_timing missing_sense $timing
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: group 1 has no sense} 0}
+
+test liberty-timing-refused-value {a value that is not a number is refused} -body {
+    set timing [nand2_timing]
+    set table [dict get [lindex [dict get $timing groups] 0] tables cell_rise]
+    lset table 1 0 0.5ns
+    refused_timing value [change_group $timing 0 {tables cell_rise} $table]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C cell_rise of A to Y: '0.5ns' is not a number} 0}
+
+test liberty-timing-refused-pin {a related pin that is no input of the cell is refused} -body {
+    refused_timing pin [change_group [nand2_timing] 1 pin C]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: group 2 (C to Y) names no input of the cell} 0}
+
+test liberty-timing-refused-output {an output that the cell does not have is refused} -body {
+    refused_timing output [change_group [nand2_timing] 0 output A]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C: group 1 (A to A) names no output of the cell} 0}
+
+test liberty-timing-refused-axis {an index_1 that does not rise is refused} -body {
+    set timing [nand2_timing]
+    dict set timing index_1 {0.02 1.5 0.3}
+    refused_timing axis $timing
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C index_1: 0.3 does not follow 1.5 upwards} 0}
+
+test liberty-timing-refused-axis-text {an index_2 entry that is not a number is refused} -body {
+    set timing [nand2_timing]
+    dict set timing index_2 {0.004 0.25pf}
+    refused_timing axis_text $timing
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C index_2: '0.25pf' is not a number} 0}
+
+test liberty-timing-refused-no-axis {timing without index_2 is refused} -body {
+    refused_timing no_axis [dict remove [nand2_timing] index_2]
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C has no index_2} 0}
+
+test liberty-timing-refused-garbled {stored timing that is no dict is refused} -body {
+    refused_timing garbled {index_1 {0.02 0.3}  index_2}
+} -result {1 {write_liberty: timing of cell sg13g2_nand2_1 at corner typ_1p20V_25C is not a dict} 0}
+
+test liberty-timing-refused-other-cell-kept {a malformed cell leaves an earlier file of the corner as it was} -body {
+    set dir [file join $::test_build lib_refused_kept]
+    file delete -force $dir
+    set ::pisco::timing::results {}
+    set path [write_liberty -corner typ_1p20V_25C -dir $dir]
+    set before [read_text $path]
+    set timing [nand2_timing]
+    dict set timing groups {}
+    set ::pisco::timing::results [dict create typ_1p20V_25C [dict create sg13g2_buf_8 [made_up_timing 5 {X A positive_unate}] \
+        sg13g2_nand2_1 $timing]]
+    list [catch {write_liberty -corner typ_1p20V_25C -dir $dir}] [expr {[read_text $path] eq $before}]
+} -cleanup {
+    set ::pisco::timing::results {}
+} -result {1 1}
+
+# MEASURED TIMING READ BY OPENSTA AND YOSYS
+
+set ::pisco::timing::results {}
+char_timing -cell {sg13g2_inv_1 sg13g2_nand2_1} -corner typ_1p20V_25C -jobs 2
+set timed_path [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_timed]]
+set two_gates [file join $::tests_dir cases liberty two_gates.v]
+
+# Output of a tool that must be on PATH, and its lines that name a warning or an error
+proc tool_run {tool args} {
+    if {[auto_execok $tool] eq ""} { error "$tool is not on PATH" }
+    set code [catch {exec {*}[auto_execok $tool] {*}$args 2>@1} output]
+    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+    return [list $code $complaints $output]
+}
+
+proc sta_run {name lines} {
+    set script [file join $::test_build $name.tcl]
+    ::pisco::ngspice::write_atomic $script [join $lines \n]\n
+    return [tool_run sta -no_init -no_splash -exit $script]
+}
+
+test liberty-timing-opensta-reads {OpenSTA reads measured timing of sg13g2_inv_1 and sg13g2_nand2_1 without complaint} -body {
+    lassign [sta_run sta_reads [list "read_liberty $timed_path" "read_verilog $two_gates" "link_design two_gates" \
+        "report_lib_cell pisco_sg13g2_stdcell_typ_1p20V_25C/sg13g2_inv_1" \
+        "report_lib_cell pisco_sg13g2_stdcell_typ_1p20V_25C/sg13g2_nand2_1"]] code complaints output
+    set arcs [regexp -all -inline {\m[AB] -> Y\M} $output]
+    list $code $complaints $arcs
+} -result {0 {} {{A -> Y} {A -> Y} {B -> Y}}}
+
+test liberty-timing-yosys-reads {Yosys reads measured timing without complaint} -body {
+    lassign [tool_run yosys -p "read_liberty -lib $timed_path"] code complaints output
+    list $code $complaints [regexp {Imported 3 cell types} $output]
+} -result {0 {} 1}
+
+# OpenSTA's delay of the inverter against our own bilinear lookup of the written tables, at a
+# point off the grid inside it and at one in the last interval of both axes
+test liberty-timing-opensta-delay {OpenSTA's inverter delays off the grid are the written tables' bilinear lookup within 0.5%} -body {
+    set timing [lindex [::pisco::written::groups [named [named [library_body $timed_path] cell sg13g2_inv_1] pin Y] timing] 0]
+    set axes {}
+    set tables {}
+    foreach name {cell_rise cell_fall} {
+        set body [dict get [lindex [::pisco::written::groups [dict get $timing body] $name] 0] body]
+        foreach axis {index_1 index_2} {
+            dict set axes $axis [lmap value [split [join [complex_value $body $axis]] ,] { string trim $value }]
+        }
+        dict set tables $name [lmap row [complex_value $body values] { lmap value [split $row ,] { string trim $value } }]
+    }
+    set index_1 [dict get $axes index_1]
+    set index_2 [dict get $axes index_2]
+    set points {}
+    foreach interval_1 [list 1 [expr {[llength $index_1] - 2}]] interval_2 [list 2 [expr {[llength $index_2] - 2}]] \
+            fraction_1 {0.37 0.4} fraction_2 {0.61 0.7} {
+        lappend points [format %.6g [expr {[lindex $index_1 $interval_1] + $fraction_1 * ([lindex $index_1 $interval_1+1] - [lindex $index_1 $interval_1])}]] \
+            [format %.6g [expr {[lindex $index_2 $interval_2] + $fraction_2 * ([lindex $index_2 $interval_2+1] - [lindex $index_2 $interval_2])}]]
+    }
+    set lines [list "read_liberty $timed_path" "read_verilog $two_gates" "link_design two_gates"]
+    foreach {transition load} $points {
+        lappend lines "set_input_transition $transition \[get_ports a\]" "set_load $load \[get_ports y\]" \
+            "puts \"pisco point $transition $load\"" "report_dcalc -from inverter/A -to inverter/Y -digits 6"
+    }
+    lassign [sta_run sta_delay $lines] code complaints output
+
+    # the input edge names the output edge, so A ^ -> Y v is the falling delay
+    set reported {}
+    set point ""
+    set edge ""
+    foreach line [split $output \n] {
+        if {[regexp {^pisco point (\S+) (\S+)$} $line -> transition load]} { set point [list $transition $load] }
+        if {[regexp {^A \^ -> Y v$} $line]} { set edge cell_fall }
+        if {[regexp {^A v -> Y \^$} $line]} { set edge cell_rise }
+        if {[regexp {^Delay = (\S+)$} $line -> delay] && $edge ne ""} {
+            dict set reported $point $edge $delay
+            set edge ""
+        }
+    }
+    set result [list $code $complaints]
+    foreach {transition load} $points {
+        foreach name {cell_rise cell_fall} {
+            set own [::pisco::timing::lookup $index_1 $index_2 [dict get $tables $name] $transition $load]
+            set sta [dict get $reported [list $transition $load] $name]
+            lappend result [expr {$transition ni $index_1 && $load ni $index_2 && abs($sta - $own) <= 0.005 * abs($own)}]
+        }
+    }
+    set result
+} -result {0 {} 1 1 1 1}
+
 cleanupTests
