@@ -494,8 +494,12 @@ proc table_text {timing name} {
         [complex_value $body values]]
 }
 
+# a failed write fails the tests that read it instead of stopping the suite
 set ::pisco::timing::results [made_up_results]
-set made_up_body [library_body [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_made_up]]]
+if {[catch {library_body [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_made_up]]} made_up_body]} {
+    puts "made-up timing was not written: $made_up_body"
+    set made_up_body {}
+}
 
 test liberty-timing-templates {one template per timed cell after default_operating_conditions, on that cell's axes} -body {
     set result {}
@@ -818,7 +822,11 @@ test liberty-timing-refused-other-cell-kept {a malformed cell leaves an earlier 
 
 set ::pisco::timing::results {}
 char_timing -cell {sg13g2_inv_1 sg13g2_nand2_1} -corner typ_1p20V_25C -jobs 2
-set timed_path [write_liberty -corner typ_1p20V_25C -dir [file join $::test_build lib_timed]]
+set timed_path [file join $::test_build lib_timed pisco_sg13g2_stdcell_typ_1p20V_25C.lib]
+file delete $timed_path
+if {[catch {write_liberty -corner typ_1p20V_25C -dir [file dirname $timed_path]} message]} {
+    puts "measured timing was not written: $message"
+}
 set two_gates [file join $::tests_dir cases liberty two_gates.v]
 
 # Output of a tool that must be on PATH, and its lines that name a warning or an error
