@@ -10,8 +10,8 @@ vvss vss_pin 0 0
 x1 @PORTS@ @CELL@
 cload @OUTPUT@ 0 1f
 
-* Each point alters the input ramp and the load and runs its own transient from the operating
-* point of the side state, with the input low.
+* Each edge of each point alters the input ramp and the load and runs its own transient from
+* the operating point of the side state with the input at its level before the edge.
 .control
 option temp = @TEMP@
 @POINTS@

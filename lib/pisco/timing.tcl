@@ -2,21 +2,22 @@ namespace eval ::pisco::timing {
     variable results {}         ;# corner -> cell -> axes and timing groups, times in ns and loads in pF
     variable axes_cache {}      ;# shipped path -> cell -> index_1 and index_2
 
-    # Each point runs one transient of two edges, the input rising first. Both edges get a
-    # window of the same length, and the window grows by doubling until the output lies within
-    # settle_v of its rail at the end of each. The first point of a deck, the least transition
-    # at the greatest load, starts from heavy_start_s, and every later point from that
-    # point's settle scaled by its load, but never below floor_ratio of it.
+    # Each edge of a point runs its own transient from the operating point before it, in a
+    # window that doubles until the output lies within settle_v of its rail at its end. The
+    # first point of a deck, the least transition at the greatest load, starts from
+    # heavy_start_s, and every later point from that point's settle scaled by its load, but
+    # never below floor_ratio of it.
     variable lead_s 10e-12
     variable settle_v 1e-3
     variable heavy_start_s 2e-9
     variable heavy_tries 12
     variable point_tries 6
-    variable floor_ratio 0.02
+    variable floor_ratio 0.1
     variable step_divisor 1000
     variable check_divisor 4000
     variable check_pct 0.5          ;# finer step against the table's step
     variable refine_pct 2           ;# linear interpolation of a table against its simulated midpoint
+    variable rounds_most 4          ;# rounds of refinement, the first over every kit interval
 }
 
 # ARCS
@@ -107,8 +108,10 @@ proc ::pisco::timing::side_text {levels} {
 
 # AXES
 
-# Transition index of the shipped template that the cell's first delay table names, and the
-# load index of that table, values only
+# Transition index of the shipped template that the cell's first delay tables name, and the
+# load index of those tables, values only. The kit's tables of sg13g2_ebufn_2 add the pin's own
+# capacitance to the load, a different one for each edge, so every load axis is shifted to start
+# at the template's first load, and the axes of both edges must then agree.
 proc ::pisco::timing::kit_axes {path cell} {
     variable axes_cache
     if {![dict exists $axes_cache $path]} {
@@ -118,25 +121,34 @@ proc ::pisco::timing::kit_axes {path cell} {
     if {![dict exists $shipped cells $cell]} { error "cell $cell is not in $path" }
     set where "$path cell $cell"
 
-    set table ""
+    set tables {}
     foreach pin [::pisco::written::groups [dict get $shipped cells $cell] pin] {
         foreach timing [::pisco::written::groups [dict get $pin body] timing] {
             foreach name {cell_rise cell_fall} {
-                set found [::pisco::written::groups [dict get $timing body] $name]
-                if {[llength $found]} {
-                    set table [lindex $found 0]
-                    break
-                }
+                lappend tables {*}[::pisco::written::groups [dict get $timing body] $name]
             }
-            if {$table ne ""} break
+            if {[llength $tables]} break
         }
-        if {$table ne ""} break
+        if {[llength $tables]} break
     }
-    if {$table eq ""} { error "$where has no cell_rise or cell_fall table" }
-    set template [lindex [dict get $table arguments] 0]
-    set loads [index_values [dict get $table body] index_2 "$where [dict get $table name]"]
+    if {![llength $tables]} { error "$where has no cell_rise or cell_fall table" }
+    set template [lindex [dict get [lindex $tables 0] arguments] 0]
     if {![dict exists $shipped templates $template]} { error "$where: template $template is not in the library" }
-    set transitions [index_values [dict get $shipped templates $template] index_1 "$path template $template"]
+    set body [dict get $shipped templates $template]
+    set transitions [index_values $body index_1 "$path template $template"]
+    set start [lindex [index_values $body index_2 "$path template $template"] 0]
+
+    set loads {}
+    foreach table $tables {
+        set label "$where [dict get $table name]"
+        if {[lindex [dict get $table arguments] 0] ne $template} { error "$label names another template than $template" }
+        set axis [index_values [dict get $table body] index_2 $label]
+        set shift [expr {[lindex $axis 0] - $start}]
+        set axis [lmap value $axis { expr {double([format %.6g [expr {$value - $shift}]])} }]
+        if {[llength $loads] && $axis ne $loads} { error "$label: its load axis less the pin's own capacitance is $axis, not $loads" }
+        set loads $axis
+    }
+    check_axis $loads "$where load axis"
     return [dict create index_1 $transitions index_2 $loads]
 }
 
@@ -185,15 +197,6 @@ proc ::pisco::timing::check_axis {values where} {
     }
 }
 
-# Kit axes with the midpoint of every interval, which every table is simulated on
-proc ::pisco::timing::dense {values} {
-    set result [list [lindex $values 0]]
-    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
-        lappend result [expr {($low + $high) / 2.0}] $high
-    }
-    return $result
-}
-
 # INTERPOLATION
 
 # Bilinear lookup in a table of rows over index_1 and columns over index_2, extended linearly
@@ -222,43 +225,23 @@ proc ::pisco::timing::interval {axis value} {
 
 # REFINEMENT
 
-# Dense indices of the written axes: every kit value, and the midpoint of each interval along
-# one axis where linear interpolation of a table misses the simulated midpoint by more than
-# refine_pct at any point of the other axis. tables are on the dense grid.
-proc ::pisco::timing::refine {tables rows columns} {
-    variable refine_pct
-    set keep_rows [even_indices $rows]
-    set keep_columns [even_indices $columns]
-    foreach table $tables {
-        for {set row 1} {$row < $rows} {incr row 2} {
-            for {set column 0} {$column < $columns} {incr column} {
-                set low [lindex $table $row-1 $column]
-                set high [lindex $table $row+1 $column]
-                if {[misses [expr {($low + $high) / 2.0}] [lindex $table $row $column] $refine_pct]} {
-                    lappend keep_rows $row
-                    break
-                }
-            }
-        }
-        for {set column 1} {$column < $columns} {incr column 2} {
-            for {set row 0} {$row < $rows} {incr row} {
-                set low [lindex $table $row $column-1]
-                set high [lindex $table $row $column+1]
-                if {[misses [expr {($low + $high) / 2.0}] [lindex $table $row $column] $refine_pct]} {
-                    lappend keep_columns $column
-                    break
-                }
-            }
-        }
-    }
-    return [list [lsort -integer -unique $keep_rows] [lsort -integer -unique $keep_columns]]
+# Key of one point of a table in the maps of simulated values
+proc ::pisco::timing::point_key {transition load} {
+    return "[format %.9g $transition] [format %.9g $load]"
 }
 
-proc ::pisco::timing::even_indices {count} {
-    if {$count < 3 || $count % 2 == 0} { error "a dense axis has an odd count of at least three values, not $count" }
-    set indices {}
-    for {set index 0} {$index < $count} {incr index 2} { lappend indices $index }
-    return $indices
+proc ::pisco::timing::value {map transition load} {
+    set key [point_key $transition $load]
+    if {![dict exists $map $key]} { error "no simulated value at $transition ns, $load pF" }
+    return [dict get $map $key]
+}
+
+# Neighbours of a value between two consecutive values of an axis
+proc ::pisco::timing::neighbours {axis value} {
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        if {$value > $low && $value < $high} { return [list $low $high] }
+    }
+    error "$value lies between no two values of the axis $axis"
 }
 
 proc ::pisco::timing::misses {estimate simulated percent} {
@@ -268,28 +251,80 @@ proc ::pisco::timing::misses {estimate simulated percent} {
     return [expr {abs($estimate - $simulated) > $percent / 100.0 * abs($simulated)}]
 }
 
-proc ::pisco::timing::pick {table rows columns} {
-    return [lmap row $rows { lmap column $columns { lindex $table $row $column } }]
+# Candidate midpoints of one round that the written axes keep. A row candidate is kept where
+# linear interpolation along the transitions misses its simulated value by more than
+# refine_pct at any load of the written axis, and a column candidate likewise along the loads.
+# maps holds one map of simulated values per table.
+proc ::pisco::timing::refine {maps rows columns row_candidates column_candidates} {
+    variable refine_pct
+    set kept_rows {}
+    set kept_columns {}
+    foreach map $maps {
+        foreach middle $row_candidates {
+            lassign [neighbours $rows $middle] low high
+            set share [expr {($middle - $low) / double($high - $low)}]
+            foreach column $columns {
+                set below [value $map $low $column]
+                set estimate [expr {$below + $share * ([value $map $high $column] - $below)}]
+                if {[misses $estimate [value $map $middle $column] $refine_pct]} {
+                    lappend kept_rows $middle
+                    break
+                }
+            }
+        }
+        foreach middle $column_candidates {
+            lassign [neighbours $columns $middle] low high
+            set share [expr {($middle - $low) / double($high - $low)}]
+            foreach row $rows {
+                set below [value $map $row $low]
+                set estimate [expr {$below + $share * ([value $map $row $high] - $below)}]
+                if {[misses $estimate [value $map $row $middle] $refine_pct]} {
+                    lappend kept_columns $middle
+                    break
+                }
+            }
+        }
+    }
+    return [list [lsort -real -unique $kept_rows] [lsort -real -unique $kept_columns]]
+}
+
+# Midpoints of the two halves of every interval that a kept value split
+proc ::pisco::timing::halves {axis kept} {
+    set candidates {}
+    foreach value $kept {
+        set position [lsearch -exact -real $axis $value]
+        if {$position <= 0 || $position >= [llength $axis] - 1} { error "kept value $value is not inside the axis $axis" }
+        lappend candidates [expr {([lindex $axis $position-1] + $value) / 2.0}] \
+            [expr {($value + [lindex $axis $position+1]) / 2.0}]
+    }
+    return [lsort -real -unique $candidates]
+}
+
+proc ::pisco::timing::midpoints {axis} {
+    return [lmap low [lrange $axis 0 end-1] high [lrange $axis 1 end] { expr {($low + $high) / 2.0} }]
+}
+
+# Values of a map on the written axes, one row per transition
+proc ::pisco::timing::pick {map rows columns} {
+    return [lmap row $rows { lmap column $columns { value $map $row $column } }]
 }
 
 # Worst miss in percent of the written table at every simulated point off its grid, with the
-# point's dense indices
-proc ::pisco::timing::between {table dense_1 dense_2 rows columns} {
-    set index_1 [lmap row $rows { lindex $dense_1 $row }]
-    set index_2 [lmap column $columns { lindex $dense_2 $column }]
-    set values [pick $table $rows $columns]
+# point
+proc ::pisco::timing::between {map rows columns} {
+    set values [pick $map $rows $columns]
     set worst [list 0.0 {}]
-    for {set row 0} {$row < [llength $dense_1]} {incr row} {
-        for {set column 0} {$column < [llength $dense_2]} {incr column} {
-            if {$row in $rows && $column in $columns} continue
-            set simulated [lindex $table $row $column]
-            set estimate [lookup $index_1 $index_2 $values [lindex $dense_1 $row] [lindex $dense_2 $column]]
-            set miss [expr {100.0 * abs($estimate - $simulated) / abs($simulated)}]
-            if {$miss > [lindex $worst 0]} { set worst [list $miss [list $row $column]] }
-        }
+    dict for {key simulated} $map {
+        lassign $key row column
+        if {[lsearch -exact -real $rows $row] >= 0 && [lsearch -exact -real $columns $column] >= 0} continue
+        set estimate [lookup $rows $columns $values $row $column]
+        set miss [expr {100.0 * abs($estimate - $simulated) / abs($simulated)}]
+        if {$miss > [lindex $worst 0]} { set worst [list $miss $key] }
     }
     return $worst
 }
+
+# DECK
 
 # DECK
 
@@ -318,12 +353,16 @@ proc ::pisco::timing::thresholds {header} {
     return $result
 }
 
+
 proc ::pisco::timing::ports {cell} {
     return [::pisco::capacitance::ports $cell]
 }
 
-# One deck over points, a list of transition (ns) and load (pF); the first point sets the
-# windows of the others. The input rises in the first window and falls in the second.
+# One deck over points, a list of transition (ns) and load (pF). Each point runs one transient
+# per input edge, the rising edge first, and each starts from the operating point of the state
+# before its edge: the inner nodes of a stack settle only through leakage, and an edge that
+# follows the other in one transient came out 4% faster (sg13g2_nor4_2 A to Y rising). The
+# first point sets the starting windows of the others.
 proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key points divisor} {
     variable lead_s
     variable settle_v
@@ -341,19 +380,18 @@ proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key p
     set input [::pisco::ngspice::input_node $pin]
     set node out_[string tolower $output]
 
-    # the output edge of each window, and its rails
-    if {$sense eq "positive_unate"} {
-        set edges {rise fall}
-    } else {
-        set edges {fall rise}
-    }
-    set start [expr {[lindex $edges 0] eq "rise" ? 0 : $vdd}]
-    set end [expr {$vdd - $start}]
-
     set sources [list "$source $input 0 pwl(0 0 1 0)"]
     foreach name $inputs {
         if {$name eq $pin} continue
         lappend sources "[::pisco::ngspice::input_source $name] [::pisco::ngspice::input_node $name] 0 [expr {[dict get $levels $name] ? $vdd : 0}]"
+    }
+
+    # input edge, output edge and the output's final level of each transient
+    set input_edges {rise fall}
+    if {$sense eq "positive_unate"} {
+        set output_edges {rise fall}
+    } else {
+        set output_edges {fall rise}
     }
 
     set load_most [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
@@ -361,59 +399,57 @@ proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key p
     set index 0
     foreach point $points {
         lassign $point transition load
-        set full_rise [expr {$transition * 1e-9 * [dict get $thresholds ramp_rise]}]
-        set full_fall [expr {$transition * 1e-9 * [dict get $thresholds ramp_fall]}]
-        lappend lines "* point $index: transition $transition ns, load $load pF" "setplot const" "alter cload = ${load}p"
-        if {$index == 0} {
-            lappend lines "let settle = $heavy_start_s" "let most = $heavy_tries"
-        } else {
-            lappend lines "let settle = heavy * [expr {$load / $load_most}]" \
-                "if settle < heavy * $floor_ratio" "  let settle = heavy * $floor_ratio" "end" "let most = $point_tries"
-        }
-        set measures {}
-        foreach edge $edges window {1 2} {
-            set in_edge [expr {$window == 1 ? "rise" : "fall"}]
+        lappend lines "* point $index: transition $transition ns, load $load pF"
+        foreach in_edge $input_edges out_edge $output_edges edge {1 2} {
+            set full [expr {$transition * 1e-9 * [dict get $thresholds ramp_$in_edge]}]
+            set from [expr {$in_edge eq "rise" ? 0 : $vdd}]
+            set to [expr {$vdd - $from}]
+            set final [expr {$out_edge eq "rise" ? $vdd : 0}]
             set in_level [expr {[dict get $thresholds input_threshold_pct_$in_edge] * $vdd}]
-            set out_level [expr {[dict get $thresholds output_threshold_pct_$edge] * $vdd}]
-            set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$edge] * $vdd}]
-            set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$edge] * $vdd}]
-            lappend measures "    meas tran delay_$window trig v($input) val=$in_level $in_edge=1 targ v($node) val=$out_level $edge=1"
-            if {$edge eq "rise"} {
-                lappend measures "    meas tran transition_$window trig v($node) val=$lower rise=1 targ v($node) val=$upper rise=1"
+            set out_level [expr {[dict get $thresholds output_threshold_pct_$out_edge] * $vdd}]
+            set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$out_edge] * $vdd}]
+            set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$out_edge] * $vdd}]
+            if {$out_edge eq "rise"} {
+                set slew "trig v($node) val=$lower rise=1 targ v($node) val=$upper rise=1"
             } else {
-                lappend measures "    meas tran transition_$window trig v($node) val=$upper fall=1 targ v($node) val=$lower fall=1"
+                set slew "trig v($node) val=$upper fall=1 targ v($node) val=$lower fall=1"
             }
-        }
 
-        # the loop's own vectors stay in the const plot, which every transient plot can read
-        lappend lines "let tries = 0" "let settled = 0" \
-            "while settled = 0 & tries < most" \
-            "  let tries = tries + 1" \
-            "  let window = $lead_s + [expr {max($full_rise, $full_fall)}] + settle" \
-            "  let second = window + $lead_s" \
-            "  let stop = 2 * window" \
-            "  let step = window / $divisor" \
-            "  let fallen = second + $full_fall" \
-            "  let last = stop - $lead_s" \
-            "  alter @$source\[pwl\] = \[ 0 0 $lead_s 0 [expr {$lead_s + $full_rise}] $vdd \$&second $vdd \$&fallen 0 \$&stop 0 \]" \
-            "  tran \$&step \$&stop 0 \$&step" \
-            "  meas tran first_end find v($node) at=\$&window" \
-            "  meas tran second_end find v($node) at=\$&last" \
-            "  if abs(first_end - $end) <= $settle_v & abs(second_end - $start) <= $settle_v" \
-            {*}$measures \
-            "    echo pisco point $index window \$&window tries \$&tries delay_1 \$&delay_1 transition_1 \$&transition_1 delay_2 \$&delay_2 transition_2 \$&transition_2" \
-            "    setplot const" \
-            "    let settled = 1" \
-            "  else" \
-            "    setplot const" \
-            "    let settle = 2 * settle" \
-            "  end" \
-            "  destroy all" \
-            "end" \
-            "if settled = 0" \
-            "  echo pisco point $index unsettled window \$&window" \
-            "end"
-        if {$index == 0} { lappend lines "let heavy = settle" }
+            # the loop's own vectors stay in the const plot, which every transient plot reads
+            lappend lines "setplot const" "alter cload = ${load}p"
+            if {$index == 0} {
+                lappend lines "let settle = $heavy_start_s" "let most = $heavy_tries"
+            } else {
+                lappend lines "let settle = heavy_$edge * [expr {$load / $load_most}]" \
+                    "if settle < heavy_$edge * $floor_ratio" "  let settle = heavy_$edge * $floor_ratio" "end" \
+                    "let most = $point_tries"
+            }
+            lappend lines "let tries = 0" "let settled = 0" \
+                "while settled = 0 & tries < most" \
+                "  let tries = tries + 1" \
+                "  let window = [expr {$lead_s + $full}] + settle" \
+                "  let step = window / $divisor" \
+                "  let last = window - $lead_s" \
+                "  alter @$source\[pwl\] = \[ 0 $from $lead_s $from [expr {$lead_s + $full}] $to \$&window $to \]" \
+                "  tran \$&step \$&window 0 \$&step" \
+                "  meas tran edge_end find v($node) at=\$&last" \
+                "  if abs(edge_end - $final) <= $settle_v" \
+                "    meas tran delay trig v($input) val=$in_level $in_edge=1 targ v($node) val=$out_level $out_edge=1" \
+                "    meas tran transition $slew" \
+                "    echo pisco point $index edge $edge window \$&window tries \$&tries delay \$&delay transition \$&transition" \
+                "    setplot const" \
+                "    let settled = 1" \
+                "  else" \
+                "    setplot const" \
+                "    let settle = 2 * settle" \
+                "  end" \
+                "  destroy all" \
+                "end" \
+                "if settled = 0" \
+                "  echo pisco point $index edge $edge unsettled window \$&window" \
+                "end"
+            if {$index == 0} { lappend lines "let heavy_$edge = settle" }
+        }
         incr index
     }
     return [string map [list @KEY@ $key @PROCESS@ [dict get $corner process] @VDD@ $vdd \
@@ -430,42 +466,47 @@ proc ::pisco::timing::side_index {arc levels} {
     error "side state [side_text $levels] does not sensitise [dict get $arc pin] to [dict get $arc output]"
 }
 
+
 # OUTPUT
 
-# Per point the window (s), and delay and transition of each window's output edge (ns)
+# Per point and input edge (1 rising, 2 falling) the window (s), and the delay and transition
+# of the output edge (ns)
 proc ::pisco::timing::parse {count output} {
     set points {}
     foreach line [split $output \n] {
         if {![string match "pisco point *" $line]} continue
         set words [lrange $line 2 end]
-        set index [lindex $words 0]
+        lassign $words index label edge
         if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
             error "output names point '$index' of $count"
         }
-        if {[dict exists $points $index]} { error "point $index appears twice" }
-        if {[lindex $words 1] eq "unsettled"} {
-            error "point $index: the output does not settle within its rail in a window of [lindex $words 3] s"
+        if {$label ne "edge" || $edge ni {1 2}} { error "point $index: cannot read '$line'" }
+        if {[dict exists $points $index delay_$edge]} { error "point $index edge $edge appears twice" }
+        if {[lindex $words 3] eq "unsettled"} {
+            error "point $index edge $edge: the output does not settle within $::pisco::timing::settle_v V of its rail in a window of [lindex $words 5] s"
         }
-        set values [lrange $words 1 end]
-        if {[llength $values] != 12} { error "point $index: cannot read '$line'" }
-        set result {}
+        set values [lrange $words 3 end]
+        if {[llength $values] != 8} { error "point $index edge $edge: cannot read '$line'" }
+        set read {}
         foreach {name value} $values {
-            if {![string is double -strict $value]} { error "point $index: $name is not a number: '$value'" }
-            if {$name in {delay_1 transition_1 delay_2 transition_2}} {
-                set value [expr {$value * 1e9}]
-            }
-            dict set result $name $value
+            if {![string is double -strict $value]} { error "point $index edge $edge: $name is not a number: '$value'" }
+            dict set read $name $value
         }
-        foreach name {window tries delay_1 transition_1 delay_2 transition_2} {
-            if {![dict exists $result $name]} { error "point $index has no $name" }
+        foreach name {window tries delay transition} {
+            if {![dict exists $read $name]} { error "point $index edge $edge has no $name" }
         }
-        foreach name {transition_1 transition_2} {
-            if {[dict get $result $name] <= 0} { error "point $index: $name [dict get $result $name] ns is not positive" }
+        if {[dict get $read transition] <= 0} {
+            error "point $index edge $edge: transition [dict get $read transition] s is not positive"
         }
-        dict set points $index $result
+        dict set points $index window_$edge [dict get $read window]
+        dict set points $index tries_$edge [dict get $read tries]
+        dict set points $index delay_$edge [expr {[dict get $read delay] * 1e9}]
+        dict set points $index transition_$edge [expr {[dict get $read transition] * 1e9}]
     }
     for {set index 0} {$index < $count} {incr index} {
-        if {![dict exists $points $index]} { error "point $index is missing" }
+        foreach edge {1 2} {
+            if {![dict exists $points $index delay_$edge]} { error "point $index edge $edge is missing" }
+        }
     }
     ::pisco::ngspice::complete $output
     return [dict create points $points]
@@ -480,69 +521,91 @@ proc ::pisco::timing::job {cell model arc levels corner thresholds points diviso
     return [dict create text $text parser [list ::pisco::timing::parse [llength $points]]]
 }
 
-# Points of the dense grid, the least transition at the greatest load first
-proc ::pisco::timing::grid_points {dense_1 dense_2} {
-    set points [list [list [lindex $dense_1 0] [lindex $dense_2 end]]]
-    set cells [list [list 0 [expr {[llength $dense_2] - 1}]]]
-    for {set row 0} {$row < [llength $dense_1]} {incr row} {
-        for {set column 0} {$column < [llength $dense_2]} {incr column} {
-            if {$row == 0 && $column == [llength $dense_2] - 1} continue
-            lappend points [list [lindex $dense_1 $row] [lindex $dense_2 $column]]
-            lappend cells [list $row $column]
-        }
+# Points of a round: the least transition at the greatest load first, then every point of the
+# written grid, of each row candidate at the written loads and of each column candidate at the
+# written transitions that is not simulated yet
+proc ::pisco::timing::round_points {rows columns row_candidates column_candidates known} {
+    set heavy [list [lindex $rows 0] [lindex $columns end]]
+    set points [list $heavy]
+    set wanted {}
+    foreach row [concat $rows $row_candidates] {
+        foreach column $columns { lappend wanted [list $row $column] }
     }
-    return [list $points $cells]
+    foreach row $rows {
+        foreach column $column_candidates { lappend wanted [list $row $column] }
+    }
+    set seen [dict create [point_key {*}$heavy] 1]
+    foreach point [lsort -real -index 0 [lsort -real -index 1 $wanted]] {
+        set key [point_key {*}$point]
+        if {[dict exists $known $key] || [dict exists $seen $key]} continue
+        dict set seen $key 1
+        lappend points $point
+    }
+    return $points
 }
 
-# The four tables of an arc by their Liberty names from a parsed deck
-proc ::pisco::timing::tables {sense result cells rows columns} {
-    if {$sense eq "positive_unate"} {
-        set names {1 {cell_rise rise_transition} 2 {cell_fall fall_transition}}
-    } else {
-        set names {1 {cell_fall fall_transition} 2 {cell_rise rise_transition}}
-    }
-    set empty [lrepeat $rows [lrepeat $columns {}]]
-    foreach table {cell_rise cell_fall rise_transition fall_transition} {
-        set values($table) $empty
-    }
+# Values of a parsed deck by point key, added to the ones known. A point simulated before keeps
+# its first values.
+proc ::pisco::timing::merge {known points result} {
     set index 0
-    foreach cell $cells {
-        lassign $cell row column
-        set point [dict get $result points $index]
-        dict for {window pair} $names {
-            lassign $pair delay transition
-            lset values($delay) $row $column [dict get $point delay_$window]
-            lset values($transition) $row $column [dict get $point transition_$window]
+    foreach point $points {
+        set key [point_key {*}$point]
+        if {![dict exists $known $key]} {
+            dict set known $key [dict get $result points $index]
         }
         incr index
     }
-    return [dict create cell_rise $values(cell_rise) cell_fall $values(cell_fall) \
-        rise_transition $values(rise_transition) fall_transition $values(fall_transition)]
+    return $known
 }
 
-# Worst difference in percent between the points of a finer step and the same points of the
-# table's own run
+# Maps of the four tables of an arc by their Liberty names. The rising input edge gives the
+# output's rise of a positive_unate arc and its fall of a negative_unate one.
+proc ::pisco::timing::table_maps {sense known} {
+    if {$sense eq "positive_unate"} {
+        set names {cell_rise delay_1 rise_transition transition_1 cell_fall delay_2 fall_transition transition_2}
+    } elseif {$sense eq "negative_unate"} {
+        set names {cell_fall delay_1 fall_transition transition_1 cell_rise delay_2 rise_transition transition_2}
+    } else {
+        error "no tables for the sense '$sense'"
+    }
+    set maps [dict create cell_rise {} cell_fall {} rise_transition {} fall_transition {}]
+    dict for {key point} $known {
+        foreach {table name} $names {
+            dict set maps $table $key [dict get $point $name]
+        }
+    }
+    return $maps
+}
+
+# Worst difference in percent between the points of a finer step and the same points simulated
+# at the table's own step
 proc ::pisco::timing::step_difference {coarse fine} {
+    if {![dict size $fine]} { error "the finer step has no point to compare" }
     set worst 0.0
-    dict for {index point} [dict get $fine points] {
+    dict for {key point} $fine {
+        if {![dict exists $coarse $key]} { error "no simulated value at [join $key { ns, }] pF to compare with a finer step" }
         foreach name {delay_1 transition_1 delay_2 transition_2} {
             set reference [dict get $point $name]
-            set value [dict get $coarse points $index $name]
-            set difference [expr {100.0 * abs($value - $reference) / abs($reference)}]
+            if {$reference == 0} { error "the finer step gives $name 0 at [join $key { ns, }] pF, which cannot be compared" }
+            set difference [expr {100.0 * abs([dict get $coarse $key $name] - $reference) / abs($reference)}]
             if {$difference > $worst} { set worst $difference }
         }
     }
     return $worst
 }
 
-# Every table of the cells at the corners: one deck per side state of each arc over the dense
-# grid, and one deck per cell and corner at a four times finer step over the first two points
-# of its first arc. Nothing is kept unless every run succeeds and every step check holds.
+# Every table of the cells at the corners, in rounds of refinement. Round 1 runs one deck per
+# side state of each arc over the kit's grid and every interval midpoint of each axis at the kit
+# values of the other, and one deck per cell and corner at a four times finer step at the
+# least transition with the greatest and the least load and at the greatest transition with the
+# least load. A later round simulates only the points that are new. Nothing is kept unless
+# every run succeeds and every step check holds.
 proc ::pisco::timing::characterise {cells corner_names jobs} {
     variable results
     variable step_divisor
     variable check_divisor
     variable check_pct
+    variable rounds_most
     if {![llength $cells]} { error "char_timing: no cell given" }
     if {![llength $corner_names]} { error "char_timing: no corner defined or given" }
     set shipped [file join [dict get [::pisco::kit] liberty] sg13g2_stdcell_typ_1p20V_25C.lib]
@@ -559,100 +622,149 @@ proc ::pisco::timing::characterise {cells corner_names jobs} {
             set parts [lmap {kind names} $kinds { string cat $kind " (" [join $names {, }] ")" }]
             error "char_timing: cell $cell has [join $parts { and }], which char_timing does not build yet"
         }
-        set axes [kit_axes $shipped $cell]
-        dict set plans $cell [dict create model $model arcs $arcs axes $axes \
-            dense_1 [dense [dict get $axes index_1]] dense_2 [dense [dict get $axes index_2]]]
+        dict set plans $cell [dict create model $model arcs $arcs axes [kit_axes $shipped $cell]]
     }
 
-    set batch {}
-    set keys {}
+    # one state per cell and corner: written axes, candidates and the simulated values of each group
+    set states {}
     foreach name $corner_names {
         set corner [::pisco::corner $name]
         dict for {cell plan} $plans {
-            lassign [grid_points [dict get $plan dense_1] [dict get $plan dense_2]] points
+            set rows [dict get $plan axes index_1]
+            set columns [dict get $plan axes index_2]
+            set groups {}
             foreach arc [dict get $plan arcs] {
                 foreach side [dict get $arc sides] {
-                    lappend batch [job $cell [dict get $plan model] $arc [dict get $side levels] $corner $thresholds $points $step_divisor]
-                    lappend keys [list $name $cell table $arc $side]
+                    lappend groups [dict create arc $arc side $side known {}]
                 }
             }
-            set arc [lindex [dict get $plan arcs] 0]
-            set side [lindex [dict get $arc sides] 0]
-            lappend batch [job $cell [dict get $plan model] $arc [dict get $side levels] $corner $thresholds \
-                [lrange $points 0 1] $check_divisor]
-            lappend keys [list $name $cell check $arc $side]
+            dict set states "$name $cell" [dict create corner_name $name corner $corner cell $cell \
+                rows $rows columns $columns row_candidates [midpoints $rows] column_candidates [midpoints $columns] \
+                groups $groups rounds 0 check {}]
         }
     }
-    set outputs [::pisco::ngspice::run $batch $jobs char_timing]
 
-    # tables, the step check and the written axes of each cell and corner
-    set made {}
-    set checks {}
-    foreach key $keys output $outputs {
-        lassign $key name cell kind arc side
-        if {$kind eq "check"} {
-            dict set checks $name $cell $output
-            continue
+    # the round after the last one only fills the written grid, where kept rows meet kept columns
+    for {set round 1} {$round <= $rounds_most + 1} {incr round} {
+        set batch {}
+        set keys {}
+        dict for {id state} $states {
+            if {$round > $rounds_most} {
+                dict set state row_candidates {}
+                dict set state column_candidates {}
+            }
+            set cell [dict get $state cell]
+            set model [dict get $plans $cell model]
+            set corner [dict get $state corner]
+            set rows [dict get $state rows]
+            set columns [dict get $state columns]
+            set index 0
+            foreach group [dict get $state groups] {
+                set points [round_points $rows $columns [dict get $state row_candidates] [dict get $state column_candidates] \
+                    [dict get $group known]]
+                if {[llength $points] > 1} {
+                    lappend batch [job $cell $model [dict get $group arc] [dict get $group side levels] $corner $thresholds $points $step_divisor]
+                    lappend keys [list $id group $index $points]
+                }
+                incr index
+            }
+            if {$round == 1} {
+                set group [lindex [dict get $state groups] 0]
+                set points [list [list [lindex $rows 0] [lindex $columns end]] [list [lindex $rows 0] [lindex $columns 0]] \
+                    [list [lindex $rows end] [lindex $columns 0]]]
+                lappend batch [job $cell $model [dict get $group arc] [dict get $group side levels] $corner $thresholds $points $check_divisor]
+                lappend keys [list $id check 0 $points]
+            }
         }
-        set plan [dict get $plans $cell]
-        lassign [grid_points [dict get $plan dense_1] [dict get $plan dense_2]] points cells
-        set sense [dict get $side sense]
-        set tables [tables $sense $output $cells [llength [dict get $plan dense_1]] [llength [dict get $plan dense_2]]]
-        set group [dict create output [dict get $arc output] pin [dict get $arc pin] \
-            sense $sense levels [dict get $side levels] tables $tables run $output]
-        if {[dict exists $made $name $cell]} {
-            dict set made $name $cell [concat [dict get $made $name $cell] [list $group]]
-        } else {
-            dict set made $name $cell [list $group]
+        if {![llength $batch]} break
+        set outputs [::pisco::ngspice::run $batch $jobs char_timing]
+
+        foreach key $keys output $outputs {
+            lassign $key id kind index points
+            if {$kind eq "check"} {
+                dict set states $id check [merge {} $points $output]
+                continue
+            }
+            set group [lindex [dict get $states $id groups] $index]
+            dict set group known [merge [dict get $group known] $points $output]
+            dict set states $id groups [lreplace [dict get $states $id groups] $index $index $group]
+        }
+        if {$round > $rounds_most} break
+
+        # candidates that the axes keep, and the halves that they split for the next round
+        dict for {id state} $states {
+            if {![llength [dict get $state row_candidates]] && ![llength [dict get $state column_candidates]]} continue
+            set maps {}
+            foreach group [dict get $state groups] {
+                lappend maps {*}[dict values [table_maps [dict get $group side sense] [dict get $group known]]]
+            }
+            lassign [refine $maps [dict get $state rows] [dict get $state columns] \
+                [dict get $state row_candidates] [dict get $state column_candidates]] kept_rows kept_columns
+            set rows [lsort -real [concat [dict get $state rows] $kept_rows]]
+            set columns [lsort -real [concat [dict get $state columns] $kept_columns]]
+            dict set states $id rows $rows
+            dict set states $id columns $columns
+            dict set states $id row_candidates [halves $rows $kept_rows]
+            dict set states $id column_candidates [halves $columns $kept_columns]
+            dict set states $id rounds $round
         }
     }
-    set stored {}
+
+    # step check, written tables and the report of each cell and corner
     set lines {}
-    dict for {name by_cell} $made {
-        dict for {cell groups} $by_cell {
-            set plan [dict get $plans $cell]
-            set first [lindex $groups 0]
-            set difference [step_difference [dict get $first run] [dict get $checks $name $cell]]
-            if {$difference > $check_pct} {
-                error "char_timing: cell $cell at $name: a four times finer step moves a delay or transition by [format %.3f $difference]%, more than $check_pct%"
-            }
-            set dense_1 [dict get $plan dense_1]
-            set dense_2 [dict get $plan dense_2]
-            # transitions refine the axes as delays do, because the sign-off compares both between points
-            set simulated {}
-            foreach group $groups {
-                lappend simulated {*}[dict values [dict get $group tables]]
-            }
-            lassign [refine $simulated [llength $dense_1] [llength $dense_2]] rows columns
-            set written {}
-            set worst [list 0.0 {} {}]
-            foreach group $groups {
-                set picked {}
-                dict for {table values} [dict get $group tables] {
-                    dict set picked $table [pick $values $rows $columns]
-                    lassign [between $values $dense_1 $dense_2 $rows $columns] miss where
-                    if {$miss > [lindex $worst 0]} {
-                        set worst [list $miss "[dict get $group pin] to [dict get $group output] $table" $where]
-                    }
-                }
-                lappend written [dict create output [dict get $group output] pin [dict get $group pin] \
-                    sense [dict get $group sense] levels [dict get $group levels] tables $picked]
-            }
-            set index_1 [lmap row $rows { lindex $dense_1 $row }]
-            set index_2 [lmap column $columns { lindex $dense_2 $column }]
-            dict set stored $name $cell [dict create index_1 $index_1 index_2 $index_2 groups $written]
-            set added_1 [expr {[llength $index_1] - [llength [dict get $plan axes index_1]]}]
-            set added_2 [expr {[llength $index_2] - [llength [dict get $plan axes index_2]]}]
-            set line "char_timing: $cell at $name: [llength $groups] arcs on [llength $index_1] transitions and [llength $index_2] loads ($added_1 and $added_2 added),"
-            if {[llength [lindex $worst 2]]} {
-                lassign [lindex $worst 2] row column
-                append line " between points within [format %.2f [lindex $worst 0]]% (worst [lindex $worst 1] at [format %.6g [lindex $dense_1 $row]] ns, [format %.6g [lindex $dense_2 $column]] pF),"
-            } else {
-                append line " every simulated point written,"
-            }
-            append line " finer step within [format %.3f $difference]%"
-            lappend lines $line
+    set stored {}
+    dict for {id state} $states {
+        set name [dict get $state corner_name]
+        set cell [dict get $state cell]
+        set first [lindex [dict get $state groups] 0]
+        set difference [step_difference [dict get $first known] [dict get $state check]]
+        if {$difference > $check_pct} {
+            error "char_timing: cell $cell at $name: a four times finer step moves a delay or transition by [format %.3f $difference]%, more than $check_pct%"
         }
+        set rows [dict get $state rows]
+        set columns [dict get $state columns]
+        set written {}
+        set worst [list 0.0 {} {}]
+        foreach group [dict get $state groups] {
+            set arc [dict get $group arc]
+            set picked {}
+            dict for {table map} [table_maps [dict get $group side sense] [dict get $group known]] {
+                dict set picked $table [pick $map $rows $columns]
+                lassign [between $map $rows $columns] miss where
+                if {$miss > [lindex $worst 0]} {
+                    set worst [list $miss "[dict get $arc pin] to [dict get $arc output] $table" $where]
+                }
+            }
+            lappend written [dict create output [dict get $arc output] pin [dict get $arc pin] \
+                sense [dict get $group side sense] levels [dict get $group side levels] tables $picked]
+        }
+        dict set stored $name $cell [dict create index_1 $rows index_2 $columns groups $written]
+
+        set axes [dict get $plans $cell axes]
+        set added_rows [expr {[llength $rows] - [llength [dict get $axes index_1]]}]
+        set added_columns [expr {[llength $columns] - [llength [dict get $axes index_2]]}]
+        set line "char_timing: $cell at $name: [llength $written] arcs on [llength $rows] transitions and [llength $columns] loads ($added_rows and $added_columns added in [dict get $state rounds] rounds),"
+        if {[llength [lindex $worst 2]]} {
+            lassign [lindex $worst 2] row column
+            append line " between points within [format %.2f [lindex $worst 0]]% (worst [lindex $worst 1] at $row ns, $column pF),"
+        } else {
+            append line " every simulated point written,"
+        }
+        set edges 0
+        set longer 0
+        foreach group [dict get $state groups] {
+            dict for {key point} [dict get $group known] {
+                foreach edge {1 2} {
+                    incr edges
+                    if {[dict get $point tries_$edge] > 1} { incr longer }
+                }
+            }
+        }
+        append line " $longer of $edges edges in a longer window than the first,"
+        set open [expr {[llength [dict get $state row_candidates]] + [llength [dict get $state column_candidates]]}]
+        if {$open} { append line " $open midpoints not tried after $rounds_most rounds," }
+        append line " finer step within [format %.3f $difference]%"
+        lappend lines $line
     }
     dict for {name by_cell} $stored {
         dict for {cell value} $by_cell {
