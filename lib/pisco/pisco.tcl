@@ -411,7 +411,7 @@ proc ::char_capacitance {args} {
 }
 
 ::pisco::command char_timing "measures the delay and transition tables of every arc of the named cells at each corner" \
-    "one ngspice run of the kit SPICE netlist per side state of each arc and corner, a transient of both edges at every point of the kit's axes and their midpoints, and one run per cell and corner at a four times finer step" \
+    "one ngspice run of the kit SPICE netlist per side state of each arc, corner and round of refinement, with a transient from the operating point for each input edge at every new point, and one run per cell and corner at a four times finer step" \
     "cache entries in BUILD/cache" {
     -cell   {kind names default "every defined cell" help "defined cells whose arcs are unate with one sensitising side state each"}
     -corner {kind names default "every defined corner" help "defined corners"}

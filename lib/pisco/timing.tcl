@@ -294,14 +294,18 @@ proc ::pisco::timing::halves {axis kept} {
     foreach value $kept {
         set position [lsearch -exact -real $axis $value]
         if {$position <= 0 || $position >= [llength $axis] - 1} { error "kept value $value is not inside the axis $axis" }
-        lappend candidates [expr {([lindex $axis $position-1] + $value) / 2.0}] \
-            [expr {($value + [lindex $axis $position+1]) / 2.0}]
+        lappend candidates [middle [lindex $axis $position-1] $value] [middle $value [lindex $axis $position+1]]
     }
     return [lsort -real -unique $candidates]
 }
 
 proc ::pisco::timing::midpoints {axis} {
-    return [lmap low [lrange $axis 0 end-1] high [lrange $axis 1 end] { expr {($low + $high) / 2.0} }]
+    return [lmap low [lrange $axis 0 end-1] high [lrange $axis 1 end] { middle $low $high }]
+}
+
+# Midpoint to the nine digits of a point key, so that an axis value and its key agree
+proc ::pisco::timing::middle {low high} {
+    return [expr {double([format %.9g [expr {($low + $high) / 2.0}]])}]
 }
 
 # Values of a map on the written axes, one row per transition
@@ -313,18 +317,20 @@ proc ::pisco::timing::pick {map rows columns} {
 # point
 proc ::pisco::timing::between {map rows columns} {
     set values [pick $map $rows $columns]
+    set written {}
+    foreach row $rows {
+        foreach column $columns { dict set written [point_key $row $column] 1 }
+    }
     set worst [list 0.0 {}]
     dict for {key simulated} $map {
+        if {[dict exists $written $key]} continue
         lassign $key row column
-        if {[lsearch -exact -real $rows $row] >= 0 && [lsearch -exact -real $columns $column] >= 0} continue
         set estimate [lookup $rows $columns $values $row $column]
         set miss [expr {100.0 * abs($estimate - $simulated) / abs($simulated)}]
         if {$miss > [lindex $worst 0]} { set worst [list $miss $key] }
     }
     return $worst
 }
-
-# DECK
 
 # DECK
 
@@ -743,7 +749,7 @@ proc ::pisco::timing::characterise {cells corner_names jobs} {
         set axes [dict get $plans $cell axes]
         set added_rows [expr {[llength $rows] - [llength [dict get $axes index_1]]}]
         set added_columns [expr {[llength $columns] - [llength [dict get $axes index_2]]}]
-        set line "char_timing: $cell at $name: [llength $written] arcs on [llength $rows] transitions and [llength $columns] loads ($added_rows and $added_columns added in [dict get $state rounds] rounds),"
+        set line "char_timing: $cell at $name: [llength $written] [expr {[llength $written] == 1 ? "arc" : "arcs"}] on [llength $rows] transitions and [llength $columns] loads ($added_rows and $added_columns added in [dict get $state rounds] rounds),"
         if {[llength [lindex $worst 2]]} {
             lassign [lindex $worst 2] row column
             append line " between points within [format %.2f [lindex $worst 0]]% (worst [lindex $worst 1] at $row ns, $column pF),"
