@@ -2,10 +2,13 @@ TCLSH ?= tclsh
 UNSEEN_CELLS = sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_ebufn_2 sg13g2_buf_8 \
                sg13g2_inv_1 sg13g2_nand2_1
 
-.PHONY: lib test unit unseen written datasheet shipped power clean
+.PHONY: lib release test unit unseen written datasheet shipped power clean
 
 lib:
 	bin/pisco flows/sg13g2.tcl
+
+release:
+	bin/pisco flows/release.tcl
 
 unit:
 	$(TCLSH) tests/all.tcl

@@ -7,6 +7,7 @@ foreach cell $default_cells {
 puts "distinct contributor decks at [join [lsort -unique [lmap {name corner} $::pisco::corners {dict get $corner process}]] ,]: [char_leakage]"
 write_contributors -dir build/contrib
 char_capacitance
+char_timing -cell $timing_cells -corner $timing_corners
 foreach corner [dict keys $::pisco::corners] {
     write_liberty -corner $corner -dir build/lib
 }
