@@ -369,7 +369,7 @@ proc ::pisco::timing::ports {cell} {
 # before its edge: the inner nodes of a stack settle only through leakage, and an edge that
 # follows the other in one transient came out 4% faster (sg13g2_nor4_2 A to Y rising). The
 # first point sets the starting windows of the others.
-proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key points divisor} {
+proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key points divisor {heavy {}}} {
     variable lead_s
     variable settle_v
     variable heavy_start_s
@@ -400,8 +400,19 @@ proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key p
         set output_edges {fall rise}
     }
 
-    set load_most [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
+    # a later round starts its windows from the settles of the first round's heavy point
     set lines {}
+    if {[dict size $heavy]} {
+        set load_most [dict get $heavy load]
+        lappend lines "* settles of the point at [dict get $heavy load] pF in an earlier run" "setplot const"
+        foreach edge {1 2} {
+            lappend lines "let heavy_$edge = [dict get $heavy settle_$edge]"
+        }
+        set first 1
+    } else {
+        set load_most [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
+        set first 0
+    }
     set index 0
     foreach point $points {
         lassign $point transition load
@@ -423,7 +434,7 @@ proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key p
 
             # the loop's own vectors stay in the const plot, which every transient plot reads
             lappend lines "setplot const" "alter cload = ${load}p"
-            if {$index == 0} {
+            if {$index == 0 && !$first} {
                 lappend lines "let settle = $heavy_start_s" "let most = $heavy_tries"
             } else {
                 lappend lines "let settle = heavy_$edge * [expr {$load / $load_most}]" \
@@ -454,7 +465,7 @@ proc ::pisco::timing::deck {cell ports inputs arc levels corner thresholds key p
                 "if settled = 0" \
                 "  echo pisco point $index edge $edge unsettled window \$&window" \
                 "end"
-            if {$index == 0} { lappend lines "let heavy_$edge = settle" }
+            if {$index == 0 && !$first} { lappend lines "let heavy_$edge = settle" }
         }
         incr index
     }
@@ -521,18 +532,19 @@ proc ::pisco::timing::parse {count output} {
 # TABLES
 
 # Runner job of one side state of one arc over points
-proc ::pisco::timing::job {cell model arc levels corner thresholds points divisor} {
+proc ::pisco::timing::job {cell model arc levels corner thresholds points divisor {heavy {}}} {
     set key [::pisco::ngspice::model_key {cornerMOSlv.lib sg13g2_stdcell.spice}]
-    set text [deck $cell [ports $cell] [dict get $model inputs] $arc $levels $corner $thresholds $key $points $divisor]
+    set text [deck $cell [ports $cell] [dict get $model inputs] $arc $levels $corner $thresholds $key $points $divisor $heavy]
     return [dict create text $text parser [list ::pisco::timing::parse [llength $points]]]
 }
 
-# Points of a round: the least transition at the greatest load first, then every point of the
-# written grid, of each row candidate at the written loads and of each column candidate at the
-# written transitions that is not simulated yet
+# Points of a round: the least transition at the greatest load first unless it is simulated
+# already, then every point of the written grid, of each row candidate at the written loads and
+# of each column candidate at the written transitions that is not simulated yet
 proc ::pisco::timing::round_points {rows columns row_candidates column_candidates known} {
     set heavy [list [lindex $rows 0] [lindex $columns end]]
-    set points [list $heavy]
+    set points {}
+    if {![dict exists $known [point_key {*}$heavy]]} { lappend points $heavy }
     set wanted {}
     foreach row [concat $rows $row_candidates] {
         foreach column $columns { lappend wanted [list $row $column] }
@@ -548,6 +560,22 @@ proc ::pisco::timing::round_points {rows columns row_candidates column_candidate
         lappend points $point
     }
     return $points
+}
+
+# Load and settle of each edge of the heavy point, once it is simulated
+proc ::pisco::timing::heavy_settles {rows columns known thresholds} {
+    variable lead_s
+    set transition [lindex $rows 0]
+    set load [lindex $columns end]
+    set key [point_key $transition $load]
+    if {![dict exists $known $key]} { return {} }
+    set heavy [dict create load $load]
+    foreach edge {1 2} ramp {ramp_rise ramp_fall} {
+        set settle [expr {[dict get $known $key window_$edge] - $lead_s - $transition * 1e-9 * [dict get $thresholds $ramp]}]
+        if {$settle <= 0} { error "the heavy point at $transition ns, $load pF has a window of edge $edge that ends before its ramp" }
+        dict set heavy settle_$edge [format %.6g $settle]
+    }
+    return $heavy
 }
 
 # Values of a parsed deck by point key, added to the ones known. A point simulated before keeps
@@ -666,10 +694,11 @@ proc ::pisco::timing::characterise {cells corner_names jobs} {
             set columns [dict get $state columns]
             set index 0
             foreach group [dict get $state groups] {
-                set points [round_points $rows $columns [dict get $state row_candidates] [dict get $state column_candidates] \
-                    [dict get $group known]]
-                if {[llength $points] > 1} {
-                    lappend batch [job $cell $model [dict get $group arc] [dict get $group side levels] $corner $thresholds $points $step_divisor]
+                set known [dict get $group known]
+                set points [round_points $rows $columns [dict get $state row_candidates] [dict get $state column_candidates] $known]
+                if {[llength $points]} {
+                    lappend batch [job $cell $model [dict get $group arc] [dict get $group side levels] $corner $thresholds \
+                        $points $step_divisor [heavy_settles $rows $columns $known $thresholds]]
                     lappend keys [list $id group $index $points]
                 }
                 incr index
