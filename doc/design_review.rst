@@ -13,7 +13,12 @@ step over every side state, and V2 from the reviewer of the revised plan, who co
 measurement for CI. P1 comes from a probe of ``report_power`` on a Yosys-mapped design
 against the exact sum over its input vectors, and E2 from a measurement of one evaluation and
 one answer against direct runs at 62ce80e. F1 to F3 come from trying the landed commands at
-43681c2 as a new user would, with about ninety bad or odd inputs. R16 to R19 come from a reading of the batched contributor runs by
+43681c2 as a new user would, with about ninety bad or odd inputs. V3 and V5 are the reviewer's
+findings on the timing release, covered now that its first step is built. N1 to N9 come from a
+reading of the changed timing measurement by one reviewer who had only the requirements and a
+plan of the change, with probes of its own in ngspice 45, after a first build and a trial
+sign-off had shown that an edge following the other in one transient came out 4.7% fast and
+that one round of midpoints left a point between grid points 5.6% off. R16 to R19 come from a reading of the batched contributor runs by
 one reviewer who had only the requirements and a plan of the batching, and who ran probes
 of its own with ngspice 45 and copies of the project. That reading came after the batching
 was built. A row whose covering part is not built yet says so, and the part stands in
@@ -417,6 +422,108 @@ findings are the rows T1 to T12 in the second table.
        ``runner-lock-other-host-released`` (a lock released after the first look is taken),
        ``runner-lock-live-bounded``, ``runner-lock-new-holder``, ``runner-lock-one-look`` and
        ``runner-lockwait-option``.
+   * - V3, one target for the CI sample and the release
+     - A release ``make lib`` builds arcs that the committed typical sample lacks, so
+       ``[[rebuilt]]`` fails, and the ``when_literal`` fault's ``make lib`` in a copy of the CI
+       build would characterise the timing of the whole library (about 12 hours of CPU) and
+       time out.
+     - high
+     - ``make lib`` times the CI sample of ``flows/setup.tcl`` (sg13g2_inv_1, sg13g2_nand2_1,
+       sg13g2_nor4_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C), and ``make
+       release`` (``flows/release.tcl``) times every cell whose arcs are built at every corner
+       into ``build/release``, judged by ``signoff/pisco-release.toml``. Faults and
+       ``[[rebuilt]]`` use ``make lib`` only, whose timing the fault's copy reads from the cache
+       of the CI build.
+     - CI's sign-off run, whose ``when_literal`` fault builds with ``make lib`` within its time
+       limit, and ``[[rebuilt]]`` on the committed typical sample with its timing.
+   * - V5, per-cell load axes are not in the shipped templates
+     - The shipped template gives 0.001 to 0.3 pF to every cell, while sg13g2_buf_8's own tables
+       run to 2.4 pF and sg13g2_nor4_2's to 0.6 pF, and sg13g2_ebufn_2's rise and fall axes
+       differ by its pin capacitance.
+     - medium
+     - ``kit_axes`` reads the transition index of the template that the cell's first delay
+       table names and the load index of that table, the axis only. Each load axis is shifted
+       to start at the template's first load, so sg13g2_ebufn_2 takes the external load alone
+       (0.001 to 0.6 pF) on both edges, and two edges whose shifted axes differ are refused.
+     - ``timing-axes-kit`` (sg13g2_inv_1 to 0.3 pF, sg13g2_buf_8 to 2.4 pF, sg13g2_nor4_2 to
+       0.6 pF), ``timing-axes-ebufn2-external-load``, ``timing-axes-small`` and
+       ``timing-axes-faults``.
+   * - N1, windows that double from a guess cost a rerun of most points
+     - The reviewer's emulation of a start from the heavy point's settle scaled by the load
+       alone gave 2.19 to 3.50 transients per edge on a 4 by 4 sample of each cell and corner.
+     - high
+     - The starting window holds the lead-in and the whole ramp before the scaled settle, with
+       at least 10% of the heavy point's settle. In the build, 2 of 488 edges of sg13g2_inv_1
+       and 8 of 2320 of sg13g2_nor4_2 at slow_1p08V_125C needed a longer window than the
+       first (``make lib`` at 97d80dd). A later round takes the heavy point's settles from the
+       first round instead of simulating it again.
+     - The count of longer windows in every ``char_timing`` report line,
+       ``timing-real-report`` and ``timing-rounds-bent``.
+   * - N2, a missed cell centre keeps both midpoints
+     - sg13g2_nand2_1 A to Y at mos_tt: centre misses from the load direction (11.6%) also kept
+       every transition midpoint (1.78% along it), and the transition axis grew from 7 to 49
+       values over 2813 simulated points.
+     - high
+     - The centre rule is dropped. A candidate is kept only by its own axis, where linear
+       interpolation between its neighbours misses it by more than 2% at a written value of
+       the other axis. The worst miss at every simulated point off the written grid is
+       reported: 1.83% for sg13g2_inv_1 at typ_1p20V_25C.
+     - ``timing-refine-rows``, ``timing-refine-columns``, ``timing-refine-two-maps``,
+       ``timing-between-*`` and the ``arcs`` check of CI's sign-off, which compares one point
+       between grid points of every table within 5% or 2 ps.
+   * - N3, the CI budget with the timing sample
+     - The reviewer put the sample at about 2190 core-seconds at a step of a thousandth of the
+       window, against about 1020 left under 20 minutes on 2 cores.
+     - high
+     - Not taken: a step of window/500, which the timing issue's own rule of a thousandth does
+       not allow, and axes per arc. With fixes N1 and N2 the sample took 787 s of CPU on 4
+       cores (``make lib`` at 97d80dd, mostly ``char_timing``), and the CI time is measured in
+       each closing note.
+     - The CI time on 2 cores in each closing note.
+   * - N4, a window that never settles or a failed measure
+     - ngspice 45 exits with status 0 when a ``.meas`` fails and leaves the value empty.
+     - medium
+     - An edge still unsettled at the last doubling prints ``unsettled``, which ``parse`` turns
+       into an error that names the point and edge. A failed measure prints ``failed`` and an
+       error on stderr, which the runner refuses, and a value that is no number is refused by
+       ``parse``. A later round's deck takes its first settles from the first round.
+     - ``timing-parse-unsettled``, ``timing-parse-not-a-number`` and the other
+       ``timing-parse-*`` cases, and ``runner-fail-measure-outside``.
+   * - N5, intervals still split at the round limit are only reported
+     - sg13g2_nand2_1 A at mos_tt still had candidates after four rounds.
+     - medium
+     - Reported with the count of midpoints not tried. No own gate is added. The sign-off's
+       ``arcs`` check compares a point between grid points of every table within 5% or 2 ps,
+       and a cell whose arcs miss there is left out of that corner's timing and listed.
+     - The ``arcs`` check of CI's sign-off, and the report lines of ``make lib``.
+   * - N6, the step check sits where the step matters least
+     - At window/250 the first two points were within 0.098% of a four times finer step while
+       sg13g2_buf_8 rise_transition at 2.5074 ns, 0.1872 pF was 1.012% off.
+     - low
+     - The check deck also runs the greatest transition at the least load, three points in all.
+     - ``timing-rounds-bent`` (the check deck's points), ``timing-rounds-step-limit`` and
+       ``timing-real-report``.
+   * - N7, one set of axes per cell refines every arc of sg13g2_nor4_2
+     - Not probed by the reviewer.
+     - medium
+     - Kept. Every table of one cell at one corner shares one template, as the kit's do, and the
+       cost is in the budget of N3.
+     - ``liberty-timing-templates``.
+   * - N8, the 2% rule splits on misses the sign-off would accept
+     - sg13g2_nand2_1 A at mos_tt kept 0.0381 ns for a miss of 1.37 ps and 0.02835 ns for one
+       of 0.63 ps.
+     - low
+     - Kept as the timing issue states it. A floor of 0.8 ps saved 7% of the points in the
+       reviewer's probe.
+     - ``timing-refine-rows`` and ``timing-refine-columns``.
+   * - N9, a start from the operating point is the slow extreme
+     - sg13g2_nor4_2 A cell_rise from the operating point is 2.2% to 3.1% slower than after the
+       other edge 3 ns earlier, and sg13g2_nand2_1 B cell_fall 0.8%.
+     - low
+     - None. It is the sign-off command's convention, and the tables are pessimistic for the
+       longest paths and up to about 3% optimistic for hold checks.
+     - ``timing-hand-measures`` and ``timing-real-hand-check`` (a hand deck whose edges each
+       start from their own operating point).
 
 .. list-table::
    :header-rows: 1

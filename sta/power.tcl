@@ -25,8 +25,8 @@ foreach {port duty} [read_duties $env(PISCO_DUTIES)] {
 }
 
 # INTERNAL NETS
-# With no timing arc in the library no duty travels through a cell, so every pin of an
-# internal net gets the net's own probability of being 1.
+# A cell without timing arcs passes no duty on, and only some cells of some corners have
+# arcs, so every pin of an internal net gets the net's own probability of being 1.
 foreach {net duty} [read_duties $env(PISCO_NET_DUTIES)] {
     set_power_activity -pins [get_pins -of_objects [get_nets $net]] -density 0 -duty $duty
 }

@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Groups as nested dicts: {type name attributes {name value ...} groups {...}}
 proc read_liberty {path} {
     set stack [list [dict create type root name "" attributes {} groups {}]]
-    foreach line [split [read_text $path] \n] {
+    # a table's values run over continued lines
+    foreach line [split [string map [list "\\\n" ""] [read_text $path]] \n] {
         set line [string trim $line]
         if {$line eq "" || [string match /* $line]} continue
         if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line -> type name]} {

@@ -103,6 +103,23 @@ char_capacitance [-corner NAMES] [-jobs COUNT]
 Simulates: one ngspice run of the kit SPICE netlist per cell and corner, with a transient of its own for each pin and side state.
 Writes: cache entries in BUILD/cache.
 
+## char_timing
+
+Measures the delay and transition tables of every arc of the named cells at each corner.
+
+```
+char_timing [-cell NAMES] [-corner NAMES] [-jobs COUNT]
+```
+
+| argument | value | default | meaning |
+| --- | --- | --- | --- |
+| `-cell` | a list of names, each once | every defined cell | defined cells whose arcs are unate with one sensitising side state each |
+| `-corner` | a list of names, each once | every defined corner | defined corners |
+| `-jobs` | a positive integer up to 1024 | the core count | ngspice runs at a time |
+
+Simulates: one ngspice run of the kit SPICE netlist per side state of each arc, corner and round of refinement, with a transient from the operating point for each input edge at every new point, and one run per cell and corner at a four times finer step.
+Writes: cache entries in BUILD/cache.
+
 ## write_contributors
 
 Writes one contributor model per defined cell, and its booking list for bin/pisco leakage.
