@@ -27,60 +27,53 @@ namespace eval ::pisco::timing {
 # enable arc of a three-state output has the sense in which its pin turns the driver on.
 proc ::pisco::timing::arcs {model} {
     set inputs [dict get $model inputs]
-    set count [llength $inputs]
     set arcs {}
     foreach output [dict get $model outputs] {
-        set function [dict get $model functions $output]
         set three_state [dict exists $model three_state $output]
         set condition [expr {$three_state ? [dict get $model three_state $output] : 0}]
-        foreach pin $inputs {
-            set position [lsearch -exact $inputs $pin]
-            set sides {}
-            for {set state 0} {$state < (1 << $count)} {incr state} {
-                set vector [::pisco::logic::vector $state $count]
-                if {[lindex $vector $position]} continue
-                set high [lreplace $vector $position $position 1]
 
-                # a side state in which the output floats at either level drives nothing
-                if {[::pisco::logic::holds $condition $inputs $vector] || [::pisco::logic::holds $condition $inputs $high]} continue
-                set low_value [::pisco::logic::holds $function $inputs $vector]
-                set high_value [::pisco::logic::holds $function $inputs $high]
-                if {$low_value == $high_value} continue
-                set levels {}
-                foreach name $inputs bit $vector {
-                    if {$name ne $pin} { dict set levels $name $bit }
-                }
-                lappend sides [dict create levels $levels sense [expr {$high_value ? "positive_unate" : "negative_unate"}]]
-            }
+        # a side state in which the output floats at either level drives nothing
+        foreach pin $inputs {
+            set sides [lmap {levels high} [flips $inputs $pin [dict get $model functions $output] $condition] {
+                dict create levels $levels sense [expr {$high ? "positive_unate" : "negative_unate"}]
+            }]
             if {[llength $sides]} {
                 lappend arcs [dict create output $output pin $pin three_state $three_state enable 0 sides $sides]
             }
         }
-
-        # enable arcs: side states in which the pin turns the driver on or off
         if {!$three_state} continue
         foreach pin $inputs {
-            set position [lsearch -exact $inputs $pin]
-            set sides {}
-            for {set state 0} {$state < (1 << $count)} {incr state} {
-                set vector [::pisco::logic::vector $state $count]
-                if {[lindex $vector $position]} continue
-                set high [lreplace $vector $position $position 1]
-                set low_off [::pisco::logic::holds $condition $inputs $vector]
-                set high_off [::pisco::logic::holds $condition $inputs $high]
-                if {$low_off == $high_off} continue
-                set levels {}
-                foreach name $inputs bit $vector {
-                    if {$name ne $pin} { dict set levels $name $bit }
-                }
-                lappend sides [dict create levels $levels sense [expr {$high_off ? "negative_unate" : "positive_unate"}]]
-            }
+            set sides [lmap {levels off} [flips $inputs $pin $condition 0] {
+                dict create levels $levels sense [expr {$off ? "negative_unate" : "positive_unate"}]
+            }]
             if {[llength $sides]} {
                 lappend arcs [dict create output $output pin $pin three_state 1 enable 1 sides $sides]
             }
         }
     }
     return $arcs
+}
+
+# Side states in which an expression changes with pin, each with the expression's value at the
+# pin's high level, leaving out states in which skip holds at either level of the pin
+proc ::pisco::timing::flips {inputs pin expression skip} {
+    set count [llength $inputs]
+    set position [lsearch -exact $inputs $pin]
+    set result {}
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        set low [::pisco::logic::vector $state $count]
+        if {[lindex $low $position]} continue
+        set high [lreplace $low $position $position 1]
+        if {[::pisco::logic::holds $skip $inputs $low] || [::pisco::logic::holds $skip $inputs $high]} continue
+        set high_value [::pisco::logic::holds $expression $inputs $high]
+        if {[::pisco::logic::holds $expression $inputs $low] == $high_value} continue
+        set levels {}
+        foreach name $inputs bit $low {
+            if {$name ne $pin} { dict set levels $name $bit }
+        }
+        lappend result $levels $high_value
+    }
+    return $result
 }
 
 # Kinds of arc of a cell that char_timing cannot build yet, each with its arcs

@@ -1,6 +1,6 @@
 # PISCO
 
-PISCO characterises the state-dependent leakage of IHP sg13g2_stdcell cells with the hybrid contributor method of "A Hybrid Approach to Standard Cell Power Characterization based on PVT Independent Contributor Modeling for use in Traditional Power Analysis Flows" (section "Main Idea: Hybrid Approach using Contributor based Models"). Every input state of a cell is split into contributors (off networks and single devices) read from the kit's CDL. Each distinct contributor is simulated once in ngspice over a grid of supply voltage and temperature, and the leakage of a cell at any PVT point is the sum of its contributors read from those tables. PISCO writes Liberty that OpenSTA and Yosys read, and one contributor model per cell in XML.
+PISCO characterises the state-dependent leakage of IHP sg13g2_stdcell cells with the hybrid contributor method of "A Hybrid Approach to Standard Cell Power Characterization based on PVT Independent Contributor Modeling for use in Traditional Power Analysis Flows" (section "Main Idea: Hybrid Approach using Contributor based Models"). Every input state of a cell is split into contributors (off networks and single devices) read from the kit's CDL. Each distinct contributor is simulated once in ngspice over a grid of supply voltage and temperature, and the leakage of a cell at any PVT point is the sum of its contributors read from those tables. PISCO writes Liberty that OpenSTA and Yosys read, and one contributor model per cell in XML. The Liberty also carries NLDM delay and transition tables from direct transient runs of the kit SPICE netlist, so far for the unate cells sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor4_2 and sg13g2_buf_8 (see Timing).
 
 It is a Tcl 8.6 package (`lib/pisco`) with a command set in the style of production characterisers. A flow is a Tcl script of those commands, run by `bin/pisco FLOW.tcl`. Every command, with its options, units, defaults, and what it simulates and writes, is listed in [doc/commands.md](doc/commands.md), and `bin/pisco help COMMAND` or `COMMAND -help` inside a flow prints its synopsis. Only the `char_*` commands simulate.
 
@@ -43,7 +43,8 @@ On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at 
 
 | command | does |
 | --- | --- |
-| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib`, `build/contrib` and `build/datasheet`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below |
+| `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib`, `build/contrib` and `build/datasheet`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below, with the timing of the CI sample of `flows/setup.tcl` (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor4_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C) |
+| `make release` | characterises the same cells into `build/release`, with the timing of every cell whose arcs are built at every corner (`flows/release.tcl`). CI does not run it |
 | `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`) and the five checks below, in that order. Reports go to `build/reports` |
 | `make unseen` | checks every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`flows/unseen.tcl`, one run per cell, with its own tables and models in `build/unseen`) |
 | `make written` | checks every written Liberty file of `make lib` against direct IDDQ runs at its own corner (`flows/written.tcl`) |
@@ -91,7 +92,7 @@ A release is signed off by the sign-off command, which this project needs on PAT
 signoff run signoff/pisco.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every open item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages, runs `make test` and the sign-off, and prints `signoff/pending`.
+`signoff run signoff/pisco-release.toml --release` judges the files of `make release` in the same way, and is run by hand. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every open item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages, runs `make test` and the sign-off, and prints `signoff/pending`.
 
 Sign-off plants each fault of `tests/faults/` in a copy of the project and its build, and the named check must then print a value beyond the limit:
 
@@ -146,6 +147,23 @@ ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the desi
 `char_capacitance` measures the capacitance of every input and three-state output at each corner from transient runs of the kit SPICE netlist. The pin is ramped from 0 to VDD and back over 1 ns with the other inputs held at a side state and the output unloaded, and the charge drawn from its source over each edge, divided by VDD, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is their mean. Every side state of every pin runs its own transient from its own operating point (320 a corner for the eight default cells), and the Z pin of sg13g2_ebufn_2 is measured at both disabled vectors. The decks integrate with Gear at a 10 ps maximum step, with a 0.1 ns lead-in and 2 ns after each edge.
 
 `char_capacitance` is the largest part of `make lib`. For the eight cells at the nine corners it took 497 s of wall time on 2 pinned cores (976 s of CPU for the whole flow, at a65413c with an empty build folder), against 108 s at c201b54, when the deck ramped over 10 ns at a 0.1 ns step and the wider cells took a sample of eight side states. That change moved pin B of sg13g2_xnor2_1 from 4.961 to 5.111 fF and pin C1 of sg13g2_a221oi_1 from 3.000 to 3.094 fF at typ_1p20V_25C. Z of sg13g2_ebufn_2 does not settle within a window, because the stack node of its off driver charges in weak inversion, and it reads 1.2% below a window with 8 ns settles.
+
+## Timing
+
+`char_timing -cell CELLS -corner CORNERS` measures the delay and transition tables of every arc of the named cells from transient runs of the kit SPICE netlist, and `write_liberty` writes them. The arcs come from our own logic. For every input and output, a side state (a level on every other input) sensitises the arc when the output changes with the input, and the sense of the arc follows from the two output levels. Today `char_timing` builds cells whose arcs are unate with one sensitising side state each, and it refuses any other cell before it runs anything, with a message that names the missing kind and its arcs (non-unate arcs, arcs with several sensitising side states, or three-state arcs).
+
+| cell | arcs |
+| --- | --- |
+| sg13g2_inv_1 | A to Y, negative_unate |
+| sg13g2_nand2_1 | A to Y with B=1, B to Y with A=1, negative_unate |
+| sg13g2_nor4_2 | each input to Y with the three others at 0, negative_unate |
+| sg13g2_buf_8 | A to X, positive_unate |
+
+The input is a straight ramp whose 20 to 80% time is the index value, so the whole ramp is the index divided by 0.6, and delay is taken at 50% of input and output and transition from 20% to 80% of the output, all from the thresholds of the shipped header. Each input edge of each point runs its own transient from the operating point of the state before the edge. In one transient of both edges the inner nodes of the PMOS stack of sg13g2_nor4_2 kept the charge of the first edge, and A to Y rising came out 4.0% fast (229.0 ps against 238.5 ps at mos_tt, 18.6 ps, 23.9 fF), and a trial sign-off of a library built that way found that point 4.7% below its own run. An edge's window doubles until the output lies within 1 mV of its rail at its end, and the maximum step is a thousandth of the window. At each corner one deck per cell runs three points (the least transition at the greatest and the least load, and the greatest transition at the least load) at a four times finer step, and a delay or transition that moves by more than 0.5% stops the command.
+
+The axes start from the kit's. The transition axis is the index of the shipped template that the cell's first delay table names (7 values from 0.0186 to 2.5074 ns), and the load axis is that table's own index, the axis only, so sg13g2_buf_8 runs to 2.4 pF and sg13g2_nor4_2 to 0.6 pF. A load axis is shifted to start at the template's first load, because the kit's tables of sg13g2_ebufn_2 add the pin's own capacitance to the load. Points are then added in rounds. Round 1 simulates the kit grid and the midpoint of every interval of one axis at the kit values of the other. A midpoint is kept where linear interpolation between its neighbours misses it by more than 2% in any delay or transition table of the cell at a written value of the other axis, and the two halves of a kept interval are the next round's candidates. There are at most four such rounds and a last one that fills the grid where kept transitions meet kept loads. Every table of one cell at one corner shares its axes, and each timed cell gets its own `lu_table_template (delay_CELL)`. Each report line of `char_timing` gives the axes and the points added, the worst miss of the written table at every simulated point off its grid, the count of edges that needed a longer window and the finer-step figure.
+
+`write_liberty` writes one `timing ()` group per arc in the output pin, with `related_pin`, `timing_sense`, `timing_type : combinational`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` in the header's `time_unit` and `capacitive_load_unit`, `max_capacitance` (the last load) on the output and `max_transition` (the last transition) on each related input. A corner without timing is written as before.
 
 ## Leakage of one cell at one point
 
@@ -203,9 +221,9 @@ The flow ratio is the direct run over one evaluation in a loaded flow, and the r
 
 | path | holds |
 | --- | --- |
-| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, liberty, svg (plots), datasheet, iddq, check (unseen points), written (written Liberty), shipped (shipped Liberty), power (OpenSTA power check), and the commands in `pisco.tcl` |
+| `lib/pisco/` | the package, one file per step: netlist, logic, contrib, tables, ngspice, evaluate, capacitance, timing (arcs and NLDM tables), liberty, svg (plots), datasheet, iddq, check (unseen points), written (written Liberty), shipped (shipped Liberty), power (OpenSTA power check), and the commands in `pisco.tcl` |
 | `synth/`, `sta/` | the Yosys mapping script and three-state map, and the OpenSTA script of the power check |
-| `templates/` | SPICE deck templates of the contributor tables, the IDDQ reference and the capacitance runs |
+| `templates/` | SPICE deck templates of the contributor tables, the IDDQ reference, the capacitance runs and the timing runs |
 | `flows/` | characterisation flows written in the command set |
 | `signoff/` | sign-off configuration and the pending list |
 | `spec/` | locked limits and unseen points |
