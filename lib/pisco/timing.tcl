@@ -102,9 +102,10 @@ proc ::pisco::timing::side_text {levels} {
 # AXES
 
 # Transition index of the shipped template that the cell's first delay tables name, and the
-# load index of those tables, values only. The kit's tables of sg13g2_ebufn_2 add the pin's own
-# capacitance to the load, a different one for each edge, so every load axis is shifted to start
-# at the template's first load, and the axes of both edges must then agree.
+# load index of those tables, values only. The kit's tables of sg13g2_ebufn_2 add the output's
+# own rise_capacitance or fall_capacitance to the load, so a load axis that starts above the
+# template's first load by exactly that capacitance is shifted back, and the axes of both edges
+# must then agree. Any other start is refused.
 proc ::pisco::timing::kit_axes {path cell} {
     variable axes_cache
     if {![dict exists $axes_cache $path]} {
@@ -122,7 +123,11 @@ proc ::pisco::timing::kit_axes {path cell} {
             }
             if {[llength $tables]} break
         }
-        if {[llength $tables]} break
+        if {[llength $tables]} {
+            set output "$where pin [lindex [dict get $pin arguments] 0]"
+            set attributes [::pisco::written::simple [dict get $pin body] $output]
+            break
+        }
     }
     if {![llength $tables]} { error "$where has no cell_rise or cell_fall table" }
     set template [lindex [dict get [lindex $tables 0] arguments] 0]
@@ -137,6 +142,13 @@ proc ::pisco::timing::kit_axes {path cell} {
         if {[lindex [dict get $table arguments] 0] ne $template} { error "$label names another template than $template" }
         set axis [index_values [dict get $table body] index_2 $label]
         set shift [expr {[lindex $axis 0] - $start}]
+        if {abs($shift) > 1e-9} {
+            set edge [expr {[dict get $table name] eq "cell_rise" ? "rise_capacitance" : "fall_capacitance"}]
+            if {![dict exists $attributes $edge]
+                    || abs($shift - [::pisco::written::number [dict get $attributes $edge] "$output $edge"]) > 1e-9} {
+                error "$label: its load axis starts at [lindex $axis 0] pF, not at the template's $start pF or that plus the output's own $edge"
+            }
+        }
         set axis [lmap value $axis { expr {double([format %.6g [expr {$value - $shift}]])} }]
         if {[llength $loads] && $axis ne $loads} { error "$label: its load axis less the pin's own capacitance is $axis, not $loads" }
         set loads $axis

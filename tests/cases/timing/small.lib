@@ -27,6 +27,8 @@ library (small_typ_1p20V_25C) {
     pin (Y) {
       direction : "output";
       function : "!(A)";
+      rise_capacitance : 0.001;
+      fall_capacitance : 0.002;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -42,7 +44,7 @@ library (small_typ_1p20V_25C) {
         }
         cell_fall (TIMING_DELAY_3x3ds1) {
           index_1 ("0.025, 0.25, 2.5");
-          index_2 ("0.002, 0.03, 0.4");
+          index_2 ("0.003, 0.031, 0.401");
           values ( \
             "0.012, 0.047, 0.36", \
             "0.041, 0.091, 0.44", \
