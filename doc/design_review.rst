@@ -442,12 +442,14 @@ findings are the rows T1 to T12 in the second table.
        differ by its pin capacitance.
      - medium
      - ``kit_axes`` reads the transition index of the template that the cell's first delay
-       table names and the load index of that table, the axis only. Each load axis is shifted
-       to start at the template's first load, so sg13g2_ebufn_2 takes the external load alone
-       (0.001 to 0.6 pF) on both edges, and two edges whose shifted axes differ are refused.
+       table names and the load index of that table, the axis only. A load axis that starts
+       above the template's first load by exactly the output's own ``rise_capacitance`` or
+       ``fall_capacitance`` is shifted back, so sg13g2_ebufn_2 takes the external load alone
+       (0.001 to 0.6 pF) on both edges. Any other start, and two edges whose shifted axes
+       differ, are refused.
      - ``timing-axes-kit`` (sg13g2_inv_1 to 0.3 pF, sg13g2_buf_8 to 2.4 pF, sg13g2_nor4_2 to
-       0.6 pF), ``timing-axes-ebufn2-external-load``, ``timing-axes-small`` and
-       ``timing-axes-faults``.
+       0.6 pF), ``timing-axes-ebufn2-external-load``, ``timing-axes-small``,
+       ``timing-axes-edge-offsets``, ``timing-axes-other-shift`` and ``timing-axes-faults``.
    * - N1, windows that double from a guess cost a rerun of most points
      - The reviewer's emulation of a start from the heavy point's settle scaled by the load
        alone gave 2.19 to 3.50 transients per edge on a 4 by 4 sample of each cell and corner.

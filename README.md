@@ -161,7 +161,7 @@ ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the desi
 
 The input is a straight ramp whose 20 to 80% time is the index value, so the whole ramp is the index divided by 0.6, and delay is taken at 50% of input and output and transition from 20% to 80% of the output, all from the thresholds of the shipped header. Each input edge of each point runs its own transient from the operating point of the state before the edge. In one transient of both edges the inner nodes of the PMOS stack of sg13g2_nor4_2 kept the charge of the first edge, and A to Y rising came out 4.0% fast (229.0 ps against 238.5 ps at mos_tt, 18.6 ps, 23.9 fF), and a trial sign-off of a library built that way found that point 4.7% below its own run. An edge's window doubles until the output lies within 1 mV of its rail at its end, and the maximum step is a thousandth of the window. At each corner one deck per cell runs three points (the least transition at the greatest and the least load, and the greatest transition at the least load) at a four times finer step, and a delay or transition that moves by more than 0.5% stops the command.
 
-The axes start from the kit's. The transition axis is the index of the shipped template that the cell's first delay table names (7 values from 0.0186 to 2.5074 ns), and the load axis is that table's own index, the axis only, so sg13g2_buf_8 runs to 2.4 pF and sg13g2_nor4_2 to 0.6 pF. A load axis is shifted to start at the template's first load, because the kit's tables of sg13g2_ebufn_2 add the pin's own capacitance to the load. Points are then added in rounds. Round 1 simulates the kit grid and the midpoint of every interval of one axis at the kit values of the other. A midpoint is kept where linear interpolation between its neighbours misses it by more than 2% in any delay or transition table of the cell at a written value of the other axis, and the two halves of a kept interval are the next round's candidates. There are at most four such rounds and a last one that fills the grid where kept transitions meet kept loads. Every table of one cell at one corner shares its axes, and each timed cell gets its own `lu_table_template (delay_CELL)`. Each report line of `char_timing` gives the axes and the points added, the worst miss of the written table at every simulated point off its grid, the count of edges that needed a longer window and the finer-step figure.
+The axes start from the kit's. The transition axis is the index of the shipped template that the cell's first delay table names (7 values from 0.0186 to 2.5074 ns), and the load axis is that table's own index, the axis only, so sg13g2_buf_8 runs to 2.4 pF and sg13g2_nor4_2 to 0.6 pF. The kit's tables of sg13g2_ebufn_2 add the output's own `rise_capacitance` or `fall_capacitance` to the load, so a load axis that starts above the template's first load by exactly that capacitance is shifted back, and any other start is refused. Points are then added in rounds. Round 1 simulates the kit grid and the midpoint of every interval of one axis at the kit values of the other. A midpoint is kept where linear interpolation between its neighbours misses it by more than 2% in any delay or transition table of the cell at a written value of the other axis, and the two halves of a kept interval are the next round's candidates. There are at most four such rounds and a last one that fills the grid where kept transitions meet kept loads. Every table of one cell at one corner shares its axes, and each timed cell gets its own `lu_table_template (delay_CELL)`. Each report line of `char_timing` gives the axes and the points added, the worst miss of the written table at every simulated point off its grid, the count of edges that needed a longer window and the finer-step figure.
 
 `write_liberty` writes one `timing ()` group per arc in the output pin, with `related_pin`, `timing_sense`, `timing_type : combinational`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` in the header's `time_unit` and `capacitive_load_unit`, `max_capacitance` (the last load) on the output and `max_transition` (the last transition) on each related input. A corner without timing is written as before.
 
