@@ -261,36 +261,33 @@ proc ::pisco::timing::misses {estimate simulated percent} {
 # refine_pct at any load of the written axis, and a column candidate likewise along the loads.
 # maps holds one map of simulated values per table.
 proc ::pisco::timing::refine {maps rows columns row_candidates column_candidates} {
-    variable refine_pct
     set kept_rows {}
     set kept_columns {}
     foreach map $maps {
-        foreach middle $row_candidates {
-            lassign [neighbours $rows $middle] low high
-            set share [expr {($middle - $low) / double($high - $low)}]
-            foreach column $columns {
-                set below [value $map $low $column]
-                set estimate [expr {$below + $share * ([value $map $high $column] - $below)}]
-                if {[misses $estimate [value $map $middle $column] $refine_pct]} {
-                    lappend kept_rows $middle
-                    break
-                }
-            }
-        }
-        foreach middle $column_candidates {
-            lassign [neighbours $columns $middle] low high
-            set share [expr {($middle - $low) / double($high - $low)}]
-            foreach row $rows {
-                set below [value $map $row $low]
-                set estimate [expr {$below + $share * ([value $map $row $high] - $below)}]
-                if {[misses $estimate [value $map $row $middle] $refine_pct]} {
-                    lappend kept_columns $middle
-                    break
-                }
+        lappend kept_rows {*}[kept $map $rows $columns $row_candidates 0]
+        lappend kept_columns {*}[kept $map $columns $rows $column_candidates 1]
+    }
+    return [list [lsort -real -unique $kept_rows] [lsort -real -unique $kept_columns]]
+}
+
+# Candidates of one axis that one map keeps, testing each at every value of the other axis.
+# across is 1 when the axis is the loads, the second of a point key.
+proc ::pisco::timing::kept {map axis others candidates across} {
+    variable refine_pct
+    set result {}
+    foreach middle $candidates {
+        lassign [neighbours $axis $middle] low high
+        set share [expr {($middle - $low) / double($high - $low)}]
+        foreach other $others {
+            set points [lmap value [list $low $high $middle] { expr {$across ? [list $other $value] : [list $value $other]} }]
+            lassign [lmap point $points { value $map {*}$point }] below above simulated
+            if {[misses [expr {$below + $share * ($above - $below)}] $simulated $refine_pct]} {
+                lappend result $middle
+                break
             }
         }
     }
-    return [list [lsort -real -unique $kept_rows] [lsort -real -unique $kept_columns]]
+    return $result
 }
 
 # Midpoints of the two halves of every interval that a kept value split
