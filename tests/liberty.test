@@ -821,8 +821,11 @@ test liberty-timing-refused-other-cell-kept {a malformed cell leaves an earlier 
 
 # MEASURED TIMING READ BY OPENSTA AND YOSYS
 
+# sg13g2_inv_1 is measured, as in the timing suite, whose runs share this build's cache, and
+# sg13g2_nand2_1 takes made-up tables, which cost no run
 set ::pisco::timing::results {}
-char_timing -cell {sg13g2_inv_1 sg13g2_nand2_1} -corner typ_1p20V_25C -jobs 2
+char_timing -cell sg13g2_inv_1 -corner typ_1p20V_25C -jobs 2
+dict set ::pisco::timing::results typ_1p20V_25C sg13g2_nand2_1 [nand2_timing]
 set timed_path [file join $::test_build lib_timed pisco_sg13g2_stdcell_typ_1p20V_25C.lib]
 file delete $timed_path
 if {[catch {write_liberty -corner typ_1p20V_25C -dir [file dirname $timed_path]} message]} {
@@ -844,7 +847,7 @@ proc sta_run {name lines} {
     return [tool_run sta -no_init -no_splash -exit $script]
 }
 
-test liberty-timing-opensta-reads {OpenSTA reads measured timing of sg13g2_inv_1 and sg13g2_nand2_1 without complaint} -body {
+test liberty-timing-opensta-reads {OpenSTA reads the measured timing of sg13g2_inv_1 and made-up timing of sg13g2_nand2_1 without complaint} -body {
     lassign [sta_run sta_reads [list "read_liberty $timed_path" "read_verilog $two_gates" "link_design two_gates" \
         "report_lib_cell pisco_sg13g2_stdcell_typ_1p20V_25C/sg13g2_inv_1" \
         "report_lib_cell pisco_sg13g2_stdcell_typ_1p20V_25C/sg13g2_nand2_1"]] code complaints output
@@ -852,7 +855,7 @@ test liberty-timing-opensta-reads {OpenSTA reads measured timing of sg13g2_inv_1
     list $code $complaints $arcs
 } -result {0 {} {{A -> Y} {A -> Y} {B -> Y}}}
 
-test liberty-timing-yosys-reads {Yosys reads measured timing without complaint} -body {
+test liberty-timing-yosys-reads {Yosys reads the same timing without complaint} -body {
     lassign [tool_run yosys -p "read_liberty -lib $timed_path"] code complaints output
     list $code $complaints [regexp {Imported 3 cell types} $output]
 } -result {0 {} 1}

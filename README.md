@@ -45,7 +45,7 @@ On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at 
 | --- | --- |
 | `make lib` | characterises the default cells and corners (`flows/sg13g2.tcl`) into `build/lib`, `build/contrib` and `build/datasheet`: sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1 at the nine corners below, with the timing of the CI sample of `flows/setup.tcl` (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor4_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C) |
 | `make release` | characterises the same cells into `build/release`, with the timing of every cell whose arcs are built at every corner (`flows/release.tcl`). CI does not run it |
-| `make test` | runs `make lib`, every tcltest suite (`tests/all.tcl`) and the five checks below, in that order. Reports go to `build/reports` |
+| `make test` | runs `make lib`, then every tcltest suite (`tests/all.tcl`) beside the five checks below (`make checks`), which run one after another because they share the build folder and its lock. Reports go to `build/reports` |
 | `make unseen` | checks every cell against direct IDDQ runs at the unseen points of `spec/limits` at all five process sections (`flows/unseen.tcl`, one run per cell, with its own tables and models in `build/unseen`) |
 | `make written` | checks every written Liberty file of `make lib` against direct IDDQ runs at its own corner (`flows/written.tcl`) |
 | `make datasheet` | checks every datasheet of `make lib` against its model, with one plotted point against a direct run (`flows/datasheet.tcl`) |
