@@ -448,7 +448,7 @@ proc ::write_contributors {args} {
     return [dict keys $texts]
 }
 
-::pisco::command write_liberty "writes the Liberty of one corner with every defined cell" - \
+::pisco::command write_liberty "writes the Liberty of one corner with every defined cell, and the delay and transition tables that char_timing measured there" - \
     "DIR/pisco_sg13g2_stdcell_CORNER.lib" {
     -corner {kind name required 1 help "a defined corner"}
     -dir    {kind path required 1 help "output folder"}

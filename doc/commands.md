@@ -137,7 +137,7 @@ Writes: DIR/CELL.xml, and the booking list compiled from it in BUILD/cache.
 
 ## write_liberty
 
-Writes the Liberty of one corner with every defined cell.
+Writes the Liberty of one corner with every defined cell, and the delay and transition tables that char_timing measured there.
 
 ```
 write_liberty -corner NAME -dir PATH
