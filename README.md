@@ -163,6 +163,10 @@ The input is a straight ramp whose 20 to 80% time is the index value, so the who
 
 The axes start from the kit's. The transition axis is the index of the shipped template that the cell's first delay table names (7 values from 0.0186 to 2.5074 ns), and the load axis is that table's own index, the axis only, so sg13g2_buf_8 runs to 2.4 pF and sg13g2_nor4_2 to 0.6 pF. The kit's tables of sg13g2_ebufn_2 add the output's own `rise_capacitance` or `fall_capacitance` to the load, so a load axis that starts above the template's first load by exactly that capacitance is shifted back, and any other start is refused. Points are then added in rounds. Round 1 simulates the kit grid and the midpoint of every interval of one axis at the kit values of the other. A midpoint is kept where linear interpolation between its neighbours misses it by more than 2% in any delay or transition table of the cell at a written value of the other axis, and the two halves of a kept interval are the next round's candidates. There are at most four such rounds and a last one that fills the grid where kept transitions meet kept loads. Every table of one cell at one corner shares its axes, and each timed cell gets its own `lu_table_template (delay_CELL)`. Each report line of `char_timing` gives the axes and the points added, the worst miss of the written table at every simulated point off its grid, the count of edges that needed a longer window and the finer-step figure.
 
+The CI sample of `make lib` (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor4_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C) took 416 s of wall time in `char_timing` on 2 pinned cores from an empty build folder, 812 s of CPU for the whole script (`flows/setup.tcl`, the four `define_cell` and `char_timing`, at a4ec407). `make release` in a fresh clone with an empty build folder took 17 min 28 s on 6 pinned cores and 5935 s of CPU (at 83c8c72), which holds the contributor tables, the capacitance at nine corners and the timing of the four cells at the nine corners.
+
+In the sign-off of that release run (`signoff run signoff/pisco-release.toml --release`, SIGNOFF PASS), every one of the 1036 items of the `arcs` check passed. The worst table of the four cells lay 2.70% from the sign-off's own ngspice run (the fall transition of sg13g2_inv_1 between grid points at slow_1p35V_125C), and the median error against the kit's tables was 3.86% to 4.61% at the six corners that the kit ships, with sg13g2_buf_8 furthest at 5.64% to 6.49% (the bound is 25% for plain netlists). Most of our entries are below the kit's (57% to 85% of them, by corner), as a plain netlist without the layout's wiring is expected to be.
+
 `write_liberty` writes one `timing ()` group per arc in the output pin, with `related_pin`, `timing_sense`, `timing_type : combinational`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` in the header's `time_unit` and `capacitive_load_unit`, `max_capacitance` (the last load) on the output and `max_transition` (the last transition) on each related input. A corner without timing is written as before.
 
 ## Leakage of one cell at one point
