@@ -35,7 +35,7 @@ make test                         # make lib, then every test and check
 
 The project needs ngspice 45 and nothing else. Debian's own package `ngspice` is version 44.2, so it must not be installed in its place. Where the distribution does not serve version 45, it is built from the release source of the ngspice project (ngspice-45 at https://ngspice.sourceforge.io), which loads the kit's OSDI device models, and installed on PATH. The runner reads `ngspice -v` before its first run or cache read and refuses a simulator whose text does not name ngspice-45, with an error that gives the version found and the one needed. That text is also part of every deck's model key, so a cache filled by another build of ngspice is a miss and is run again.
 
-On 2 cores, from an empty build folder, `make lib` took 533 s (a fresh clone at a65413c pinned to 2 cores with `taskset`), and `make test`, of which `make lib` is the first part, took 553 s inside `.ci/run` (a fresh clone at 990b886 pinned to 2 cores, where the sign-off run took another 120 s).
+On 2 cores, from an empty build folder, `make test`, of which `make lib` is the first part, took 862 s inside `.ci/run`, and the sign-off run another 134 s, 996 s in all (a fresh clone at a4ec407 with an empty HOME, pinned to 2 cores with `taskset`). Of that, `char_timing` of the CI sample takes about 416 s (see Timing). Before the timing sample, `make lib` took 533 s (a fresh clone at a65413c).
 
 `make test` prints a FAILED line for each case listed as a `miss:` row in `signoff/pending` and still ends with status 0. These are cases of our own that fail today and stay in the suite, each with its measured figure in that row, so that a repair shows up as a case that passes. `tests/all.tcl` fails the run when any other case fails, when a listed miss passes again (its row must then be dropped), or when a suite ends without its summary. `.ci/run` installs the packages itself and stops with a message that names any missing tool.
 
