@@ -478,9 +478,11 @@ findings are the rows T1 to T12 in the second table.
        window, against about 1020 left under 20 minutes on 2 cores.
      - high
      - Not taken: a step of window/500, which the timing issue's own rule of a thousandth does
-       not allow, and axes per arc. With fixes N1 and N2 the sample took 787 s of CPU on 4
-       cores (``make lib`` at 97d80dd, mostly ``char_timing``), and the CI time is measured in
-       each closing note.
+       not allow, and axes per arc. With fixes N1 and N2, ``char_timing`` of the sample took
+       416 s of wall time and 812 s of CPU on 2 pinned cores from an empty build folder (at
+       a4ec407). ``make test`` runs the suites beside the checks of ``make lib``, and the
+       Liberty suite times only the cell that the timing suite times, so the whole of
+       ``.ci/run`` took 996 s on 2 pinned cores at a4ec407, against 1157 s at 83c8c72.
      - The CI time on 2 cores in each closing note.
    * - N4, a window that never settles or a failed measure
      - ngspice 45 exits with status 0 when a ``.meas`` fails and leaves the value empty.
