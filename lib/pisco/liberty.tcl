@@ -131,7 +131,7 @@ proc ::pisco::liberty::library {corner_name corner models {shipped ""}} {
 
     set kit [::pisco::kit]
     if {$shipped eq ""} {
-        set shipped [file join [dict get $kit liberty] sg13g2_stdcell_typ_1p20V_25C.lib]
+        set shipped [::pisco::shipped::kit_path typ_1p20V_25C]
     }
     set header [shipped_header $shipped]
     set areas [lef_areas [dict get $kit lef]]

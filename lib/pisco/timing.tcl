@@ -644,7 +644,7 @@ proc ::pisco::timing::characterise {cells corner_names jobs} {
     variable rounds_most
     if {![llength $cells]} { error "char_timing: no cell given" }
     if {![llength $corner_names]} { error "char_timing: no corner defined or given" }
-    set shipped [file join [dict get [::pisco::kit] liberty] sg13g2_stdcell_typ_1p20V_25C.lib]
+    set shipped [::pisco::shipped::kit_path typ_1p20V_25C]
     set thresholds [thresholds [::pisco::liberty::shipped_header $shipped]]
 
     # refuse every cell with arcs that are not built before anything runs
