@@ -58,7 +58,12 @@ findings are the rows T1 to T12 in the second table.
      - Every run folder's ``.spiceinit`` is the kit's copy plus ``set num_threads=1``.
      - ``runner-one-thread`` and ``runner-threads-unpinned-seen`` in ``tests/runner.test``.
        The latter prints the wall time of a two-job run with and without the setting (0.36 s
-       against 4.8 s for a 12-temperature deck when the suite was written).
+       against 4.8 s for a 12-temperature deck when the suite was written). Each run prints
+       its own thread count from ``/proc`` after its last analysis. Until cd6c420 the cases
+       sampled ``/proc`` every 10 ms and asked for 10 samples a job, a limit in time in all
+       but name: the project's CI run of cd6c420 failed ``runner-threads-unpinned-seen``
+       (its printed output was cut before the case's message), and four runs here on 2
+       cores gave the 12-temperature pinned jobs 12 to 19 samples.
    * - R3, every corner states the typical voltage
      - ``write_liberty -corner slow_1p08V_125C`` copied 1.2 V and 25 C from the shipped
        typical header.
