@@ -587,6 +587,9 @@ proc ::pisco::timing::merge {known points result} {
     foreach point $points {
         set key [point_key {*}$point]
         if {![dict exists $known $key]} {
+            if {![dict exists $result points $index]} {
+                error "the deck's result has no point $index ([lindex $point 0] ns, [lindex $point 1] pF)"
+            }
             dict set known $key [dict get $result points $index]
         }
         incr index
