@@ -398,7 +398,7 @@ proc ::char_leakage {args} {
     return [dict size $decks]
 }
 
-::pisco::command char_capacitance "measures the pin capacitance of every defined cell at each corner" \
+::pisco::command char_capacitance "measures the pin capacitance of every defined cell at each corner, as the mean over every side state of each pin" \
     "one ngspice run of the kit SPICE netlist per cell and corner, with a transient of its own for each pin and side state" \
     "cache entries in BUILD/cache" {
     -corner {kind names default "every defined corner" help "defined corners"}

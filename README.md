@@ -144,7 +144,7 @@ ABC needs sg13g2_inv_1, sg13g2_nand2_1 and a buffer (sg13g2_buf_8), and the desi
 
 ## Pin capacitance
 
-`char_capacitance` measures the capacitance of every input and three-state output at each corner from transient runs of the kit SPICE netlist. The pin is ramped from 0 to VDD and back over 1 ns with the other inputs held at a side state and the output unloaded, and the charge drawn from its source over each edge, divided by VDD, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is their mean. Every side state of every pin runs its own transient from its own operating point (320 a corner for the eight default cells), and the Z pin of sg13g2_ebufn_2 is measured at both disabled vectors. The decks integrate with Gear at a 10 ps maximum step, with a 0.1 ns lead-in and 2 ns after each edge.
+`char_capacitance` measures the capacitance of every input and three-state output at each corner from transient runs of the kit SPICE netlist. The pin is ramped from 0 to VDD and back over 1 ns with the other inputs held at a side state and the output unloaded, and the charge drawn from its source over each edge, divided by VDD, gives `rise_capacitance` and `fall_capacitance`. `rise_capacitance` and `fall_capacitance` are each the mean over every side state of the pin, and `capacitance` is their mean. A side state in which the output switches with the pin draws more charge than that mean (sg13g2_nor4_2 D most), so OpenSTA times a net whose receivers all switch with it fast. Every side state of every pin runs its own transient from its own operating point (320 a corner for the eight default cells), and the Z pin of sg13g2_ebufn_2 is measured at both disabled vectors. The decks integrate with Gear at a 10 ps maximum step, with a 0.1 ns lead-in and 2 ns after each edge.
 
 `char_capacitance` is the largest part of `make lib`. For the eight cells at the nine corners it took 497 s of wall time on 2 pinned cores (976 s of CPU for the whole flow, at a65413c with an empty build folder), against 108 s at c201b54, when the deck ramped over 10 ns at a 0.1 ns step and the wider cells took a sample of eight side states. That change moved pin B of sg13g2_xnor2_1 from 4.961 to 5.111 fF and pin C1 of sg13g2_a221oi_1 from 3.000 to 3.094 fF at typ_1p20V_25C. Z of sg13g2_ebufn_2 does not settle within a window, because the stack node of its off driver charges in weak inversion, and it reads 1.2% below a window with 8 ns settles.
 

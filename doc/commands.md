@@ -89,7 +89,7 @@ Writes: each table as a cache entry in BUILD/cache, with the table closed by Kir
 
 ## char_capacitance
 
-Measures the pin capacitance of every defined cell at each corner.
+Measures the pin capacitance of every defined cell at each corner, as the mean over every side state of each pin.
 
 ```
 char_capacitance [-corner NAMES] [-jobs COUNT]
